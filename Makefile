@@ -1,0 +1,43 @@
+# luzprim: layouts, views, tests and sign-off
+
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+PY := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all build views test signoff clean
+
+all: build
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e .
+	touch $@
+
+build: $(VENV)/done
+	$(PY) -m luzprim build --gds build/gds --views build/views
+
+# refresh the committed views from the ones just built
+views: build
+	cp build/views/*.spice build/views/*.sym views/
+
+test: build
+	$(PY) -m pytest -q
+
+# A run that ends in FAIL or ERROR, or prints no verdict, stops make.
+signoff: build
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff-$$(basename $$config .toml).txt 2>&1; code=$$?; \
+	  cat build/signoff-$$(basename $$config .toml).txt; \
+	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).txt); \
+	  case "$$verdict" in \
+	    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) [ $$code -eq 0 ] || status=1 ;; \
+	    *) echo "make signoff: $$config ended with '$$verdict' (exit $$code)"; status=1 ;; \
+	  esac; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,96 @@
+Design review
+=============
+
+This is the project's own record of the faults found in the plan, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and issue 11 adds five cases from a second review. So far we have built only the library base and the common-centroid differential pair (``diff_pair``). Where the test or run for a finding does not exist yet, its row says so and names the later issue that builds it.
+
+First review
+------------
+
+.. list-table:: Findings of the first review
+   :header-rows: 1
+   :widths: 3 8 30 27 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - serious
+     - With the CM capacitor from the load gates to VSS, each output has about 80 kΩ and 0.4 pF in common mode, so the output pole is near 5 MHz and 45° of margin would need 0.7 nF or more.
+     - A Miller capacitor Cc of 1 to 2 pF from the load-gate node to the sense node. Both nodes move only in common mode.
+     - Not built yet. The ``cmloop`` bench will cover it with the row ``cm_phase_margin`` at all 7 corners after extraction. The bench comes with the LNA schematic and benches (issue 7), Cc with the arrays (issue 5), and the extracted run with the LNA layout (issue 8).
+   * - 2
+     - serious
+     - The ``cmloop`` bench broke the loop with an inductor at the sense node, which lies inside the extracted cell. A deck may probe an inner net but not insert into it, so the row could never run.
+     - Drive ``vocm`` with AC, probe ``v(xdut.sense)`` and take T = H/(1 − H). On the schematic at typical this is compared once with an ideal loop break, and the phase margins must agree within 5°.
+     - Not built yet. The ``cmloop`` bench and a test that runs both methods on the schematic will cover it, with the LNA schematic and benches (issue 7).
+   * - 3
+     - serious
+     - At ``slow_mos_fast_passives`` (slow MOS, 85 C, ``rppd`` at its low corner plus its temperature coefficient) R falls to 1.82 kΩ and gm1 to about 5.6 mS, so the gain is 19.8 dB against the 20 dB limit.
+     - Size for gm1 of at least 6.9 mS at typical (about 1000 µm a side). The sizing code checks gain at the low-R corner and bandwidth at the high-R corner, with the resistor TC, ro5, the cascode divider and the extracted output capacitance.
+     - Not built yet. The sizing check against simulation at both limiting corners will cover it, with the sizing code (issue 6), and so will the rows ``gain`` and ``bandwidth`` at all 7 corners after extraction (issue 8).
+   * - 4
+     - serious
+     - The kit's PCells draw no body tie, so a MOS primitive alone breaks LU.a (PMOS) or LU.b (NMOS) and its bulk floats in LVS. The centre of a 55 µm input array would be about 27 µm from its ring.
+     - Each MOS primitive draws its own tie rows, so that no diffusion is more than 20 µm from a tie, and has its body as a port on metal. Rings are extra guards.
+     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (1000 µm a side, the LNA input size), ``dp_nmos_load`` (W/L of 20 at L = 2 µm) and ``dp_pmos_cascode``. The mirror cells are not built yet and come with the mirror (issue 3).
+   * - 5
+     - serious
+     - The ring check looped over the rings that the generators recorded. A ring that was never drawn left nothing to check, so the check passed, and a gap closed by an abutting tap passed too.
+     - The required rings are listed in the block's committed parameter set, apart from the generator. The check fails on a required ring not found, an empty list, or a missing list or GDS, and selects ring shapes by Activ with the ring's own implant.
+     - Not built yet. The ring check tests will cover it (absent ring, gap closed by a foreign tap, empty list and missing input, each failing), with the guard rings and the ring check (issue 4).
+   * - 6
+     - serious
+     - The kit draws its 3 nm length mismatch once per device instance. One instance per side with many fingers gave σ(Vos) of 1.7 to 1.9 mV over 40 seeds, against 0.3 mV for the same pair split per finger as extraction writes it, so schematic and layout disagreed about 5.5 times.
+     - Netlists write one device per drawn unit, and the offset budget counts 1.24 mV/√N per side.
+     - In part. The pair's netlist writes one device per unit with ``ng = 1``, and ``tests/test_diff_pair.py`` tests it. The offset row on the schematic (issue 7) and after extraction (issue 8), and the test that the two sigmas agree within a factor of 1.5 at typical (issue 8), are not built yet.
+   * - 7
+     - serious
+     - The locked rows imply about 390 runs on the RC netlist and about 290 more for the planted faults, near 40 minutes on 2 cores before DRC, LVS, extraction and the build. That leaves little of the hour CI is allowed.
+     - A time budget table in the plan (section CI time). The offset deck is one operating point, unit devices are as wide as matching allows, and the first LNA sign-off in CI is timed on 2 cores. Corners and samples are never cut to fit.
+     - Not built yet. A timed 2-core run of ``.ci/run`` when the LNA lands will cover it, recorded in the closing note of the LNA layout (issue 8).
+   * - 8
+     - moderate
+     - The planted faults were patches in shared generators. A strap in ``diff_pair`` shorts every pair, not one load, and ``diff_pair`` could not change one side's W, so the W fault would crash the build, which signoff counts as no catch.
+     - Every patch touches one instance in ``blocks/lna/lna.py``, and ``diff_pair`` takes an optional unit W for side A.
+     - In part. ``diff_pair`` takes ``w_a`` for side A alone, and ``tests/test_diff_pair.py`` checks that it changes side A only. The four ``[[fault]]`` entries in ``signoff/lna.toml``, each caught, are not built yet and come with the planted faults and datasheet (issue 9).
+   * - 9
+     - moderate
+     - The gain flatness stretch row (±0.5 dB to 10 MHz) needs a −3 dB bandwidth of 28.6 MHz. The plan put that at gm1 near 10 mS at slow and a tail above 2 mA, beyond the 1.5 mA supply limit.
+     - The row is expected to stay unmet. It is measured and printed every run, with the analysis.
+     - Not built yet. The row ``flatness`` from the ``ac`` bench will cover it (issue 7). Case 5 below withdraws the analysis until the sizing code has swept the input width.
+
+Second review
+-------------
+
+The cases of the second review were found by reading the plan and the specification, and none was simulated. Of the five, only case 4 has been run here, by DRC and LVS of the cascode cell ``dp_pmos_cascode``. For a part that is not built yet, the rule below is the part's requirement until it is built, and the pending row of the part names the case.
+
+.. list-table:: Cases of the second review (issue 11)
+   :header-rows: 1
+   :widths: 3 32 10 55
+
+   * - Case
+     - Failing case
+     - Status
+     - Rule kept for it
+   * - 1
+     - CI never runs the ring check on the built LNA. A gap in the input pair's ring passes DRC, LVS and every row, because the pair has its own ties, and the planted gap then fails on a ring that was already broken.
+     - not built yet
+     - ``.ci/run`` runs ``make check-rings`` on the freshly built, unpatched LNA and fails on it. The planted gap counts as caught only after that clean pass. Listed on the pending list under ``check:guard_rings``.
+   * - 2
+     - The crossing study ran only the ``dc`` bench, which reads supply current, so gain, bandwidth, noise and CM phase margin are read only at the seven corners. Fast MOS with slow passives at 85 C could lose 1.8 % of bandwidth and fall below 15 MHz unseen.
+     - not built yet
+     - The crossing study runs ``ac``, ``noise`` and ``cmloop`` as well as ``dc`` at all 81 crossings, outside CI. Listed under ``study:crossings``.
+   * - 3
+     - Trimming gm1 back to typical at slow, 85 C takes the tail from 1.20 to at least 1.35 mA and the total to 1.55 mA or more, over the 1.5 mA supply limit, while the ``dc`` bench at 20 µA still passes.
+     - not built yet
+     - The sizing code sizes the LNA for the highest trim code (a wider input pair at a lower nominal tail), and the supply row is checked at that code's bias as well. Listed under ``sizing:lna`` and ``block:bias_trim``.
+   * - 4
+     - ``diff_pair`` always drew a shared source strap. Used for the cascodes M3 and M4, whose sources are the separate drains of M1 and M2, it would short those drains and lose the signal, while the cell alone stays clean in DRC and LVS.
+     - fixed
+     - ``diff_pair`` takes ``sources = "separate"``, which gives each side its own source port (``sa``, ``sb``) and never shares diffusion between A and B. The cell ``dp_pmos_cascode`` is in ``signoff/primitives.toml`` and passes DRC and LVS. Tests in ``tests/test_diff_pair.py`` check its ports and that A units are on ``sa`` and B units on ``sb``.
+   * - 5
+     - The flatness row was given up on a fixed gm/ID of about 10. At 0.6 mA a side, 10 mS needs a gm/ID of 16.7, still below the weak-inversion limit, at about 5000 µm a side and about 34 500 µm² for the LNA, inside the area limit and at the same supply current.
+     - not built yet
+     - The sizing code sweeps the input width up to the area limit at the 1.2 mA tail, with R lowered to suit, and three attempts are recorded before the row is called out of reach. The claim that the row needs a tail above 2 mA is withdrawn until then. Listed under ``sizing:lna``.

@@ -1,0 +1,22 @@
+"""Primitive cells built and signed off on their own."""
+
+from .primitives.diff_pair import DiffPairParams, diff_pair
+
+DIFF_PAIRS = (
+    DiffPairParams("dp_pmos_small", "sg13_hv_pmos", w=4.0, l=0.5, units=2, rows=2, dummies=1),
+    # the LNA input pair size, 1000 um a side
+    DiffPairParams("dp_pmos_input", "sg13_hv_pmos", w=10.0, l=0.5, units=100, rows=4, dummies=2),
+    # the LNA load size, W/L = 20 at L = 2 um
+    DiffPairParams("dp_nmos_load", "sg13_hv_nmos", w=10.0, l=2.0, units=4, rows=2, dummies=1),
+    # a cascode pair: common gate drive, separate sources
+    DiffPairParams("dp_pmos_cascode", "sg13_hv_pmos", w=10.0, l=0.5, units=8, rows=2, dummies=1,
+                   sources="separate"),
+)
+
+
+def builders():
+    """Cell name to a function that draws it."""
+    table = {}
+    for params in DIFF_PAIRS:
+        table[params.name] = (lambda p=params: diff_pair(p))
+    return table

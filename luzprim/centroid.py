@@ -1,0 +1,197 @@
+"""Common-centroid measurement of the gates in a drawn GDS."""
+
+import math
+from pathlib import Path
+from typing import NamedTuple
+
+import klayout.db as db
+
+from . import kit
+
+# GDS stream header record: length 6, type HEADER, two-byte integer data
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+# Gate path from poly up to Metal3, lowest first
+CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+LABELLED = ("Metal1", "Metal2", "Metal3")
+
+
+class CentroidError(ValueError):
+    pass
+
+
+class GateCentroid(NamedTuple):
+    x: float        # nm
+    y: float        # nm
+    gates: int
+    area: float     # nm^2
+
+
+class Balance(NamedTuple):
+    offset: float   # nm
+    dx: float       # nm, second net minus first
+    dy: float
+    within: bool
+
+
+def _read(gds_path):
+    path = Path(gds_path)
+    if not path.is_file():
+        raise CentroidError(f"{path}: no such GDS file")
+    with path.open("rb") as stream:
+        head = stream.read(len(GDS_HEADER))
+    if head != GDS_HEADER:
+        raise CentroidError(f"{path}: not a GDS file (no GDS header record)")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise CentroidError(f"{path}: unreadable GDS ({error})") from error
+    return layout
+
+
+def _top(layout, cell_name, path):
+    if cell_name is not None:
+        cell = layout.cell(cell_name)
+        if cell is None:
+            raise CentroidError(f"{path}: no cell named {cell_name!r}")
+        return cell
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise CentroidError(f"{path}: expected one top cell, found {len(tops)} ({names}); name the cell")
+    return tops[0]
+
+
+def _contour_moments(points):
+    """Twice the signed area and six times its first moments, exact in integers."""
+    twice_area = moment_x = moment_y = 0
+    count = len(points)
+    for index in range(count):
+        first, second = points[index], points[(index + 1) % count]
+        cross = first.x * second.y - second.x * first.y
+        twice_area += cross
+        moment_x += (first.x + second.x) * cross
+        moment_y += (first.y + second.y) * cross
+    if twice_area < 0:
+        return -twice_area, -moment_x, -moment_y
+    return twice_area, moment_x, moment_y
+
+
+def _centroid(gates, dbu):
+    twice_area = moment_x = moment_y = 0
+    count = 0
+    for polygon in gates.each_merged():
+        count += 1
+        hull = _contour_moments(list(polygon.each_point_hull()))
+        twice_area += hull[0]
+        moment_x += hull[1]
+        moment_y += hull[2]
+        for hole in range(polygon.holes()):
+            cut = _contour_moments(list(polygon.each_point_hole(hole)))
+            twice_area -= cut[0]
+            moment_x -= cut[1]
+            moment_y -= cut[2]
+    nm = dbu * 1000
+    x = moment_x / (3 * twice_area) * nm
+    y = moment_y / (3 * twice_area) * nm
+    return GateCentroid(x, y, count, twice_area / 2 * nm * nm)
+
+
+def gate_centroids(gds_path, cell_name=None, nets=("ga", "gb")):
+    """Area-weighted centroid of the gates on each named net, traced from its label."""
+    layout = _read(gds_path)
+    top = _top(layout, cell_name, gds_path)
+    if isinstance(nets, str) or not nets or len(set(nets)) != len(nets):
+        raise CentroidError(f"nets {nets!r} must be distinct names, at least one")
+
+    extractor = db.LayoutToNetlist(top.name, layout.dbu)
+    regions = {}
+    for name in CONDUCTORS + ("Activ",):
+        index = layout.find_layer(*kit.LAYERS[name])
+        region = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+        extractor.register(region, name)
+        regions[name] = region
+    texts = {}
+    for name in LABELLED:
+        index = layout.find_layer(*kit.LAYERS[f"{name}.text"])
+        texts[name] = db.Texts(top.begin_shapes_rec(index)) if index is not None else db.Texts()
+
+    # Source and drain diffusion joins the trace, so a short through a contact on
+    # diffusion shows up as two labels on one net.
+    gate_area = regions["GatPoly"] & regions["Activ"]
+    diffusion = regions["Activ"] - regions["GatPoly"]
+    extractor.register(diffusion, "diffusion")
+
+    # connectivity
+    for name in CONDUCTORS:
+        extractor.connect(regions[name])
+    extractor.connect(diffusion)
+    for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
+        extractor.connect(regions[lower], regions[upper])
+    extractor.connect(diffusion, regions["Cont"])
+    extractor.extract_netlist()
+
+    # nets from labels
+    found = {}
+    for net_name in nets:
+        hits = []
+        for metal in LABELLED:
+            for text in texts[metal].each():
+                if text.string != net_name:
+                    continue
+                point = text.trans.disp.to_p()
+                net = extractor.probe_net(regions[metal], point)
+                if net is None:
+                    raise CentroidError(f"{gds_path}: label {net_name!r} at {point} is on no {metal} shape")
+                hits.append(net)
+        if not hits:
+            raise CentroidError(f"{gds_path}: no label {net_name!r} on {', '.join(LABELLED)} in {top.name}")
+        clusters = {net.cluster_id for net in hits}
+        if len(clusters) > 1:
+            raise CentroidError(f"{gds_path}: labels {net_name!r} sit on {len(clusters)} separate nets (open)")
+        for other, net in found.items():
+            if net.cluster_id == hits[0].cluster_id:
+                raise CentroidError(f"{gds_path}: {other!r} and {net_name!r} are one net (short)")
+        found[net_name] = hits[0]
+
+    # gates of each net
+    result = {}
+    for net_name, net in found.items():
+        poly = db.Region(extractor.shapes_of_net(net, regions["GatPoly"], True))
+        gates = poly & gate_area
+        if gates.is_empty():
+            raise CentroidError(f"{gds_path}: net {net_name!r} reaches no gate (GatPoly over Activ)")
+        result[net_name] = _centroid(gates, layout.dbu)
+    return result
+
+
+def _point(name, value):
+    try:
+        x, y = float(value[0]), float(value[1])
+    except (TypeError, ValueError, IndexError) as error:
+        raise CentroidError(f"centroid of {name!r} is not an (x, y) pair: {value!r}") from error
+    if not (math.isfinite(x) and math.isfinite(y)):
+        raise CentroidError(f"centroid of {name!r} is not finite: {value!r}")
+    return x, y
+
+
+def balance(centroids, tolerance_nm=5):
+    """Offset between the centroids of two nets, and whether it is within the tolerance."""
+    if len(centroids) != 2:
+        raise CentroidError(f"balance needs exactly two nets, got {len(centroids)} ({', '.join(centroids)})")
+    try:
+        tolerance = float(tolerance_nm)
+    except (TypeError, ValueError) as error:
+        raise CentroidError(f"tolerance {tolerance_nm!r} is not a number") from error
+    if not math.isfinite(tolerance) or tolerance < 0:
+        raise CentroidError(f"tolerance {tolerance_nm!r} nm must be a finite number of at least 0")
+
+    (first_name, first), (second_name, second) = centroids.items()
+    first_x, first_y = _point(first_name, first)
+    second_x, second_y = _point(second_name, second)
+    dx = second_x - first_x
+    dy = second_y - first_y
+    offset = math.hypot(dx, dy)
+    # A femtometre of slack absorbs the rounding of the centroid division.
+    return Balance(offset, dx, dy, offset <= tolerance + 1e-6)

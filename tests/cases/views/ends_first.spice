@@ -1,0 +1,3 @@
+.ends pair
+.subckt pair da db
+.ends pair

@@ -1,0 +1,7 @@
+* pair: two devices and a dummy
+.subckt pair da db ga gb s b
+XMA1 da ga s b sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+XMB1 db gb s b sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+
+XMD1 b b b b sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+.ends pair

@@ -1,0 +1,4 @@
+XMA1 da ga s b sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+.subckt pair da db ga gb s b
+XMB1 db gb s b sg13_hv_pmos w=4u l=0.4u ng=1 m=1
+.ends pair

@@ -1,0 +1,3 @@
+.subckt pair da
+XMA1 da
+.ends pair

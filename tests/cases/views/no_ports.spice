@@ -1,0 +1,2 @@
+.subckt pair
+.ends pair

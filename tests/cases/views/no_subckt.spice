@@ -1,0 +1,1 @@
+* pair: a comment and nothing else

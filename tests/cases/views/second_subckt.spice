@@ -1,0 +1,4 @@
+.subckt pair da db
+.subckt inner a b
+.ends inner
+.ends pair
