@@ -54,7 +54,7 @@ First review
      - moderate
      - The planted faults were patches in shared generators. A strap in ``diff_pair`` shorts every pair, not one load, and ``diff_pair`` could not change one side's W, so the W fault would crash the build, which signoff counts as no catch.
      - Every patch touches one instance in ``blocks/lna/lna.py``, and ``diff_pair`` takes an optional unit W for side A.
-     - In part. ``diff_pair`` takes ``w_a`` for side A alone, and ``tests/test_diff_pair.py`` checks that it changes side A only. The four ``[[fault]]`` entries in ``signoff/lna.toml``, each caught, are not built yet and come with the planted faults and datasheet (issue 9).
+     - In part. ``diff_pair`` takes ``w_a`` for side A alone, and ``tests/test_diff_pair.py`` checks that it changes side A only. The cell ``dp_pmos_narrow_a`` (side A at half width) passes DRC and LVS in ``signoff/primitives.toml``, and ``tests/test_centroid.py`` measures such a pair as common-centroid. The four ``[[fault]]`` entries in ``signoff/lna.toml``, each caught, are not built yet and come with the planted faults and datasheet (issue 9).
    * - 9
      - moderate
      - The gain flatness stretch row (±0.5 dB to 10 MHz) needs a −3 dB bandwidth of 28.6 MHz. The plan put that at gm1 near 10 mS at slow and a tail above 2 mA, beyond the 1.5 mA supply limit.

@@ -11,6 +11,8 @@ DIFF_PAIRS = (
     # a cascode pair: common gate drive, separate sources
     DiffPairParams("dp_pmos_cascode", "sg13_hv_pmos", w=10.0, l=0.5, units=8, rows=2, dummies=1,
                    sources="separate"),
+    # side A at half width, the form of the planted input-W fault, kept clean in DRC and LVS
+    DiffPairParams("dp_pmos_narrow_a", "sg13_hv_pmos", w=10.0, l=0.5, units=4, rows=2, dummies=1, w_a=5.0),
 )
 
 

@@ -158,7 +158,7 @@ def gate_centroids(gds_path, cell_name=None, nets=("ga", "gb")):
     # gates of each net
     result = {}
     for net_name, net in found.items():
-        poly = db.Region(extractor.shapes_of_net(net, regions["GatPoly"], True))
+        poly = extractor.shapes_of_net(net, regions["GatPoly"], True)
         gates = poly & gate_area
         if gates.is_empty():
             raise CentroidError(f"{gds_path}: net {net_name!r} reaches no gate (GatPoly over Activ)")

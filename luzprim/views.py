@@ -85,6 +85,8 @@ def symbol(name, pins, generator):
         "G {}",
         "K {type=subcircuit",
         'format="@spiceprefix@name @pinlist @symname"',
+        # the netlist includes the generated subcircuit found beside the symbol
+        f'spice_sym_def="tcleval(.include [abs_sym_path {name}.spice])"',
         f'template="name=x1"',
         "}",
         "V {}",
@@ -96,7 +98,7 @@ def symbol(name, pins, generator):
 
     def spread(count, half):
         step = 2 * half / (count + 1)
-        return [round(-half + step * (i + 1) / 10) * 10 for i in range(count)]
+        return [round((-half + step * (i + 1)) / 10) * 10 for i in range(count)]
 
     position = {}
     for pin, y in zip(grouped["left"], spread(len(grouped["left"]), half_height)):

@@ -3,7 +3,7 @@ import pytest
 
 from luzprim import kit, views
 from luzprim.cell import Cell
-from luzprim.primitives.diff_pair import DiffPairParams, diff_pair
+from luzprim.primitives.diff_pair import DiffPairParams, diff_pair, draw_pair, netlist
 
 BASE = dict(name="dp", device="sg13_hv_pmos", w=4.0, l=0.4, units=2)
 GENERATOR = "luzprim.primitives.diff_pair"
@@ -209,3 +209,24 @@ def test_missing_pdk_root_is_refused(monkeypatch):
 
 def test_installed_kit_is_found():
     assert (kit.kit_root() / "libs.tech" / "klayout").is_dir()
+
+
+# explicit placements
+@pytest.mark.parametrize("patterns, limit", [
+    (["ABBA"], "rows = 2"),
+    (["ABXA", "BAAB"], "other than A and B"),
+    (["", "ABBA"], "other than A and B"),
+    (["AAAB", "ABBA"], "units = 2"),
+    (["ABBA", "BAAB", "ABBA"], "rows = 2"),
+])
+def test_drawn_patterns_are_checked(patterns, limit):
+    with pytest.raises(ValueError) as error:
+        draw_pair(params(units=2, rows=2), patterns)
+    assert str(error.value).startswith("patterns:")
+    assert limit in str(error.value)
+
+
+def test_netlist_follows_an_explicit_placement():
+    pair = params(units=2, rows=2, w_a=5.0)
+    drawn = [instance.name[1] for instance in netlist(pair, ["AABB", "BABA"])]
+    assert "".join(drawn) == "DAABBDDBABAD"

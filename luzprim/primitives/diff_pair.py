@@ -148,6 +148,7 @@ def _stripe_net(terminal, sides, sources):
 
 def draw_pair(params, patterns):
     """Draw the pair for explicit rows of A and B units; diff_pair passes its ABBA rows."""
+    _check_patterns(params, patterns)
     layout = kit.new_layout()
     top = layout.create_cell(params.name)
     spec = kit.device(params.device)
@@ -156,7 +157,6 @@ def draw_pair(params, patterns):
     pitch = length + 380
     widths = params.w_side
     tallest = max(widths.values())
-    span = min(widths["A"], widths["B"])
     row_pitch = tallest + TIE_ABOVE + TIE_HEIGHT + TIE_BELOW
     tie_rows = []
     tracks = {}             # net -> list of track y centres
@@ -168,11 +168,15 @@ def draw_pair(params, patterns):
             pcells[width] = kit.mos_pcell(layout, params.device, width, length)
         return pcells[width]
 
+    def lift(side):
+        # narrower fingers sit on the row's centre line, so A and B share one axis
+        return (tallest - widths[side]) // 2
+
     def place_island(x, y, sides):
         """Fingers from the stripe centre x, each PCell overlapping its neighbour's stripe."""
         for index, side in enumerate(sides):
-            origin_x = x + index * pitch - kit.CONTACT_INSET - kit.RULES["Cnt.a"] // 2
-            top.insert(db.CellInstArray(finger_cell(widths[side]).cell_index(), db.Trans(db.Point(origin_x, y))))
+            origin = db.Point(x + index * pitch - kit.CONTACT_INSET - kit.RULES["Cnt.a"] // 2, y + lift(side))
+            top.insert(db.CellInstArray(finger_cell(widths[side]).cell_index(), db.Trans(origin)))
 
     stripe_half = kit.CONTACT_INSET + kit.RULES["Cnt.a"] // 2      # active edge to stripe centre
     gap_pitch = 2 * stripe_half + ISLAND_GAP
@@ -187,7 +191,7 @@ def draw_pair(params, patterns):
 
         # source and drain tracks over the diffusion
         sd_y = {}
-        first = span // 2 - (len(sd_order) - 1) * TRACK_PITCH // 2
+        first = tallest // 2 - (len(sd_order) - 1) * TRACK_PITCH // 2
         for index, net in enumerate(sd_order):
             sd_y[net] = draw.on_grid(y + first + index * TRACK_PITCH)
             tracks.setdefault(net, []).append(sd_y[net])
@@ -211,14 +215,15 @@ def draw_pair(params, patterns):
                 stripe_x = x + index * pitch
                 if terminal == "R":
                     # dummy source and drain down to the tie below
-                    draw.box(top, "Metal1", stripe_x - 80, tie_below + TIE_HEIGHT // 2, stripe_x + 80, y + 10)
+                    draw.box(top, "Metal1", stripe_x - 80, tie_below + TIE_HEIGHT // 2,
+                             stripe_x + 80, y + lift("D") + 10)
                     continue
                 beside = [sides[i] for i in (index - 1, index) if 0 <= i < len(sides)]
                 net = _stripe_net(terminal, beside, params.sources)
                 draw.via1(top, stripe_x, sd_y[net])
             for index, side in enumerate(sides):
                 gate_x = x + index * pitch + pitch // 2
-                head_bottom = y + widths[side]
+                head_bottom = y + lift(side) + widths[side]
                 contact_y = y + tallest + HEAD_CONTACT
                 half = length // 2
                 draw.box(top, "GatPoly", gate_x - half, head_bottom, gate_x + half,
@@ -295,7 +300,19 @@ def _tie(cell, well, x0, y0, x1, y1, contacts_x=None):
         draw.box(cell, "pSD", x0 - grow, y0 - grow, x1 + grow, y1 + grow)
 
 
-def netlist(params):
+def _check_patterns(params, patterns):
+    if len(patterns) != params.rows:
+        raise ValueError(f"patterns: {len(patterns)} rows drawn for rows = {params.rows}")
+    for pattern in patterns:
+        if not pattern or set(pattern) - {"A", "B"}:
+            raise ValueError(f"patterns: row {pattern!r} holds something other than A and B units")
+    text = "".join(patterns)
+    if text.count("A") != params.units or text.count("B") != params.units:
+        raise ValueError(f"patterns: {text.count('A')} A and {text.count('B')} B units drawn "
+                         f"for units = {params.units} per side")
+
+
+def netlist(params, patterns=None):
     """One device per drawn unit, ng = 1, and the dummies with every terminal on the body."""
     spec = kit.device(params.device)
     length = _nm(params.l)
@@ -303,7 +320,7 @@ def netlist(params):
     source = {"A": "s", "B": "s"} if params.sources == "shared" else {"A": "sa", "B": "sb"}
     instances = []
     count = {"A": 0, "B": 0, "D": 0}
-    for pattern in params.patterns():
+    for pattern in patterns or params.patterns():
         for side in ["D"] * params.dummies + list(pattern) + ["D"] * params.dummies:
             count[side] += 1
             name = f"M{side}{count[side]}"

@@ -25,7 +25,7 @@ The project needs these tools on the machine:
 | the IHP SG13G2 kit under `$PDK_ROOT` | PCells, models, DRC and LVS decks, xschem symbols |
 | KLayout, Magic, Netgen, ngspice | run by `signoff` |
 | xschem | netlisting the generated symbols in the tests |
-| Python 3.11 | the library, from PyPI: `klayout`, `numpy`, `pytest` |
+| Python 3.11 | the library, from PyPI: `klayout`, `numpy`, `pytest`, and `psutil`, which the kit's PCell code imports |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which `.ci/run` prints at the end of every run.
 
@@ -33,7 +33,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Path | Contents |
 |---|---|
-| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `primitives/`, `catalog.py`, `cli.py` |
+| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `primitives/`, `catalog.py`, `cli.py`, and `centroid.py`, which measures the gate centroids of a built pair |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `doc/` | design documents |
