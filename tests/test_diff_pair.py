@@ -35,6 +35,8 @@ def side_of(instance):
     (dict(w=2.09), "w", "2.1 um"),
     (dict(w=2.79, sources="separate"), "w", "2.8 um"),
     (dict(w=4.005), "w", "0.01 um"),
+    (dict(w=38.61), "w", "38.6 um"),
+    (dict(w_a=38.61), "w_a", "38.6 um"),
     (dict(l=0.405), "l", "0.01 um"),
     (dict(w_a=2.09), "w_a", "2.1 um"),
     (dict(w_a=2.79, sources="separate"), "w_a", "2.8 um"),
@@ -87,6 +89,7 @@ def test_garbled_size_is_refused(changes, parameter):
     dict(w_a=2.1),
     dict(w=3.0, w_a=2.8, sources="separate"),
     dict(w_a=4.01),
+    dict(w=38.6, w_a=38.6),
     dict(sources="shared"),
     dict(sources="separate"),
 ])

@@ -29,6 +29,11 @@ WELL_MARGIN = 700           # NWell and ThickGateOx beyond the ties (NW.e1, 0.62
 TIE_CONTACT_INSET = 130     # tie edge to its contacts, so Metal1 ends enclose them (M1.c1)
 
 
+# The kit's deck tests LU.b only for some part of each diffusion and has no LU.a, so the
+# widest finger is held here: its middle must lie within the rule of the tie row below.
+W_MAX = 2 * (min(kit.RULES["LU.a"], kit.RULES["LU.b"]) - TIE_BELOW)
+
+
 def _nm(value_um):
     return int(round(value_um * 1000))
 
@@ -81,6 +86,10 @@ class DiffPairParams:
 
     def _check_width(self, name, value, kit_minimum):
         self._check_length(name, value, kit_minimum)
+        if _nm(value) > W_MAX:
+            raise ValueError(
+                f"{name}: {value} um is above {W_MAX / 1000:g} um, beyond which the middle of a finger "
+                f"lies more than {kit.RULES['LU.b'] / 1000:g} um from the tie rows (LU.a, LU.b)")
         if _nm(value) < self.track_span_min:
             raise ValueError(
                 f"{name}: {value} um is below {self.track_span_min / 1000:g} um, the width that "

@@ -41,7 +41,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 ## Differential pair
 
-`diff_pair` places the units of sides A and B in rows that alternate ABBA and BAAB, so both centroids fall on the centre of the array. Each row has at least one dummy unit at each end, tie rows above and below, and tie columns at both ends, so no diffusion is more than 20 µm from a tie. With `sources = "shared"` the row is one diffusion with a common source; with `sources = "separate"` each side gets its own source port and A and B never share diffusion, which is the form for a cascode pair. `w_a` gives side A its own unit width.
+`diff_pair` places the units of sides A and B in rows that alternate ABBA and BAAB, so both centroids fall on the centre of the array. Each row has at least one dummy unit at each end, tie rows above and below, and tie columns at both ends, so no diffusion is more than 20 µm from a tie. The kit's DRC deck tests LU.b only for some part of each diffusion and has no LU.a, so `diff_pair` holds the rule itself by refusing a unit width above 38.6 µm, where the middle of a finger would lie more than 20 µm from the tie row below. With `sources = "shared"` the row is one diffusion with a common source; with `sources = "separate"` each side gets its own source port and A and B never share diffusion, which is the form for a cascode pair. `w_a` gives side A its own unit width.
 
 | Port | Description |
 |---|---|
