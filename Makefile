@@ -15,7 +15,9 @@ $(VENV)/done: pyproject.toml
 	$(PY) -m pip install --quiet -e .
 	touch $@
 
+# Output folders start empty, so nothing stale reaches views/ or the rebuilt check.
 build: $(VENV)/done
+	rm -rf build/gds build/views
 	$(PY) -m luzprim build --gds build/gds --views build/views
 
 # refresh the committed views from the ones just built

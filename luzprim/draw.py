@@ -36,21 +36,21 @@ def contacts(cell, x0, y0, x1, y1):
     cut_row(cell, "Cont", x0, y0, x1, y1, kit.RULES["Cnt.a"], kit.RULES["Cnt.b"] + 20)
 
 
-def via1(cell, x, y):
-    """A Via1 centred on (x, y) with its Metal1 and Metal2 landing pads."""
-    half = kit.RULES["V1.a"] // 2
-    pad = half + kit.RULES["V1.c1"]
-    box(cell, "Via1", x - half, y - half, x + half, y + half)
-    box(cell, "Metal1", x - pad, y - pad, x + pad, y + pad)
-    box(cell, "Metal2", x - pad, y - pad, x + pad, y + pad)
+# cut layer, lower metal, upper metal, cut size rule, end enclosure rule
+VIAS = {
+    "Via1": ("Metal1", "Metal2", "V1.a", "V1.c1"),
+    "Via2": ("Metal2", "Metal3", "Vn.a", "Vn.c1"),
+}
 
 
-def via2(cell, x, y):
-    half = kit.RULES["Vn.a"] // 2
-    pad = half + kit.RULES["Vn.c1"]
-    box(cell, "Via2", x - half, y - half, x + half, y + half)
-    box(cell, "Metal2", x - pad, y - pad, x + pad, y + pad)
-    box(cell, "Metal3", x - pad, y - pad, x + pad, y + pad)
+def via(cell, cut, x, y):
+    """One cut centred on (x, y) with square landing pads on the metals below and above."""
+    lower, upper, size, enclosure = VIAS[cut]
+    half = kit.RULES[size] // 2
+    pad = half + kit.RULES[enclosure]
+    box(cell, cut, x - half, y - half, x + half, y + half)
+    for metal in (lower, upper):
+        box(cell, metal, x - pad, y - pad, x + pad, y + pad)
 
 
 def label(cell, layer_name, text, x, y):

@@ -229,7 +229,7 @@ def draw_pair(params, patterns):
                     continue
                 beside = [sides[i] for i in (index - 1, index) if 0 <= i < len(sides)]
                 net = _stripe_net(terminal, beside, params.sources)
-                draw.via1(top, stripe_x, sd_y[net])
+                draw.via(top, "Via1", stripe_x, sd_y[net])
             for index, side in enumerate(sides):
                 gate_x = x + index * pitch + pitch // 2
                 head_bottom = y + lift(side) + widths[side]
@@ -244,7 +244,7 @@ def draw_pair(params, patterns):
                 else:
                     net = "ga" if side == "A" else "gb"
                     draw.box(top, "Metal1", gate_x - 145, pad_bottom, gate_x + 145, gate_y[net])
-                    draw.via1(top, gate_x, gate_y[net])
+                    draw.via(top, "Via1", gate_x, gate_y[net])
             x += (len(terminals) - 1) * pitch
             if x_extent[0] is None:
                 x_extent[0] = -stripe_half
@@ -283,7 +283,7 @@ def draw_pair(params, patterns):
         for bar_x in (left_x, right_x):
             draw.box(top, "Metal3", bar_x - BAR_WIDTH // 2, low, bar_x + BAR_WIDTH // 2, high)
             for track_y in tracks[net]:
-                draw.via2(top, bar_x, track_y)
+                draw.via(top, "Via2", bar_x, track_y)
         for track_y in tracks[net]:
             draw.box(top, "Metal2", left_x - BAR_WIDTH // 2, track_y - TRACK_WIDTH // 2,
                      right_x + BAR_WIDTH // 2, track_y + TRACK_WIDTH // 2)
