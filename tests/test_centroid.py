@@ -28,10 +28,11 @@ def small_pair(tmp_path):
 
 # balanced pairs
 
-def test_catalog_small_pair(tmp_path):
-    path = catalog.builders()["dp_pmos_small"]().write(tmp_path)[0]
+@pytest.mark.parametrize("params", catalog.DIFF_PAIRS, ids=lambda params: params.name)
+def test_catalog_pair_balanced(tmp_path, params):
+    path = diff_pair(params).write(tmp_path)[0]
     centroids = gate_centroids(path)
-    assert [centroid.gates for centroid in centroids.values()] == [2, 2]
+    assert [centroid.gates for centroid in centroids.values()] == [params.units, params.units]
     assert balance(centroids).within
 
 
