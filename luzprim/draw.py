@@ -43,11 +43,17 @@ VIAS = {
 }
 
 
+def via_pad(cut):
+    """Half the side of the square landing pad of a cut."""
+    _lower, _upper, size, enclosure = VIAS[cut]
+    return kit.RULES[size] // 2 + kit.RULES[enclosure]
+
+
 def via(cell, cut, x, y):
     """One cut centred on (x, y) with square landing pads on the metals below and above."""
-    lower, upper, size, enclosure = VIAS[cut]
+    lower, upper, size, _enclosure = VIAS[cut]
     half = kit.RULES[size] // 2
-    pad = half + kit.RULES[enclosure]
+    pad = via_pad(cut)
     box(cell, cut, x - half, y - half, x + half, y + half)
     for metal in (lower, upper):
         box(cell, metal, x - pad, y - pad, x + pad, y + pad)

@@ -31,7 +31,8 @@ TIE_CONTACT_INSET = 130     # tie edge to its contacts, so Metal1 ends enclose t
 
 # The kit's deck tests LU.b only for some part of each diffusion and has no LU.a, so the
 # widest finger is held here: its middle must lie within the rule of the tie row below.
-W_MAX = 2 * (min(kit.RULES["LU.a"], kit.RULES["LU.b"]) - TIE_BELOW)
+LU_DISTANCE = min(kit.RULES["LU.a"], kit.RULES["LU.b"])
+W_MAX = 2 * (LU_DISTANCE - TIE_BELOW)
 
 
 def _nm(value_um):
@@ -89,7 +90,7 @@ class DiffPairParams:
         if _nm(value) > W_MAX:
             raise ValueError(
                 f"{name}: {value} um is above {W_MAX / 1000:g} um, beyond which the middle of a finger "
-                f"lies more than {kit.RULES['LU.b'] / 1000:g} um from the tie rows (LU.a, LU.b)")
+                f"lies more than {LU_DISTANCE / 1000:g} um from the tie rows (LU.a, LU.b)")
         if _nm(value) < self.track_span_min:
             raise ValueError(
                 f"{name}: {value} um is below {self.track_span_min / 1000:g} um, the width that "
@@ -188,6 +189,9 @@ def draw_pair(params, patterns):
             top.insert(db.CellInstArray(finger_cell(widths[side]).cell_index(), db.Trans(origin)))
 
     stripe_half = kit.CONTACT_INSET + kit.RULES["Cnt.a"] // 2      # active edge to stripe centre
+    contact_half = kit.RULES["Cnt.a"] // 2
+    stripe_metal = contact_half     # half the width of a PCell's source or drain Metal1
+    riser = draw.via_pad("Via1")    # gate risers as wide as the Via1 pads they end in
     gap_pitch = 2 * stripe_half + ISLAND_GAP
 
     for row, pattern in enumerate(patterns):
@@ -224,8 +228,8 @@ def draw_pair(params, patterns):
                 stripe_x = x + index * pitch
                 if terminal == "R":
                     # dummy source and drain down to the tie below
-                    draw.box(top, "Metal1", stripe_x - 80, tie_below + TIE_HEIGHT // 2,
-                             stripe_x + 80, y + lift("D") + 10)
+                    draw.box(top, "Metal1", stripe_x - stripe_metal, tie_below + TIE_HEIGHT // 2,
+                             stripe_x + stripe_metal, y + lift("D") + 10)
                     continue
                 beside = [sides[i] for i in (index - 1, index) if 0 <= i < len(sides)]
                 net = _stripe_net(terminal, beside, params.sources)
@@ -237,13 +241,14 @@ def draw_pair(params, patterns):
                 half = length // 2
                 draw.box(top, "GatPoly", gate_x - half, head_bottom, gate_x + half,
                          contact_y + kit.RULES["Cnt.a"] + kit.RULES["Cnt.d"])
-                draw.box(top, "Cont", gate_x - 80, contact_y, gate_x + 80, contact_y + kit.RULES["Cnt.a"])
+                draw.box(top, "Cont", gate_x - contact_half, contact_y, gate_x + contact_half,
+                         contact_y + kit.RULES["Cnt.a"])
                 pad_bottom = contact_y - kit.RULES["M1.c1"]
                 if side == "D":
-                    draw.box(top, "Metal1", gate_x - 145, pad_bottom, gate_x + 145, tie_above + TIE_HEIGHT // 2)
+                    draw.box(top, "Metal1", gate_x - riser, pad_bottom, gate_x + riser, tie_above + TIE_HEIGHT // 2)
                 else:
                     net = "ga" if side == "A" else "gb"
-                    draw.box(top, "Metal1", gate_x - 145, pad_bottom, gate_x + 145, gate_y[net])
+                    draw.box(top, "Metal1", gate_x - riser, pad_bottom, gate_x + riser, gate_y[net])
                     draw.via(top, "Via1", gate_x, gate_y[net])
             x += (len(terminals) - 1) * pitch
             if x_extent[0] is None:
