@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build views test signoff clean
+.PHONY: all build views test signoff couplings clean
 
 all: build
 
@@ -40,6 +40,11 @@ signoff: build
 	  esac; \
 	done; \
 	exit $$status
+
+# the coupling table of the pairs, from the netlists of the last primitives run; RUN names that run
+couplings:
+	@test -n "$(RUN)" || { echo "make couplings: set RUN to the run that made build/signoff/primitives"; exit 1; }
+	$(PY) -m luzprim couplings --run "$(RUN)" --output doc/diff_pair_couplings.md
 
 clean:
 	rm -rf build

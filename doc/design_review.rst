@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own record of the faults found in the plan, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and issue 11 adds five cases from a second review. So far we have built only the library base and the common-centroid differential pair (``diff_pair``). Where the test or run for a finding does not exist yet, its row says so and names the later issue that builds it.
+This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16. So far we have built only the library base and the common-centroid differential pair (``diff_pair``). Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
 
 First review
 ------------
@@ -19,54 +19,54 @@ First review
      - serious
      - With the CM capacitor from the load gates to VSS, each output has about 80 kΩ and 0.4 pF in common mode, so the output pole is near 5 MHz and 45° of margin would need 0.7 nF or more.
      - A Miller capacitor Cc of 1 to 2 pF from the load-gate node to the sense node. Both nodes move only in common mode.
-     - Not built yet. The ``cmloop`` bench will cover it with the row ``cm_phase_margin`` at all 7 corners after extraction. The bench comes with the LNA schematic and benches (issue 7), Cc with the arrays (issue 5), and the extracted run with the LNA layout (issue 8).
+     - Not built yet. The ``cmloop`` bench will cover it with the row ``cm_phase_margin`` at all 7 corners after extraction. The bench comes with the LNA schematic and benches, Cc with the capacitor array, and the extracted run with the LNA layout.
    * - 2
      - serious
      - The ``cmloop`` bench broke the loop with an inductor at the sense node, which lies inside the extracted cell. A deck may probe an inner net but not insert into it, so the row could never run.
      - Drive ``vocm`` with AC, probe ``v(xdut.sense)`` and take T = H/(1 − H). On the schematic at typical this is compared once with an ideal loop break, and the phase margins must agree within 5°.
-     - Not built yet. The ``cmloop`` bench and a test that runs both methods on the schematic will cover it, with the LNA schematic and benches (issue 7).
+     - Not built yet. The ``cmloop`` bench and a test that runs both methods on the schematic will cover it, with the LNA schematic and benches.
    * - 3
      - serious
      - At ``slow_mos_fast_passives`` (slow MOS, 85 C, ``rppd`` at its low corner plus its temperature coefficient) R falls to 1.82 kΩ and gm1 to about 5.6 mS, so the gain is 19.8 dB against the 20 dB limit.
      - Size for gm1 of at least 6.9 mS at typical (about 1000 µm a side). The sizing code checks gain at the low-R corner and bandwidth at the high-R corner, with the resistor TC, ro5, the cascode divider and the extracted output capacitance.
-     - Not built yet. The sizing check against simulation at both limiting corners will cover it, with the sizing code (issue 6), and so will the rows ``gain`` and ``bandwidth`` at all 7 corners after extraction (issue 8).
+     - Not built yet. The sizing check against simulation at both limiting corners will cover it, with the sizing code, and so will the rows ``gain`` and ``bandwidth`` at all 7 corners after extraction, with the LNA layout.
    * - 4
      - serious
      - The kit's PCells draw no body tie, so a MOS primitive alone breaks LU.a (PMOS) or LU.b (NMOS) and its bulk floats in LVS. The centre of a 55 µm input array would be about 27 µm from its ring.
      - Each MOS primitive draws its own tie rows, so that no diffusion is more than 20 µm from a tie, and has its body as a port on metal. Rings are extra guards.
-     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (1000 µm a side, the LNA input size), ``dp_nmos_load`` (W/L of 20 at L = 2 µm) and ``dp_pmos_cascode``. The mirror cells are not built yet and come with the mirror (issue 3).
+     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (1000 µm a side), ``dp_nmos_load`` (W/L of 20 at L = 2 µm), ``dp_pmos_cascode``, the widest pairs ``dp_pmos_widest`` and ``dp_nmos_widest`` (37.0 µm units at L = 10 µm) and ``dp_pmos_odd_rows``. The mirror cells are not built yet and come with the mirror.
    * - 5
      - serious
      - The ring check looped over the rings that the generators recorded. A ring that was never drawn left nothing to check, so the check passed, and a gap closed by an abutting tap passed too.
      - The required rings are listed in the block's committed parameter set, apart from the generator. The check fails on a required ring not found, an empty list, or a missing list or GDS, and selects ring shapes by Activ with the ring's own implant.
-     - Not built yet. The ring check tests will cover it (absent ring, gap closed by a foreign tap, empty list and missing input, each failing), with the guard rings and the ring check (issue 4).
+     - Not built yet. The ring check tests will cover it (absent ring, gap closed by a foreign tap, empty list and missing input, each failing), with the guard rings and the ring check.
    * - 6
      - serious
      - The kit draws its 3 nm length mismatch once per device instance. One instance per side with many fingers gave σ(Vos) of 1.7 to 1.9 mV over 40 seeds, against 0.3 mV for the same pair split per finger as extraction writes it, so schematic and layout disagreed about 5.5 times.
      - Netlists write one device per drawn unit, and the offset budget counts 1.24 mV/√N per side.
-     - In part. The pair's netlist writes one device per unit with ``ng = 1``, and ``tests/test_diff_pair.py`` tests it. The offset row on the schematic (issue 7) and after extraction (issue 8), and the test that the two sigmas agree within a factor of 1.5 at typical (issue 8), are not built yet.
+     - In part. The pair's netlist writes one device per unit with ``ng = 1``, and ``tests/test_diff_pair.py`` tests it. The offset row on the schematic (with the LNA benches) and after extraction (with the LNA layout), and the test that the two sigmas agree within a factor of 1.5 at typical (with the LNA layout), are not built yet.
    * - 7
      - serious
      - The locked rows imply about 390 runs on the RC netlist and about 290 more for the planted faults, near 40 minutes on 2 cores before DRC, LVS, extraction and the build. That leaves little of the hour CI is allowed.
      - A time budget table in the plan (section CI time). The offset deck is one operating point, unit devices are as wide as matching allows, and the first LNA sign-off in CI is timed on 2 cores. Corners and samples are never cut to fit.
-     - Not built yet. A timed 2-core run of ``.ci/run`` when the LNA lands will cover it, recorded in the closing note of the LNA layout (issue 8).
+     - Not built yet. A timed 2-core run of ``.ci/run`` when the LNA lands will cover it, recorded with the LNA layout.
    * - 8
      - moderate
      - The planted faults were patches in shared generators. A strap in ``diff_pair`` shorts every pair, not one load, and ``diff_pair`` could not change one side's W, so the W fault would crash the build, which signoff counts as no catch.
      - Every patch touches one instance in ``blocks/lna/lna.py``, and ``diff_pair`` takes an optional unit W for side A.
-     - In part. ``diff_pair`` takes ``w_a`` for side A alone, and ``tests/test_diff_pair.py`` checks that it changes side A only. The cell ``dp_pmos_narrow_a`` (side A at half width) passes DRC and LVS in ``signoff/primitives.toml``, and ``tests/test_centroid.py`` measures such a pair as common-centroid. The four ``[[fault]]`` entries in ``signoff/lna.toml``, each caught, are not built yet and come with the planted faults and datasheet (issue 9).
+     - In part. ``diff_pair`` takes ``w_a`` for side A alone, and ``tests/test_diff_pair.py`` checks that it changes side A only. The cell ``dp_pmos_narrow_a`` (side A at half width) passes DRC and LVS in ``signoff/primitives.toml``, and ``tests/test_centroid.py`` measures such a pair as common-centroid. The four ``[[fault]]`` entries in ``signoff/lna.toml``, each caught, are not built yet and come with the planted faults and the datasheet.
    * - 9
      - moderate
      - The gain flatness stretch row (±0.5 dB to 10 MHz) needs a −3 dB bandwidth of 28.6 MHz. The plan put that at gm1 near 10 mS at slow and a tail above 2 mA, beyond the 1.5 mA supply limit.
      - The row is expected to stay unmet. It is measured and printed every run, with the analysis.
-     - Not built yet. The row ``flatness`` from the ``ac`` bench will cover it (issue 7). Case 5 below withdraws the analysis until the sizing code has swept the input width.
+     - Not built yet. The row ``flatness`` from the ``ac`` bench will cover it, with the LNA benches. Case 5 below withdraws the analysis until the sizing code has swept the input width.
 
 Second review
 -------------
 
 The cases of the second review were found by reading the plan and the specification, and none was simulated. Of the five, only case 4 has been run here, by DRC and LVS of the cascode cell ``dp_pmos_cascode``. For a part that is not built yet, the rule below is the part's requirement until it is built, and the pending row of the part names the case.
 
-.. list-table:: Cases of the second review (issue 11)
+.. list-table:: Cases of the second review
    :header-rows: 1
    :widths: 3 32 10 55
 
@@ -94,3 +94,28 @@ The cases of the second review were found by reading the plan and the specificat
      - The flatness row was given up on a fixed gm/ID of about 10. At 0.6 mA a side, 10 mS needs a gm/ID of 16.7, still below the weak-inversion limit, at about 5000 µm a side and about 34 500 µm² for the LNA, inside the area limit and at the same supply current.
      - not built yet
      - The sizing code sweeps the input width up to the area limit at the 1.2 mA tail, with R lowered to suit, and three attempts are recorded before the row is called out of reach. The claim that the row needs a tail above 2 mA is withdrawn until then. Listed under ``sizing:lna``.
+
+Review of the first landing
+---------------------------
+
+The first landing was run from a clean clone, and a draw of pair parameter sets at random and at the edges of the accepted ranges went through the kit's DRC and LVS. Two faults came out of it.
+
+.. list-table:: Findings of the review of the first landing
+   :header-rows: 1
+   :widths: 3 8 30 27 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 15
+     - serious
+     - ``diff_pair`` bounded the unit W at 38.6 µm by the tie row below the middle of a finger only. A point just above the middle lies (0.7 + W + 2.3)/2 µm from both tie rows, 20.8 µm at W = 38.6 µm, and the kit's deck reported LU.a on PMOS pairs of 38.6 and 37.5 µm at L = 10 µm. The README said wrongly that the deck has no LU.a.
+     - ``mos_array.width_limit`` bounds every finger by both tie gaps, (gap below + W + gap above)/2 ≤ 20 µm, which gives 37.0 µm for the pair. Every MOS primitive draws its rows through ``mos_array`` and takes the same bound. The README now says that the deck checks LU.a.
+     - ``tests/test_diff_pair.py`` builds 37.0 µm and refuses 37.01 µm for ``w`` and ``w_a`` and both device types, and refuses each of the four flagged parameter sets with a message naming LU.a. The widest pairs of each type at L = 10 µm are in the catalog, and the kit's deck passes them on every CI run. A probe outside the catalog, drawn around the parameter check at 37.01 µm and L = 10 µm, failed LU.a for PMOS and passed the deck for NMOS, so the NMOS bound rests on the generator alone.
+   * - 16
+     - moderate
+     - Side A and side B nets had unequal neighbours. The Metal3 bars ran ``da, s, db, ga, gb`` at both ends, so ``db`` lay beside ``ga`` along the whole array. In ``dp_pmos_input`` the coupling from ``da`` to ``gb`` was 3.7 fF and from ``db`` to ``ga`` 9.2 fF.
+     - The bars run ``ga, da, s, db, gb`` (``ga, da, sa, sb, db, gb`` for separate sources) outward from the array at the left end and in the reverse order at the right end, and the tracks of odd rows take the reverse order of even rows. With an even row count every net of side A has the same neighbours as its twin.
+     - Tests in ``tests/test_diff_pair.py`` read the drawn bars and tracks back and check the mirror-symmetric order in both source forms. ``doc/diff_pair_couplings.md`` holds the extracted couplings of every catalog pair, where ``dp_pmos_input`` now gives 3.74 fF against 3.67 fF. The twins agree within 10 % or 0.3 fF in every pair with an even row count and equal widths. The misses are ``dp_pmos_odd_rows`` (drain to body, 4.04 against 2.71 fF), whose middle row has no twin row, and ``dp_pmos_narrow_a``, whose side A is half width on purpose.

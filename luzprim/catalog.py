@@ -13,7 +13,20 @@ DIFF_PAIRS = (
                    sources="separate"),
     # side A at half width, the form of the planted input-W fault, kept clean in DRC and LVS
     DiffPairParams("dp_pmos_narrow_a", "sg13_hv_pmos", w=10.0, l=0.5, units=4, rows=2, dummies=1, w_a=5.0),
+    # the widest unit the latch-up rules allow, at a long L, so the kit's deck checks the bound
+    DiffPairParams("dp_pmos_widest", "sg13_hv_pmos", w=37.0, l=10.0, units=2, rows=2, dummies=1),
+    DiffPairParams("dp_nmos_widest", "sg13_hv_nmos", w=37.0, l=10.0, units=2, rows=2, dummies=1),
+    # three rows, where alternating the track order cannot balance the sides
+    DiffPairParams("dp_pmos_odd_rows", "sg13_hv_pmos", w=6.0, l=0.5, units=6, rows=3, dummies=1),
 )
+
+# Known reasons for twin couplings that differ, printed beside each miss in the coupling table
+COUPLING_MISSES = {
+    "dp_pmos_narrow_a": "Side A is drawn at half the width of side B on purpose, so its drains and "
+                        "gates are smaller than their twins.",
+    "dp_pmos_odd_rows": "With three rows the track order of the middle row has no twin row, so da's "
+                        "track lies next to the tie row below in two rows and db's in one.",
+}
 
 
 def builders():

@@ -1,9 +1,10 @@
-"""Command line: build the primitive cells and their views."""
+"""Command line: build the primitive cells and their views, and compare the couplings of extracted pairs."""
 
 import argparse
 import sys
+from pathlib import Path
 
-from . import catalog
+from . import catalog, couplings
 
 
 def build(arguments):
@@ -20,6 +21,42 @@ def build(arguments):
     return 0
 
 
+def coupling_twins(arguments):
+    pairs = {params.name: params for params in catalog.DIFF_PAIRS}
+    names = arguments.cells or list(pairs)
+    unknown = [name for name in names if name not in pairs]
+    if unknown:
+        print(f"luzprim couplings: no differential pair named {', '.join(unknown)}", file=sys.stderr)
+        return 2
+
+    results = []
+    try:
+        for name in names:
+            netlist = couplings.read_netlist(Path(arguments.netlists) / f"{name}.spice")
+            if netlist.name != name:
+                raise couplings.CouplingError(f"the netlist of {name} holds .subckt {netlist.name}")
+            results.append((name, couplings.compare(netlist, pairs[name].sources)))
+        document = couplings.report(results, arguments.run_text, catalog.COUPLING_MISSES)
+    except couplings.CouplingError as error:
+        print(f"luzprim couplings: {error}", file=sys.stderr)
+        return 1
+
+    # A twin that misses is listed in the document and does not fail the command.
+    if not arguments.output:
+        print(document, end="")
+        return 0
+    output = Path(arguments.output)
+    try:
+        output.parent.mkdir(parents=True, exist_ok=True)
+        output.write_text(document)
+    except OSError as error:
+        print(f"luzprim couplings: cannot write {output} ({error})", file=sys.stderr)
+        return 1
+    print(output)
+    print(couplings.summary(results))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="luzprim")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -28,6 +65,13 @@ def main(argv=None):
     command.add_argument("--gds", default="build/gds")
     command.add_argument("--views", default="build/views")
     command.set_defaults(run=build)
+    command = commands.add_parser("couplings", help="compare the twin couplings of extracted differential pairs")
+    command.add_argument("cells", nargs="*", help="pair names (default: every pair in the catalog)")
+    command.add_argument("--netlists", metavar="DIR", default="build/signoff/primitives/netlists")
+    command.add_argument("--run", dest="run_text", metavar="TEXT", required=True,
+                         help="the run that made the netlists, named in the document")
+    command.add_argument("--output", metavar="FILE", help="Markdown file (default: standard output)")
+    command.set_defaults(run=coupling_twins)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

@@ -3,6 +3,7 @@ import pytest
 
 from luzprim import kit, views
 from luzprim.cell import Cell
+from luzprim.primitives import mos_array
 from luzprim.primitives.diff_pair import DiffPairParams, diff_pair, draw_pair, netlist
 
 BASE = dict(name="dp", device="sg13_hv_pmos", w=4.0, l=0.4, units=2)
@@ -35,8 +36,10 @@ def side_of(instance):
     (dict(w=2.09), "w", "2.1 um"),
     (dict(w=2.79, sources="separate"), "w", "2.8 um"),
     (dict(w=4.005), "w", "0.01 um"),
-    (dict(w=38.61), "w", "38.6 um"),
-    (dict(w_a=38.61), "w_a", "38.6 um"),
+    (dict(w=37.01), "w", "37 um"),
+    (dict(w_a=37.01), "w_a", "37 um"),
+    (dict(device="sg13_hv_nmos", l=0.45, w=37.01), "w", "LU.b"),
+    (dict(w=37.01, sources="separate"), "w", "LU.a"),
     (dict(l=0.405), "l", "0.01 um"),
     (dict(w_a=2.09), "w_a", "2.1 um"),
     (dict(w_a=2.79, sources="separate"), "w_a", "2.8 um"),
@@ -89,12 +92,47 @@ def test_garbled_size_is_refused(changes, parameter):
     dict(w_a=2.1),
     dict(w=3.0, w_a=2.8, sources="separate"),
     dict(w_a=4.01),
-    dict(w=38.6, w_a=38.6),
+    dict(w=37.0, w_a=37.0),
+    dict(w=37.0, l=10.0),
+    dict(device="sg13_hv_nmos", w=37.0, l=10.0),
+    dict(w=37.0, w_a=2.8, sources="separate"),
     dict(sources="shared"),
     dict(sources="separate"),
 ])
 def test_inside_the_limits_builds(changes):
     assert isinstance(diff_pair(params(**changes)), Cell)
+
+
+# pairs that the kit's deck flagged for LU.a when the bound counted only the tie row below
+@pytest.mark.parametrize("changes, parameter", [
+    (dict(w=20.0, l=10.0, units=2, rows=2, dummies=2, w_a=38.6, sources="separate"), "w_a"),
+    (dict(w=38.6, l=10.0, units=48, rows=6, dummies=1, sources="separate"), "w"),
+    (dict(w=38.6, l=10.0, units=4, rows=2), "w"),
+    (dict(w=37.5, l=10.0, units=4, rows=2), "w"),
+])
+def test_latchup_cases_are_refused(changes, parameter):
+    with pytest.raises(ValueError) as error:
+        params(**changes)
+    message = str(error.value)
+    assert message.startswith(f"{parameter}:")
+    assert "latch-up rule LU.a" in message
+    assert "above 37 um" in message
+
+
+def test_widest_unit_lies_within_the_rule_of_both_tie_rows():
+    # the farthest point of a finger lies half of 0.7 + 37.0 + 2.3 um from both tie rows
+    cell = diff_pair(params(w=37.0, l=10.0))
+    layout = cell.layout
+    ties = [shape.box for shape in cell.top.shapes(kit.layer(layout, "Activ")).each()]
+    fingers = db.Region(cell.top.begin_shapes_rec(kit.layer(layout, "Activ")))
+    fingers -= db.Region(ties)
+    assert fingers.count() == 2 * 3     # dummy, pair and dummy islands in each row
+    for finger in fingers.each():
+        box = finger.bbox()
+        gap_above = min(tie.bottom - box.top for tie in ties if tie.bottom >= box.top)
+        gap_below = min(box.bottom - tie.top for tie in ties if tie.top <= box.bottom)
+        assert (gap_below, gap_above) == (700, 2300)
+        assert (gap_below + box.height() + gap_above) / 2 <= kit.RULES["LU.a"]
 
 
 def test_two_units_in_one_row_build():
@@ -233,3 +271,76 @@ def test_netlist_follows_an_explicit_placement():
     pair = params(units=2, rows=2, w_a=5.0)
     drawn = [instance.name[1] for instance in netlist(pair, ["AABB", "BABA"])]
     assert "".join(drawn) == "DAABBDDBABAD"
+
+
+# side symmetry of bars and tracks
+SWAP = str.maketrans("ab", "ba")
+
+
+def swapped(nets):
+    return [net.translate(SWAP) for net in nets]
+
+
+def bars_and_tracks(cell):
+    """Left bars from the array outward, right bars likewise, and each row's tracks bottom to top."""
+    layout, top = cell.layout, cell.top
+    names = {}
+    for shape in top.shapes(kit.layer(layout, "Metal3.text")).each():
+        names[shape.text_pos.x] = shape.text_string
+    middle = top.bbox().center().x
+    bars = [shape.box for shape in top.shapes(kit.layer(layout, "Metal3")).each()
+            if shape.box.width() == mos_array.BAR_WIDTH]
+    tracks = [shape.box for shape in top.shapes(kit.layer(layout, "Metal2")).each()
+              if shape.box.width() > middle]
+    left_to_net = {box.left: names[box.center().x] for box in bars if box.center().x in names}
+    right_to_net = {track.right: left_to_net[track.left] for track in tracks}
+    left = [names[box.center().x] for box in sorted(bars, key=lambda box: -box.left) if box.right < middle]
+    right = [right_to_net[box.right] for box in sorted(bars, key=lambda box: box.left) if box.left > middle]
+    return left, right, tracks, left_to_net
+
+
+@pytest.mark.parametrize("sources", ["shared", "separate"])
+def test_bar_order_is_mirror_symmetric(sources):
+    pair = params(sources=sources, w=4.0, units=4, rows=2)
+    left, right, _tracks, _nets = bars_and_tracks(diff_pair(pair))
+    expected = ["ga", "da", "s", "db", "gb"] if sources == "shared" else ["ga", "da", "sa", "sb", "db", "gb"]
+    assert left == expected
+    assert right == expected[::-1]
+    assert swapped(left[::-1]) == left
+
+
+@pytest.mark.parametrize("sources", ["shared", "separate"])
+@pytest.mark.parametrize("rows", [2, 4])
+def test_even_rows_balance_the_track_order(sources, rows):
+    pair = params(sources=sources, w=4.0, units=2 * rows, rows=rows)
+    _left, _right, tracks, nets = bars_and_tracks(diff_pair(pair))
+    per_row = len(pair.sd_nets) + len(pair.gate_nets)
+    order = [nets[track.left] for track in sorted(tracks, key=lambda track: track.bottom)]
+    assert len(order) == per_row * rows
+    row_orders = [order[number * per_row:(number + 1) * per_row] for number in range(rows)]
+    for row_order in row_orders:
+        sd = row_order[:len(pair.sd_nets)]
+        assert swapped(sd[::-1]) == sd
+    # every row of one order has a twin row of the swapped order
+    assert sorted(map(tuple, row_orders)) == sorted(tuple(swapped(row)) for row in row_orders)
+
+
+def test_odd_rows_cannot_balance_the_track_order():
+    pair = params(w=4.0, units=6, rows=3)
+    _left, _right, tracks, nets = bars_and_tracks(diff_pair(pair))
+    order = [nets[track.left] for track in sorted(tracks, key=lambda track: track.bottom)]
+    lowest = [order[number * 5] for number in range(3)]
+    assert lowest.count("da") != lowest.count("db")
+
+
+# diffusion islands
+@pytest.mark.parametrize("changes, pattern, expected", [
+    (dict(), "ABBA", [("ABBA", ["da", "s", "db", "s", "da"])]),
+    (dict(), "BAAB", [("BAAB", ["db", "s", "da", "s", "db"])]),
+    (dict(sources="separate", w=3.0), "ABBA", [("A", ["sa", "da"]), ("BB", ["sb", "db", "sb"]), ("A", ["sa", "da"])]),
+    (dict(w_a=5.0), "ABBA", [("A", ["s", "da"]), ("BB", ["s", "db", "s"]), ("A", ["s", "da"])]),
+    (dict(), "AABB", [("AABB", ["s", "da", "s", "db", "s"])]),
+])
+def test_islands_share_only_a_common_net(changes, pattern, expected):
+    found = mos_array.islands(pattern, params(**changes).fingers())
+    assert [("".join(keys), stripes) for keys, stripes in found] == expected
