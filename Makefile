@@ -15,10 +15,13 @@ $(VENV)/done: pyproject.toml
 	$(PY) -m pip install --quiet -e .
 	touch $@
 
-# Output folders start empty, so nothing stale reaches views/ or the rebuilt check.
+# Output folders start empty, so nothing stale reaches views/, the decks or the rebuilt check.
+BENCHES := $(wildcard benches/*/*.sch)
+
 build: $(VENV)/done
-	rm -rf build/gds build/views
+	rm -rf build/gds build/views build/benches
 	$(PY) -m luzprim build --gds build/gds --views build/views
+	$(PY) -m luzprim bench $(BENCHES) --views build/views --out build/benches
 
 # refresh the committed views from the ones just built
 views: build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16. So far we have built only the library base and the common-centroid differential pair (``diff_pair``). Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
+This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16. So far we have built the library base, the common-centroid differential pair (``diff_pair``) and the cascoded current mirror (``mirror``). Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
 
 First review
 ------------
@@ -34,7 +34,7 @@ First review
      - serious
      - The kit's PCells draw no body tie, so a MOS primitive alone breaks LU.a (PMOS) or LU.b (NMOS) and its bulk floats in LVS. The centre of a 55 µm input array would be about 27 µm from its ring.
      - Each MOS primitive draws its own tie rows, so that no diffusion is more than 20 µm from a tie, and has its body as a port on metal. Rings are extra guards.
-     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (1000 µm a side), ``dp_nmos_load`` (W/L of 20 at L = 2 µm), ``dp_pmos_cascode``, the widest pairs ``dp_pmos_widest`` and ``dp_nmos_widest`` (37.0 µm units at L = 10 µm) and ``dp_pmos_odd_rows``. The mirror cells are not built yet and come with the mirror.
+     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (1000 µm a side), ``dp_nmos_load`` (W/L of 20 at L = 2 µm), ``dp_pmos_cascode``, the widest pairs ``dp_pmos_widest`` and ``dp_nmos_widest`` (37.0 µm units at L = 10 µm) and ``dp_pmos_odd_rows``. The mirror cells ``mir_pmos_tail`` (the LNA's tail, 1:20), ``mir_nmos_bias`` (the LNA's bias mirror), ``mir_pmos_1to1`` and ``mir_nmos_1to4`` draw their tie rows through the same code and pass DRC and LVS there too.
    * - 5
      - serious
      - The ring check looped over the rings that the generators recorded. A ring that was never drawn left nothing to check, so the check passed, and a gap closed by an abutting tap passed too.

@@ -1,6 +1,7 @@
 """Primitive cells built and signed off on their own."""
 
 from .primitives.diff_pair import DiffPairParams, diff_pair
+from .primitives.mirror import MirrorParams, mirror
 
 DIFF_PAIRS = (
     DiffPairParams("dp_pmos_small", "sg13_hv_pmos", w=4.0, l=0.5, units=2, rows=2, dummies=1),
@@ -20,6 +21,16 @@ DIFF_PAIRS = (
     DiffPairParams("dp_pmos_odd_rows", "sg13_hv_pmos", w=6.0, l=0.5, units=6, rows=3, dummies=1),
 )
 
+MIRRORS = (
+    # the LNA's PMOS tail, 60 uA in and 1.2 mA out
+    MirrorParams("mir_pmos_tail", "sg13_hv_pmos", w=20.0, l=1.0, l_cascode=0.5, ref=1, out=20),
+    # the LNA's NMOS bias mirror, 20 uA from ibias in and 60 uA out
+    MirrorParams("mir_nmos_bias", "sg13_hv_nmos", w=5.0, l=2.0, l_cascode=1.0, ref=2, out=6),
+    # 1:1 in two rows, RO below OR
+    MirrorParams("mir_pmos_1to1", "sg13_hv_pmos", w=10.0, l=1.0, l_cascode=0.5, ref=2, out=2, rows=2),
+    MirrorParams("mir_nmos_1to4", "sg13_hv_nmos", w=5.0, l=1.0, l_cascode=0.5, ref=1, out=4),
+)
+
 # Known reasons for twin couplings that differ, printed beside each miss in the coupling table
 COUPLING_MISSES = {
     "dp_pmos_narrow_a": "Side A is drawn at half the width of side B on purpose, so its drains and "
@@ -34,4 +45,6 @@ def builders():
     table = {}
     for params in DIFF_PAIRS:
         table[params.name] = (lambda p=params: diff_pair(p))
+    for params in MIRRORS:
+        table[params.name] = (lambda p=params: mirror(p))
     return table

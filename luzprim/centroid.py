@@ -98,13 +98,8 @@ def _centroid(gates, dbu):
     return GateCentroid(x, y, count, twice_area / 2 * nm * nm)
 
 
-def gate_centroids(gds_path, cell_name=None, nets=("ga", "gb")):
-    """Area-weighted centroid of the gates on each named net, traced from its label."""
-    layout = _read(gds_path)
-    top = _top(layout, cell_name, gds_path)
-    if isinstance(nets, str) or not nets or len(set(nets)) != len(nets):
-        raise CentroidError(f"nets {nets!r} must be distinct names, at least one")
-
+def _extract(layout, top):
+    """Connectivity of the gate path and the diffusion, with the labels of the top cell."""
     extractor = db.LayoutToNetlist(top.name, layout.dbu)
     regions = {}
     for name in CONDUCTORS + ("Activ",):
@@ -119,20 +114,23 @@ def gate_centroids(gds_path, cell_name=None, nets=("ga", "gb")):
 
     # Source and drain diffusion joins the trace, so a short through a contact on
     # diffusion shows up as two labels on one net.
-    gate_area = regions["GatPoly"] & regions["Activ"]
-    diffusion = regions["Activ"] - regions["GatPoly"]
-    extractor.register(diffusion, "diffusion")
+    regions["gate"] = regions["GatPoly"] & regions["Activ"]
+    regions["diffusion"] = regions["Activ"] - regions["GatPoly"]
+    extractor.register(regions["diffusion"], "diffusion")
 
     # connectivity
     for name in CONDUCTORS:
         extractor.connect(regions[name])
-    extractor.connect(diffusion)
+    extractor.connect(regions["diffusion"])
     for lower, upper in zip(CONDUCTORS, CONDUCTORS[1:]):
         extractor.connect(regions[lower], regions[upper])
-    extractor.connect(diffusion, regions["Cont"])
+    extractor.connect(regions["diffusion"], regions["Cont"])
     extractor.extract_netlist()
+    return extractor, regions, texts
 
-    # nets from labels
+
+def _labelled_nets(gds_path, extractor, regions, texts, top, nets):
+    """The net under the labels of each name, refusing a missing label, an open and a short."""
     found = {}
     for net_name in nets:
         hits = []
@@ -154,15 +152,80 @@ def gate_centroids(gds_path, cell_name=None, nets=("ga", "gb")):
             if net.cluster_id == hits[0].cluster_id:
                 raise CentroidError(f"{gds_path}: {other!r} and {net_name!r} are one net (short)")
         found[net_name] = hits[0]
+    return found
+
+
+def _check_names(nets):
+    if isinstance(nets, str) or not nets or len(set(nets)) != len(nets):
+        raise CentroidError(f"nets {nets!r} must be distinct names, at least one")
+
+
+def gate_centroids(gds_path, cell_name=None, nets=("ga", "gb")):
+    """Area-weighted centroid of the gates on each named net, traced from its label."""
+    layout = _read(gds_path)
+    top = _top(layout, cell_name, gds_path)
+    _check_names(nets)
+    extractor, regions, texts = _extract(layout, top)
+    found = _labelled_nets(gds_path, extractor, regions, texts, top, nets)
 
     # gates of each net
     result = {}
     for net_name, net in found.items():
         poly = extractor.shapes_of_net(net, regions["GatPoly"], True)
-        gates = poly & gate_area
+        gates = poly & regions["gate"]
         if gates.is_empty():
             raise CentroidError(f"{gds_path}: net {net_name!r} reaches no gate (GatPoly over Activ)")
         result[net_name] = _centroid(gates, layout.dbu)
+    return result
+
+
+def chain_centroids(gds_path, cell_name=None, nets=("dr", "do"), hops=2):
+    """Centroids of the gates reached from each named net through source and drain, one per hop.
+
+    The first hop is every gate with its source or drain on the labelled net, and each
+    further hop every gate not yet reached on the far side of the gates before it. From
+    the drain of a cascoded mirror the first hop gives the cascode units and the second
+    the mirror units below them.
+    """
+    layout = _read(gds_path)
+    top = _top(layout, cell_name, gds_path)
+    _check_names(nets)
+    if isinstance(hops, bool) or not isinstance(hops, int) or hops < 1:
+        raise CentroidError(f"hops {hops!r} must be a whole number of at least 1")
+    extractor, regions, texts = _extract(layout, top)
+    found = _labelled_nets(gds_path, extractor, regions, texts, top, nets)
+
+    # the diffusion nets on both sides of every gate
+    sides = []
+    for gate in regions["gate"].each_merged():
+        box = gate.bbox()
+        middle = (box.bottom + box.top) // 2
+        terminals = set()
+        for x in (box.left - 1, box.right + 1):
+            net = extractor.probe_net(regions["diffusion"], db.Point(x, middle))
+            if net is not None:
+                terminals.add(net.cluster_id)
+        sides.append((gate, terminals))
+
+    result = {}
+    for net_name, net in found.items():
+        reached = set()
+        frontier = {net.cluster_id}
+        chain = []
+        for hop in range(hops):
+            gates = db.Region()
+            beyond = set()
+            for index, (gate, terminals) in enumerate(sides):
+                if index in reached or not terminals & frontier:
+                    continue
+                reached.add(index)
+                gates.insert(gate)
+                beyond |= terminals - frontier
+            if gates.is_empty():
+                raise CentroidError(f"{gds_path}: hop {hop + 1} from {net_name!r} reaches no gate")
+            chain.append(_centroid(gates, layout.dbu))
+            frontier = beyond
+        result[net_name] = chain
     return result
 
 

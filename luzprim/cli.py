@@ -1,10 +1,10 @@
-"""Command line: build the primitive cells and their views, and compare the couplings of extracted pairs."""
+"""Command line: build the cells and their views, netlist the benches, compare the couplings of extracted pairs."""
 
 import argparse
 import sys
 from pathlib import Path
 
-from . import catalog, couplings
+from . import catalog, couplings, xschem
 
 
 def build(arguments):
@@ -57,6 +57,22 @@ def coupling_twins(arguments):
     return 0
 
 
+def benches(arguments):
+    """Netlist each testbench into a plain deck for signoff."""
+    out = Path(arguments.out)
+    for schematic in map(Path, arguments.schematics):
+        scratch = out / "xschem" / schematic.stem
+        try:
+            text = xschem.netlist(schematic, arguments.views, scratch)
+        except xschem.NetlistError as error:
+            print(f"luzprim bench: {schematic}: {error}", file=sys.stderr)
+            return 1
+        deck = out / f"{schematic.stem}.spice"
+        deck.write_text(text)
+        print(deck)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="luzprim")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -72,6 +88,11 @@ def main(argv=None):
                          help="the run that made the netlists, named in the document")
     command.add_argument("--output", metavar="FILE", help="Markdown file (default: standard output)")
     command.set_defaults(run=coupling_twins)
+    command = commands.add_parser("bench", help="netlist xschem testbenches into decks")
+    command.add_argument("schematics", nargs="+")
+    command.add_argument("--views", default="views", help="folder of the generated symbols")
+    command.add_argument("--out", default="build/benches")
+    command.set_defaults(run=benches)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

@@ -6,7 +6,7 @@ import klayout.db as db
 import pytest
 
 from luzprim import catalog, kit
-from luzprim.centroid import CentroidError, GateCentroid, balance, gate_centroids
+from luzprim.centroid import CentroidError, GateCentroid, balance, chain_centroids, gate_centroids
 from luzprim.primitives.diff_pair import DiffPairParams, diff_pair, draw_pair
 
 CASES = Path(__file__).parent / "cases"
@@ -180,3 +180,49 @@ def test_open(tmp_path):
     top.shapes(kit.layer(layout, "Metal3.text")).insert(db.Text("ga", db.Trans(db.Point(corner.x + 1250, 250))))
     with pytest.raises(CentroidError, match="separate nets"):
         gate_centroids(write(layout, path))
+
+
+# chains from a drain, on a mirror
+def small_mirror(tmp_path):
+    from luzprim.primitives.mirror import MirrorParams, mirror
+    cell = mirror(MirrorParams("mir_small", "sg13_hv_pmos", w=4.0, l=1.0, l_cascode=0.5, ref=1, out=2))
+    return cell.layout, cell.top, tmp_path / "mir_small.gds"
+
+
+def test_chain_against_hand_calculation(tmp_path):
+    # One reference between two outputs, ORO, with the cascodes in the row above. The
+    # first hop from each drain gives the cascodes, the second the mirror units.
+    layout, top, path = small_mirror(tmp_path)
+    chains = chain_centroids(write(layout, path))
+    for net, count in (("dr", 1), ("do", 2)):
+        cascode, unit = chains[net]
+        assert (cascode.gates, unit.gates) == (count, count)
+        assert cascode.y > unit.y
+        assert cascode.area == pytest.approx(count * 500 * 4000)
+        assert unit.area == pytest.approx(count * 1000 * 4000)
+    assert chains["dr"][1].x == pytest.approx(chains["do"][1].x, abs=1)
+
+
+@pytest.mark.parametrize("hops", [0, -1, True, 1.5, "2"])
+def test_chain_refuses_bad_hops(tmp_path, hops):
+    layout, top, path = small_mirror(tmp_path)
+    with pytest.raises(CentroidError, match="hops"):
+        chain_centroids(write(layout, path), hops=hops)
+
+
+def test_chain_missing_label(tmp_path):
+    layout, top, path = small_mirror(tmp_path)
+    with pytest.raises(CentroidError, match="no label 'dx'"):
+        chain_centroids(write(layout, path), nets=("dr", "dx"))
+
+
+def test_chain_cut_from_the_diffusion(tmp_path):
+    layout, top, path = small_mirror(tmp_path)
+    layout.clear_layer(kit.layer(layout, "Via1"))
+    with pytest.raises(CentroidError, match="hop 1 from 'dr' reaches no gate"):
+        chain_centroids(write(layout, path))
+
+
+def test_chain_missing_file(tmp_path):
+    with pytest.raises(CentroidError, match="no such GDS"):
+        chain_centroids(tmp_path / "absent.gds")

@@ -337,8 +337,10 @@ def test_odd_rows_cannot_balance_the_track_order():
 @pytest.mark.parametrize("changes, pattern, expected", [
     (dict(), "ABBA", [("ABBA", ["da", "s", "db", "s", "da"])]),
     (dict(), "BAAB", [("BAAB", ["db", "s", "da", "s", "db"])]),
-    (dict(sources="separate", w=3.0), "ABBA", [("A", ["sa", "da"]), ("BB", ["sb", "db", "sb"]), ("A", ["sa", "da"])]),
-    (dict(w_a=5.0), "ABBA", [("A", ["s", "da"]), ("BB", ["s", "db", "s"]), ("A", ["s", "da"])]),
+    (dict(sources="separate", w=3.0), "ABBA", [("A", ["sa", "da"]), ("BB", ["sb", "db", "sb"]), ("A", ["da", "sa"])]),
+    (dict(w_a=5.0), "ABBA", [("A", ["s", "da"]), ("BB", ["s", "db", "s"]), ("A", ["da", "s"])]),
+    (dict(sources="separate", w=3.0), "ABBAAB", [("A", ["sa", "da"]), ("BB", ["sb", "db", "sb"]),
+                                                ("AA", ["sa", "da", "sa"]), ("B", ["sb", "db"])]),
     (dict(), "AABB", [("AABB", ["s", "da", "s", "db", "s"])]),
 ])
 def test_islands_share_only_a_common_net(changes, pattern, expected):

@@ -1,13 +1,12 @@
 """Netlisting the generated symbols with xschem and the kit's xschemrc."""
 
-import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from luzprim import catalog, views
+from luzprim.xschem import NetlistError, netlist
 from luzprim.primitives.diff_pair import DiffPairParams, diff_pair
 
 CASES = Path(__file__).parent / "cases"
@@ -16,57 +15,6 @@ CELL = "dp_pmos_small"
 
 # Net on each symbol pin in the testbench
 NETS = {"da": "outa", "db": "outb", "ga": "ina", "gb": "inb", "s": "tail", "b": "vdd"}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def netlist(schematic, library, scratch):
-    """SPICE netlist of a schematic, with the symbols in library ahead of the kit's."""
-    xschem = shutil.which("xschem")
-    if xschem is None:
-        raise NetlistError("xschem is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise NetlistError("PDK_ROOT is not set")
-    rcfile = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "xschem" / "xschemrc"
-    if not rcfile.is_file():
-        raise NetlistError(f"no xschemrc at {rcfile}")
-
-    # Batch xschem can exit 1 without a netlist when HOME has no .xschem, and CI runs
-    # with an empty HOME. The kit's xschemrc sources files from $PDK_ROOT/$PDK, so PDK
-    # is pinned in case the shell names another kit.
-    home = scratch / "home"
-    (home / ".xschem").mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, HOME=str(home), PDK="ihp-sg13g2")
-
-    output = scratch / "netlist"
-    log = scratch / "xschem.log"
-    target = output / f"{schematic.stem}.spice"
-    # undo_type memory keeps many xschem runs started in the same second from failing
-    tcl = f"set undo_type memory; append XSCHEM_LIBRARY_PATH {{:{library}}}"
-    command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-               "-o", str(output), "-N", target.name, "-l", str(log),
-               "--tcl", tcl, str(schematic)]
-    result = subprocess.run(command, cwd=scratch, env=environment, stdin=subprocess.DEVNULL,
-                            capture_output=True, text=True, timeout=60)
-    log_text = log.read_text(errors="replace") if log.exists() else ""
-    report = f"{' '.join(command)}\nexit {result.returncode}\n{result.stdout}{result.stderr}{log_text}"
-
-    # exit 10 can come with a usable netlist, so the netlist and the log decide
-    if result.returncode not in (0, 10):
-        raise NetlistError(f"xschem failed\n{report}")
-    if not target.is_file():
-        raise NetlistError(f"xschem wrote no netlist\n{report}")
-    text = target.read_text()
-    missing = [line.strip() for line in text.splitlines() if "IS MISSING" in line]
-    missing += [line.strip() for line in log_text.splitlines() if "Symbol not found" in line]
-    if missing:
-        raise NetlistError("missing symbols:\n" + "\n".join(missing) + f"\n{report}")
-    if "Tcl_AppInit() error" in log_text:
-        raise NetlistError(f"the xschemrc did not run to its end\n{report}")
-    return text
 
 
 def instance_lines(text, model):
@@ -124,18 +72,21 @@ def test_netlist_leaves_subcircuit_to_spice_view(testbench_netlist):
     assert len(includes) == 1, testbench_netlist
 
 
-@pytest.mark.parametrize("params", catalog.DIFF_PAIRS, ids=lambda params: params.name)
-def test_symbol_pins_in_port_order(params):
+CELLS = catalog.builders()
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_symbol_pins_in_port_order(name):
     # xschem fills @pinlist in the order the pins appear in the symbol
-    cell = diff_pair(params)
+    cell = CELLS[name]()
     ports, _ = views.parse_subcircuit(cell.spice)
     assert views.symbol_pins(cell.symbol) == ports
 
 
-@pytest.mark.parametrize("params", catalog.DIFF_PAIRS, ids=lambda params: params.name)
-def test_symbol_pins_end_at_the_body(params):
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_symbol_pins_end_at_the_body(name):
     # pin stubs are 20 long, so every pin end lies within 20 of the body outline
-    cell = diff_pair(params)
+    cell = CELLS[name]()
     body = next(line for line in cell.symbol.splitlines() if line.startswith("P 4 5 "))
     points = [float(word) for word in body.split()[3:13]]
     xs, ys = points[0::2], points[1::2]
@@ -151,3 +102,21 @@ def test_missing_symbol_fails_netlist(tmp_path):
     library.mkdir()
     with pytest.raises(NetlistError, match=f"{CELL}.*IS MISSING"):
         netlist(schematic, library, tmp_path)
+
+
+# the mirror bench
+BENCHES = Path(__file__).parent.parent / "benches"
+
+
+def test_mirror_bench_wires_the_tail_mirror(tmp_path):
+    tail = CELLS["mir_pmos_tail"]()
+    library = tmp_path / "views"
+    tail.write(views_dir=library)
+    text = netlist(BENCHES / "primitives" / "mirror.sch", library, tmp_path)
+    lines = instance_lines(text, "mir_pmos_tail")
+    # the reference drain feeds the mirror gate, the low-voltage cascode connection
+    assert [line.split() for line in lines] == [["x1", "dr", "out", "dr", "gc", "vdd", "vdd", "mir_pmos_tail"]]
+    assert "Vout out GND {vdd-headroom}" in text
+    assert ".param headroom=1" in text
+    assert "Iref dr GND 60u" in text
+    assert "print ratio_error_pct" in text

@@ -107,9 +107,27 @@ def islands(pattern, fingers):
 
     Each island is (keys, stripes): the fingers' keys and the net of every stripe from
     its left end to its right end. A finger joins its left neighbour where the shared
-    stripe carries one of its own nets and the widths agree. An island starts with the
-    orientation that lets it run further, the source on the left where both run as far.
+    stripe carries one of its own nets and the widths agree. A row that reads the same
+    both ways is split as a mirror image about its centre, so the gaps between islands
+    fall symmetrically and an odd middle finger stands alone.
     """
+    if len(pattern) < 2 or pattern != pattern[::-1]:
+        return _greedy_islands(pattern, fingers)
+    half = len(pattern) // 2
+    left = _greedy_islands(pattern[:half], fingers)
+    right = [(keys[::-1], stripes[::-1]) for keys, stripes in reversed(left)]
+    if len(pattern) % 2:
+        middle = fingers[pattern[half]]
+        return left + [([pattern[half]], [middle.source, middle.drain])] + right
+
+    # both halves end on the same net at the centre, so their middle islands merge
+    keys, stripes = left[-1]
+    merged = (keys + right[0][0], stripes + right[0][1][1:])
+    return left[:-1] + [merged] + right[1:]
+
+
+def _greedy_islands(pattern, fingers):
+    """Islands from left to right, each started in the orientation that lets it run further."""
     def run(start, source_left):
         first = fingers[pattern[start]]
         stripes = [first.source, first.drain] if source_left else [first.drain, first.source]

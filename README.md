@@ -2,7 +2,7 @@
 
 luzprim draws analog structures for the IHP SG13G2 process with `klayout.db` and builds signed-off blocks from them. Each structure is drawn from one parameter set, and the same parameter set writes its layout, its SPICE subcircuit and its xschem symbol, so the layout cannot drift from its schematic. The devices are the kit's 3.3 V thick-oxide MOS (`sg13_hv_nmos`, `sg13_hv_pmos`), placed through the kit's `SG13_dev` PCells.
 
-The first block will be the differential LNA of a photoacoustic receiver. Today the library holds its base and the common-centroid differential pair.
+The first block will be the differential LNA of a photoacoustic receiver. Today the library holds its base, the common-centroid differential pair and the cascoded current mirror.
 
 ## Setup and tests
 
@@ -33,7 +33,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Path | Contents |
 |---|---|
-| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares), `catalog.py`, `cli.py`, `centroid.py`, which measures the gate centroids of a built pair, and `couplings.py`, which reads the extracted couplings of the pairs |
+| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the gate centroids of a built pair, and `couplings.py`, which reads the extracted couplings of the pairs |
+| `benches/` | xschem testbenches with their ngspice control blocks, netlisted by `make` into `build/benches/` |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `doc/` | design documents |
@@ -55,3 +56,27 @@ The source and drain tracks over the fingers run `da, s, db` (or `da, sa, sb, db
 | `b` | body: the NWell of a PMOS pair, the substrate of an NMOS pair |
 
 The netlist writes one device per drawn unit with `ng = 1`, because the kit's mismatch model draws its length term once per instance. The dummies have every terminal on the body.
+
+## Current mirror
+
+`mirror` draws a cascoded mirror of ratio M:N as `ref` reference units and `out` output units of one width. The mirror units sit in one row, interdigitated so that the row reads the same both ways, and the cascode units sit in the row above in the same order. The odd count takes the middle of the row, so a ratio whose two counts are both odd cannot be drawn in one row. With `rows = 2` the second row is the mirror image of the first, which takes any ratio. A row that reads the same both ways is also split into diffusion islands as its own mirror image, so the gaps fall symmetrically about the centre. The rows, ties and bars come from the same code as the differential pair, with one gate track a row, so the widest unit is 37.7 µm.
+
+| Port | Description |
+|---|---|
+| `dr` | drain of the reference cascode, where the reference current enters |
+| `do` | drain of the output cascode |
+| `g` | gate of the mirror units |
+| `gc` | gate of the cascode units |
+| `s` | source of the mirror units |
+| `b` | body |
+
+The node between a mirror unit and its cascode is `xr` on the reference side and `xo` on the output side, and both are inner nets. The block ties `g` to `dr`, the low-voltage cascode connection that the bench uses, and biases `gc` from its own bias stack.
+
+| Cell | Device | W, L, cascode L (µm) | Ratio | Use |
+|---|---|---|---|---|
+| `mir_pmos_tail` | PMOS | 20, 1, 0.5 | 1:20 | the LNA's tail, 60 µA in and 1.2 mA out |
+| `mir_nmos_bias` | NMOS | 5, 2, 1 | 2:6 | the LNA's bias mirror, 20 µA from `ibias` in and 60 µA out |
+| `mir_pmos_1to1` | PMOS | 10, 1, 0.5 | 2:2 in two rows | a 1:1 mirror |
+| `mir_nmos_1to4` | NMOS | 5, 1, 0.5 | 1:4 | a 1:4 mirror |
+
+The `mirror` bench (`benches/primitives/mirror.sch`) drives `mir_pmos_tail` with an ideal 60 µA into `dr`, ties `g` to `dr`, sets `gc` with a PMOS diode of a quarter of the unit width carrying the same 60 µA, and holds `do` at vdd − 1 V, the tail node of the LNA. It prints `ratio_error_pct`, the output current over 20 times the reference, minus one. In the `signoff run signoff/primitives.toml` of 2026-12-20 on the extracted cell, the error was −0.010 % at typical, and −0.019 % at the worst corner (`slow`). With 0.68 V across the mirror, which is what the LNA leaves its tail at 3.0 V with slow MOS at −20 C, the project's own stretch row gave −0.28 % at its worst corner (`slow`) in the same run.
