@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build views test signoff couplings clean
+.PHONY: all build views test check-rings signoff couplings clean
 
 all: build
 
@@ -29,6 +29,10 @@ views: build
 
 test: build
 	$(PY) -m pytest -q
+
+# every required guard ring closed around its cell and tied to its net
+check-rings: build
+	$(PY) -m luzprim rings rings/primitives.toml --gds build/gds
 
 # A run that ends in FAIL or ERROR, or prints no verdict, stops make.
 signoff: build

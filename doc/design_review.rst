@@ -34,12 +34,12 @@ First review
      - serious
      - The kit's PCells draw no body tie, so a MOS primitive alone breaks LU.a (PMOS) or LU.b (NMOS) and its bulk floats in LVS. The centre of a 55 µm input array would be about 27 µm from its ring.
      - Each MOS primitive draws its own tie rows, so that no diffusion is more than 20 µm from a tie, and has its body as a port on metal. Rings are extra guards.
-     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (1000 µm a side), ``dp_nmos_load`` (W/L of 20 at L = 2 µm), ``dp_pmos_cascode``, the widest pairs ``dp_pmos_widest`` and ``dp_nmos_widest`` (37.0 µm units at L = 10 µm) and ``dp_pmos_odd_rows``. The mirror cells ``mir_pmos_tail`` (the LNA's tail, 1:20), ``mir_nmos_bias`` (the LNA's bias mirror), ``mir_pmos_1to1`` and ``mir_nmos_1to4`` draw their tie rows through the same code and pass DRC and LVS there too.
+     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (3000 µm a side, the LNA input size), ``dp_nmos_load`` (W/L of 20 at L = 2 µm), ``dp_pmos_cascode``, the widest pairs ``dp_pmos_widest`` and ``dp_nmos_widest`` (37.0 µm units at L = 10 µm) and ``dp_pmos_odd_rows``. The mirror cells ``mir_pmos_tail`` (the LNA's tail, 1:20), ``mir_nmos_bias`` (the LNA's bias mirror), ``mir_pmos_1to1`` and ``mir_nmos_1to4`` draw their tie rows through the same code and pass DRC and LVS there too.
    * - 5
      - serious
      - The ring check looped over the rings that the generators recorded. A ring that was never drawn left nothing to check, so the check passed, and a gap closed by an abutting tap passed too.
      - The required rings are listed in the block's committed parameter set, apart from the generator. The check fails on a required ring not found, an empty list, or a missing list or GDS, and selects ring shapes by Activ with the ring's own implant.
-     - Not built yet. The ring check tests will cover it (absent ring, gap closed by a foreign tap, empty list and missing input, each failing), with the guard rings and the ring check.
+     - Built for the primitive ring cells. ``luzprim/rings.py`` reads the required rings from ``rings/primitives.toml``, which is kept apart from the generator, and ``tests/test_rings.py`` covers an absent ring, a one-grid gap, a gap closed only by a tap of the other implant, a ring that closes but is not tied, two rings of unequal size in both orders, an empty list and a missing or garbled list or GDS, each failing as it should. The planted gap in the input pair's ring is a ``[[fault]]`` of ``signoff/primitives.toml``. The LNA's own list comes with the LNA layout.
    * - 6
      - serious
      - The kit draws its 3 nm length mismatch once per device instance. One instance per side with many fingers gave σ(Vos) of 1.7 to 1.9 mV over 40 seeds, against 0.3 mV for the same pair split per finger as extraction writes it, so schematic and layout disagreed about 5.5 times.
@@ -76,8 +76,8 @@ The cases of the second review were found by reading the plan and the specificat
      - Rule kept for it
    * - 1
      - CI never runs the ring check on the built LNA. A gap in the input pair's ring passes DRC, LVS and every row, because the pair has its own ties, and the planted gap then fails on a ring that was already broken.
-     - not built yet
-     - ``.ci/run`` runs ``make check-rings`` on the freshly built, unpatched LNA and fails on it. The planted gap counts as caught only after that clean pass. Listed on the pending list under ``check:guard_rings``.
+     - in part
+     - ``.ci/run`` runs ``make check-rings`` on the freshly built primitive ring cells and fails on it, before signoff's faults check plants the gap. The LNA is not laid out yet, so the run on the unpatched LNA is still listed on the pending list under ``check:guard_rings``.
    * - 2
      - The crossing study ran only the ``dc`` bench, which reads supply current, so gain, bandwidth, noise and CM phase margin are read only at the seven corners. Fast MOS with slow passives at 85 C could lose 1.8 % of bandwidth and fall below 15 MHz unseen.
      - not built yet
@@ -118,4 +118,4 @@ The first landing was run from a clean clone, and a draw of pair parameter sets 
      - moderate
      - Side A and side B nets had unequal neighbours. The Metal3 bars ran ``da, s, db, ga, gb`` at both ends, so ``db`` lay beside ``ga`` along the whole array. In ``dp_pmos_input`` the coupling from ``da`` to ``gb`` was 3.7 fF and from ``db`` to ``ga`` 9.2 fF.
      - The bars run ``ga, da, s, db, gb`` (``ga, da, sa, sb, db, gb`` for separate sources) outward from the array at the left end and in the reverse order at the right end, and the tracks of odd rows take the reverse order of even rows. With an even row count every net of side A has the same neighbours as its twin.
-     - Tests in ``tests/test_diff_pair.py`` read the drawn bars and tracks back and check the mirror-symmetric order in both source forms. ``doc/diff_pair_couplings.md`` holds the extracted couplings of every catalog pair, where ``dp_pmos_input`` now gives 3.74 fF against 3.67 fF. The twins agree within 10 % or 0.3 fF in every pair with an even row count and equal widths. The misses are ``dp_pmos_odd_rows`` (drain to body, 4.04 against 2.71 fF), whose middle row has no twin row, and ``dp_pmos_narrow_a``, whose side A is half width on purpose.
+     - Tests in ``tests/test_diff_pair.py`` read the drawn bars and tracks back and check the mirror-symmetric order in both source forms. ``doc/diff_pair_couplings.md`` holds the extracted couplings of every catalog pair, where ``dp_pmos_input`` (widened since to 3000 µm a side) now gives 3.15 fF against 3.06 fF. The twins agree within 10 % or 0.3 fF in every pair with an even row count and equal widths. The misses are ``dp_pmos_odd_rows`` (drain to body, 4.04 against 2.71 fF), whose middle row has no twin row, and ``dp_pmos_narrow_a``, whose side A is half width on purpose.

@@ -1,12 +1,13 @@
 """Primitive cells built and signed off on their own."""
 
 from .primitives.diff_pair import DiffPairParams, diff_pair
+from .primitives.guard_ring import GuardRingParams, guard_ring
 from .primitives.mirror import MirrorParams, mirror
 
 DIFF_PAIRS = (
     DiffPairParams("dp_pmos_small", "sg13_hv_pmos", w=4.0, l=0.5, units=2, rows=2, dummies=1),
-    # the LNA input pair size, 1000 um a side
-    DiffPairParams("dp_pmos_input", "sg13_hv_pmos", w=10.0, l=0.5, units=100, rows=4, dummies=2),
+    # the LNA input pair size, 3000 um a side in units as wide as the tie rows allow
+    DiffPairParams("dp_pmos_input", "sg13_hv_pmos", w=30.0, l=0.5, units=100, rows=4, dummies=2),
     # the LNA load size, W/L = 20 at L = 2 um
     DiffPairParams("dp_nmos_load", "sg13_hv_nmos", w=10.0, l=2.0, units=4, rows=2, dummies=1),
     # a cascode pair: common gate drive, separate sources
@@ -31,6 +32,13 @@ MIRRORS = (
     MirrorParams("mir_nmos_1to4", "sg13_hv_nmos", w=5.0, l=1.0, l_cascode=0.5, ref=1, out=4),
 )
 
+# rings around catalog cells: the cell, then the ring
+RINGS = (
+    ("dp_pmos_input", GuardRingParams("gr_dp_pmos_input", "nwell", "b")),
+    ("dp_nmos_load", GuardRingParams("gr_dp_nmos_load", "psub", "b")),
+    ("mir_pmos_tail", GuardRingParams("gr_mir_pmos_tail", "psub", "sub")),
+)
+
 # Known reasons for twin couplings that differ, printed beside each miss in the coupling table
 COUPLING_MISSES = {
     "dp_pmos_narrow_a": "Side A is drawn at half the width of side B on purpose, so its drains and "
@@ -47,4 +55,6 @@ def builders():
         table[params.name] = (lambda p=params: diff_pair(p))
     for params in MIRRORS:
         table[params.name] = (lambda p=params: mirror(p))
+    for inner, params in RINGS:
+        table[params.name] = (lambda inner=inner, p=params: guard_ring(table[inner](), p))
     return table

@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import catalog, couplings, xschem
+from . import catalog, couplings, rings, xschem
 
 
 def build(arguments):
@@ -73,6 +73,26 @@ def benches(arguments):
     return 0
 
 
+def ring_check(arguments):
+    try:
+        entries = rings.read_list(arguments.list)
+    except rings.RingError as error:
+        print(f"luzprim rings: {error}", file=sys.stderr)
+        return 1
+
+    failed = 0
+    for ring in entries:
+        try:
+            verdict = rings.judge(ring, arguments.gds)
+        except rings.RingError as error:
+            print(f"luzprim rings: {error}", file=sys.stderr)
+            failed += 1
+            continue
+        print(verdict.text)
+        failed += not verdict.passed
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="luzprim")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -93,6 +113,10 @@ def main(argv=None):
     command.add_argument("--views", default="views", help="folder of the generated symbols")
     command.add_argument("--out", default="build/benches")
     command.set_defaults(run=benches)
+    command = commands.add_parser("rings", help="check that each listed guard ring is closed and tied")
+    command.add_argument("list", help="TOML file of [[ring]] entries")
+    command.add_argument("--gds", metavar="DIR", default="build/gds", help="folder of the GDS files, one per ring cell")
+    command.set_defaults(run=ring_check)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

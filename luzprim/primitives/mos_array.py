@@ -255,10 +255,10 @@ def draw_array(name, model, fingers, rows, dummies, bars, ports):
     bottom, top_y = tie_rows[0], tie_rows[-1] + TIE_HEIGHT
     columns = ((tie_left, tie_left + TIE_HEIGHT), (tie_right - TIE_HEIGHT, tie_right))
     for column_x0, column_x1 in columns:
-        _tie(top, spec.well, column_x0, bottom, column_x1, top_y)
+        tie(top, spec.well, column_x0, bottom, column_x1, top_y)
     for tie_y in tie_rows:
         # contacts stop short of the columns' own contacts
-        _tie(top, spec.well, tie_left, tie_y, tie_right, tie_y + TIE_HEIGHT,
+        tie(top, spec.well, tie_left, tie_y, tie_right, tie_y + TIE_HEIGHT,
              contacts_x=(columns[0][1] + kit.RULES["Cnt.b"], columns[1][0] - kit.RULES["Cnt.b"]))
 
     # wells around the whole array
@@ -296,7 +296,7 @@ def draw_array(name, model, fingers, rows, dummies, bars, ports):
     return layout, top, sorted(found, key=lambda port: ports.index(port.name))
 
 
-def _tie(cell, well, x0, y0, x1, y1, contacts_x=None):
+def tie(cell, well, x0, y0, x1, y1, contacts_x=None):
     """A body tie strip: n+ in the NWell of a PMOS array, p+ beside an NMOS array."""
     draw.box(cell, "Activ", x0, y0, x1, y1)
     draw.box(cell, "Metal1", x0 + 50, y0 + 50, x1 - 50, y1 - 50)

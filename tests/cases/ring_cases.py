@@ -1,0 +1,327 @@
+"""Guard-ring layouts for the ring check, drawn from plain boxes."""
+
+import klayout.db as db
+
+from luzprim import kit
+
+# nm
+RING = 500
+SPACE = 1000
+CONT = 160
+CONT_PITCH = 340
+VIA = 190
+PAD = 500
+NWELL_ENCLOSURE = 240
+PSD_ENCLOSURE = 180
+TAP = 400
+
+PROTECTS = {"nwell": "dp_pmos_input", "psub": "dp_nmos_input"}
+NETS = {"nwell": "b", "psub": "vss"}
+
+
+def entry(cell, protects, kind, net):
+    return {"cell": cell, "protects": protects, "kind": kind, "net": net}
+
+
+def write_list(path, entries):
+    lines = []
+    for item in entries:
+        lines.append("[[ring]]")
+        lines.extend(f'{key} = "{value}"' for key, value in item.items())
+        lines.append("")
+    path.write_text("\n".join(lines))
+    return path
+
+
+# drawing
+
+def _draw(layout, cell, name, shape):
+    cell.shapes(layout.layer(*kit.LAYERS[name])).insert(shape)
+
+
+def _frame(inner, width):
+    return db.Region(inner.enlarged(width, width)) - db.Region(inner)
+
+
+def _bars(inner, width):
+    """Four bars around inner that meet only at their corners."""
+    outer = inner.enlarged(width, width)
+    return [db.Box(inner.left, outer.bottom, inner.right, inner.bottom),
+            db.Box(inner.right, inner.bottom, outer.right, inner.top),
+            db.Box(inner.left, inner.top, inner.right, outer.top),
+            db.Box(outer.left, inner.bottom, inner.left, inner.top)]
+
+
+def protected_cell(layout, name, kind, width=4000, height=3000, inset=300, own_well=True):
+    """A cell with its own closed tie frame of the ring's kind around a device of the other.
+
+    Without its own well the cell leaves the NWell or the tie's pSD to the top cell,
+    and its tie frame can then reach its outline.
+    """
+    cell = layout.create_cell(name)
+    outline = db.Box(0, 0, width, height)
+    tie = outline.enlarged(-inset, -inset)
+    device = outline.enlarged(-1000, -1000)
+    _draw(layout, cell, "Activ", _frame(tie.enlarged(-300, -300), 300))
+    _draw(layout, cell, "Activ", device)
+    if kind == "nwell":
+        if own_well:
+            _draw(layout, cell, "NWell", outline)
+        _draw(layout, cell, "pSD", device.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE))
+    elif own_well:
+        edge = 300 + PSD_ENCLOSURE
+        _draw(layout, cell, "pSD", db.Region(outline) - db.Region(tie.enlarged(-edge, -edge)))
+    return cell
+
+
+def ring(layout, top, kind, inner, net, *, gap=0, tap=False, bare=False, welled=False, kiss=False,
+         contacts=True, label="Metal1", via2=True):
+    """A 0.5 um Activ ring outside inner, with a contact row, a Metal1 strap and a label on the bottom side.
+
+    The gap, the tap, the bare stretch without the kind's well or implant and the
+    stretch of substrate ring under an NWell all sit in the middle of the top side.
+    """
+    outer = inner.enlarged(RING, RING)
+    middle = inner.center().x
+    opening = db.Box(middle, inner.top, middle + max(gap, TAP if bare or welled else 0), outer.top)
+
+    # diffusion
+    if kiss:
+        activ = db.Region()
+        for bar in _bars(inner, RING):
+            activ.insert(bar)
+    else:
+        activ = _frame(inner, RING)
+    if gap:
+        activ -= db.Region(opening)
+    _draw(layout, top, "Activ", activ)
+    if tap:
+        _draw(layout, top, "Activ", opening)
+
+    # implant and well
+    column = db.Region(db.Box(opening.left, opening.bottom - PSD_ENCLOSURE - 1,
+                              opening.right, opening.top + PSD_ENCLOSURE + 1))
+    if kind == "nwell":
+        well = db.Region(outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE))
+        if bare:
+            well -= column
+        _draw(layout, top, "NWell", well)
+        if tap:
+            _draw(layout, top, "pSD", opening)
+    else:
+        implant = (db.Region(outer.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE))
+                   - db.Region(inner.enlarged(-PSD_ENCLOSURE, -PSD_ENCLOSURE)))
+        if tap or bare:
+            implant -= column
+        _draw(layout, top, "pSD", implant)
+        if welled:
+            _draw(layout, top, "NWell", opening.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE))
+
+    # contact row and strap
+    strap = db.Box(outer.left, outer.bottom, outer.right, inner.bottom)
+    row = strap.center().y
+    if contacts:
+        x = inner.left
+        while x + CONT <= inner.right:
+            _draw(layout, top, "Cont", db.Box(x, row - CONT // 2, x + CONT, row + CONT // 2))
+            x += CONT_PITCH
+    _draw(layout, top, "Metal1", strap)
+
+    # label, lifted to Metal2 or Metal3 through a via stack at the strap's middle
+    centre = strap.center()
+    via = db.Box(centre.x - VIA // 2, centre.y - VIA // 2, centre.x + VIA // 2, centre.y + VIA // 2)
+    pad = db.Box(centre.x - PAD // 2, centre.y - PAD // 2, centre.x + PAD // 2, centre.y + PAD // 2)
+    if label in ("Metal2", "Metal3"):
+        _draw(layout, top, "Via1", via)
+        _draw(layout, top, "Metal2", pad)
+    if label == "Metal3" and via2:
+        _draw(layout, top, "Via2", via)
+    if label == "Metal3":
+        _draw(layout, top, "Metal3", pad)
+    if label:
+        _draw(layout, top, f"{label}.text", db.Text(net, db.Trans(centre.x, centre.y)))
+    return outer
+
+
+def _setup(name, kind, width=4000, height=3000, **cell_options):
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    top = layout.create_cell(name)
+    cell = protected_cell(layout, PROTECTS[kind], kind, width, height, **cell_options)
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    return layout, top, db.Box(0, 0, width, height)
+
+
+def _write(layout, folder, top):
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    path = folder / f"{top.name}.gds"
+    layout.write(str(path), options)
+    return path
+
+
+def _single(folder, name, kind, **options):
+    layout, top, box = _setup(name, kind)
+    ring(layout, top, kind, box.enlarged(SPACE, SPACE), NETS[kind], **options)
+    _write(layout, folder, top)
+    return [entry(name, PROTECTS[kind], kind, NETS[kind])]
+
+
+# cases, each drawn into folder as {cell}.gds and returning its list entries
+
+def closed(folder, kind):
+    return _single(folder, f"gr_closed_{kind}", kind)
+
+
+def lifted(folder, kind, metal, via2=True):
+    return _single(folder, f"gr_lifted_{kind}", kind, label=metal, via2=via2)
+
+
+def gap(folder, kind, width=5):
+    return _single(folder, f"gr_gap_{kind}", kind, gap=width)
+
+
+def tapped_gap(folder, kind):
+    return _single(folder, f"gr_tapped_{kind}", kind, gap=TAP, tap=True)
+
+
+def bare_side(folder, kind):
+    return _single(folder, f"gr_bare_{kind}", kind, bare=True)
+
+
+def under_well(folder):
+    return _single(folder, "gr_welled_psub", "psub", welled=True)
+
+
+def kissing_corners(folder, kind):
+    return _single(folder, f"gr_kiss_{kind}", kind, kiss=True)
+
+
+def no_contacts(folder, kind):
+    return _single(folder, f"gr_nocont_{kind}", kind, contacts=False)
+
+
+def no_label(folder, kind):
+    return _single(folder, f"gr_nolabel_{kind}", kind, label=None)
+
+
+def stray_label(folder, kind):
+    """The only label of the net sits where no metal is."""
+    entries = _single(folder, f"gr_stray_{kind}", kind, label=None)
+    layout = db.Layout()
+    path = folder / f"gr_stray_{kind}.gds"
+    layout.read(str(path))
+    top = layout.cell(f"gr_stray_{kind}")
+    _draw(layout, top, "Metal1.text", db.Text(NETS[kind], db.Trans(-20000, -20000)))
+    _write(layout, folder, top)
+    return entries
+
+
+def absent(folder, kind):
+    layout, top, box = _setup(f"gr_absent_{kind}", kind)
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def loop_inside(folder, kind):
+    """No ring, only a closed loop of the kind drawn in the top cell inside the instance's box."""
+    layout, top, box = _setup(f"gr_inside_{kind}", kind)
+    loop = _frame(box.enlarged(-150, -150), 100)
+    _draw(layout, top, "Activ", loop)
+    if kind == "psub":
+        _draw(layout, top, "pSD", loop)
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def bar_at(folder, kind, distance):
+    """No ring, only a bar of the kind below the instance at distance nm from its box."""
+    layout, top, box = _setup(f"gr_bar_{kind}", kind)
+    bar = db.Box(box.left, box.bottom - distance - RING, box.right, box.bottom - distance)
+    _draw(layout, top, "Activ", bar)
+    if kind == "nwell":
+        _draw(layout, top, "NWell", bar.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE))
+    else:
+        _draw(layout, top, "pSD", bar.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE))
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def two_holes(folder, kind):
+    """A closed ring with a bar across its inside above the instance."""
+    layout, top, box = _setup(f"gr_holes_{kind}", kind)
+    inner = box.enlarged(SPACE, SPACE)
+    ring(layout, top, kind, inner, NETS[kind])
+    bar = db.Box(inner.left, box.top + 250, inner.right, box.top + 750)
+    _draw(layout, top, "Activ", bar)
+    if kind == "psub":
+        _draw(layout, top, "pSD", bar.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE))
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def crossing(folder, kind):
+    """A closed ring shifted right, so its left side runs across the instance."""
+    layout, top, box = _setup(f"gr_crossing_{kind}", kind)
+    inner = db.Box(box.left + 1000, box.bottom - SPACE, box.right + SPACE, box.top + SPACE)
+    ring(layout, top, kind, inner, NETS[kind])
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def pair(folder, broken):
+    """Two n-well rings of unequal size side by side, the one named by broken with a one-grid gap."""
+    layout = db.Layout()
+    layout.dbu = kit.DBU
+    top = layout.create_cell("gr_pair")
+    sizes = {"small": (3000, 2000, 0, "b"), "large": (8000, 6000, 12000, "vdd")}
+    entries = []
+    for size, (width, height, x, net) in sizes.items():
+        cell = protected_cell(layout, f"dp_pmos_{size}", "nwell", width, height)
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0)))
+        box = db.Box(x, 0, x + width, height)
+        ring(layout, top, "nwell", box.enlarged(SPACE, SPACE), net, gap=5 if size == broken else 0)
+        entries.append(entry(top.name, cell.name, "nwell", net))
+    _write(layout, folder, top)
+    return entries
+
+
+def nested(folder, broken):
+    """An n-well ring inside a substrate ring around one PMOS instance, the one named by broken with a gap."""
+    layout, top, box = _setup("gr_nested", "nwell")
+    inner = box.enlarged(SPACE, SPACE)
+    outer = ring(layout, top, "nwell", inner, "b", gap=5 if broken == "inner" else 0)
+    well = outer.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE)
+    ring(layout, top, "psub", well.enlarged(1500, 1500), "vss", gap=5 if broken == "outer" else 0)
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS["nwell"], "nwell", "b"),
+            entry(top.name, PROTECTS["nwell"], "psub", "vss")]
+
+
+def abutting(folder, kind, gap=0):
+    """A ring drawn against the instance's box, which its own tie frame reaches."""
+    name = f"gr_abutting_{kind}"
+    layout, top, box = _setup(name, kind, inset=0, own_well=False)
+    ring(layout, top, kind, box, NETS[kind], gap=gap)
+    _write(layout, folder, top)
+    return [entry(name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def double(folder, kind, tied):
+    """Two closed rings of the kind around the instance, only the one named by tied with contacts."""
+    name = f"gr_double_{kind}"
+    layout, top, box = _setup(name, kind)
+    inner = box.enlarged(SPACE, SPACE)
+    ring(layout, top, kind, inner, NETS[kind], contacts=tied == "inner")
+    ring(layout, top, kind, inner.enlarged(RING + SPACE, RING + SPACE), NETS[kind], contacts=tied == "outer")
+    _write(layout, folder, top)
+    return [entry(name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def placed_twice(folder, kind):
+    layout, top, box = _setup(f"gr_twice_{kind}", kind)
+    ring(layout, top, kind, box.enlarged(SPACE, SPACE), NETS[kind])
+    cell = layout.cell(PROTECTS[kind])
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, 40000)))
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]

@@ -1,0 +1,4 @@
+[[ring]]
+cell = "gr_dp_pmos_input"
+protects = "dp_pmos_input"
+kind = "nwell"

@@ -1,0 +1,10 @@
+[[ring]]
+cell = "gr_dp_pmos_input"
+protects = "dp_pmos_input"
+kind = "nwell"
+net = "b"
+
+[[ring]]
+cell = "gr_dp_nmos_input"
+protects = "dp_nmos_input"
+kind = "psub"

@@ -1,0 +1,5 @@
+[[rings]]
+cell = "gr_dp_pmos_input"
+protects = "dp_pmos_input"
+kind = "nwell"
+net = "b"

@@ -1,0 +1,5 @@
+[[ring]]
+cell = "gr_dp_pmos_input"
+protects = "dp_pmos_input"
+kind = "nwell"
+net = 3

@@ -1,0 +1,374 @@
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from luzprim import cli, rings
+from luzprim.rings import Ring, RingError
+
+CASES = Path(__file__).parent / "cases"
+LISTS = CASES / "rings"
+
+sys.path.insert(0, str(CASES))
+import ring_cases  # noqa: E402
+
+KINDS = ["nwell", "psub"]
+
+
+def judged(tmp_path, entries):
+    return [rings.judge(Ring(**item), tmp_path) for item in entries]
+
+
+def only(tmp_path, entries):
+    [verdict] = judged(tmp_path, entries)
+    return verdict
+
+
+# closed and tied
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_closed_tied_ring_passes(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.closed(tmp_path, kind))
+    assert verdict.passed, verdict.text
+    net = ring_cases.NETS[kind]
+    assert verdict.text == (f"ring gr_closed_{kind} ({kind} around {ring_cases.PROTECTS[kind]}, net {net}): "
+                            f"closed, one hole holds the instance, tied to {net}")
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_ring_against_the_instance_passes(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.abutting(tmp_path, kind))
+    assert verdict.passed, verdict.text
+
+
+@pytest.mark.parametrize("tied", ["inner", "outer"])
+@pytest.mark.parametrize("kind", KINDS)
+def test_either_of_two_closed_rings_may_carry_the_tie(tmp_path, kind, tied):
+    verdict = only(tmp_path, ring_cases.double(tmp_path, kind, tied))
+    assert verdict.passed, verdict.text
+
+
+@pytest.mark.parametrize("metal", ["Metal2", "Metal3"])
+def test_label_up_the_via_stack_ties(tmp_path, metal):
+    verdict = only(tmp_path, ring_cases.lifted(tmp_path, "nwell", metal))
+    assert verdict.passed, verdict.text
+
+
+def test_metal3_label_without_via2_is_not_tied(tmp_path):
+    verdict = only(tmp_path, ring_cases.lifted(tmp_path, "nwell", "Metal3", via2=False))
+    assert not verdict.passed
+    assert " is not tied: its closed loop of " in verdict.text
+
+
+# open
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_one_grid_gap_is_open(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.gap(tmp_path, kind, width=5))
+    assert not verdict.passed
+    assert " is open: no closed loop of " in verdict.text
+
+
+def test_open_message_wording(tmp_path):
+    verdict = only(tmp_path, ring_cases.gap(tmp_path, "nwell"))
+    assert verdict.text == ("ring gr_gap_nwell (nwell around dp_pmos_input, net b) is open: "
+                            "no closed loop of n+ Activ in NWell encloses the instance")
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_gap_filled_by_other_implant_is_open(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.tapped_gap(tmp_path, kind))
+    assert not verdict.passed
+    assert " is open: " in verdict.text
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_side_without_well_or_implant_is_open(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.bare_side(tmp_path, kind))
+    assert not verdict.passed
+    assert " is open: " in verdict.text
+
+
+def test_substrate_ring_under_nwell_is_open(tmp_path):
+    verdict = only(tmp_path, ring_cases.under_well(tmp_path))
+    assert not verdict.passed
+    assert " is open: " in verdict.text
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_gap_against_the_instance_is_open(tmp_path, kind):
+    # The instance's own tie frame touches this ring, and must neither close it nor hide the gap.
+    verdict = only(tmp_path, ring_cases.abutting(tmp_path, kind, gap=5))
+    assert not verdict.passed
+    assert " is open: " in verdict.text
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_corners_that_only_touch_are_open(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.kissing_corners(tmp_path, kind))
+    assert not verdict.passed
+    assert " is open: " in verdict.text
+
+
+# not tied
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_ring_without_contacts_is_not_tied(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.no_contacts(tmp_path, kind))
+    assert not verdict.passed
+    assert " is not tied: its closed loop of " in verdict.text
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_ring_without_label_is_not_tied(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.no_label(tmp_path, kind))
+    assert not verdict.passed
+    assert f" is not tied: gr_nolabel_{kind} holds no label {ring_cases.NETS[kind]} " in verdict.text
+
+
+def test_label_of_another_net_does_not_tie(tmp_path):
+    [item] = ring_cases.closed(tmp_path, "nwell")
+    verdict = only(tmp_path, [dict(item, net="vdd")])
+    assert not verdict.passed
+    assert " is not tied: gr_closed_nwell holds no label vdd " in verdict.text
+
+
+def test_label_off_metal_is_not_tied(tmp_path):
+    verdict = only(tmp_path, ring_cases.stray_label(tmp_path, "nwell"))
+    assert not verdict.passed
+    assert " is not tied: no label b sits on a shape of its metal" in verdict.text
+
+
+# not found, and the near margin
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_absent_ring_is_not_found(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.absent(tmp_path, kind))
+    assert not verdict.passed
+    assert " is not found: " in verdict.text
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_loop_inside_the_instance_box_is_not_a_ring(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.loop_inside(tmp_path, kind))
+    assert not verdict.passed
+    assert " is not found: " in verdict.text
+
+
+@pytest.mark.parametrize("distance, words", [(10000, " is open: "), (10005, " is not found: ")])
+@pytest.mark.parametrize("kind", KINDS)
+def test_near_margin(tmp_path, kind, distance, words):
+    verdict = only(tmp_path, ring_cases.bar_at(tmp_path, kind, distance))
+    assert not verdict.passed
+    assert words in verdict.text
+
+
+# loops that close but do not hold the instance alone
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_ring_with_two_holes_fails(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.two_holes(tmp_path, kind))
+    assert not verdict.passed
+    assert " has more than one hole: " in verdict.text
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_ring_across_the_instance_fails(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.crossing(tmp_path, kind))
+    assert not verdict.passed
+    assert " does not hold the whole instance: " in verdict.text
+
+
+# two rings in one GDS, in both orders
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+@pytest.mark.parametrize("broken", ["small", "large"])
+def test_two_rings_side_by_side(tmp_path, broken, order):
+    entries = ring_cases.pair(tmp_path, broken)
+    if order == "reversed":
+        entries.reverse()
+    verdicts = judged(tmp_path, entries)
+    for item, verdict in zip(entries, verdicts):
+        assert verdict.passed is (item["protects"] != f"dp_pmos_{broken}"), verdict.text
+        if not verdict.passed:
+            assert " is open: " in verdict.text
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+@pytest.mark.parametrize("broken", ["inner", "outer"])
+def test_ring_inside_ring(tmp_path, broken, order):
+    entries = ring_cases.nested(tmp_path, broken)
+    if order == "reversed":
+        entries.reverse()
+    verdicts = judged(tmp_path, entries)
+    broken_kind = "nwell" if broken == "inner" else "psub"
+    for item, verdict in zip(entries, verdicts):
+        assert verdict.passed is (item["kind"] != broken_kind), verdict.text
+
+
+def test_nested_rings_both_pass(tmp_path):
+    entries = ring_cases.nested(tmp_path, None)
+    assert all(verdict.passed for verdict in judged(tmp_path, entries))
+
+
+# bad lists
+
+@pytest.mark.parametrize("name, words", [
+    ("empty.toml", "no rings"),
+    ("no_entries.toml", "no rings"),
+    ("garbled.toml", "garbled ring list"),
+    ("single_table.toml", "array of tables"),
+    ("stray_table.toml", "unknown key rings"),
+    ("twice.toml", "listed twice"),
+])
+def test_bad_list(name, words):
+    with pytest.raises(RingError, match=words):
+        rings.read_list(LISTS / name)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("nokind.toml", "kind 'nokind' is not one of nwell, psub"),
+    ("missing_key.toml", "missing key net"),
+    ("unknown_key.toml", "unknown key width"),
+    ("wrong_type.toml", "net must be a string, not int"),
+    ("empty_net.toml", "net is empty"),
+    ("path_cell.toml", "must be a cell name, not a path"),
+])
+def test_bad_entry_names_the_ring(name, words):
+    with pytest.raises(RingError, match=words) as caught:
+        rings.read_list(LISTS / name)
+    assert "entry 1, ring " in str(caught.value)
+    assert "gr_dp_pmos_input" in str(caught.value)
+
+
+def test_bad_second_entry_fails_the_list():
+    with pytest.raises(RingError, match=r"entry 2, ring gr_dp_nmos_input \(psub around dp_nmos_input, net \?\)"):
+        rings.read_list(LISTS / "second_bad.toml")
+
+
+def test_missing_list(tmp_path):
+    with pytest.raises(RingError, match="no such ring list"):
+        rings.read_list(tmp_path / "absent.toml")
+
+
+def test_list_that_is_a_folder(tmp_path):
+    with pytest.raises(RingError, match="unreadable ring list"):
+        rings.read_list(tmp_path)
+
+
+def test_list_of_random_bytes(tmp_path):
+    path = tmp_path / "noise.toml"
+    path.write_bytes(random.Random(11).randbytes(512))
+    with pytest.raises(RingError, match="unreadable ring list|garbled ring list"):
+        rings.read_list(path)
+
+
+def test_good_list_reads(tmp_path):
+    entries = ring_cases.nested(tmp_path, None)
+    path = ring_cases.write_list(tmp_path / "rings.toml", entries)
+    assert rings.read_list(path) == [Ring(**item) for item in entries]
+
+
+# bad layouts
+
+GOOD = Ring("gr_closed_nwell", "dp_pmos_input", "nwell", "b")
+
+
+def test_missing_gds(tmp_path):
+    with pytest.raises(RingError, match="no such GDS file") as caught:
+        rings.judge(GOOD, tmp_path)
+    assert str(GOOD) in str(caught.value)
+
+
+def test_garbled_gds(tmp_path):
+    (tmp_path / "gr_closed_nwell.gds").write_bytes(random.Random(7).randbytes(4096))
+    with pytest.raises(RingError, match="not a GDS file") as caught:
+        rings.judge(GOOD, tmp_path)
+    assert str(GOOD) in str(caught.value)
+
+
+def test_truncated_gds(tmp_path):
+    ring_cases.closed(tmp_path, "nwell")
+    path = tmp_path / "gr_closed_nwell.gds"
+    data = path.read_bytes()
+    path.write_bytes(data[:len(data) // 2])
+    with pytest.raises(RingError, match="unreadable GDS") as caught:
+        rings.judge(GOOD, tmp_path)
+    assert str(GOOD) in str(caught.value)
+
+
+def test_top_cell_not_in_gds(tmp_path):
+    ring_cases.closed(tmp_path, "nwell")
+    (tmp_path / "gr_closed_nwell.gds").rename(tmp_path / "gr_other.gds")
+    ring = GOOD._replace(cell="gr_other")
+    with pytest.raises(RingError, match="holds no cell gr_other") as caught:
+        rings.judge(ring, tmp_path)
+    assert str(ring) in str(caught.value)
+
+
+def test_protected_instance_not_placed(tmp_path):
+    ring_cases.closed(tmp_path, "nwell")
+    ring = GOOD._replace(protects="dp_pmos_other")
+    with pytest.raises(RingError, match="dp_pmos_other is not placed in gr_closed_nwell") as caught:
+        rings.judge(ring, tmp_path)
+    assert str(ring) in str(caught.value)
+
+
+def test_protected_instance_placed_twice(tmp_path):
+    [item] = ring_cases.placed_twice(tmp_path, "nwell")
+    with pytest.raises(RingError, match="placed 2 times"):
+        rings.judge(Ring(**item), tmp_path)
+
+
+# command
+
+def run(capsys, *arguments):
+    code = cli.main(["rings", *map(str, arguments)])
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def test_command_passes_good_rings(tmp_path, capsys):
+    entries = ring_cases.closed(tmp_path, "nwell") + ring_cases.closed(tmp_path, "psub")
+    code, out, err = run(capsys, ring_cases.write_list(tmp_path / "rings.toml", entries), "--gds", tmp_path)
+    assert code == 0, err
+    assert out.splitlines() == [
+        "ring gr_closed_nwell (nwell around dp_pmos_input, net b): closed, one hole holds the instance, tied to b",
+        "ring gr_closed_psub (psub around dp_nmos_input, net vss): closed, one hole holds the instance, tied to vss",
+    ]
+
+
+@pytest.mark.parametrize("order", ["listed", "reversed"])
+def test_command_fails_an_open_ring(tmp_path, capsys, order):
+    entries = ring_cases.closed(tmp_path, "psub") + ring_cases.gap(tmp_path, "nwell")
+    if order == "reversed":
+        entries.reverse()
+    code, out, err = run(capsys, ring_cases.write_list(tmp_path / "rings.toml", entries), "--gds", tmp_path)
+    assert code == 1
+    assert len(out.splitlines()) == 2
+    assert "ring gr_gap_nwell (nwell around dp_pmos_input, net b) is open: " in out
+
+
+def test_command_fails_a_bad_list(tmp_path, capsys):
+    code, out, err = run(capsys, LISTS / "nokind.toml", "--gds", tmp_path)
+    assert code == 1
+    assert "kind 'nokind'" in err
+
+
+def test_command_fails_a_missing_gds_and_judges_the_rest(tmp_path, capsys):
+    entries = ring_cases.closed(tmp_path, "nwell") + [ring_cases.entry("gr_nowhere", "dp_pmos_input", "nwell", "b")]
+    code, out, err = run(capsys, ring_cases.write_list(tmp_path / "rings.toml", entries), "--gds", tmp_path)
+    assert code == 1
+    assert "tied to b" in out
+    assert "ring gr_nowhere (nwell around dp_pmos_input, net b)" in err
+
+
+def test_module_command_prints_is_open(tmp_path):
+    entries = ring_cases.gap(tmp_path, "nwell")
+    path = ring_cases.write_list(tmp_path / "rings.toml", entries)
+    result = subprocess.run([sys.executable, "-m", "luzprim", "rings", str(path), "--gds", str(tmp_path)],
+                            capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+    assert result.returncode == 1
+    assert "is open" in result.stdout

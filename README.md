@@ -2,7 +2,7 @@
 
 luzprim draws analog structures for the IHP SG13G2 process with `klayout.db` and builds signed-off blocks from them. Each structure is drawn from one parameter set, and the same parameter set writes its layout, its SPICE subcircuit and its xschem symbol, so the layout cannot drift from its schematic. The devices are the kit's 3.3 V thick-oxide MOS (`sg13_hv_nmos`, `sg13_hv_pmos`), placed through the kit's `SG13_dev` PCells.
 
-The first block will be the differential LNA of a photoacoustic receiver. Today the library holds its base, the common-centroid differential pair and the cascoded current mirror.
+The first block will be the differential LNA of a photoacoustic receiver. Today the library holds its base, the common-centroid differential pair, the cascoded current mirror and the guard ring, with the project's own check that every required ring is closed and tied.
 
 ## Setup and tests
 
@@ -11,6 +11,7 @@ On a fresh machine these two commands do all the set-up:
 ```
 make        # creates .venv, draws every cell into build/gds/ and writes its views into build/views/
 make test   # runs the tests
+make check-rings   # every required guard ring closed around its cell and tied to its net
 ```
 
 `make views` copies the built views into `views/`, where they are committed. `make signoff` runs `signoff run` on every configuration in `signoff/`. After a run of the primitives, `make couplings RUN="..."` rewrites the table of extracted couplings of the pairs, naming the run it came from.
@@ -33,12 +34,13 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Path | Contents |
 |---|---|
-| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the gate centroids of a built pair, and `couplings.py`, which reads the extracted couplings of the pairs |
+| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the gate centroids of a built pair, `couplings.py`, which reads the extracted couplings of the pairs, and `rings.py`, the guard-ring check |
 | `benches/` | xschem testbenches with their ngspice control blocks, netlisted by `make` into `build/benches/` |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
+| `rings/` | the guard rings each block requires, listed apart from the ring generator |
 | `doc/` | design documents |
-| `tests/` | pytest tests, with `cases/` for inputs the project writes |
+| `tests/` | pytest tests, with `cases/` for inputs the project writes and `faults/` for the planted-fault patches |
 
 ## Differential pair
 
@@ -80,3 +82,17 @@ The node between a mirror unit and its cascode is `xr` on the reference side and
 | `mir_nmos_1to4` | NMOS | 5, 1, 0.5 | 1:4 | a 1:4 mirror |
 
 The `mirror` bench (`benches/primitives/mirror.sch`) drives `mir_pmos_tail` with an ideal 60 µA into `dr`, ties `g` to `dr`, sets `gc` with a PMOS diode of a quarter of the unit width carrying the same 60 µA, and holds `do` at vdd − 1 V, the tail node of the LNA. It prints `ratio_error_pct`, the output current over 20 times the reference, minus one. In the `signoff run signoff/primitives.toml` of 2026-12-20 on the extracted cell, the error was −0.010 % at typical, and −0.019 % at the worst corner (`slow`). With 0.68 V across the mirror, which is what the LNA leaves its tail at 3.0 V with slow MOS at −20 C, the project's own stretch row gave −0.28 % at its worst corner (`slow`) in the same run.
+
+## Guard ring
+
+`guard_ring` takes any cell and returns a new cell that holds it inside a closed ring, at a given spacing from the cell's bounding box. A `psub` ring is p+ Activ with `pSD` on the substrate, and an `nwell` ring is n+ Activ in an NWell. Both have a contact row and a Metal1 strap all round. The kit allows drawn `nSD` only inside Rhigh resistors (rule Rhi.b), so the n+ of the ring is Activ without `pSD`, as in the ties of the MOS arrays. The ring keeps out of the cell's ThickGateOx by at least 0.27 µm (TGO.b), and its Activ is at least 0.42 µm wide so the contacts keep their inset.
+
+The ring's net depends on what it shares with the cell. An n-well ring around a PMOS cell covers the whole cell with its NWell, and a substrate ring around an NMOS cell sits on the same substrate, so either ring is the cell's body `b`, and a Metal1 strap joins it to the body's tie row. An n-well ring around an NMOS cell has an NWell of its own, and a substrate ring around a PMOS cell lies outside the cell's well, so either brings a new port. Any other choice is refused. The netlist holds the cell's devices unchanged, with the ring's net as a port, because ties are wires in LVS.
+
+| Cell | Ring | Net |
+|---|---|---|
+| `gr_dp_pmos_input` | `nwell` around the input pair, 3000 µm a side | `b` |
+| `gr_dp_nmos_load` | `psub` around the load pair | `b` |
+| `gr_mir_pmos_tail` | `psub` around the tail mirror | `sub` |
+
+Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml`. The list names each ring's cell, the cell it protects, its kind and its net, and it is written apart from the generator. For each ring, the check selects Activ of the ring's own implant outside the protected instance, wants one merged loop with exactly one hole that holds the whole instance, and traces the loop through Cont and metal to a label of its net. It reports a ring that is not found, open, crossed or not tied, and it fails on an empty, missing or garbled list or GDS. `.ci/run` runs it on the clean build. The planted fault `ring_gap` in `signoff/primitives.toml` cuts 2 µm out of the left side of the input pair's ring, and the check must then print that the ring is open.
