@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16. So far we have built the library base, the common-centroid differential pair (``diff_pair``) and the cascoded current mirror (``mirror``). Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
+This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16. So far we have built the library base and the primitives: the common-centroid differential pair (``diff_pair``), the cascoded current mirror (``mirror``), the guard ring (``guard_ring``) and the resistor and capacitor arrays. Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - serious
      - With the CM capacitor from the load gates to VSS, each output has about 80 kΩ and 0.4 pF in common mode, so the output pole is near 5 MHz and 45° of margin would need 0.7 nF or more.
      - A Miller capacitor Cc of 1 to 2 pF from the load-gate node to the sense node. Both nodes move only in common mode.
-     - Not built yet. The ``cmloop`` bench will cover it with the row ``cm_phase_margin`` at all 7 corners after extraction. The bench comes with the LNA schematic and benches, Cc with the capacitor array, and the extracted run with the LNA layout.
+     - Not built yet. The ``cmloop`` bench will cover it with the row ``cm_phase_margin`` at all 7 corners after extraction. The bench comes with the LNA schematic and benches, and the extracted run with the LNA layout. The capacitor array draws Cc (``cap_lna_cc``, 1.52 pF), which passes DRC and LVS alone.
    * - 2
      - serious
      - The ``cmloop`` bench broke the loop with an inductor at the sense node, which lies inside the extracted cell. A deck may probe an inner net but not insert into it, so the row could never run.

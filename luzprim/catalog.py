@@ -1,8 +1,10 @@
 """Primitive cells built and signed off on their own."""
 
+from .primitives.capacitor_array import CapacitorArrayParams, capacitor_array
 from .primitives.diff_pair import DiffPairParams, diff_pair
 from .primitives.guard_ring import GuardRingParams, guard_ring
 from .primitives.mirror import MirrorParams, mirror
+from .primitives.resistor_array import ResistorArrayParams, resistor_array
 
 DIFF_PAIRS = (
     DiffPairParams("dp_pmos_small", "sg13_hv_pmos", w=4.0, l=0.5, units=2, rows=2, dummies=1),
@@ -32,6 +34,21 @@ MIRRORS = (
     MirrorParams("mir_nmos_1to4", "sg13_hv_nmos", w=5.0, l=1.0, l_cascode=0.5, ref=1, out=4),
 )
 
+RESISTORS = (
+    # the LNA's CM sense pair, ABBA, about 1.7 kohm each
+    ResistorArrayParams("res_lna_sense", w=1.0, l=3.05, units=2, resistors=2, connection="series", dummies=1),
+    # eight matched units, four resistors of two units each, ABCDDCBA
+    ResistorArrayParams("res_match8", w=1.0, l=4.0, units=2, resistors=4, connection="series", dummies=1),
+    ResistorArrayParams("res_series_pair4", w=0.5, l=2.0, units=4, resistors=2, connection="series", dummies=2),
+    ResistorArrayParams("res_parallel_pair", w=2.0, l=5.0, units=4, resistors=2, connection="parallel"),
+)
+
+CAPACITORS = (
+    # the LNA's CM loop Miller capacitor, 16 units of 7.9 um with a ring of dummies, about 1.5 pF
+    CapacitorArrayParams("cap_lna_cc", w=7.9, rows=4, columns=4),
+    CapacitorArrayParams("cap_8x8", w=5.0, rows=8, columns=8, dummies=False),
+)
+
 # rings around catalog cells: the cell, then the ring
 RINGS = (
     ("dp_pmos_input", GuardRingParams("gr_dp_pmos_input", "nwell", "b")),
@@ -55,6 +72,10 @@ def builders():
         table[params.name] = (lambda p=params: diff_pair(p))
     for params in MIRRORS:
         table[params.name] = (lambda p=params: mirror(p))
+    for params in RESISTORS:
+        table[params.name] = (lambda p=params: resistor_array(p))
+    for params in CAPACITORS:
+        table[params.name] = (lambda p=params: capacitor_array(p))
     for inner, params in RINGS:
         table[params.name] = (lambda inner=inner, p=params: guard_ring(table[inner](), p))
     return table

@@ -1,15 +1,11 @@
 """Common-centroid measurement of the gates in a drawn GDS."""
 
 import math
-from pathlib import Path
 from typing import NamedTuple
 
 import klayout.db as db
 
-from . import kit
-
-# GDS stream header record: length 6, type HEADER, two-byte integer data
-GDS_HEADER = b"\x00\x06\x00\x02"
+from . import gds, kit
 
 # Gate path from poly up to Metal3, lowest first
 CONDUCTORS = ("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
@@ -35,19 +31,10 @@ class Balance(NamedTuple):
 
 
 def _read(gds_path):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise CentroidError(f"{path}: no such GDS file")
-    with path.open("rb") as stream:
-        head = stream.read(len(GDS_HEADER))
-    if head != GDS_HEADER:
-        raise CentroidError(f"{path}: not a GDS file (no GDS header record)")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CentroidError(f"{path}: unreadable GDS ({error})") from error
-    return layout
+        return gds.read(gds_path)
+    except gds.GdsError as error:
+        raise CentroidError(str(error)) from error
 
 
 def _top(layout, cell_name, path):
@@ -103,14 +90,9 @@ def _extract(layout, top):
     extractor = db.LayoutToNetlist(top.name, layout.dbu)
     regions = {}
     for name in CONDUCTORS + ("Activ",):
-        index = layout.find_layer(*kit.LAYERS[name])
-        region = db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
-        extractor.register(region, name)
-        regions[name] = region
-    texts = {}
-    for name in LABELLED:
-        index = layout.find_layer(*kit.LAYERS[f"{name}.text"])
-        texts[name] = db.Texts(top.begin_shapes_rec(index)) if index is not None else db.Texts()
+        regions[name] = _region(layout, top, name)
+        extractor.register(regions[name], name)
+    texts = _texts(layout, top, LABELLED)
 
     # Source and drain diffusion joins the trace, so a short through a contact on
     # diffusion shows up as two labels on one net.
@@ -129,12 +111,25 @@ def _extract(layout, top):
     return extractor, regions, texts
 
 
+def _region(layout, top, name):
+    index = layout.find_layer(*kit.LAYERS[name])
+    return db.Region(top.begin_shapes_rec(index)) if index is not None else db.Region()
+
+
+def _texts(layout, top, metals):
+    texts = {}
+    for name in metals:
+        index = layout.find_layer(*kit.LAYERS[f"{name}.text"])
+        texts[name] = db.Texts(top.begin_shapes_rec(index)) if index is not None else db.Texts()
+    return texts
+
+
 def _labelled_nets(gds_path, extractor, regions, texts, top, nets):
     """The net under the labels of each name, refusing a missing label, an open and a short."""
     found = {}
     for net_name in nets:
         hits = []
-        for metal in LABELLED:
+        for metal in texts:
             for text in texts[metal].each():
                 if text.string != net_name:
                     continue
@@ -144,7 +139,7 @@ def _labelled_nets(gds_path, extractor, regions, texts, top, nets):
                     raise CentroidError(f"{gds_path}: label {net_name!r} at {point} is on no {metal} shape")
                 hits.append(net)
         if not hits:
-            raise CentroidError(f"{gds_path}: no label {net_name!r} on {', '.join(LABELLED)} in {top.name}")
+            raise CentroidError(f"{gds_path}: no label {net_name!r} on {', '.join(texts)} in {top.name}")
         clusters = {net.cluster_id for net in hits}
         if len(clusters) > 1:
             raise CentroidError(f"{gds_path}: labels {net_name!r} sit on {len(clusters)} separate nets (open)")
@@ -258,3 +253,98 @@ def balance(centroids, tolerance_nm=5):
     offset = math.hypot(dx, dy)
     # A femtometre of slack absorbs the rounding of the centroid division.
     return Balance(offset, dx, dy, offset <= tolerance + 1e-6)
+
+
+def _extract_resistors(layout, top):
+    """Connectivity from the labels down to the poly resistors, through their bodies."""
+    extractor = db.LayoutToNetlist(top.name, layout.dbu)
+    regions = {}
+    for name in ("GatPoly", "PolyRes") + CONDUCTORS[1:]:
+        regions[name] = _region(layout, top, name)
+
+    # A body's PolyRes only touches the GatPoly of its heads, so both go into one region.
+    regions["poly"] = (regions["GatPoly"] + regions["PolyRes"]).merged()
+    path = ("poly",) + CONDUCTORS[1:]
+    for name in path:
+        extractor.register(regions[name], name)
+        extractor.connect(regions[name])
+    for lower, upper in zip(path, path[1:]):
+        extractor.connect(regions[lower], regions[upper])
+    extractor.extract_netlist()
+    return extractor, regions, _texts(layout, top, LABELLED)
+
+
+def body_centroids(gds_path, cell_name=None, nets=("a1", "b1")):
+    """Area-weighted centroid of the resistor bodies on each named net, traced from its label.
+
+    The trace runs through the bodies, so one end of a resistor reaches every unit of its
+    series chain or parallel group. The gates field counts the bodies.
+    """
+    layout = _read(gds_path)
+    top = _top(layout, cell_name, gds_path)
+    _check_names(nets)
+    extractor, regions, texts = _extract_resistors(layout, top)
+    found = _labelled_nets(gds_path, extractor, regions, texts, top, nets)
+
+    result = {}
+    for net_name, net in found.items():
+        poly = extractor.shapes_of_net(net, regions["poly"], True)
+        bodies = poly & regions["PolyRes"]
+        if bodies.is_empty():
+            raise CentroidError(f"{gds_path}: net {net_name!r} reaches no resistor body (PolyRes)")
+        result[net_name] = _centroid(bodies, layout.dbu)
+    return result
+
+
+# MIM top plate up to TopMetal1 and down again to the bottom plate's Metal5
+PLATE_CONDUCTORS = ("MIM", "Vmim", "TopMetal1", "TopVia1", "Metal5")
+PLATE_LABELLED = ("TopMetal1", "Metal5")
+
+
+class PlateCentroid(NamedTuple):
+    x: float        # nm
+    y: float        # nm
+    units: int
+    area: float     # nm^2
+    centres: tuple  # (x, y) of each unit, nm
+
+
+def _extract_plates(layout, top):
+    extractor = db.LayoutToNetlist(top.name, layout.dbu)
+    regions = {}
+    for name in PLATE_CONDUCTORS:
+        regions[name] = _region(layout, top, name)
+        extractor.register(regions[name], name)
+        extractor.connect(regions[name])
+
+    # MIM sits on Metal5 without touching it, so the chain leaves out that pair.
+    for lower, upper in zip(PLATE_CONDUCTORS, PLATE_CONDUCTORS[1:]):
+        extractor.connect(regions[lower], regions[upper])
+    extractor.extract_netlist()
+    return extractor, regions, _texts(layout, top, PLATE_LABELLED)
+
+
+def plate_centroids(gds_path, cell_name=None, nets=("top", "bot")):
+    """Area-weighted centroid of the MIM units whose top plate is on each named net.
+
+    A unit's top plate is its MIM shape, reached from TopMetal1 through Vmim, so the
+    dummies of an array tied to its bottom plate fall under that net.
+    """
+    layout = _read(gds_path)
+    top = _top(layout, cell_name, gds_path)
+    _check_names(nets)
+    extractor, regions, texts = _extract_plates(layout, top)
+    found = _labelled_nets(gds_path, extractor, regions, texts, top, nets)
+
+    result = {}
+    for net_name, net in found.items():
+        plates = extractor.shapes_of_net(net, regions["MIM"], True)
+        if plates.is_empty():
+            raise CentroidError(f"{gds_path}: net {net_name!r} reaches no MIM top plate")
+        whole = _centroid(plates, layout.dbu)
+        centres = []
+        for polygon in plates.each_merged():
+            unit = _centroid(db.Region(polygon), layout.dbu)
+            centres.append((unit.x, unit.y))
+        result[net_name] = PlateCentroid(whole.x, whole.y, whole.gates, whole.area, tuple(sorted(centres)))
+    return result

@@ -32,8 +32,21 @@ LAYERS = {
     "Via2": (29, 0),
     "Metal3": (30, 0),
     "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.text": (50, 25),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "Metal5.text": (67, 25),
+    "TopVia1": (125, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal1.text": (126, 25),
+    "MIM": (36, 0),
+    "Vmim": (129, 0),
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
+    "PolyRes": (128, 0),
+    "EXTBlock": (111, 0),
 }
 
 # Rule values in nm, named as in the SG13G2 layout rules
@@ -59,6 +72,21 @@ RULES = {
     "pSD.d": 180,      # pSD space to n+ Activ
     "LU.a": 20000,     # p+ Activ in NWell to its nearest n+ tie
     "LU.b": 20000,     # n+ Activ in substrate to its nearest p+ tie
+    "MIM.a": 1140,     # MIM width
+    "MIM.b": 600,      # MIM space
+    "MIM.c": 600,      # Metal5 enclosure of MIM
+    "MIM.d": 360,      # MIM enclosure of TopVia1
+    "MIM.e": 600,      # TopMetal1 space to MIM
+    "MIM.f": 1300000,  # MIM area per device, least (nm^2)
+    "MIM.g": 5625000000,   # MIM area per device, most (nm^2)
+    "TV1.a": 420,      # TopVia1 size
+    "TV1.b": 420,      # TopVia1 space
+    "TV1.c": 100,      # Metal5 enclosure of TopVia1
+    "TV1.d": 420,      # TopMetal1 enclosure of TopVia1
+    "TM1.a": 1640,     # TopMetal1 width
+    "TM1.b": 1640,     # TopMetal1 space or notch
+    "Rppd.a": 500,     # rppd GatPoly width
+    "Rppd.e": 500,     # rppd SalBlock length
 }
 
 # Source and drain geometry of the SG13_dev MOS PCells, read off the drawn cells

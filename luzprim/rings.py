@@ -6,10 +6,7 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-from . import kit
-
-# GDS stream header record: length 6, type HEADER, two-byte integer data
-GDS_HEADER = b"\x00\x06\x00\x02"
+from . import gds, kit
 
 KEYS = ("cell", "protects", "kind", "net")
 KINDS = {
@@ -114,21 +111,10 @@ def read_list(path):
 # layout
 
 def _read(path, ring):
-    if not path.is_file():
-        raise RingError(f"{ring}: {path}: no such GDS file")
     try:
-        with path.open("rb") as stream:
-            head = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise RingError(f"{ring}: {path}: unreadable GDS ({error})") from error
-    if head != GDS_HEADER:
-        raise RingError(f"{ring}: {path}: not a GDS file (no GDS header record)")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"{ring}: {path}: unreadable GDS ({error})") from error
-    return layout
+        return gds.read(path)
+    except gds.GdsError as error:
+        raise RingError(f"{ring}: {error}") from error
 
 
 def _instance(top, ring, path):

@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from .cell import Cell
+
 XSCHEM_VERSION = "xschem version=3.4.7 file_version=1.2"
 
 
@@ -87,7 +89,7 @@ def symbol(name, pins, generator):
         'format="@spiceprefix@name @pinlist @symname"',
         # the netlist includes the generated subcircuit found beside the symbol
         f'spice_sym_def="tcleval(.include [abs_sym_path {name}.spice])"',
-        f'template="name=x1"',
+        'template="name=x1"',
         "}",
         "V {}",
         "S {}",
@@ -137,3 +139,11 @@ def symbol_pins(text):
                 if word.startswith("name="):
                     pins.append(word[5:])
     return pins
+
+
+def drawn_cell(name, layout, top, ports, instances, pins, generator):
+    """A Cell whose subcircuit and symbol both take the port order of pins."""
+    names = [pin for pin, _side in pins]
+    return Cell(name=name, layout=layout, top=top, ports=ports,
+                spice=subcircuit(name, names, instances, generator),
+                symbol=symbol(name, pins, generator), devices=instances)

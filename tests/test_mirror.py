@@ -6,7 +6,7 @@ import pytest
 from luzprim import catalog, kit, views
 from luzprim.cell import Cell
 from luzprim.centroid import balance, chain_centroids
-from luzprim.primitives.mirror import MirrorParams, draw_mirror, mirror, netlist
+from luzprim.primitives.mirror import MirrorParams, draw_mirror, mirror
 
 CASES = Path(__file__).parent / "cases"
 BASE = dict(name="mir", device="sg13_hv_pmos", w=4.0, l=1.0, l_cascode=0.5, ref=1, out=4)

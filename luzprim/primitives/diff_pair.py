@@ -3,7 +3,6 @@
 from dataclasses import dataclass
 
 from .. import kit, views
-from ..cell import Cell
 from . import mos_array
 from .mos_array import DUMMY, Finger, Row, nm
 
@@ -88,7 +87,8 @@ class DiffPairParams:
 
 def draw_pair(params, patterns):
     """Draw the pair for explicit rows of A and B units; diff_pair passes its ABBA rows."""
-    _check_patterns(params, patterns)
+    setting = f"units = {params.units} per side"
+    mos_array.check_patterns(patterns, params.rows, {"A": (params.units, setting), "B": (params.units, setting)})
     rows = []
     for number, pattern in enumerate(patterns):
         # odd rows swap the track order, so an even row count balances the neighbours
@@ -96,18 +96,6 @@ def draw_pair(params, patterns):
         rows.append(Row(pattern, nm(params.l), params.sd_nets[::step], params.gate_nets[::step]))
     return mos_array.draw_array(params.name, params.device, params.fingers(), rows, params.dummies,
                                 params.bar_nets, params.ports)
-
-
-def _check_patterns(params, patterns):
-    if len(patterns) != params.rows:
-        raise ValueError(f"patterns: {len(patterns)} rows drawn for rows = {params.rows}")
-    for pattern in patterns:
-        if not pattern or set(pattern) - {"A", "B"}:
-            raise ValueError(f"patterns: row {pattern!r} holds something other than A and B units")
-    text = "".join(patterns)
-    if text.count("A") != params.units or text.count("B") != params.units:
-        raise ValueError(f"patterns: {text.count('A')} A and {text.count('B')} B units drawn "
-                         f"for units = {params.units} per side")
 
 
 def netlist(params, patterns=None):
@@ -134,12 +122,4 @@ def diff_pair(params):
     layout, top, ports = draw_pair(params, params.patterns())
     instances = netlist(params)
     generator = f"{GENERATOR} from {params!r}"
-    return Cell(
-        name=params.name,
-        layout=layout,
-        top=top,
-        ports=ports,
-        spice=views.subcircuit(params.name, params.ports, instances, generator),
-        symbol=views.symbol(params.name, symbol_pins(params), generator),
-        devices=instances,
-    )
+    return views.drawn_cell(params.name, layout, top, ports, instances, symbol_pins(params), generator)

@@ -6,7 +6,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import draw, kit, views
-from ..cell import Cell, Port
+from ..cell import Port
 from . import mos_array
 from .mos_array import nm
 
@@ -109,15 +109,7 @@ def guard_ring(cell, params):
 
     names = [port.name for port in ports]
     generator = f"{GENERATOR} around {cell.name} from {params!r}"
-    return Cell(
-        name=params.name,
-        layout=layout,
-        top=top,
-        ports=ports,
-        spice=views.subcircuit(params.name, names, cell.devices, generator),
-        symbol=views.symbol(params.name, _symbol_pins(names, params.net), generator),
-        devices=cell.devices,
-    )
+    return views.drawn_cell(params.name, layout, top, ports, cell.devices, _symbol_pins(names, params.net), generator)
 
 
 def _symbol_pins(names, ring_net):

@@ -3,7 +3,6 @@
 from dataclasses import dataclass
 
 from .. import kit, views
-from ..cell import Cell
 from . import mos_array
 from .mos_array import DUMMY, Finger, Row, nm
 
@@ -100,21 +99,10 @@ def rows(params, patterns):
 
 def draw_mirror(params, patterns):
     """Draw the mirror for explicit rows of R and O units; mirror passes its own."""
-    _check_patterns(params, patterns)
+    mos_array.check_patterns(patterns, params.rows, {REFERENCE: (params.ref, f"ref = {params.ref}"),
+                                                     OUTPUT: (params.out, f"out = {params.out}")})
     return mos_array.draw_array(params.name, params.device, params.fingers(), rows(params, patterns),
                                 params.dummies, BARS, PORTS)
-
-
-def _check_patterns(params, patterns):
-    if len(patterns) != params.rows:
-        raise ValueError(f"patterns: {len(patterns)} rows drawn for rows = {params.rows}")
-    for pattern in patterns:
-        if not pattern or set(pattern) - {REFERENCE, OUTPUT}:
-            raise ValueError(f"patterns: row {pattern!r} holds something other than R and O units")
-    text = "".join(patterns)
-    if text.count(REFERENCE) != params.ref or text.count(OUTPUT) != params.out:
-        raise ValueError(f"patterns: {text.count(REFERENCE)} R and {text.count(OUTPUT)} O units drawn "
-                         f"for ref = {params.ref} and out = {params.out}")
 
 
 def netlist(params, patterns=None):
@@ -143,12 +131,4 @@ def mirror(params):
     layout, top, ports = draw_mirror(params, params.patterns())
     instances = netlist(params)
     generator = f"{GENERATOR} from {params!r}"
-    return Cell(
-        name=params.name,
-        layout=layout,
-        top=top,
-        ports=ports,
-        spice=views.subcircuit(params.name, PORTS, instances, generator),
-        symbol=views.symbol(params.name, symbol_pins(params), generator),
-        devices=instances,
-    )
+    return views.drawn_cell(params.name, layout, top, ports, instances, symbol_pins(params), generator)

@@ -86,6 +86,24 @@ def check_count(name, value, minimum):
         raise ValueError(f"{name}: {value} is below the limit of {minimum}")
 
 
+def check_patterns(patterns, rows, counts):
+    """Explicit rows of unit keys: the row count, only known keys, and each key's total count.
+
+    counts maps each key to (its count, the parameter text that sets it).
+    """
+    if len(patterns) != rows:
+        raise ValueError(f"patterns: {len(patterns)} rows drawn for rows = {rows}")
+    keys = " and ".join(counts)
+    for pattern in patterns:
+        if not pattern or set(pattern) - set(counts):
+            raise ValueError(f"patterns: row {pattern!r} holds something other than {keys} units")
+    text = "".join(patterns)
+    if any(text.count(key) != count for key, (count, _setting) in counts.items()):
+        drawn = " and ".join(f"{text.count(key)} {key}" for key in counts)
+        settings = " and ".join(dict.fromkeys(setting for _count, setting in counts.values()))
+        raise ValueError(f"patterns: {drawn} units drawn for {settings}")
+
+
 @dataclass(frozen=True)
 class Finger:
     drain: str

@@ -2,7 +2,7 @@
 
 luzprim draws analog structures for the IHP SG13G2 process with `klayout.db` and builds signed-off blocks from them. Each structure is drawn from one parameter set, and the same parameter set writes its layout, its SPICE subcircuit and its xschem symbol, so the layout cannot drift from its schematic. The devices are the kit's 3.3 V thick-oxide MOS (`sg13_hv_nmos`, `sg13_hv_pmos`), placed through the kit's `SG13_dev` PCells.
 
-The first block will be the differential LNA of a photoacoustic receiver. Today the library holds its base, the common-centroid differential pair, the cascoded current mirror and the guard ring, with the project's own check that every required ring is closed and tied.
+The first block will be the differential LNA of a photoacoustic receiver. Today the library holds its base, the common-centroid differential pair, the cascoded current mirror, the guard ring with the project's own check that every required ring is closed and tied, and the rppd resistor and MIM capacitor arrays.
 
 ## Setup and tests
 
@@ -34,7 +34,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Path | Contents |
 |---|---|
-| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the gate centroids of a built pair, `couplings.py`, which reads the extracted couplings of the pairs, and `rings.py`, the guard-ring check |
+| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, and `rings.py`, the guard-ring check |
 | `benches/` | xschem testbenches with their ngspice control blocks, netlisted by `make` into `build/benches/` |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
@@ -96,3 +96,31 @@ The ring's net depends on what it shares with the cell. An n-well ring around a 
 | `gr_mir_pmos_tail` | `psub` around the tail mirror | `sub` |
 
 Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml`. The list names each ring's cell, the cell it protects, its kind and its net, and it is written apart from the generator. For each ring, the check selects Activ of the ring's own implant outside the protected instance, wants one merged loop with exactly one hole that holds the whole instance, and traces the loop through Cont and metal to a label of its net. It reports a ring that is not found, open, crossed or not tied, and it fails on an empty, missing or garbled list or GDS. `.ci/run` runs it on the clean build. The planted fault `ring_gap` in `signoff/primitives.toml` cuts 2 µm out of the left side of the input pair's ring, and the check must then print that the ring is open.
+
+## Resistor array
+
+`resistor_array` places `rppd` units of one w and l side by side in one row, straight (`b = 0`), and builds each resistor from whole units in series (a serpentine over alternating ends) or in parallel. The resistors are interleaved so that the row reads the same both ways for each of them, ABBA for a pair and ABCDDCBA for four, which puts every resistor's centroid on the row centre. An explicit pattern is refused unless it does the same. Dummy units at both ends have both terminals on a rail, the substrate tie `b` by default, and a ring of p+ ties with `pSD` keeps every unit within the latch-up distance. The ports are the two ends of each resistor (`a1`, `a2`, `b1`, `b2` and so on) and the body `b`.
+
+The library reports each resistor's value from its parameters. A unit is the kit's sheet resistance (260 Ω/sq typical, 234 and 286 Ω/sq at the corners) times l/(w + 12 nm), plus 35 Ω·µm/w at each head, as the kit's rppd model computes it. The kit's symbol and PCell label count only 6 nm of the width bias, so they read about 0.5 % high at w = 1 µm.
+
+| Cell | Units (w × l, µm) | Resistors | Value at typical |
+|---|---|---|---|
+| `res_lna_sense` | 1 × 3.05, two in series | 2, ABBA | 1707.2 Ω each |
+| `res_match8` | 1 × 4, two in series | 4, ABCDDCBA | 2195.3 Ω each |
+| `res_series_pair4` | 0.5 × 2, four in series | 2 | 4622.5 Ω each |
+| `res_parallel_pair` | 2 × 5, four in parallel | 2 | 170.3 Ω each |
+
+For `res_lna_sense` the reported 1707.2 Ω equals the hand calculation (3.05/1.012 squares of 260 Ω plus 70 Ω of heads, per unit). A DC run in ngspice on the netlist that `signoff extract` writes for the built cell gave 1707.24 Ω, 0.003 % above it, in `tests/test_resistor_array.py` on 2026-12-20.
+
+## Capacitor array
+
+`capacitor_array` places `cap_cmim` units of one size on a regular pitch, rows by columns. The bottom plates sit on one Metal5 sheet and the top plates are joined by one TopMetal1 sheet. An optional ring of dummy units has both plates on the bottom-plate rail, so the array keeps two ports, `top` and `bot`, top plate first as the kit's LVS expects. The gap between units is 0.6 µm (MIM.b) without dummies and 1.76 µm with them, which leaves room for the dummies' TopMetal1 tabs.
+
+The library reports the capacitance of the active units from the kit's typical coefficients, 1.5 fF/µm² of area and 40 aF/µm of perimeter, and leaves out the wiring.
+
+| Cell | Units | Dummy ring | Value at typical |
+|---|---|---|---|
+| `cap_lna_cc` | 4 × 4 of 7.9 µm | yes, 20 units | 1518.1 fF |
+| `cap_8x8` | 8 × 8 of 5 µm | no | 2451.2 fF |
+
+For `cap_lna_cc` the hand calculation gives 16 × (62.41 µm² × 1.5 fF/µm² + 31.6 µm × 0.04 fF/µm) = 1518.1 fF. An AC run at 1 MHz in ngspice on the netlist that `signoff extract` writes gave 1547.9 fF, 1.97 % above the reported value, in `tests/test_capacitor_array.py` on 2026-12-20. The extracted wiring on `top` is 29.9 fF, which accounts for the difference. A lone MIM array fails the chip-wide density rules of Metal5 and TopMetal1, so these cells are not marked for density.
