@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build views test check-rings signoff couplings clean
+.PHONY: all build views test check-rings signoff couplings tables sizing clean
 
 all: build
 
@@ -52,6 +52,14 @@ signoff: build
 couplings:
 	@test -n "$(RUN)" || { echo "make couplings: set RUN to the run that made build/signoff/primitives"; exit 1; }
 	$(PY) -m luzprim couplings --run "$(RUN)" --output doc/diff_pair_couplings.md
+
+# the gm/ID tables of the HV MOS devices, one ngspice run per core; CI does not sweep them
+tables: $(VENV)/done
+	$(PY) -m luzprim.sizing.sweep --out tables
+
+# the LNA sizing from the tables, with its half circuit in ngspice at the limiting corners
+sizing: $(VENV)/done
+	$(PY) -m luzprim sizing --run "make sizing on $$(date -u +%Y-%m-%d), on the tables in tables/"
 
 clean:
 	rm -rf build

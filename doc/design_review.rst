@@ -29,12 +29,12 @@ First review
      - serious
      - At ``slow_mos_fast_passives`` (slow MOS, 85 C, ``rppd`` at its low corner plus its temperature coefficient) R falls to 1.82 kΩ and gm1 to about 5.6 mS, so the gain is 19.8 dB against the 20 dB limit.
      - Size for gm1 of at least 6.9 mS at typical (about 1000 µm a side). The sizing code checks gain at the low-R corner and bandwidth at the high-R corner, with the resistor TC, ro5, the cascode divider and the extracted output capacitance.
-     - Not built yet. The sizing check against simulation at both limiting corners will cover it, with the sizing code, and so will the rows ``gain`` and ``bandwidth`` at all 7 corners after extraction, with the LNA layout.
+     - In part. The sizing code (``luzprim/sizing/lna.py``, ``doc/sizing.rst``) checks gain at every corner, lowest at ``slow_mos_fast_passives``, and bandwidth, lowest at ``slow``, with the rppd corners and temperature coefficients, ro5, the cascode divider and the drain capacitances. ``tests/test_sizing.py`` compares it with ngspice on the half circuit at typical and at both limiting corners, within 15 %. The rows ``gain`` and ``bandwidth`` at all 7 corners after extraction come with the LNA layout.
    * - 4
      - serious
      - The kit's PCells draw no body tie, so a MOS primitive alone breaks LU.a (PMOS) or LU.b (NMOS) and its bulk floats in LVS. The centre of a 55 µm input array would be about 27 µm from its ring.
      - Each MOS primitive draws its own tie rows, so that no diffusion is more than 20 µm from a tie, and has its body as a port on metal. Rings are extra guards.
-     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (3000 µm a side, the LNA input size), ``dp_nmos_load`` (W/L of 20 at L = 2 µm), ``dp_pmos_cascode``, the widest pairs ``dp_pmos_widest`` and ``dp_nmos_widest`` (37.0 µm units at L = 10 µm) and ``dp_pmos_odd_rows``. The mirror cells ``mir_pmos_tail`` (the LNA's tail, 1:20), ``mir_nmos_bias`` (the LNA's bias mirror), ``mir_pmos_1to1`` and ``mir_nmos_1to4`` draw their tie rows through the same code and pass DRC and LVS there too.
+     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (the LNA input size from the sizing), ``dp_nmos_load`` (W/L of 20 at L = 2 µm), ``dp_pmos_cascode``, the widest pairs ``dp_pmos_widest`` and ``dp_nmos_widest`` (37.0 µm units at L = 10 µm) and ``dp_pmos_odd_rows``. The mirror cells ``mir_pmos_tail`` (the LNA's tail, 1:20), ``mir_nmos_bias`` (the LNA's bias mirror), ``mir_pmos_1to1`` and ``mir_nmos_1to4`` draw their tie rows through the same code and pass DRC and LVS there too.
    * - 5
      - serious
      - The ring check looped over the rings that the generators recorded. A ring that was never drawn left nothing to check, so the check passed, and a gap closed by an abutting tap passed too.
@@ -59,7 +59,7 @@ First review
      - moderate
      - The gain flatness stretch row (±0.5 dB to 10 MHz) needs a −3 dB bandwidth of 28.6 MHz. The plan put that at gm1 near 10 mS at slow and a tail above 2 mA, beyond the 1.5 mA supply limit.
      - The row is expected to stay unmet. It is measured and printed every run, with the analysis.
-     - Not built yet. The row ``flatness`` from the ``ac`` bench will cover it, with the LNA benches. Case 5 below withdraws the analysis until the sizing code has swept the input width.
+     - In part. The sizing code records three attempts at the widest input pairs within the area estimate, and each leaves about 17.8 dB of gain when the bandwidth reaches the 28.47 MHz the row needs (``doc/sizing.rst``). The row ``flatness`` from the ``ac`` bench comes with the LNA benches.
 
 Second review
 -------------
@@ -84,16 +84,16 @@ The cases of the second review were found by reading the plan and the specificat
      - The crossing study runs ``ac``, ``noise`` and ``cmloop`` as well as ``dc`` at all 81 crossings, outside CI. Listed under ``study:crossings``.
    * - 3
      - Trimming gm1 back to typical at slow, 85 C takes the tail from 1.20 to at least 1.35 mA and the total to 1.55 mA or more, over the 1.5 mA supply limit, while the ``dc`` bench at 20 µA still passes.
-     - not built yet
-     - The sizing code sizes the LNA for the highest trim code (a wider input pair at a lower nominal tail), and the supply row is checked at that code's bias as well. Listed under ``sizing:lna`` and ``block:bias_trim``.
+     - in part
+     - The sizing code finds the tail that holds gm1 at its typical value at every corner, 1.22 mA, takes it as the highest trim code and checks the supply row there (1.421 mA). The trim itself is listed under ``block:bias_trim``.
    * - 4
      - ``diff_pair`` always drew a shared source strap. Used for the cascodes M3 and M4, whose sources are the separate drains of M1 and M2, it would short those drains and lose the signal, while the cell alone stays clean in DRC and LVS.
      - fixed
      - ``diff_pair`` takes ``sources = "separate"``, which gives each side its own source port (``sa``, ``sb``) and never shares diffusion between A and B. The cell ``dp_pmos_cascode`` is in ``signoff/primitives.toml`` and passes DRC and LVS. Tests in ``tests/test_diff_pair.py`` check its ports and that A units are on ``sa`` and B units on ``sb``.
    * - 5
      - The flatness row was given up on a fixed gm/ID of about 10. At 0.6 mA a side, 10 mS needs a gm/ID of 16.7, still below the weak-inversion limit, at about 5000 µm a side and about 34 500 µm² for the LNA, inside the area limit and at the same supply current.
-     - not built yet
-     - The sizing code sweeps the input width up to the area limit at the 1.2 mA tail, with R lowered to suit, and three attempts are recorded before the row is called out of reach. The claim that the row needs a tail above 2 mA is withdrawn until then. Listed under ``sizing:lna``.
+     - done
+     - The sizing code sweeps the input width up to the area estimate, with R lowered until the worst corner reaches 28.47 MHz, and records three attempts (``doc/sizing.rst``). Each leaves about 17.8 dB of gain at ``slow_mos_fast_passives``, so the row is out of reach at this supply current and stays printed as unmet.
 
 Review of the first landing
 ---------------------------
@@ -118,4 +118,4 @@ The first landing was run from a clean clone, and a draw of pair parameter sets 
      - moderate
      - Side A and side B nets had unequal neighbours. The Metal3 bars ran ``da, s, db, ga, gb`` at both ends, so ``db`` lay beside ``ga`` along the whole array. In ``dp_pmos_input`` the coupling from ``da`` to ``gb`` was 3.7 fF and from ``db`` to ``ga`` 9.2 fF.
      - The bars run ``ga, da, s, db, gb`` (``ga, da, sa, sb, db, gb`` for separate sources) outward from the array at the left end and in the reverse order at the right end, and the tracks of odd rows take the reverse order of even rows. With an even row count every net of side A has the same neighbours as its twin.
-     - Tests in ``tests/test_diff_pair.py`` read the drawn bars and tracks back and check the mirror-symmetric order in both source forms. ``doc/diff_pair_couplings.md`` holds the extracted couplings of every catalog pair, where ``dp_pmos_input`` (widened since to 3000 µm a side) now gives 3.15 fF against 3.06 fF. The twins agree within 10 % or 0.3 fF in every pair with an even row count and equal widths. The misses are ``dp_pmos_odd_rows`` (drain to body, 4.04 against 2.71 fF), whose middle row has no twin row, and ``dp_pmos_narrow_a``, whose side A is half width on purpose.
+     - Tests in ``tests/test_diff_pair.py`` read the drawn bars and tracks back and check the mirror-symmetric order in both source forms. ``doc/diff_pair_couplings.md`` holds the extracted couplings of every catalog pair, where ``dp_pmos_input`` (now 2040 µm a side, from the sizing) gives 2.37 fF against 2.33 fF. The bars of a pair also run the full height of the array, because a bar that spans only its own tracks came out 2.8 µm longer for ``da`` than for ``db`` and left the load pair's drain-to-body twins 10 % apart. The twins agree within 10 % or 0.3 fF in every pair with an even row count and equal widths. The misses are ``dp_pmos_odd_rows`` (drain to body, 4.04 against 2.71 fF), whose middle row has no twin row, and ``dp_pmos_narrow_a``, whose side A is half width on purpose.

@@ -1,20 +1,30 @@
 """Primitive cells built and signed off on their own."""
 
+from pathlib import Path
+
 from .primitives.capacitor_array import CapacitorArrayParams, capacitor_array
 from .primitives.diff_pair import DiffPairParams, diff_pair
 from .primitives.guard_ring import GuardRingParams, guard_ring
 from .primitives.mirror import MirrorParams, mirror
 from .primitives.resistor_array import ResistorArrayParams, resistor_array
+from .sizing import lna as lna_sizing
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# The LNA's pairs and sense resistor come from the sizing, so a change of the specification
+# or the tables reaches them in one make.
+LNA = lna_sizing.size(lna_sizing.read_spec(ROOT / "signoff" / "lna.limits.toml"),
+                      lna_sizing.table_source(ROOT / "tables"), record=False)[0]
 
 DIFF_PAIRS = (
     DiffPairParams("dp_pmos_small", "sg13_hv_pmos", w=4.0, l=0.5, units=2, rows=2, dummies=1),
-    # the LNA input pair size, 3000 um a side in units as wide as the tie rows allow
-    DiffPairParams("dp_pmos_input", "sg13_hv_pmos", w=30.0, l=0.5, units=100, rows=4, dummies=2),
-    # the LNA load size, W/L = 20 at L = 2 um
-    DiffPairParams("dp_nmos_load", "sg13_hv_nmos", w=10.0, l=2.0, units=4, rows=2, dummies=1),
-    # a cascode pair: common gate drive, separate sources
-    DiffPairParams("dp_pmos_cascode", "sg13_hv_pmos", w=10.0, l=0.5, units=8, rows=2, dummies=1,
-                   sources="separate"),
+    # the LNA's input pair, loads and cascodes (common gate drive, separate sources)
+    DiffPairParams("dp_pmos_input", lna_sizing.INPUT["device"], w=LNA.input_unit_w, l=LNA.input_l,
+                   units=LNA.input_units, rows=lna_sizing.ROWS, dummies=2),
+    DiffPairParams("dp_nmos_load", lna_sizing.LOAD["device"], w=LNA.load_unit_w, l=LNA.load_l,
+                   units=LNA.load_units, rows=2, dummies=1),
+    DiffPairParams("dp_pmos_cascode", lna_sizing.CASCODE["device"], w=LNA.cascode_unit_w, l=LNA.cascode_l,
+                   units=LNA.cascode_units, rows=lna_sizing.ROWS, dummies=1, sources="separate"),
     # side A at half width, the form of the planted input-W fault, kept clean in DRC and LVS
     DiffPairParams("dp_pmos_narrow_a", "sg13_hv_pmos", w=10.0, l=0.5, units=4, rows=2, dummies=1, w_a=5.0),
     # the widest unit the latch-up rules allow, at a long L, so the kit's deck checks the bound
@@ -35,8 +45,8 @@ MIRRORS = (
 )
 
 RESISTORS = (
-    # the LNA's CM sense pair, ABBA, about 1.7 kohm each
-    ResistorArrayParams("res_lna_sense", w=1.0, l=3.05, units=2, resistors=2, connection="series", dummies=1),
+    # the LNA's CM sense pair, ABBA
+    LNA.resistor,
     # eight matched units, four resistors of two units each, ABCDDCBA
     ResistorArrayParams("res_match8", w=1.0, l=4.0, units=2, resistors=4, connection="series", dummies=1),
     ResistorArrayParams("res_series_pair4", w=0.5, l=2.0, units=4, resistors=2, connection="series", dummies=2),

@@ -93,6 +93,19 @@ def ring_check(arguments):
     return 1 if failed else 0
 
 
+def sizing_report(arguments):
+    from .sizing import bench, gmid, lna, report
+    try:
+        spec = lna.read_spec(arguments.limits)
+        path = report.write(Path(arguments.output), spec, lna.table_source(arguments.tables),
+                            Path(arguments.scratch), arguments.run_text)
+    except (lna.SizingError, gmid.TableError, bench.BenchError, OSError) as error:
+        print(f"luzprim sizing: {error}", file=sys.stderr)
+        return 1
+    print(path)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="luzprim")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -117,6 +130,14 @@ def main(argv=None):
     command.add_argument("list", help="TOML file of [[ring]] entries")
     command.add_argument("--gds", metavar="DIR", default="build/gds", help="folder of the GDS files, one per ring cell")
     command.set_defaults(run=ring_check)
+    command = commands.add_parser("sizing", help="size the LNA and write the result with its half-circuit check")
+    command.add_argument("--limits", default="signoff/lna.limits.toml")
+    command.add_argument("--tables", default="tables")
+    command.add_argument("--output", default="doc/sizing_result.rst")
+    command.add_argument("--scratch", default="build/sizing")
+    command.add_argument("--run", dest="run_text", metavar="TEXT", required=True,
+                         help="the run that makes the figures, named in the page")
+    command.set_defaults(run=sizing_report)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

@@ -21,6 +21,8 @@ BASE = dict(name="res", w=1.0, l=3.05, units=2, resistors=2)
 
 # the catalog's arrays, and one on a rail of its own
 SENSE = next(unit for unit in catalog.RESISTORS if unit.name == "res_lna_sense")
+# a sense pair of fixed size for the hand calculation, apart from the sizing's choice
+HAND = ResistorArrayParams("res_hand", w=1.0, l=3.05, units=2, resistors=2, connection="series", dummies=1)
 CELLS = catalog.RESISTORS + (
     ResistorArrayParams("res_rail_single", w=0.5, l=0.5, units=3, resistors=1, dummy_net="vdd"),
 )
@@ -241,18 +243,21 @@ def test_trace_needs_its_labels(tmp_path):
 
 # value
 def test_value_against_hand_calculation():
-    # res_lna_sense by hand: each unit is 3.05 um long and 1 um wide, which the kit's model
+    # a sense pair by hand: each unit is 3.05 um long and 1 um wide, which the kit's model
     # widens to 1.012 um, so 3.05 / 1.012 = 3.0138 squares at 260 ohm/sq give 783.60 ohm.
     # The two heads add 35 ohm um / 1 um each, 70 ohm, for 853.60 ohm a unit, and two units
     # in series make 1707.2 ohm. Counting the drawn squares alone, 260 * 6.1 = 1586 ohm.
-    assert SENSE.resistance("A") == pytest.approx(1707.2, rel=1e-4)
-    assert SENSE.resistance("B") == SENSE.resistance("A")
-    assert SENSE.resistance("A", "bcs") == pytest.approx(2 * (234 * 3.05 / 1.012 + 70), rel=1e-6)
-    assert SENSE.resistance("A", "wcs") == pytest.approx(2 * (286 * 3.05 / 1.012 + 70), rel=1e-6)
+    assert HAND.resistance("A") == pytest.approx(1707.2, rel=1e-4)
+    assert HAND.resistance("B") == HAND.resistance("A")
+    assert HAND.resistance("A", "bcs") == pytest.approx(2 * (234 * 3.05 / 1.012 + 70), rel=1e-6)
+    assert HAND.resistance("A", "wcs") == pytest.approx(2 * (286 * 3.05 / 1.012 + 70), rel=1e-6)
+    # at 85 C the body rises by 170 ppm/K and 0.4 ppm/K2 over 58 K, and the heads fall by 950 ppm/K
+    hot = 2 * (783.60 * (1 + 170e-6 * 58 + 0.4e-6 * 58 ** 2) + 70 * (1 - 950e-6 * 58))
+    assert HAND.resistance("A", "typ", 85) == pytest.approx(hot, rel=1e-4)
     parallel = params(connection="parallel")
     assert parallel.resistance("A") == pytest.approx(853.60 / 2, rel=1e-4)
     with pytest.raises(ValueError, match="^resistor:"):
-        SENSE.resistance("C")
+        HAND.resistance("C")
     with pytest.raises(ValueError, match="^corner:"):
         SENSE.resistance("A", "ff")
 

@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2 * dp_nmos_load: written by luzprim.primitives.diff_pair from DiffPairParams(name='dp_nmos_load', device='sg13_hv_nmos', w=10.0, l=2.0, units=4, rows=2, dummies=1, w_a=None, sources='shared'); do not edit}
+v {xschem version=3.4.7 file_version=1.2 * dp_nmos_load: written by luzprim.primitives.diff_pair from DiffPairParams(name='dp_nmos_load', device='sg13_hv_nmos', w=10.0, l=2.0, units=8, rows=2, dummies=1, w_a=None, sources='shared'); do not edit}
 G {}
 K {type=subcircuit
 format="@spiceprefix@name @pinlist @symname"

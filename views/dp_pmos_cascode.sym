@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2 * dp_pmos_cascode: written by luzprim.primitives.diff_pair from DiffPairParams(name='dp_pmos_cascode', device='sg13_hv_pmos', w=10.0, l=0.5, units=8, rows=2, dummies=1, w_a=None, sources='separate'); do not edit}
+v {xschem version=3.4.7 file_version=1.2 * dp_pmos_cascode: written by luzprim.primitives.diff_pair from DiffPairParams(name='dp_pmos_cascode', device='sg13_hv_pmos', w=30.0, l=0.5, units=24, rows=4, dummies=1, w_a=None, sources='separate'); do not edit}
 G {}
 K {type=subcircuit
 format="@spiceprefix@name @pinlist @symname"

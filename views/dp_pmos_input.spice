@@ -1,4 +1,4 @@
-* dp_pmos_input: written by luzprim.primitives.diff_pair from DiffPairParams(name='dp_pmos_input', device='sg13_hv_pmos', w=30.0, l=0.5, units=100, rows=4, dummies=2, w_a=None, sources='shared'); do not edit
+* dp_pmos_input: written by luzprim.primitives.diff_pair from DiffPairParams(name='dp_pmos_input', device='sg13_hv_pmos', w=30.0, l=0.5, units=68, rows=4, dummies=2, w_a=None, sources='shared'); do not edit
 .subckt dp_pmos_input da db ga gb s b
 XMD1 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMD2 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
@@ -36,6 +36,10 @@ XMB16 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA16 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA17 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB17 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
+XMD3 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
+XMD4 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
+XMD5 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
+XMD6 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB18 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA18 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA19 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
@@ -52,10 +56,6 @@ XMB24 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA24 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA25 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB25 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMD3 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMD4 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMD5 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMD6 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB26 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA26 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA27 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
@@ -74,6 +74,10 @@ XMA33 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB33 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB34 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA34 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
+XMD7 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
+XMD8 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
+XMD9 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
+XMD10 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA35 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB35 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB36 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
@@ -106,12 +110,12 @@ XMA49 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB49 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB50 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA50 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMD7 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMD8 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMD9 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMD10 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA51 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB51 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
+XMD11 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
+XMD12 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
+XMD13 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
+XMD14 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB52 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA52 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA53 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
@@ -146,74 +150,6 @@ XMA67 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB67 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMB68 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMA68 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA69 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB69 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB70 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA70 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA71 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB71 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB72 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA72 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA73 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB73 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB74 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA74 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA75 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB75 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMD11 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMD12 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMD13 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMD14 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB76 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA76 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA77 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB77 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB78 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA78 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA79 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB79 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB80 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA80 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA81 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB81 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB82 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA82 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA83 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB83 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB84 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA84 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA85 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB85 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB86 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA86 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA87 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB87 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB88 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA88 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA89 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB89 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB90 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA90 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA91 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB91 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB92 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA92 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA93 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB93 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB94 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA94 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA95 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB95 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB96 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA96 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA97 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB97 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB98 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA98 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA99 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB99 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMB100 db gb s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
-XMA100 da ga s b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMD15 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 XMD16 b b b b sg13_hv_pmos w=30u l=0.5u ng=1 m=1
 .ends dp_pmos_input

@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2 * dp_pmos_input: written by luzprim.primitives.diff_pair from DiffPairParams(name='dp_pmos_input', device='sg13_hv_pmos', w=30.0, l=0.5, units=100, rows=4, dummies=2, w_a=None, sources='shared'); do not edit}
+v {xschem version=3.4.7 file_version=1.2 * dp_pmos_input: written by luzprim.primitives.diff_pair from DiffPairParams(name='dp_pmos_input', device='sg13_hv_pmos', w=30.0, l=0.5, units=68, rows=4, dummies=2, w_a=None, sources='shared'); do not edit}
 G {}
 K {type=subcircuit
 format="@spiceprefix@name @pinlist @symname"

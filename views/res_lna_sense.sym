@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2 * res_lna_sense: written by luzprim.primitives.resistor_array from ResistorArrayParams(name='res_lna_sense', w=1.0, l=3.05, units=2, resistors=2, connection='series', dummies=1, dummy_net='b', pattern=''); do not edit}
+v {xschem version=3.4.7 file_version=1.2 * res_lna_sense: written by luzprim.primitives.resistor_array from ResistorArrayParams(name='res_lna_sense', w=1.0, l=3.45, units=2, resistors=2, connection='series', dummies=1, dummy_net='b', pattern=''); do not edit}
 G {}
 K {type=subcircuit
 format="@spiceprefix@name @pinlist @symname"

@@ -95,7 +95,7 @@ def draw_pair(params, patterns):
         step = -1 if number % 2 else 1
         rows.append(Row(pattern, nm(params.l), params.sd_nets[::step], params.gate_nets[::step]))
     return mos_array.draw_array(params.name, params.device, params.fingers(), rows, params.dummies,
-                                params.bar_nets, params.ports)
+                                params.bar_nets, params.ports, full_bars=True)
 
 
 def netlist(params, patterns=None):

@@ -169,12 +169,14 @@ def _greedy_islands(pattern, fingers):
     return result
 
 
-def draw_array(name, model, fingers, rows, dummies, bars, ports):
+def draw_array(name, model, fingers, rows, dummies, bars, ports, full_bars=False):
     """Draw rows of fingers with dummies, tie rows and columns, tracks and Metal3 bars.
 
     fingers maps each key of the row patterns to a Finger, and DUMMY to the dummies' width.
     bars lists every net from the array outward at the left end; the right end takes the
-    reverse order, so every net has one bar near the array and one far out. ports names
+    reverse order, so every net has one bar near the array and one far out. With full_bars
+    every bar runs from the lowest track to the highest, so twin nets get bars of one length
+    whatever their tracks' order. ports names
     the nets labelled on their left bar; "b" is the body, labelled on the bottom tie row.
     Returns the layout, the top cell and the ports in the order given.
     """
@@ -292,8 +294,9 @@ def draw_array(name, model, fingers, rows, dummies, bars, ports):
     for index, net in enumerate(bars):
         left_x = tie_left - BAR_GAP - index * BAR_PITCH - BAR_WIDTH // 2
         right_x = tie_right + BAR_GAP + (len(bars) - 1 - index) * BAR_PITCH + BAR_WIDTH // 2
-        low = min(tracks[net]) - TRACK_WIDTH // 2
-        high = max(tracks[net]) + TRACK_WIDTH // 2
+        span = [position for positions in tracks.values() for position in positions] if full_bars else tracks[net]
+        low = min(span) - TRACK_WIDTH // 2
+        high = max(span) + TRACK_WIDTH // 2
         for bar_x in (left_x, right_x):
             draw.box(top, "Metal3", bar_x - BAR_WIDTH // 2, low, bar_x + BAR_WIDTH // 2, high)
             for track_y in tracks[net]:

@@ -27,6 +27,9 @@ SHEET = {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}
 # the first 6 nm, so they read 0.5 % above the simulator at w = 1 um.
 WIDTH_BIAS = 12             # nm
 HEAD_RESISTANCE = 35.0      # ohm um, per end
+# temperature coefficients of the body (tc1, tc2) and of the heads (tc1rc), about 27 C
+BODY_TC = (170e-6, 0.4e-6)
+HEAD_TC = -950e-6
 
 # rppd PCell outline with b = 0: heads of GatPoly beyond both ends of the body
 HEAD = 430                  # body end to the outer edge of the head and its Metal1
@@ -142,20 +145,21 @@ class ResistorArrayParams:
         fixed = 2 * (HEAD + TRACK_START + TRACK_WIDTH // 2 + TIE_GAP) + (below + above - 2) * TRACK_PITCH
         return 2 * kit.RULES["LU.b"] - fixed
 
-    def unit_resistance(self, corner="typ"):
+    def unit_resistance(self, corner="typ", temp=27):
         """One unit in ohms: the body at the corner's sheet resistance and the two heads."""
         if corner not in SHEET:
             raise ValueError(f"corner: {corner!r} is not one of {', '.join(SHEET)}")
         width = nm(self.w)
-        body = SHEET[corner] * nm(self.l) / (width + WIDTH_BIAS)
-        heads = 2 * HEAD_RESISTANCE * 1000 / width
+        rise = temp - 27
+        body = SHEET[corner] * nm(self.l) / (width + WIDTH_BIAS) * (1 + BODY_TC[0] * rise + BODY_TC[1] * rise ** 2)
+        heads = 2 * HEAD_RESISTANCE * 1000 / width * (1 + HEAD_TC * rise)
         return body + heads
 
-    def resistance(self, resistor="A", corner="typ"):
+    def resistance(self, resistor="A", corner="typ", temp=27):
         """One resistor in ohms, from its units in series or in parallel."""
         if resistor not in self.letters:
             raise ValueError(f"resistor: {resistor!r} is not one of {', '.join(self.letters)}")
-        unit = self.unit_resistance(corner)
+        unit = self.unit_resistance(corner, temp)
         return unit * self.units if self.connection == "series" else unit / self.units
 
 
