@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build views test check-rings signoff couplings tables sizing clean
+.PHONY: all build views test check-rings signoff couplings results tables sizing clean
 
 all: build
 
@@ -21,6 +21,7 @@ BENCHES := $(wildcard benches/*/*.sch)
 build: $(VENV)/done
 	rm -rf build/gds build/views build/benches
 	$(PY) -m luzprim build --gds build/gds --views build/views
+	$(PY) blocks/lna/lna.py --views build/views
 	$(PY) -m luzprim bench $(BENCHES) --views build/views --out build/benches
 
 # refresh the committed views from the ones just built
@@ -60,6 +61,11 @@ tables: $(VENV)/done
 # the LNA sizing from the tables, with its half circuit in ngspice at the limiting corners
 sizing: $(VENV)/done
 	$(PY) -m luzprim sizing --run "make sizing on $$(date -u +%Y-%m-%d), on the tables in tables/"
+
+# the LNA's specification table from the last run of signoff/lna.toml; RUN names that run
+results:
+	@test -n "$(RUN)" || { echo "make results: set RUN to the run that made build/signoff/lna"; exit 1; }
+	$(PY) -m luzprim results --run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -19,12 +19,12 @@ First review
      - serious
      - With the CM capacitor from the load gates to VSS, each output has about 80 kΩ and 0.4 pF in common mode, so the output pole is near 5 MHz and 45° of margin would need 0.7 nF or more.
      - A Miller capacitor Cc of 1 to 2 pF from the load-gate node to the sense node. Both nodes move only in common mode.
-     - Not built yet. The ``cmloop`` bench will cover it with the row ``cm_phase_margin`` at all 7 corners after extraction. The bench comes with the LNA schematic and benches, and the extracted run with the LNA layout. The capacitor array draws Cc (``cap_lna_cc``, 1.52 pF), which passes DRC and LVS alone.
+     - On the schematic. The LNA places Cc (``cap_lna_cc``, 1.52 pF) from ``gl`` to ``sense``, and the ``cmloop`` bench gives the row ``cm_phase_margin`` 82.5° at its worst corner (``fast_hot_low``) in the ``signoff run signoff/lna.toml`` on the schematic (``doc/lna.rst``). The row after extraction comes with the LNA layout.
    * - 2
      - serious
      - The ``cmloop`` bench broke the loop with an inductor at the sense node, which lies inside the extracted cell. A deck may probe an inner net but not insert into it, so the row could never run.
      - Drive ``vocm`` with AC, probe ``v(xdut.sense)`` and take T = H/(1 − H). On the schematic at typical this is compared once with an ideal loop break, and the phase margins must agree within 5°.
-     - Not built yet. The ``cmloop`` bench and a test that runs both methods on the schematic will cover it, with the LNA schematic and benches.
+     - Done on the schematic. The ``cmloop`` bench drives ``vocm`` and probes ``xdut.sense``, and ``tests/test_lna.py`` runs it against an ideal break at the CMFB amplifier's sense input at typical. Both gave 83.3° at 11.2 MHz.
    * - 3
      - serious
      - At ``slow_mos_fast_passives`` (slow MOS, 85 C, ``rppd`` at its low corner plus its temperature coefficient) R falls to 1.82 kΩ and gm1 to about 5.6 mS, so the gain is 19.8 dB against the 20 dB limit.
@@ -34,7 +34,7 @@ First review
      - serious
      - The kit's PCells draw no body tie, so a MOS primitive alone breaks LU.a (PMOS) or LU.b (NMOS) and its bulk floats in LVS. The centre of a 55 µm input array would be about 27 µm from its ring.
      - Each MOS primitive draws its own tie rows, so that no diffusion is more than 20 µm from a tie, and has its body as a port on metal. Rings are extra guards.
-     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (the LNA input size from the sizing), ``dp_nmos_load`` (W/L of 20 at L = 2 µm), ``dp_pmos_cascode``, the widest pairs ``dp_pmos_widest`` and ``dp_nmos_widest`` (37.0 µm units at L = 10 µm) and ``dp_pmos_odd_rows``. The mirror cells ``mir_pmos_tail`` (the LNA's tail, 1:20), ``mir_nmos_bias`` (the LNA's bias mirror), ``mir_pmos_1to1`` and ``mir_nmos_1to4`` draw their tie rows through the same code and pass DRC and LVS there too.
+     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (the LNA input size from the sizing), ``dp_nmos_load`` (W/L of 20 at L = 2 µm), ``dp_pmos_cascode``, the widest pairs ``dp_pmos_widest`` and ``dp_nmos_widest`` (37.0 µm units at L = 10 µm) and ``dp_pmos_odd_rows``. The mirror cells ``mir_pmos_tail`` (the LNA's tail, 1:20), ``mir_nmos_bias`` (the LNA's bias mirror), ``mir_nmos_cmfb`` (the CMFB amplifier's load), ``mir_pmos_1to1`` and ``mir_nmos_1to4`` draw their tie rows through the same code and pass DRC and LVS there too.
    * - 5
      - serious
      - The ring check looped over the rings that the generators recorded. A ring that was never drawn left nothing to check, so the check passed, and a gap closed by an abutting tap passed too.
@@ -44,7 +44,7 @@ First review
      - serious
      - The kit draws its 3 nm length mismatch once per device instance. One instance per side with many fingers gave σ(Vos) of 1.7 to 1.9 mV over 40 seeds, against 0.3 mV for the same pair split per finger as extraction writes it, so schematic and layout disagreed about 5.5 times.
      - Netlists write one device per drawn unit, and the offset budget counts 1.24 mV/√N per side.
-     - In part. The pair's netlist writes one device per unit with ``ng = 1``, and ``tests/test_diff_pair.py`` tests it. The offset row on the schematic (with the LNA benches) and after extraction (with the LNA layout), and the test that the two sigmas agree within a factor of 1.5 at typical (with the LNA layout), are not built yet.
+     - In part. Every netlist writes one device per unit with ``ng = 1``, and ``tests/test_diff_pair.py`` tests it for the pair. On the schematic the offset row gives σ of about 0.3 mV and |mean| + 3σ of 1.20 mV at worst over 40 samples (``doc/lna.rst``). The row after extraction and the test that the two sigmas agree within a factor of 1.5 at typical come with the LNA layout.
    * - 7
      - serious
      - The locked rows imply about 390 runs on the RC netlist and about 290 more for the planted faults, near 40 minutes on 2 cores before DRC, LVS, extraction and the build. That leaves little of the hour CI is allowed.
@@ -59,7 +59,7 @@ First review
      - moderate
      - The gain flatness stretch row (±0.5 dB to 10 MHz) needs a −3 dB bandwidth of 28.6 MHz. The plan put that at gm1 near 10 mS at slow and a tail above 2 mA, beyond the 1.5 mA supply limit.
      - The row is expected to stay unmet. It is measured and printed every run, with the analysis.
-     - In part. The sizing code records three attempts at the widest input pairs within the area estimate, and each leaves about 17.8 dB of gain when the bandwidth reaches the 28.47 MHz the row needs (``doc/sizing.rst``). The row ``flatness`` from the ``ac`` bench comes with the LNA benches.
+     - In part. The sizing code records three attempts at the widest input pairs within the area estimate, and each leaves about 17.8 dB of gain when the bandwidth reaches the 28.47 MHz the row needs (``doc/sizing.rst``). On the schematic the row ``flatness`` from the ``ac`` bench reads 0.77 to 1.11 dB over the corners, and it is printed as unmet.
 
 Second review
 -------------

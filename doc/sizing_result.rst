@@ -27,7 +27,7 @@ The figures below come from make sizing on 2026-12-20, on the tables in tables/.
      - 1 mA at the middle trim code
      - 1.22 mA at the highest, set by slow_mos_fast_passives
    * - Supply at the highest code
-     - 1.421 mA
+     - 1.404 mA
      - with the reference and bias branches
 
 .. list-table:: Half circuit of the sized LNA at each corner, nominal bias
@@ -122,7 +122,7 @@ The figures below come from make sizing on 2026-12-20, on the tables in tables/.
      - 4.99 dB
      - slow_mos_fast_passives
    * - supply_current
-     - 0.079 mA
+     - 0.096 mA
      - highest trim code
    * - area
      - 17135 µm²

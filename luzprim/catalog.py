@@ -1,5 +1,6 @@
 """Primitive cells built and signed off on their own."""
 
+import tomllib
 from pathlib import Path
 
 from .primitives.capacitor_array import CapacitorArrayParams, capacitor_array
@@ -7,29 +8,29 @@ from .primitives.diff_pair import DiffPairParams, diff_pair
 from .primitives.guard_ring import GuardRingParams, guard_ring
 from .primitives.mirror import MirrorParams, mirror
 from .primitives.resistor_array import ResistorArrayParams, resistor_array
-from .sizing import lna as lna_sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# The LNA's pairs and sense resistor come from the sizing, so a change of the specification
-# or the tables reaches them in one make.
-LNA = lna_sizing.size(lna_sizing.read_spec(ROOT / "signoff" / "lna.limits.toml"),
-                      lna_sizing.table_source(ROOT / "tables"), record=False)[0]
+# The LNA's pairs and sense resistors come from the parameter set that the sizing writes
+# (make sizing), so a change of the specification or the tables reaches them.
+LNA_PARAMS = ROOT / "blocks" / "lna" / "params.toml"
+LNA = tomllib.loads(LNA_PARAMS.read_text())
 
 DIFF_PAIRS = (
     DiffPairParams("dp_pmos_small", "sg13_hv_pmos", w=4.0, l=0.5, units=2, rows=2, dummies=1),
     # the LNA's input pair, loads and cascodes (common gate drive, separate sources)
-    DiffPairParams("dp_pmos_input", lna_sizing.INPUT["device"], w=LNA.input_unit_w, l=LNA.input_l,
-                   units=LNA.input_units, rows=lna_sizing.ROWS, dummies=2),
-    DiffPairParams("dp_nmos_load", lna_sizing.LOAD["device"], w=LNA.load_unit_w, l=LNA.load_l,
-                   units=LNA.load_units, rows=2, dummies=1),
-    DiffPairParams("dp_pmos_cascode", lna_sizing.CASCODE["device"], w=LNA.cascode_unit_w, l=LNA.cascode_l,
-                   units=LNA.cascode_units, rows=lna_sizing.ROWS, dummies=1, sources="separate"),
+    *(DiffPairParams(name, LNA[part]["device"], w=LNA[part]["unit_w"], l=LNA[part]["l"],
+                     units=LNA[part]["units"], rows=LNA[part]["rows"], dummies=dummies, sources=sources)
+      for name, part, dummies, sources in (("dp_pmos_input", "input", 2, "shared"),
+                                           ("dp_nmos_load", "load", 1, "shared"),
+                                           ("dp_pmos_cascode", "cascode", 1, "separate"))),
     # side A at half width, the form of the planted input-W fault, kept clean in DRC and LVS
     DiffPairParams("dp_pmos_narrow_a", "sg13_hv_pmos", w=10.0, l=0.5, units=4, rows=2, dummies=1, w_a=5.0),
     # the widest unit the latch-up rules allow, at a long L, so the kit's deck checks the bound
     DiffPairParams("dp_pmos_widest", "sg13_hv_pmos", w=37.0, l=10.0, units=2, rows=2, dummies=1),
     DiffPairParams("dp_nmos_widest", "sg13_hv_nmos", w=37.0, l=10.0, units=2, rows=2, dummies=1),
+    # the CMFB amplifier's input pair, 25 uA a side
+    DiffPairParams("dp_pmos_cmfb", "sg13_hv_pmos", w=4.0, l=1.0, units=2, rows=2, dummies=1),
     # three rows, where alternating the track order cannot balance the sides
     DiffPairParams("dp_pmos_odd_rows", "sg13_hv_pmos", w=6.0, l=0.5, units=6, rows=3, dummies=1),
 )
@@ -37,8 +38,10 @@ DIFF_PAIRS = (
 MIRRORS = (
     # the LNA's PMOS tail, 60 uA in and 1.2 mA out
     MirrorParams("mir_pmos_tail", "sg13_hv_pmos", w=20.0, l=1.0, l_cascode=0.5, ref=1, out=20),
-    # the LNA's NMOS bias mirror, 20 uA from ibias in and 60 uA out
-    MirrorParams("mir_nmos_bias", "sg13_hv_nmos", w=5.0, l=2.0, l_cascode=1.0, ref=2, out=6),
+    # the LNA's NMOS bias mirror, 20 uA from ibias in and 50 uA out to the tail's reference
+    MirrorParams("mir_nmos_bias", "sg13_hv_nmos", w=5.0, l=2.0, l_cascode=1.0, ref=2, out=5),
+    # the CMFB amplifier's load, 1:1
+    MirrorParams("mir_nmos_cmfb", "sg13_hv_nmos", w=5.0, l=2.0, l_cascode=1.0, ref=2, out=2),
     # 1:1 in two rows, RO below OR
     MirrorParams("mir_pmos_1to1", "sg13_hv_pmos", w=10.0, l=1.0, l_cascode=0.5, ref=2, out=2, rows=2),
     MirrorParams("mir_nmos_1to4", "sg13_hv_nmos", w=5.0, l=1.0, l_cascode=0.5, ref=1, out=4),
@@ -46,7 +49,8 @@ MIRRORS = (
 
 RESISTORS = (
     # the LNA's CM sense pair, ABBA
-    LNA.resistor,
+    ResistorArrayParams("res_lna_sense", w=LNA["sense"]["w"], l=LNA["sense"]["l"], units=LNA["sense"]["units"],
+                        resistors=2, connection="series", dummies=1),
     # eight matched units, four resistors of two units each, ABCDDCBA
     ResistorArrayParams("res_match8", w=1.0, l=4.0, units=2, resistors=4, connection="series", dummies=1),
     ResistorArrayParams("res_series_pair4", w=0.5, l=2.0, units=4, resistors=2, connection="series", dummies=2),

@@ -97,12 +97,26 @@ def sizing_report(arguments):
     from .sizing import bench, gmid, lna, report
     try:
         spec = lna.read_spec(arguments.limits)
-        path = report.write(Path(arguments.output), spec, lna.table_source(arguments.tables),
-                            Path(arguments.scratch), arguments.run_text)
+        tables = lna.table_source(arguments.tables)
+        Path(arguments.params).write_text(lna.parameter_set(lna.size(spec, tables, record=False)[0]))
+        path = report.write(Path(arguments.output), spec, tables, Path(arguments.scratch), arguments.run_text)
     except (lna.SizingError, gmid.TableError, bench.BenchError, OSError) as error:
         print(f"luzprim sizing: {error}", file=sys.stderr)
         return 1
+    print(arguments.params)
     print(path)
+    return 0
+
+
+def results_page(arguments):
+    from . import results
+    try:
+        text = results.render(results.read_table(arguments.table), arguments.run_text)
+        Path(arguments.output).write_text(text)
+    except (results.ResultsError, OSError) as error:
+        print(f"luzprim results: {error}", file=sys.stderr)
+        return 1
+    print(arguments.output)
     return 0
 
 
@@ -130,14 +144,20 @@ def main(argv=None):
     command.add_argument("list", help="TOML file of [[ring]] entries")
     command.add_argument("--gds", metavar="DIR", default="build/gds", help="folder of the GDS files, one per ring cell")
     command.set_defaults(run=ring_check)
-    command = commands.add_parser("sizing", help="size the LNA and write the result with its half-circuit check")
+    command = commands.add_parser("sizing", help="size the LNA, write its parameter set, and the result with its half-circuit check")
     command.add_argument("--limits", default="signoff/lna.limits.toml")
     command.add_argument("--tables", default="tables")
     command.add_argument("--output", default="doc/sizing_result.rst")
+    command.add_argument("--params", default="blocks/lna/params.toml", help="the LNA parameter set to write")
     command.add_argument("--scratch", default="build/sizing")
     command.add_argument("--run", dest="run_text", metavar="TEXT", required=True,
                          help="the run that makes the figures, named in the page")
     command.set_defaults(run=sizing_report)
+    command = commands.add_parser("results", help="write the specification table of a signoff run as rst")
+    command.add_argument("--table", default="build/signoff/lna/spec/table.md")
+    command.add_argument("--output", default="doc/lna_results.rst")
+    command.add_argument("--run", dest="run_text", metavar="TEXT", required=True)
+    command.set_defaults(run=results_page)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

@@ -69,8 +69,9 @@ def test_flatness_bandwidth_by_hand():
 
 
 def test_supply_by_hand():
-    # 1.2 mA of tail, 60 uA for its 1:20 reference, 20 + 40 + 80 uA of bias branches
-    assert lna.supply_ma(1.2e-3) == pytest.approx(1.40)
+    # 1.2 mA of tail, 60 uA for its 1:20 reference, 20 uA of ibias, 52.5 uA for the cascode
+    # gate diodes and 50 uA for the CMFB amplifier
+    assert lna.supply_ma(1.2e-3) == pytest.approx(1.3825)
 
 
 def test_sense_resistor_reaches_its_value():

@@ -1,17 +1,9 @@
 """The LNA half circuit of a sizing, simulated in ngspice with the kit's models."""
 
-import math
-import os
-import re
-import shutil
-import subprocess
-from pathlib import Path
-
+from .. import ngspice
 from . import lna
 
-TIMEOUT = 300       # seconds for one run
 FIGURES = ("gm1", "gm5", "gain_db", "bw_mhz", "vn_1m", "vx", "vs")
-LINE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)")
 
 
 class BenchError(RuntimeError):
@@ -78,41 +70,7 @@ print vn_1m
 
 def run(sizing, corner, folder):
     """Simulate the half circuit at one corner; returns the printed figures."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise BenchError("ngspice is not on PATH")
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise BenchError("PDK_ROOT is not set")
-    spiceinit = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    if not spiceinit.is_file():
-        raise BenchError(f"no .spiceinit at {spiceinit}")
-
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    path = folder / f"half_circuit_{corner[0]}.sp"
-    path.write_text(deck(sizing, corner))
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     try:
-        result = subprocess.run([ngspice, "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{path}: ngspice took over {TIMEOUT} s") from error
-    output = result.stdout + result.stderr
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b|failed", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{path}: ngspice failed (exit {result.returncode})\n" + "\n".join(errors or [output[-2000:]]))
-
-    figures = {}
-    for line in output.splitlines():
-        match = LINE.match(line.strip())
-        if match and match.group(1) in FIGURES:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise BenchError(f"{path}: {match.group(1)} is not finite")
-            figures[match.group(1)] = value
-    missing = [name for name in FIGURES if name not in figures]
-    if missing:
-        raise BenchError(f"{path}: ngspice printed no {', '.join(missing)}")
-    return figures
+        return ngspice.run(deck(sizing, corner), folder, f"half_circuit_{corner[0]}", FIGURES)
+    except ngspice.SimulationError as error:
+        raise BenchError(str(error)) from error

@@ -24,8 +24,8 @@ TAIL_NOMINAL = 1.0e-3           # A, middle trim code
 TRIM_STEP = 10e-6               # A, the highest trim code rounded up to this
 TAIL_RATIO = 20                 # PMOS tail mirror 1:20
 IBIAS = 20e-6
-CASCODE_BIAS = 40e-6
-CMFB = 80e-6
+CASCODE_BIAS = 52.5e-6          # A, the diodes that set the cascode gates, and the ibias mirror feeding one
+CMFB = 50e-6                    # A, one unit of the tail mirror
 
 # Devices
 INPUT = dict(device="sg13_hv_pmos", l=0.5, unit=30.0, vds=0.6)
@@ -392,3 +392,36 @@ def table_source(folder):
             loaded[key] = gmid.load_set(folder, device, process, temp)
         return loaded[key]
     return tables
+
+
+def parameter_set(sizing):
+    """The LNA's parameter set in TOML, as blocks/lna/params.toml holds it."""
+    resistor = sizing.resistor
+    currents = sizing.branch_currents
+    lines = [
+        "# written by luzprim.sizing.lna (make sizing) from the specification and the gm/ID tables; do not edit",
+        "",
+        "[input]",
+        f'device = "{INPUT["device"]}"', f"unit_w = {sizing.input_unit_w}", f"l = {sizing.input_l}",
+        f"units = {sizing.input_units}", f"rows = {ROWS}",
+        "",
+        "[cascode]",
+        f'device = "{CASCODE["device"]}"', f"unit_w = {sizing.cascode_unit_w}", f"l = {sizing.cascode_l}",
+        f"units = {sizing.cascode_units}", f"rows = {ROWS}",
+        "",
+        "[load]",
+        f'device = "{LOAD["device"]}"', f"unit_w = {sizing.load_unit_w}", f"l = {sizing.load_l}",
+        f"units = {sizing.load_units}", "rows = 2",
+        "",
+        "[sense]",
+        f"w = {resistor.w}", f"l = {resistor.l}", f"units = {resistor.units}",
+        "",
+        "# branch currents in A at the middle trim code, and the tail at the highest",
+        "[currents]",
+    ]
+    lines += [f"{name.replace(' ', '_')} = {value:.6g}" for name, value in currents.items()]
+    lines += [f"tail_highest = {sizing.tail_highest:.6g}", "",
+              "# guard rings the layout must close around these instances",
+              "[[ring]]", 'protects = "dp_pmos_input"', 'kind = "nwell"', 'net = "vdd"', "",
+              "[[ring]]", 'protects = "dp_nmos_load"', 'kind = "psub"', 'net = "vss"']
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,64 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {LNA PSRR from vdd at 1 MHz, differential drive through an ideal balun, then the supply} -720 -420 0 0 0.3 0.3 {}
+C {lna.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -100 -70 0 0 {name=p1 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -100 -20 0 0 {name=p2 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -100 20 0 0 {name=p3 sig_type=std_logic lab=vocm}
+C {lab_pin.sym} -100 70 0 0 {name=p4 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 100 -40 0 1 {name=p5 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 100 40 0 1 {name=p6 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 0 -140 3 0 {name=p7 sig_type=std_logic lab=vdd}
+C {gnd.sym} 0 140 0 0 {name=l1 lab=GND}
+C {capa.sym} 260 0 0 0 {name=Cload m=1 value=2p footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 260 -30 3 0 {name=p8 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 260 30 1 0 {name=p9 sig_type=std_logic lab=outn}
+C {vsource.sym} -600 -240 0 0 {name=Vsupply value="dc \{vdd\} ac 0" savecurrent=false}
+C {lab_pin.sym} -600 -270 3 0 {name=p10 sig_type=std_logic lab=vdd}
+C {gnd.sym} -600 -210 0 0 {name=l2 lab=GND}
+C {isource.sym} -480 -240 0 0 {name=Iref value="20u"}
+C {lab_pin.sym} -480 -270 3 0 {name=p11 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -480 -210 1 0 {name=p12 sig_type=std_logic lab=ibias}
+C {vsource.sym} -360 -240 0 0 {name=Vocm value="1.2" savecurrent=false}
+C {lab_pin.sym} -360 -270 3 0 {name=p13 sig_type=std_logic lab=vocm}
+C {gnd.sym} -360 -210 0 0 {name=l3 lab=GND}
+C {vsource.sym} -600 240 0 0 {name=Vicm value="1.2" savecurrent=false}
+C {lab_pin.sym} -600 210 3 0 {name=p14 sig_type=std_logic lab=vicm}
+C {gnd.sym} -600 270 0 0 {name=l4 lab=GND}
+C {vsource.sym} -480 240 0 0 {name=Vdiff value="dc 0 ac 1" savecurrent=false}
+C {lab_pin.sym} -480 210 3 0 {name=p15 sig_type=std_logic lab=vdiff}
+C {gnd.sym} -480 270 0 0 {name=l5 lab=GND}
+C {vcvs.sym} -300 240 0 0 {name=Ep value=0.5}
+C {lab_pin.sym} -300 210 3 0 {name=p16 sig_type=std_logic lab=inp}
+C {lab_pin.sym} -300 270 1 0 {name=p17 sig_type=std_logic lab=vicm}
+C {lab_pin.sym} -340 220 0 0 {name=p18 sig_type=std_logic lab=vdiff}
+C {gnd.sym} -340 260 0 0 {name=l6 lab=GND}
+C {vcvs.sym} -160 240 0 0 {name=En value=-0.5}
+C {lab_pin.sym} -160 210 3 0 {name=p19 sig_type=std_logic lab=inn}
+C {lab_pin.sym} -160 270 1 0 {name=p20 sig_type=std_logic lab=vicm}
+C {lab_pin.sym} -200 220 0 0 {name=p21 sig_type=std_logic lab=vdiff}
+C {gnd.sym} -200 260 0 0 {name=l7 lab=GND}
+C {devices/code_shown.sym} -720 400 0 0 {name=CONTROL only_toplevel=true
+value="
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let differential = mag(v(outp) - v(outn))
+set dm_gain = $&differential
+alter vdiff ac = 0
+alter vsupply ac = 1
+ac lin 1 1meg 1meg
+let supply = mag(v(outp) - v(outn))
+* Without mismatch the supply to differential gain is solver round-off, as in the cmrr bench.
+if supply > 1e-10 * $dm_gain
+  let psrr_db = db($dm_gain / supply)
+  print psrr_db
+else
+  echo Error: supply to differential gain at the round-off floor with no mismatch to measure
+end
+.endc
+"}

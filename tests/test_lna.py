@@ -1,0 +1,204 @@
+import importlib.util
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from luzprim import catalog, views
+from luzprim.ngspice import run
+from luzprim.primitives.resistor_array import ResistorArrayParams
+from luzprim.sizing import lna as sizing
+
+ROOT = Path(__file__).parent.parent
+NETLIST = ROOT / "views" / "lna.spice"
+PARAMS = ROOT / "blocks" / "lna" / "params.toml"
+
+spec = importlib.util.spec_from_file_location("lna_block", ROOT / "blocks" / "lna" / "lna.py")
+block = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(block)
+
+
+def deck(title, body, control, netlist=NETLIST, vocm_ac=0):
+    return f"""* {title}
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {netlist}
+vdd vdd 0 3.3
+vss vss 0 0
+vocm vocm 0 dc 1.2 ac {vocm_ac}
+iib vdd ibias 20u
+{body}
+cl outp outn 2p
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def subcircuits(text):
+    """Each .subckt of a netlist file as (ports, instances), by name."""
+    found = {}
+    block_lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            block_lines = [line]
+        elif block_lines:
+            block_lines.append(line)
+            if words and words[0].lower() == ".ends":
+                ports, instances = views.parse_subcircuit("\n".join(block_lines))
+                found[block_lines[0].split()[1]] = (ports, instances)
+                block_lines = []
+    return found
+
+
+# the parameter set
+def test_params_match_the_sizing():
+    limits = sizing.read_spec(ROOT / "signoff" / "lna.limits.toml")
+    chosen = sizing.size(limits, sizing.table_source(ROOT / "tables"), record=False)[0]
+    assert PARAMS.read_text() == sizing.parameter_set(chosen), "run make sizing to write the parameter set again"
+
+
+def test_params_list_the_required_rings():
+    rings = tomllib.loads(PARAMS.read_text())["ring"]
+    assert {(ring["protects"], ring["kind"], ring["net"]) for ring in rings} == {
+        ("dp_pmos_input", "nwell", "vdd"), ("dp_nmos_load", "psub", "vss")}
+
+
+# the netlist
+def test_netlist_devices_follow_the_params():
+    params = tomllib.loads(PARAMS.read_text())
+    found = subcircuits(NETLIST.read_text())
+    for cell, part in (("dp_pmos_input", "input"), ("dp_pmos_cascode", "cascode"), ("dp_nmos_load", "load")):
+        _ports, instances = found[cell]
+        side_a = [instance for instance in instances if instance.name.startswith("MA")]
+        assert len(side_a) == params[part]["units"]
+        assert {instance.model for instance in side_a} == {params[part]["device"]}
+        assert {dict(instance.params)["w"] for instance in side_a} == {f"{params[part]['unit_w']:g}u"}
+        assert {dict(instance.params)["l"] for instance in side_a} == {f"{params[part]['l']:g}u"}
+    _ports, resistors = found["res_lna_sense"]
+    bodies = [instance for instance in resistors if instance.nets[0] != instance.nets[1]]
+    assert {dict(instance.params)["l"] for instance in bodies} == {f"{params['sense']['l']:g}u"}
+
+    ports, instances = found["lna"]
+    assert ports == list(block.PORTS)
+    placed = {instance.model for instance in instances}
+    assert {cell for _name, cell, _nets in block.INSTANCES} <= placed
+    assert not [instance for instance in instances if instance.model in ("r", "c", "v", "i")]
+
+
+def test_every_instance_is_wired_to_every_port():
+    built = block.cells()
+    for name, cell, nets in block.INSTANCES:
+        assert sorted(nets) == sorted(built[cell].port_names()), name
+
+
+# the operating point against the parameter set
+@pytest.fixture(scope="module")
+def operating_point(tmp_path_factory):
+    body = "vip inp 0 dc 1.2 ac 0.5\nvin inn 0 dc 1.2 ac 0.5 180\nxdut inp inn outp outn vocm ibias vdd vss lna"
+    control = """op
+let supply_ma = (-i(vdd) + 20u) * 1e3
+let gm_unit = @n.xdut.xinput.xma1.nsg13_hv_pmos[gm]
+let gds_load = @n.xdut.xload.xma1.nsg13_hv_nmos[gds]
+let out_cm = (v(outp) + v(outn)) / 2
+print supply_ma gm_unit gds_load out_cm
+ac lin 1 10k 10k
+let gain = mag(v(outp) - v(outn))
+print gain"""
+    return run(deck("LNA operating point", body, control), tmp_path_factory.mktemp("lna_op"), "op",
+               ("supply_ma", "gm_unit", "gds_load", "out_cm", "gain"))
+
+
+def test_supply_against_the_branch_currents(operating_point):
+    currents = tomllib.loads(PARAMS.read_text())["currents"]
+    branches = sum(value for name, value in currents.items() if name != "tail_highest")
+    # tail, its 1:20 reference, ibias, the cascode gate diodes and the CMFB tail
+    assert operating_point["supply_ma"] == pytest.approx(branches * 1e3, rel=0.10)
+    assert operating_point["out_cm"] == pytest.approx(1.2, abs=0.01)
+
+
+def test_gain_against_gm1_and_r_parallel_ro5(operating_point):
+    params = tomllib.loads(PARAMS.read_text())
+    gm1 = operating_point["gm_unit"] * params["input"]["units"]
+    ro5 = 1 / (operating_point["gds_load"] * params["load"]["units"])
+    sense = params["sense"]
+    resistance = ResistorArrayParams("r", w=sense["w"], l=sense["l"], units=sense["units"],
+                                     resistors=2).resistance()
+    predicted = gm1 * resistance * ro5 / (resistance + ro5)
+    assert operating_point["gain"] == pytest.approx(predicted, rel=0.10)
+
+
+# the CM loop: closed-loop drive on vocm against an ideal break at the CMFB input
+def phase_margin(frequency, magnitude_db, phase_deg):
+    """180 degrees plus the phase at the unity crossing.
+
+    The loop gain of a negative feedback loop starts out positive, so a phase at the lowest
+    frequency beyond 90 degrees means the sense of the loop was read wrongly.
+    """
+    if abs(phase_deg[0]) >= 90:
+        raise AssertionError(f"the loop gain starts at {phase_deg[0]:.0f} degrees, not near 0")
+    for index in range(1, len(frequency)):
+        if magnitude_db[index - 1] >= 0 > magnitude_db[index]:
+            share = magnitude_db[index - 1] / (magnitude_db[index - 1] - magnitude_db[index])
+            phase = phase_deg[index - 1] + share * (phase_deg[index] - phase_deg[index - 1])
+            return 180 + phase
+    raise AssertionError("the loop gain never crosses 0 dB")
+
+
+def test_cmloop_method_against_an_ideal_loop_break(tmp_path):
+    body = "vip inp 0 dc 1.2\nvin inn 0 dc 1.2\nxdut inp inn outp outn vocm ibias vdd vss lna"
+    closed = deck("CM loop from the vocm drive", body, """
+ac dec 20 1 1G
+let h = v(xdut.sense) / v(vocm)
+let t = h / (1 - h)
+let mag = db(t)
+let ph = 180 / pi * cph(t)
+wrdata loop mag ph""", vocm_ac=1)
+    run(closed, tmp_path, "closed", ())
+
+    # the same LNA with the CMFB amplifier's sense input broken open by a large L and C
+    text = NETLIST.read_text().replace(" gl sense vocm ctail vdd dp_pmos_cmfb", " gl sense_in vocm ctail vdd dp_pmos_cmfb")
+    assert "sense_in" in text
+    text = text.replace(".ends lna", "lbreak sense sense_in 1e6\ncbreak sense_in inject 1\nvinject inject 0 dc 0 ac 1\n.ends lna")
+    broken_netlist = tmp_path / "lna_broken.spice"
+    broken_netlist.write_text(text)
+    broken = deck("CM loop broken at the CMFB input", body, """
+ac dec 20 1 1G
+let t = -v(xdut.sense) / v(xdut.sense_in)
+let mag = db(t)
+let ph = 180 / pi * cph(t)
+wrdata loop mag ph""", netlist=broken_netlist)
+    run(broken, tmp_path / "broken", "broken", ())
+
+    margins = []
+    for folder in (tmp_path, tmp_path / "broken"):
+        rows = [[float(value) for value in line.split()] for line in (folder / "loop").read_text().splitlines()
+                if line.strip()]
+        frequency = [row[0] for row in rows]
+        margins.append(phase_margin(frequency, [row[1] for row in rows], [row[3] for row in rows]))
+    assert all(45 < margin < 135 for margin in margins), margins
+    assert margins[0] == pytest.approx(margins[1], abs=5)
+
+
+def test_phase_margin_reading():
+    # a one-pole loop of gain 10 at DC crosses unity near 9.95 Hz with -84.3 degrees
+    frequency = [0.1, 1.0, 5.0, 9.0, 11.0, 20.0]
+    gain = [10 / math.sqrt(1 + f ** 2) for f in frequency]
+    magnitude = [20 * math.log10(value) for value in gain]
+    phase = [-math.degrees(math.atan(f)) for f in frequency]
+    assert phase_margin(frequency, magnitude, phase) == pytest.approx(180 - 84.3, abs=0.5)
+
+
+def test_phase_margin_of_an_inverted_loop_fails():
+    with pytest.raises(AssertionError, match="starts at 180"):
+        phase_margin([1.0, 2.0], [10.0, -5.0], [180.0, 170.0])
+
+
+def test_phase_margin_without_a_crossing_fails():
+    with pytest.raises(AssertionError, match="never crosses"):
+        phase_margin([1.0, 2.0], [10.0, 5.0], [0.0, -10.0])

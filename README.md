@@ -2,7 +2,7 @@
 
 luzprim draws analog structures for the IHP SG13G2 process with `klayout.db` and builds signed-off blocks from them. Each structure is drawn from one parameter set, and the same parameter set writes its layout, its SPICE subcircuit and its xschem symbol, so the layout cannot drift from its schematic. The devices are the kit's 3.3 V thick-oxide MOS (`sg13_hv_nmos`, `sg13_hv_pmos`), placed through the kit's `SG13_dev` PCells.
 
-The first block will be the differential LNA of a photoacoustic receiver. Today the library holds its base, the common-centroid differential pair, the cascoded current mirror, the guard ring with the project's own check that every required ring is closed and tied, and the rppd resistor and MIM capacitor arrays.
+The first block is the differential LNA of a photoacoustic receiver, so far as a schematic with every bench of its specification (`doc/lna.rst`). The library holds its base, the common-centroid differential pair, the cascoded current mirror, the guard ring with the project's own check that every required ring is closed and tied, and the rppd resistor and MIM capacitor arrays.
 
 ## Setup and tests
 
@@ -16,7 +16,7 @@ make check-rings   # every required guard ring closed around its cell and tied t
 
 `make tables` sweeps the gm/ID tables again (about half a minute on 8 cores), and `make sizing` writes the sizing result into `doc/sizing_result.rst`. Neither runs in CI. The LNA's input pair, loads, cascodes and sense resistors in the catalog come from the sizing (`doc/sizing.rst`).
 
-`make views` copies the built views into `views/`, where they are committed. `make signoff` runs `signoff run` on every configuration in `signoff/`. After a run of the primitives, `make couplings RUN="..."` rewrites the table of extracted couplings of the pairs, naming the run it came from.
+`make views` copies the built views into `views/`, where they are committed. `make signoff` runs `signoff run` on every configuration in `signoff/`. After a run of the primitives, `make couplings RUN="..."` rewrites the table of extracted couplings of the pairs, naming the run it came from. After a run of the LNA, `make results RUN="..."` rewrites its specification table in `doc/lna_results.rst` the same way.
 
 ## Tools
 
@@ -37,7 +37,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | Path | Contents |
 |---|---|
 | `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
-| `benches/` | xschem testbenches with their ngspice control blocks, netlisted by `make` into `build/benches/` |
+| `blocks/lna/` | the LNA assembly (`lna.py`) and its parameter set (`params.toml`, written by the sizing) |
+| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`), netlisted by `make` into `build/benches/` |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `rings/` | the guard rings each block requires, listed apart from the ring generator |
@@ -80,7 +81,8 @@ The node between a mirror unit and its cascode is `xr` on the reference side and
 | Cell | Device | W, L, cascode L (µm) | Ratio | Use |
 |---|---|---|---|---|
 | `mir_pmos_tail` | PMOS | 20, 1, 0.5 | 1:20 | the LNA's tail, 60 µA in and 1.2 mA out |
-| `mir_nmos_bias` | NMOS | 5, 2, 1 | 2:6 | the LNA's bias mirror, 20 µA from `ibias` in and 60 µA out |
+| `mir_nmos_bias` | NMOS | 5, 2, 1 | 2:5 | the LNA's bias mirror, 20 µA from `ibias` in and 50 µA out to the tail's reference |
+| `mir_nmos_cmfb` | NMOS | 5, 2, 1 | 2:2 | the load of the LNA's CMFB amplifier |
 | `mir_pmos_1to1` | PMOS | 10, 1, 0.5 | 2:2 in two rows | a 1:1 mirror |
 | `mir_nmos_1to4` | NMOS | 5, 1, 0.5 | 1:4 | a 1:4 mirror |
 
