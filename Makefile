@@ -26,7 +26,7 @@ build: $(VENV)/done
 
 # refresh the committed views from the ones just built
 views: build
-	cp build/views/*.spice build/views/*.sym views/
+	cp build/views/*.spice build/views/*.sym build/views/*.sch views/
 
 test: build
 	$(PY) -m pytest -q

@@ -3,7 +3,7 @@ Differential LNA
 
 The LNA sits behind the piezo transducer of the photoacoustic receiver. It is a fully differential single stage: a wide PMOS input pair with PMOS cascodes on its drains, NMOS loads whose gates the common-mode feedback drives, and a pair of sense resistors from the outputs to a sense node. In differential mode the sense node is a virtual ground, so each output sees R in parallel with the load's output resistance, and the gain is gm1 (R ∥ ro5). In common mode the resistors carry no current and the CMFB amplifier compares the sense node with ``vocm``.
 
-``blocks/lna/lna.py`` builds the schematic from the primitive cells of the catalog and a short bias stack of single devices, and writes ``views/lna.spice`` (the LNA with every subcircuit it uses) and ``views/lna.sym``. The sizes of the input pair, the cascodes, the loads and the sense resistors come from ``blocks/lna/params.toml``, which the sizing code writes (``make sizing``, ``doc/sizing.rst``). The layout is not drawn yet.
+``blocks/lna/lna.py`` builds the schematic from the primitive cells of the catalog and a short bias stack of single devices, and writes ``views/lna.spice`` (the LNA with every subcircuit it uses), ``views/lna.sym`` and ``views/lna.sch``, an xschem schematic that places the primitive symbols and the bias devices with net labels. ``tests/test_lna.py`` netlists that schematic with xschem and holds it equal to the subcircuit. The sizes of the input pair, the cascodes, the loads and the sense resistors come from ``blocks/lna/params.toml``, which the sizing code writes (``make sizing``, ``doc/sizing.rst``). The layout is not drawn yet.
 
 Ports
 -----

@@ -155,13 +155,18 @@ def _check_names(nets):
         raise CentroidError(f"nets {nets!r} must be distinct names, at least one")
 
 
-def gate_centroids(gds_path, cell_name=None, nets=("ga", "gb")):
-    """Area-weighted centroid of the gates on each named net, traced from its label."""
+def _traced(gds_path, cell_name, nets, extract):
+    """The layout, its connectivity and regions, and the net under each name's labels."""
     layout = _read(gds_path)
     top = _top(layout, cell_name, gds_path)
     _check_names(nets)
-    extractor, regions, texts = _extract(layout, top)
-    found = _labelled_nets(gds_path, extractor, regions, texts, top, nets)
+    extractor, regions, texts = extract(layout, top)
+    return layout, extractor, regions, _labelled_nets(gds_path, extractor, regions, texts, top, nets)
+
+
+def gate_centroids(gds_path, cell_name=None, nets=("ga", "gb")):
+    """Area-weighted centroid of the gates on each named net, traced from its label."""
+    layout, extractor, regions, found = _traced(gds_path, cell_name, nets, _extract)
 
     # gates of each net
     result = {}
@@ -182,13 +187,9 @@ def chain_centroids(gds_path, cell_name=None, nets=("dr", "do"), hops=2):
     the drain of a cascoded mirror the first hop gives the cascode units and the second
     the mirror units below them.
     """
-    layout = _read(gds_path)
-    top = _top(layout, cell_name, gds_path)
-    _check_names(nets)
     if isinstance(hops, bool) or not isinstance(hops, int) or hops < 1:
         raise CentroidError(f"hops {hops!r} must be a whole number of at least 1")
-    extractor, regions, texts = _extract(layout, top)
-    found = _labelled_nets(gds_path, extractor, regions, texts, top, nets)
+    layout, extractor, regions, found = _traced(gds_path, cell_name, nets, _extract)
 
     # the diffusion nets on both sides of every gate
     sides = []
@@ -280,11 +281,7 @@ def body_centroids(gds_path, cell_name=None, nets=("a1", "b1")):
     The trace runs through the bodies, so one end of a resistor reaches every unit of its
     series chain or parallel group. The gates field counts the bodies.
     """
-    layout = _read(gds_path)
-    top = _top(layout, cell_name, gds_path)
-    _check_names(nets)
-    extractor, regions, texts = _extract_resistors(layout, top)
-    found = _labelled_nets(gds_path, extractor, regions, texts, top, nets)
+    layout, extractor, regions, found = _traced(gds_path, cell_name, nets, _extract_resistors)
 
     result = {}
     for net_name, net in found.items():
@@ -330,11 +327,7 @@ def plate_centroids(gds_path, cell_name=None, nets=("top", "bot")):
     A unit's top plate is its MIM shape, reached from TopMetal1 through Vmim, so the
     dummies of an array tied to its bottom plate fall under that net.
     """
-    layout = _read(gds_path)
-    top = _top(layout, cell_name, gds_path)
-    _check_names(nets)
-    extractor, regions, texts = _extract_plates(layout, top)
-    found = _labelled_nets(gds_path, extractor, regions, texts, top, nets)
+    layout, extractor, regions, found = _traced(gds_path, cell_name, nets, _extract_plates)
 
     result = {}
     for net_name, net in found.items():

@@ -9,6 +9,7 @@ from luzprim import catalog, views
 from luzprim.ngspice import run
 from luzprim.primitives.resistor_array import ResistorArrayParams
 from luzprim.sizing import lna as sizing
+from luzprim.xschem import netlist as xschem_netlist
 
 ROOT = Path(__file__).parent.parent
 NETLIST = ROOT / "views" / "lna.spice"
@@ -95,6 +96,18 @@ def test_every_instance_is_wired_to_every_port():
     built = block.cells()
     for name, cell, nets in block.INSTANCES:
         assert sorted(nets) == sorted(built[cell].port_names()), name
+
+
+def test_schematic_netlists_to_the_subcircuit(tmp_path):
+    # xschem writes the generated schematic's instances exactly as the subcircuit has them
+    text = xschem_netlist(ROOT / "views" / "lna.sch", ROOT / "views", tmp_path)
+    drawn = sorted([line.split()[0].lower()] + line.split()[1:] for line in text.splitlines()
+                   if line and line[0] in "xX")
+    _ports, instances = subcircuits(NETLIST.read_text())["lna"]
+    # the subcircuit reader drops the leading x of each instance name
+    expected = sorted([f"x{instance.name}".lower(), *instance.nets, instance.model,
+                       *(f"{key}={value}" for key, value in instance.params)] for instance in instances)
+    assert drawn == expected
 
 
 # the operating point against the parameter set

@@ -99,6 +99,50 @@ def symbol():
     return views.symbol(NAME, PINS, GENERATOR)
 
 
+# pin ends of the kit's HV MOS symbols, placed unrotated
+MOS_PINS = {
+    "sg13_hv_nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
+    "sg13_hv_pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
+}
+HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
+
+
+def _pin_ends(symbol_text):
+    ends = {}
+    for line in symbol_text.splitlines():
+        if line.startswith("B 5 "):
+            x0, y0, x1, y1 = (float(word) for word in line.split()[2:6])
+            ends[views.symbol_pins(line)[0]] = (round((x0 + x1) / 2), round((y0 + y1) / 2))
+    return ends
+
+
+def schematic(built):
+    """An xschem schematic that places the primitive symbols and the bias stack with net labels."""
+    lines = [HEADER, f"T {{{NAME}: written by {GENERATOR}; do not edit}} 0 -400 0 0 0.4 0.4 {{}}"]
+    labels = 0
+
+    def label(x, y, net):
+        nonlocal labels
+        labels += 1
+        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{labels} sig_type=std_logic lab={net}}}")
+
+    for index, port in enumerate(PORTS):
+        lines.append(f"C {{iopin.sym}} {index * 120} -300 0 0 {{name=p{index + 1} lab={port}}}")
+    for index, (name, cell, nets) in enumerate(INSTANCES):
+        x, y = index % 5 * 500, index // 5 * 500
+        lines.append(f"C {{{cell}.sym}} {x} {y} 0 0 {{name={name}}}")
+        for pin, (pin_x, pin_y) in _pin_ends(built[cell].symbol).items():
+            label(x + pin_x, y + pin_y, nets[pin])
+    for index, (name, model, drain, gate, source, body, w, l) in enumerate(BIAS_STACK):
+        x, y = index * 200, 1200
+        lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={l:g}u\nw={w:g}u\nng=1\nm=1\n"
+                     f"model={model}\nspiceprefix=X\n}}")
+        for pin, net in zip("dgsb", (drain, gate, source, body)):
+            pin_x, pin_y = MOS_PINS[model][pin]
+            label(x + pin_x, y + pin_y, net)
+    return "\n".join(lines) + "\n"
+
+
 def write(views_dir):
     built = cells()
     folder = Path(views_dir)
@@ -107,7 +151,9 @@ def write(views_dir):
     spice.write_text(netlist(built))
     sym = folder / f"{NAME}.sym"
     sym.write_text(symbol())
-    return [spice, sym]
+    sch = folder / f"{NAME}.sch"
+    sch.write_text(schematic(built))
+    return [spice, sym, sch]
 
 
 def main(argv=None):
