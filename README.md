@@ -27,7 +27,7 @@ The project needs these tools on the machine:
 | `signoff` | sign-off: DRC, LVS, extraction, the specification table, rebuilt views and the lock |
 | the IHP SG13G2 kit under `$PDK_ROOT` | PCells, models, DRC and LVS decks, xschem symbols |
 | KLayout, Magic, Netgen, ngspice | run by `signoff` |
-| xschem | netlisting the generated symbols in the tests |
+| xschem | netlisting the testbenches in `make` and the generated symbols and schematics in the tests |
 | Python 3.11 | the library, from PyPI: `klayout`, `numpy`, `pytest`, and `psutil`, which the kit's PCell code imports |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which `.ci/run` prints at the end of every run.
