@@ -36,7 +36,7 @@ DIFF_PAIRS = (
 )
 
 MIRRORS = (
-    # the LNA's PMOS tail, 60 uA in and 1.2 mA out
+    # the LNA's PMOS tail, 50 uA in and 1.0 mA out at the middle trim code
     MirrorParams("mir_pmos_tail", "sg13_hv_pmos", w=20.0, l=1.0, l_cascode=0.5, ref=1, out=20),
     # the LNA's NMOS bias mirror, 20 uA from ibias in and 50 uA out to the tail's reference
     MirrorParams("mir_nmos_bias", "sg13_hv_nmos", w=5.0, l=2.0, l_cascode=1.0, ref=2, out=5),

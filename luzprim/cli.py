@@ -98,8 +98,9 @@ def sizing_report(arguments):
     try:
         spec = lna.read_spec(arguments.limits)
         tables = lna.table_source(arguments.tables)
-        Path(arguments.params).write_text(lna.parameter_set(lna.size(spec, tables, record=False)[0]))
-        path = report.write(Path(arguments.output), spec, tables, Path(arguments.scratch), arguments.run_text)
+        sized = lna.size(spec, tables)
+        Path(arguments.params).write_text(lna.parameter_set(sized[0]))
+        path = report.write(Path(arguments.output), spec, tables, sized, Path(arguments.scratch), arguments.run_text)
     except (lna.SizingError, gmid.TableError, bench.BenchError, OSError) as error:
         print(f"luzprim sizing: {error}", file=sys.stderr)
         return 1

@@ -372,15 +372,15 @@ XMCO2 do gc xo b sg13_hv_nmos w=5u l=1u ng=1 m=1
 XMD4 b b b b sg13_hv_nmos w=5u l=1u ng=1 m=1
 .ends mir_nmos_cmfb
 .subckt lna inp inn outp outn vocm ibias vdd vss
-xinput xa xb inp inn tail vdd dp_pmos_input
-xcascode outn outp pcasc pcasc xa xb tail dp_pmos_cascode
-xload outn outp gl gl vss vss dp_nmos_load
-xsense outn sense outp sense vss res_lna_sense
-xcc gl sense cap_lna_cc
-xtail pref tail pref pcas vdd vdd mir_pmos_tail
-xbias ibias pref ibias ncas vss vss mir_nmos_bias
-xcmfb cmd gl sense vocm ctail vdd dp_pmos_cmfb
-xcmfb_load cmd gl cmd ncas vss vss mir_nmos_cmfb
+Xinput xa xb inp inn tail vdd dp_pmos_input 
+Xcascode outn outp pcasc pcasc xa xb tail dp_pmos_cascode 
+Xload outn outp gl gl vss vss dp_nmos_load 
+Xsense outn sense outp sense vss res_lna_sense 
+Xcc gl sense cap_lna_cc 
+Xtail pref tail pref pcas vdd vdd mir_pmos_tail 
+Xbias ibias pref ibias ncas vss vss mir_nmos_bias 
+Xcmfb cmd gl sense vocm ctail vdd dp_pmos_cmfb 
+Xcmfb_load cmd gl cmd ncas vss vss mir_nmos_cmfb 
 Xmpc ctail_x pref vdd vdd sg13_hv_pmos w=20u l=1u ng=1 m=1
 Xmpc_cas ctail pcas ctail_x vdd sg13_hv_pmos w=20u l=0.5u ng=1 m=1
 Xmns pb ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 m=1

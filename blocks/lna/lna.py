@@ -2,7 +2,6 @@
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -13,7 +12,6 @@ from luzprim import catalog, views  # noqa: E402
 
 NAME = "lna"
 GENERATOR = "blocks/lna/lna.py"
-PARAMS = Path(__file__).with_name("params.toml")
 PORTS = ("inp", "inn", "outp", "outn", "vocm", "ibias", "vdd", "vss")
 PINS = [("inp", "left"), ("inn", "left"), ("outp", "right"), ("outn", "right"), ("vocm", "left"),
         ("ibias", "left"), ("vdd", "top"), ("vss", "bottom")]
@@ -57,14 +55,6 @@ BIAS_STACK = (
 )
 
 
-def read_params(path=PARAMS):
-    """The LNA's parameter set as the sizing wrote it."""
-    try:
-        return tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ValueError(f"{path}: cannot read the LNA parameter set ({error})") from error
-
-
 def cells():
     """The primitive cells that the LNA places, by name."""
     table = catalog.builders()
@@ -72,27 +62,29 @@ def cells():
 
 
 def subcircuit(built):
-    lines = [f".subckt {NAME} {' '.join(PORTS)}"]
+    """The LNA's own subcircuit: the primitive instances and one device a bias-stack unit."""
+    instances = []
     for name, cell, nets in INSTANCES:
         ports = built[cell].port_names()
         missing = sorted(set(ports) - set(nets))
         extra = sorted(set(nets) - set(ports))
         if missing or extra:
             raise ValueError(f"{name}: ports of {cell} not wired {missing}, unknown {extra}")
-        lines.append(f"{name} {' '.join(nets[port] for port in ports)} {cell}")
+        # the writer puts back the leading x of the name
+        instances.append(views.Instance(name[1:], cell, tuple(nets[port] for port in ports), ()))
     for name, model, drain, gate, source, body, w, l in BIAS_STACK:
-        lines.append(f"X{name} {drain} {gate} {source} {body} {model} w={w:g}u l={l:g}u ng=1 m=1")
-    lines.append(f".ends {NAME}")
-    return lines
+        instances.append(views.mos(name, model, drain, gate, source, body, round(w * 1000), round(l * 1000)))
+    generator = f"{GENERATOR} from the catalog and blocks/lna/params.toml"
+    return views.subcircuit(NAME, PORTS, instances, generator)
 
 
 def netlist(built):
-    """The LNA with every primitive subcircuit it uses, in one file."""
-    head = f"* {NAME}: written by {GENERATOR} from the catalog and blocks/lna/params.toml; do not edit"
-    parts = [head]
+    """The LNA with every primitive subcircuit it uses, in one file, the LNA's header first."""
+    own = subcircuit(built).splitlines()
+    parts = own[:1]
     for cell in built.values():
         parts += [line for line in cell.spice.splitlines() if not line.startswith("* ")]
-    return "\n".join(parts + subcircuit(built)) + "\n"
+    return "\n".join(parts + own[1:]) + "\n"
 
 
 def symbol():

@@ -15,8 +15,9 @@ def _table(title, header, rows):
     return lines + [""]
 
 
-def render(spec, tables, folder, run):
-    chosen, tried = lna.size(spec, tables)
+def render(spec, tables, sized, folder, run):
+    """The page for a sizing and its record, as lna.size returns them."""
+    chosen, tried = sized
     attempts = lna.flatness_attempts(spec, tables)
     lines = [f".. written by {GENERATOR}; do not edit", "",
              f"The figures below come from {run}.", ""]
@@ -93,6 +94,6 @@ def render(spec, tables, folder, run):
     return "\n".join(lines)
 
 
-def write(path, spec, tables, folder, run):
-    path.write_text(render(spec, tables, folder, run))
+def write(path, spec, tables, sized, folder, run):
+    path.write_text(render(spec, tables, sized, folder, run))
     return path
