@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build views test check-rings signoff couplings results tables sizing clean
+.PHONY: all build views test check-rings check-offset signoff couplings results tables sizing picture clean
 
 all: build
 
@@ -21,7 +21,7 @@ BENCHES := $(wildcard benches/*/*.sch)
 build: $(VENV)/done
 	rm -rf build/gds build/views build/benches
 	$(PY) -m luzprim build --gds build/gds --views build/views
-	$(PY) blocks/lna/lna.py --views build/views
+	$(PY) blocks/lna/lna.py --views build/views --gds build/gds
 	$(PY) -m luzprim bench $(BENCHES) --views build/views --out build/benches
 
 # refresh the committed views from the ones just built
@@ -34,6 +34,12 @@ test: build
 # every required guard ring closed around its cell and tied to its net
 check-rings: build
 	$(PY) -m luzprim rings rings/primitives.toml --gds build/gds
+	$(PY) -m luzprim rings blocks/lna/params.toml --block lna --gds build/gds
+
+# The offset sigma at tt on the schematic against the extracted netlist of the last LNA sign-off.
+check-offset:
+	signoff sim signoff/lna.toml offset --schematic --corner tt > build/offset-schematic.txt 2>&1 || { cat build/offset-schematic.txt; exit 1; }
+	$(PY) -m luzprim offset --schematic build/signoff/lna.sim.offset/spec/values.csv --extracted build/signoff/lna/spec/values.csv
 
 # A run that ends in FAIL or ERROR, or prints no verdict, stops make.
 signoff: build
@@ -66,6 +72,10 @@ sizing: $(VENV)/done
 results:
 	@test -n "$(RUN)" || { echo "make results: set RUN to the run that made build/signoff/lna"; exit 1; }
 	$(PY) -m luzprim results --run "$(RUN)"
+
+# the LNA's layout picture in the design document, drawn from the last build
+picture:
+	$(PY) -m luzprim picture build/gds/lna.gds doc/lna_layout.png
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16. So far we have built the library base and the primitives: the common-centroid differential pair (``diff_pair``), the cascoded current mirror (``mirror``), the guard ring (``guard_ring``) and the resistor and capacitor arrays. Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
+This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16. So far we have built the library base, the primitives (the common-centroid differential pair ``diff_pair``, the cascoded current mirror ``mirror``, the guard ring ``guard_ring`` and the resistor and capacitor arrays) and the LNA, laid out whole and signed off after R/C extraction. Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - serious
      - With the CM capacitor from the load gates to VSS, each output has about 80 kΩ and 0.4 pF in common mode, so the output pole is near 5 MHz and 45° of margin would need 0.7 nF or more.
      - A Miller capacitor Cc of 1 to 2 pF from the load-gate node to the sense node. Both nodes move only in common mode.
-     - On the schematic. The LNA places Cc (``cap_lna_cc``, 1.52 pF) from ``gl`` to ``sense``, and the ``cmloop`` bench gives the row ``cm_phase_margin`` 82.5° at its worst corner (``fast_hot_low``) in the ``signoff run signoff/lna.toml`` on the schematic (``doc/lna.rst``). The row after extraction comes with the LNA layout.
+     - Done. The LNA places Cc (``cap_lna_cc``, 1.52 pF) from ``gl`` to ``sense``, and the ``cmloop`` bench gives the row ``cm_phase_margin`` 80.1° at its worst corner (``fast``) on the extracted LNA in the ``signoff run signoff/lna.toml`` of 2026-12-20 (``doc/lna.rst``).
    * - 2
      - serious
      - The ``cmloop`` bench broke the loop with an inductor at the sense node, which lies inside the extracted cell. A deck may probe an inner net but not insert into it, so the row could never run.
@@ -29,27 +29,27 @@ First review
      - serious
      - At ``slow_mos_fast_passives`` (slow MOS, 85 C, ``rppd`` at its low corner plus its temperature coefficient) R falls to 1.82 kΩ and gm1 to about 5.6 mS, so the gain is 19.8 dB against the 20 dB limit.
      - Size for gm1 of at least 6.9 mS at typical (about 1000 µm a side). The sizing code checks gain at the low-R corner and bandwidth at the high-R corner, with the resistor TC, ro5, the cascode divider and the extracted output capacitance.
-     - In part. The sizing code (``luzprim/sizing/lna.py``, ``doc/sizing.rst``) checks gain at every corner, lowest at ``slow_mos_fast_passives``, and bandwidth, lowest at ``slow``, with the rppd corners and temperature coefficients, ro5, the cascode divider and the drain capacitances. ``tests/test_sizing.py`` compares it with ngspice on the half circuit at typical and at both limiting corners, within 15 %. The rows ``gain`` and ``bandwidth`` at all 7 corners after extraction come with the LNA layout.
+     - In part. The sizing code (``luzprim/sizing/lna.py``, ``doc/sizing.rst``) checks gain at every corner, lowest at ``slow_mos_fast_passives``, and bandwidth, lowest at ``slow``, with the rppd corners and temperature coefficients, ro5, the cascode divider and the drain capacitances. ``tests/test_sizing.py`` compares it with ngspice on the half circuit at typical and at both limiting corners, within 15 %. After extraction the rows ``gain`` and ``bandwidth`` hold at all 7 corners, lowest at ``slow_mos_fast_passives`` (21.86 dB) and ``slow`` (17.09 MHz), in the ``signoff run signoff/lna.toml`` of 2026-12-20.
    * - 4
      - serious
      - The kit's PCells draw no body tie, so a MOS primitive alone breaks LU.a (PMOS) or LU.b (NMOS) and its bulk floats in LVS. The centre of a 55 µm input array would be about 27 µm from its ring.
      - Each MOS primitive draws its own tie rows, so that no diffusion is more than 20 µm from a tie, and has its body as a port on metal. Rings are extra guards.
-     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (the LNA input size from the sizing), ``dp_nmos_load`` (W/L of 20 at L = 2 µm), ``dp_pmos_cascode``, the widest pairs ``dp_pmos_widest`` and ``dp_nmos_widest`` (37.0 µm units at L = 10 µm) and ``dp_pmos_odd_rows``. The mirror cells ``mir_pmos_tail`` (the LNA's tail, 1:20), ``mir_nmos_bias`` (the LNA's bias mirror), ``mir_nmos_cmfb`` (the CMFB amplifier's load), ``mir_pmos_1to1`` and ``mir_nmos_1to4`` draw their tie rows through the same code and pass DRC and LVS there too.
+     - Built and run for the differential pair. DRC and LVS of each pair cell alone in ``signoff/primitives.toml`` pass on ``dp_pmos_small``, ``dp_pmos_input`` (the LNA input size from the sizing), ``dp_nmos_load`` (W/L of 20 at L = 2 µm), ``dp_pmos_cascode``, the widest pairs ``dp_pmos_widest`` and ``dp_nmos_widest`` (37.0 µm units at L = 10 µm) and ``dp_pmos_odd_rows``. The mirror cells ``mir_pmos_tail`` (the LNA's tail, 1:20), ``mir_nmos_bias`` (the LNA's bias mirror), ``mir_nmos_cmfb`` (the CMFB amplifier's load), ``mir_pmos_1to1`` and ``mir_nmos_1to4`` draw their tie rows through the same code and pass DRC and LVS there too. The whole LNA, with these cells placed unchanged, passes the kit's DRC (LU.a and LU.b included) and LVS in ``signoff/lna.toml``.
    * - 5
      - serious
      - The ring check looped over the rings that the generators recorded. A ring that was never drawn left nothing to check, so the check passed, and a gap closed by an abutting tap passed too.
      - The required rings are listed in the block's committed parameter set, apart from the generator. The check fails on a required ring not found, an empty list, or a missing list or GDS, and selects ring shapes by Activ with the ring's own implant.
-     - Built for the primitive ring cells. ``luzprim/rings.py`` reads the required rings from ``rings/primitives.toml``, which is kept apart from the generator, and ``tests/test_rings.py`` covers an absent ring, a one-grid gap, a gap closed only by a tap of the other implant, a ring that closes but is not tied, two rings of unequal size in both orders, an empty list and a missing or garbled list or GDS, each failing as it should. The planted gap in the input pair's ring is a ``[[fault]]`` of ``signoff/primitives.toml``. The LNA's own list comes with the LNA layout.
+     - Built for the primitive ring cells. ``luzprim/rings.py`` reads the required rings from ``rings/primitives.toml``, which is kept apart from the generator, and ``tests/test_rings.py`` covers an absent ring, a one-grid gap, a gap closed only by a tap of the other implant, a ring that closes but is not tied, two rings of unequal size in both orders, an empty list and a missing or garbled list or GDS, each failing as it should. The planted gap in the input pair's ring is a ``[[fault]]`` of ``signoff/primitives.toml``. The LNA's own list is the ``[[ring]]`` part of its parameter set, and ``make check-rings`` judges it in the built LNA in every CI run. There a loop only counts when its hole holds no other device, because the p+ ring around the whole block also encloses the loads, and ``tests/test_rings.py`` covers an inner ring cut inside a closed outer ring.
    * - 6
      - serious
      - The kit draws its 3 nm length mismatch once per device instance. One instance per side with many fingers gave σ(Vos) of 1.7 to 1.9 mV over 40 seeds, against 0.3 mV for the same pair split per finger as extraction writes it, so schematic and layout disagreed about 5.5 times.
      - Netlists write one device per drawn unit, and the offset budget counts 1.24 mV/√N per side.
-     - In part. Every netlist writes one device per unit with ``ng = 1``, and ``tests/test_diff_pair.py`` tests it for the pair. On the schematic the offset row gives σ of about 0.3 mV and |mean| + 3σ of 1.20 mV at worst over 40 samples (``doc/lna.rst``). The row after extraction and the test that the two sigmas agree within a factor of 1.5 at typical come with the LNA layout.
+     - Done. Every netlist writes one device per unit with ``ng = 1``, and ``tests/test_diff_pair.py`` tests it for the pair. After extraction the offset row gives |mean| + 3σ of 1.21 mV at worst over 40 samples (``fast``), and ``make check-offset``, which ``.ci/run`` runs after the sign-off, compares the sigma at typical on the schematic (0.320 mV) with the extracted one (0.359 mV), a factor of 1.12 against the limit of 1.5, on 2026-12-20. Its reader and limit have tests in ``tests/test_offset.py``.
    * - 7
      - serious
      - The locked rows imply about 390 runs on the RC netlist and about 290 more for the planted faults, near 40 minutes on 2 cores before DRC, LVS, extraction and the build. That leaves little of the hour CI is allowed.
      - A time budget table in the plan (section CI time). The offset deck is one operating point, unit devices are as wide as matching allows, and the first LNA sign-off in CI is timed on 2 cores. Corners and samples are never cut to fit.
-     - Not built yet. A timed 2-core run of ``.ci/run`` when the LNA lands will cover it, recorded with the LNA layout.
+     - Timed. The first sign-off of the extracted LNA took 125 CPU minutes, because every first operating point needed 800 to 2000 Newton iterations. The benches now give a ``.nodeset`` near the operating point, from ``{vdd}`` for the supply-side nets, and the offset bench finds the offset in one operating point, which brought the run to 24 CPU minutes with every corner and sample kept. The 2-core time of ``.ci/run`` is recorded with the LNA layout's landing.
    * - 8
      - moderate
      - The planted faults were patches in shared generators. A strap in ``diff_pair`` shorts every pair, not one load, and ``diff_pair`` could not change one side's W, so the W fault would crash the build, which signoff counts as no catch.
@@ -77,7 +77,7 @@ The cases of the second review were found by reading the plan and the specificat
    * - 1
      - CI never runs the ring check on the built LNA. A gap in the input pair's ring passes DRC, LVS and every row, because the pair has its own ties, and the planted gap then fails on a ring that was already broken.
      - in part
-     - ``.ci/run`` runs ``make check-rings`` on the freshly built primitive ring cells and fails on it, before signoff's faults check plants the gap. The LNA is not laid out yet, so the run on the unpatched LNA is still listed on the pending list under ``check:guard_rings``.
+     - ``.ci/run`` runs ``make check-rings`` on the freshly built primitive ring cells and on the built LNA, whose rings come from its parameter set, and fails on either, before signoff's faults check plants the gap. The gap planted in the LNA's own input-pair ring is still listed under ``fault:ring_gap``.
    * - 2
      - The crossing study ran only the ``dc`` bench, which reads supply current, so gain, bandwidth, noise and CM phase margin are read only at the seven corners. Fast MOS with slow passives at 85 C could lose 1.8 % of bandwidth and fall below 15 MHz unseen.
      - not built yet

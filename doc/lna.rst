@@ -3,7 +3,7 @@ Differential LNA
 
 The LNA sits behind the piezo transducer of the photoacoustic receiver. It is a fully differential single stage: a wide PMOS input pair with PMOS cascodes on its drains, NMOS loads whose gates the common-mode feedback drives, and a pair of sense resistors from the outputs to a sense node. In differential mode the sense node is a virtual ground, so each output sees R in parallel with the load's output resistance, and the gain is gm1 (R ∥ ro5). In common mode the resistors carry no current and the CMFB amplifier compares the sense node with ``vocm``.
 
-``blocks/lna/lna.py`` builds the schematic from the primitive cells of the catalog and a short bias stack of single devices, and writes ``views/lna.spice`` (the LNA with every subcircuit it uses), ``views/lna.sym`` and ``views/lna.sch``, an xschem schematic that places the primitive symbols and the bias devices with net labels. ``tests/test_lna.py`` netlists that schematic with xschem and holds it equal to the subcircuit. The sizes of the input pair, the cascodes, the loads and the sense resistors come from ``blocks/lna/params.toml``, which the sizing code writes (``make sizing``, ``doc/sizing.rst``). The layout is not drawn yet.
+``blocks/lna/lna.py`` builds the LNA from the primitive cells of the catalog and the two cells of its bias stack (``blocks/lna/bias.py``). It writes ``views/lna.spice``, the LNA as one flat subcircuit with a device for every drawn unit, ``views/lna.sym``, ``views/lna.sch``, an xschem schematic that places the cells' symbols with net labels, and the layout ``build/gds/lna.gds``. ``tests/test_lna.py`` netlists that schematic with xschem, flattens it through the cells' own subcircuits and holds it equal to ``views/lna.spice`` device for device. The sizes of the input pair, the cascodes, the loads and the sense resistors come from ``blocks/lna/params.toml``, which the sizing code writes (``make sizing``, ``doc/sizing.rst``).
 
 Ports
 -----
@@ -66,12 +66,50 @@ Circuit
    * - ``xcmfb``, ``xcmfb_load``
      - ``dp_pmos_cmfb``, ``mir_nmos_cmfb``
      - CMFB amplifier: PMOS pair comparing ``sense`` with ``vocm``, cascoded NMOS mirror load, output ``gl``
+   * - ``xbias_p``, ``xbias_n``
+     - ``lna_bias_p``, ``lna_bias_n``
+     - bias stack: the CMFB tail and the diodes of ``pcas``, ``pcasc`` and ``ncas``
 
 The cascodes' well sits on the tail node rather than on ``vdd``. With the well on ``vdd`` their body effect pushes their gate voltage down to about 0.3 V, which no NMOS diode can make, and the tail node is the highest voltage they see.
 
-The bias stack sets the three cascode gates with diode-connected devices. ``pcas`` (the tail mirror's cascode gate) is a PMOS diode fed from two units of the NMOS bias mirror, ``pcasc`` (the input cascodes' gate, about 0.8 V) an NMOS diode fed from a quarter unit of the tail mirror, and ``ncas`` (the NMOS mirrors' cascode gate) an NMOS diode fed through a simple NMOS and PMOS mirror straight from ``ibias``. The last path matters at start-up. If ``ncas`` came from the tail mirror, as it first did, the cascoded NMOS mirror and the tail mirror would hold each other off, and the operating point at the slow, cold corner found that state, with ``ibias`` at 16 V and 0.4 mA of supply current. A CMFB tail of one unit of the tail mirror completes the stack.
+The bias stack (``xbias_p`` and ``xbias_n``, the cells ``lna_bias_p`` and ``lna_bias_n``) sets the three cascode gates with diode-connected devices. Each cell is a row array of the same kind as the primitives, with every device in units of at most 5 µm. ``pcas`` (the tail mirror's cascode gate) is a PMOS diode fed from two units of the NMOS bias mirror, ``pcasc`` (the input cascodes' gate, about 0.8 V) an NMOS diode fed from a quarter unit of the tail mirror, and ``ncas`` (the NMOS mirrors' cascode gate) an NMOS diode fed through a simple NMOS and PMOS mirror straight from ``ibias``. The last path matters at start-up. If ``ncas`` came from the tail mirror, as it first did, the cascoded NMOS mirror and the tail mirror would hold each other off, and the operating point at the slow, cold corner found that state, with ``ibias`` at 16 V and 0.4 mA of supply current. A CMFB tail of one unit of the tail mirror completes the stack.
 
 The CM loop closes through the loads, the outputs, the sense resistors, the CMFB amplifier and back to ``gl``. The amplifier's diode sits on the side of the sense input, so a rising output common mode raises ``gl`` and pulls the outputs down. Cc from ``gl`` to the sense node is the Miller compensation that the design review asked for, since both nodes move only in common mode.
+
+Layout
+------
+
+.. figure:: lna_layout.png
+   :width: 60%
+
+   The LNA as built, drawn from ``build/gds/lna.gds`` by ``make picture``.
+
+The input pair, its cascodes and the loads sit on one vertical axis, and each of the three pair cells is centred on it. The pair cells are placed a quarter turn round, so their Metal3 bars run across the block in two stacks, one at each long edge of the cell. The input pair's lower stack faces the cascodes' upper stack across the pair's n-well ring, and eight Metal4 straps join them, ``xa`` and ``xb`` alternating in pairs (a b b a a b b a) so that both nets see the same straps and the same neighbours. Four more straps, ``outn`` outside and ``outp`` inside, join the cascodes' lower stack to the loads, which sit in their own p+ ring. The cells are the primitive cells as they pass on their own, placed unchanged.
+
+The band above the input pair holds the tail mirror on the left and the NMOS bias mirror with the two bias-stack cells on the right. Both output stubs of the tail mirror feed the input pair's common source, and a Metal4 path from its lower ``s`` bar ties the cascodes' well to the tail. The band below holds the Miller capacitor on the left of the loads and the CMFB amplifier, its mirror load and the sense resistors on the right. ``gl`` and ``vocm`` run along the bottom on Metal5, ``sense`` on Metal5 just above the loads, and the capacitor's top plate comes down to ``gl`` on TopMetal1. Metal5 trunks on the right edge carry ``pcasc``, ``ncas``, ``ctail``, ``vdd`` and ``vss`` between the bands, and Metal5 rails along the top and bottom carry ``vdd`` and ``vss``. A p+ ring around the whole block is strapped to the ``vss`` rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ports
+     - Layer
+     - Edge
+   * - ``inp``, ``inn``
+     - Metal4
+     - left, at the input pair's gate bars
+   * - ``vocm``, ``ibias``
+     - Metal5
+     - left
+   * - ``outp``, ``outn``
+     - Metal4
+     - right, at the cascodes' drain bars
+   * - ``vdd``, ``vss``
+     - Metal5
+     - top and bottom rails
+
+The floorplan code (``luzprim/floorplan.py``) draws every wire on a named net and refuses a layout in which two nets' wires on one metal come closer than its spacing, so a routing slip shows when the layout is built, before LVS. The guard rings come from the parameter set's ``[[ring]]`` entries (the input pair in an n-well ring on ``vdd``, the loads in a p+ ring on ``vss``), and ``make check-rings`` judges them in the built LNA.
+
+The block measures 152.4 µm by 200.9 µm, or 30 606 µm² against the limit of 40 000 µm² (the figure ``lna.area_um2`` of the sign-off run below).
 
 Benches
 -------
@@ -90,7 +128,7 @@ The benches are xschem testbenches in ``benches/lna/``. ``make`` netlists them i
    * - ``noise``
      - ``vn_1m``, ``vn_100k``, input-referred through an ideal balun
    * - ``offset``
-     - ``vos_mv``, the differential input that zeroes the differential output
+     - ``vos_mv``, the differential input that zeroes the differential output, found by an ideal loop in one operating point
    * - ``cmrr``, ``psrr``
      - ``cmrr_db``, ``psrr_db`` at 1 MHz, on mismatch samples
    * - ``cmloop``
@@ -98,9 +136,15 @@ The benches are xschem testbenches in ``benches/lna/``. ``make`` netlists them i
    * - ``startup``
      - ``cm_error_mv``, the output common mode's distance from ``vocm`` after a 10 µs supply ramp
 
+Every bench but ``startup`` sets a ``.nodeset`` near the operating point, with the supply-side nets given from ``{vdd}``. Without it the first operating point of the extracted LNA took 800 to 2000 Newton iterations, most of them gmin stepping, and 15 to 20 s a run. With it a run takes about 2 s, most of which is reading the netlist. The nodeset names inner nets as both netlists name them (``xtail_xo`` is the tail mirror's node between its device and its cascode), because ``views/lna.spice`` is written flat with each inner net prefixed by its instance, as the extraction names it. The ``startup`` bench keeps no nodeset, since it judges the way up from zero supply.
+
+The ``offset`` bench closes a loop around the LNA with a behavioural source of gain 1e4 about zero and a bound of 0.2 V, so one operating point gives the input offset. An unbounded source let one sample at ``slow_cold`` settle with the inputs at about 10 kV, where the models fail, so the bound stays.
+
 The ``cmloop`` bench reads the loop gain from the closed loop because the sense node lies inside the cell. ``tests/test_lna.py`` compares it once on the schematic at typical with an ideal break at the CMFB amplifier's sense input (a large inductor holding the DC path and a large capacitor injecting the signal). Both gave 83.3° at 11.2 MHz in that test on 2026-12-20.
 
-Results on the schematic
+Results after extraction
 ------------------------
+
+Every binding row holds at all seven corners on the netlist that Magic extracts with wiring resistance and capacitance. The tightest margins are the gain at ``slow_mos_fast_passives`` (21.86 dB, 1.86 dB above the limit) and the bandwidth at ``slow`` (17.09 MHz, 2.09 MHz above). On the schematic the same rows gave 17.61 MHz and 21.45 dB at the same corners. The offset sigma at typical is 0.359 mV after extraction against 0.320 mV on the schematic, a factor of 1.12, in the ``make check-offset`` run of 2026-12-20 (the limit is a factor of 1.5). The stretch row for flatness stays unmet at 0.83 to 1.17 dB, as the sizing predicted (``doc/sizing.rst``).
 
 .. include:: lna_results.rst

@@ -58,8 +58,9 @@ RESISTORS = (
 )
 
 CAPACITORS = (
-    # the LNA's CM loop Miller capacitor, 16 units of 7.9 um with a ring of dummies, about 1.5 pF
-    CapacitorArrayParams("cap_lna_cc", w=7.9, rows=4, columns=4),
+    # the LNA's CM loop Miller capacitor, 16 units of 7.9 um, about 1.5 pF; it matches nothing,
+    # so it has no dummy ring and its top plate can leave the array on TopMetal1
+    CapacitorArrayParams("cap_lna_cc", w=7.9, rows=4, columns=4, dummies=False),
     CapacitorArrayParams("cap_8x8", w=5.0, rows=8, columns=8, dummies=False),
 )
 

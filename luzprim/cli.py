@@ -75,7 +75,7 @@ def benches(arguments):
 
 def ring_check(arguments):
     try:
-        entries = rings.read_list(arguments.list)
+        entries = rings.read_list(arguments.list, arguments.block)
     except rings.RingError as error:
         print(f"luzprim rings: {error}", file=sys.stderr)
         return 1
@@ -112,12 +112,48 @@ def sizing_report(arguments):
 def results_page(arguments):
     from . import results
     try:
-        text = results.render(results.read_table(arguments.table), arguments.run_text)
+        text = results.render_corners(results.read_table(arguments.table), results.read_values(arguments.values),
+                                      arguments.run_text)
         Path(arguments.output).write_text(text)
     except (results.ResultsError, OSError) as error:
         print(f"luzprim results: {error}", file=sys.stderr)
         return 1
     print(arguments.output)
+    return 0
+
+
+def offset_spread(arguments):
+    from . import offset
+    try:
+        schematic, schematic_samples = offset.sigma(arguments.schematic, "schematic", arguments.corner)
+        extracted, extracted_samples = offset.sigma(arguments.extracted, arguments.netlist, arguments.corner)
+        if schematic_samples != extracted_samples:
+            raise offset.OffsetError(f"{schematic_samples} samples on the schematic against "
+                                     f"{extracted_samples} after extraction")
+        agree, factor = offset.compare(schematic, extracted)
+    except offset.OffsetError as error:
+        print(f"luzprim offset: {error}", file=sys.stderr)
+        return 1
+    verdict = "agree" if agree else "do not agree"
+    print(f"offset sigma at {arguments.corner} over {schematic_samples} samples: {schematic:.4g} mV on the schematic, "
+          f"{extracted:.4g} mV after extraction, a factor of {factor:.3f} (at most {offset.LIMIT}): {verdict}")
+    return 0 if agree else 1
+
+
+def picture(arguments):
+    import klayout.lay as lay
+    from . import kit
+    source = Path(arguments.gds)
+    if not source.is_file():
+        print(f"luzprim picture: no GDS {source}", file=sys.stderr)
+        return 1
+    view = lay.LayoutView()
+    view.load_layout(str(source), 0)
+    view.load_layer_props(str(kit.kit_root() / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(arguments.png, arguments.width, arguments.height)
+    print(arguments.png)
     return 0
 
 
@@ -142,7 +178,9 @@ def main(argv=None):
     command.add_argument("--out", default="build/benches")
     command.set_defaults(run=benches)
     command = commands.add_parser("rings", help="check that each listed guard ring is closed and tied")
-    command.add_argument("list", help="TOML file of [[ring]] entries")
+    command.add_argument("list", help="TOML file of [[ring]] entries, or a block's parameter set with --block")
+    command.add_argument("--block", metavar="CELL",
+                         help="read the list as the parameter set of this block, whose rings are all in its top cell")
     command.add_argument("--gds", metavar="DIR", default="build/gds", help="folder of the GDS files, one per ring cell")
     command.set_defaults(run=ring_check)
     command = commands.add_parser("sizing", help="size the LNA, write its parameter set, and the result with its half-circuit check")
@@ -156,9 +194,22 @@ def main(argv=None):
     command.set_defaults(run=sizing_report)
     command = commands.add_parser("results", help="write the specification table of a signoff run as rst")
     command.add_argument("--table", default="build/signoff/lna/spec/table.md")
+    command.add_argument("--values", default="build/signoff/lna/spec/values.csv")
     command.add_argument("--output", default="doc/lna_results.rst")
     command.add_argument("--run", dest="run_text", metavar="TEXT", required=True)
     command.set_defaults(run=results_page)
+    command = commands.add_parser("offset", help="compare the offset sigma on the schematic and after extraction")
+    command.add_argument("--schematic", required=True, help="spec/values.csv of a signoff sim run with --schematic")
+    command.add_argument("--extracted", required=True, help="spec/values.csv of a signoff run on the layout")
+    command.add_argument("--netlist", default="layout", help="the netlist column of the extracted values")
+    command.add_argument("--corner", default="tt")
+    command.set_defaults(run=offset_spread)
+    command = commands.add_parser("picture", help="draw a GDS into a PNG with the kit's layer colours")
+    command.add_argument("gds")
+    command.add_argument("png")
+    command.add_argument("--width", type=int, default=760)
+    command.add_argument("--height", type=int, default=960)
+    command.set_defaults(run=picture)
     arguments = parser.parse_args(argv)
     return arguments.run(arguments)
 

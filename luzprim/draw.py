@@ -40,7 +40,15 @@ def contacts(cell, x0, y0, x1, y1):
 VIAS = {
     "Via1": ("Metal1", "Metal2", "V1.a", "V1.c1"),
     "Via2": ("Metal2", "Metal3", "Vn.a", "Vn.c1"),
+    "Via3": ("Metal3", "Metal4", "Vn.a", "Vn.c1"),
+    "Via4": ("Metal4", "Metal5", "Vn.a", "Vn.c1"),
+    "TopVia1": ("Metal5", "TopMetal1", "TV1.a", "TV1.c"),
 }
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+
+# square landing pads of a stack, large enough for the least metal area (M2.d to M5.d, 0.144 um^2)
+STACK_PAD = 400
+TOP_PAD = kit.RULES["TM1.a"]
 
 
 def via_pad(cut):
@@ -62,3 +70,30 @@ def via(cell, cut, x, y):
 def label(cell, layer_name, text, x, y):
     layout = cell.layout()
     cell.shapes(kit.layer(layout, f"{layer_name}.text")).insert(db.Text(text, db.Trans(db.Point(x, y))))
+
+
+def stack_pads(lower, upper, x, y):
+    """The metal pads of a via stack from one metal up to another, as (metal, box)."""
+    first, last = METALS.index(lower), METALS.index(upper)
+    if first >= last:
+        raise ValueError(f"stack: {lower} is not below {upper}")
+    pads = []
+    for level in range(first, last + 1):
+        metal = METALS[level]
+        half = (TOP_PAD if metal == "TopMetal1" else STACK_PAD) // 2
+        if metal == "Metal5" and upper == "TopMetal1":
+            half = max(half, kit.RULES["TV1.a"] // 2 + kit.RULES["TV1.c"])
+        pads.append((metal, db.Box(x - half, y - half, x + half, y + half)))
+    return pads
+
+
+def stack(cell, lower, upper, x, y):
+    """Vias from one metal up to another, centred on (x, y), with a pad on every metal between."""
+    pads = stack_pads(lower, upper, x, y)
+    cuts = {METALS.index(upper_metal): cut for cut, (_lower, upper_metal, _size, _enclosure) in VIAS.items()}
+    for level in range(METALS.index(lower) + 1, METALS.index(upper) + 1):
+        cut = cuts[level]
+        half = kit.RULES[VIAS[cut][2]] // 2
+        box(cell, cut, x - half, y - half, x + half, y + half)
+    for metal, pad in pads:
+        box(cell, metal, pad.left, pad.bottom, pad.right, pad.top)

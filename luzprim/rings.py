@@ -9,6 +9,8 @@ import klayout.db as db
 from . import gds, kit
 
 KEYS = ("cell", "protects", "kind", "net")
+# a block's parameter set names no cell, because every ring is in the block's top cell
+BLOCK_KEYS = ("protects", "kind", "net")
 KINDS = {
     "nwell": "n+ Activ in NWell",
     "psub": "p+ Activ on the substrate",
@@ -18,9 +20,10 @@ KINDS = {
 # there but broken, so they make it open rather than not found.
 NEAR_UM = 10
 
-# Tie path from the ring's contacts up to Metal3, lowest first
-CONDUCTORS = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
-LABELLED = ("Metal1", "Metal2", "Metal3")
+# Tie path from the ring's contacts up to TopMetal1, lowest first
+CONDUCTORS = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+              "TopVia1", "TopMetal1")
+LABELLED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 
 
 class RingError(ValueError):
@@ -52,16 +55,22 @@ def _shown(entry, key):
     return value if isinstance(value, str) and value.strip() else repr(value)
 
 
-def _entry(path, number, entry):
-    named = (f"{path}: entry {number}, ring {_shown(entry, 'cell')} ({_shown(entry, 'kind')} "
+def _entry(path, number, entry, block=None):
+    cell = block if block is not None else _shown(entry, "cell")
+    named = (f"{path}: entry {number}, ring {cell} ({_shown(entry, 'kind')} "
              f"around {_shown(entry, 'protects')}, net {_shown(entry, 'net')})")
-    unknown = sorted(set(entry) - set(KEYS))
+    keys = KEYS if block is None else BLOCK_KEYS
+    if block is not None and "cell" in entry:
+        raise RingError(f"{named}: cell key in a block's parameter set, whose rings are all in cell {block}")
+    unknown = sorted(set(entry) - set(keys))
     if unknown:
         raise RingError(f"{named}: unknown key {', '.join(unknown)}")
-    missing = [key for key in KEYS if key not in entry]
+    missing = [key for key in keys if key not in entry]
     if missing:
         raise RingError(f"{named}: missing key {', '.join(missing)}")
-    for key in KEYS:
+    if block is not None:
+        entry = dict(entry, cell=block)
+    for key in keys:
         value = entry[key]
         if not isinstance(value, str):
             raise RingError(f"{named}: {key} must be a string, not {type(value).__name__}")
@@ -76,8 +85,21 @@ def _entry(path, number, entry):
     return Ring(**{key: entry[key] for key in KEYS})
 
 
-def read_list(path):
-    """The rings of a list file, each entry checked."""
+def _check_block(block):
+    if not isinstance(block, str) or not block.strip() or block != block.strip():
+        raise RingError(f"block {block!r} must be a cell name")
+    if "/" in block or "\\" in block:
+        raise RingError(f"block {block!r} must be a cell name, not a path")
+
+
+def read_list(path, block=None):
+    """The rings of a list file, each entry checked.
+
+    With block, the file is that block's parameter set. Its other tables are left alone,
+    and its [[ring]] entries name no cell, because each ring is judged in cell block.
+    """
+    if block is not None:
+        _check_block(block)
     path = Path(path)
     try:
         text = path.read_text()
@@ -91,8 +113,9 @@ def read_list(path):
         raise RingError(f"{path}: garbled ring list ({error})") from error
 
     stray = sorted(set(document) - {"ring"})
-    if stray:
-        raise RingError(f"{path}: unknown key {', '.join(stray)}; the list holds only [[ring]] entries")
+    if stray and block is None:
+        raise RingError(f"{path}: unknown key {', '.join(stray)}; the list holds only [[ring]] entries "
+                        "(a block's parameter set is read with its block named)")
     entries = document.get("ring", [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise RingError(f"{path}: ring must be an array of tables, written [[ring]]")
@@ -101,7 +124,7 @@ def read_list(path):
 
     rings = []
     for number, entry in enumerate(entries, start=1):
-        ring = _entry(path, number, entry)
+        ring = _entry(path, number, entry, block)
         if ring in rings:
             raise RingError(f"{path}: entry {number}, {ring}: listed twice")
         rings.append(ring)
@@ -154,6 +177,46 @@ def _selection(layout, top, kind, instance):
     return selected.merged(True, 0)
 
 
+class _Neighbours:
+    """Who else has Activ inside a hole of a loop around the protected instance.
+
+    Activ of the top cell that wraps the instance's box is left out, because that is
+    another ring around the same instance, open or closed.
+    """
+
+    def __init__(self, layout, top, instance):
+        # owners() is asked only about loops of Activ, which cannot exist without the layer
+        self.index = layout.find_layer(*kit.LAYERS["Activ"])
+        self.top = top
+        self.instance = instance
+        self.top_activ = None
+
+    def _top_shapes(self):
+        if self.top_activ is None:
+            region = db.Region(self.top.shapes(self.index))
+            region.min_coherence = True
+            box = self.instance.bbox()
+            self.top_activ = db.Region([polygon for polygon in region.merged().each()
+                                  if not box.inside(polygon.bbox())])
+        return self.top_activ
+
+    def owners(self, points):
+        """The cells of other instances with Activ in the hole, and whether the top cell has Activ there."""
+        hole = db.Region(db.Polygon(points))
+        area = hole.bbox()
+        names = set()
+        for other in self.top.each_overlapping_inst(area):
+            if other.cell_index == self.instance.cell_index or other.cell.name in names:
+                continue
+            activ = db.Region(other.cell.begin_shapes_rec(self.index))
+            placed = db.Region()
+            for trans in other.cell_inst.each_cplx_trans():
+                placed += activ.transformed(trans)
+            if not (placed & hole).is_empty():
+                names.add(other.cell.name)
+        return names, not (self._top_shapes() & hole).is_empty()
+
+
 # closure
 
 def _covers(points, box):
@@ -168,21 +231,33 @@ def _holes(polygon):
     return [list(polygon.each_point_hole(index)) for index in range(polygon.holes())]
 
 
-def _closure(selected, box, near, material):
-    """The closed loops around the box, or the words for why there are none."""
+def _closure(selected, box, near, material, neighbours):
+    """The instance's own closed loops, or the words for why there are none."""
     ring = (selected - db.Region(box)).merged(True, 0)
     loops = []
     crowded = []
+    shared = set()
+    shared_top = False
     for polygon in ring.each():
         holding = [hole for hole in _holes(polygon) if _covers(hole, box)]
-        if holding and polygon.holes() == 1:
+        if not holding:
+            continue
+        cells, in_top = neighbours.owners(holding[0])
+        if cells or in_top:
+            shared |= cells
+            shared_top |= in_top
+        elif polygon.holes() == 1:
             loops.append(polygon)
-        elif holding:
+        else:
             crowded.append(polygon)
     if loops:
         return loops, None
     if crowded:
         return None, f"has more than one hole: its loop of {material} around the instance must have exactly one"
+    if shared or shared_top:
+        named = sorted(shared) + ([f"Activ drawn in {neighbours.top.name}"] if shared_top else [])
+        return None, (f"is open: every closed loop of {material} around the instance also holds other devices "
+                      f"({', '.join(named)})")
 
     # The part inside the box is gone from the ring above, so a loop that runs
     # through the instance shows only in the selection before the cut.
@@ -256,7 +331,7 @@ def judge(ring, gds_dir):
 
     selected = _selection(layout, top, ring.kind, instance)
     near = round(NEAR_UM / layout.dbu)
-    loops, failure = _closure(selected, box, near, material)
+    loops, failure = _closure(selected, box, near, material, _Neighbours(layout, top, instance))
     if failure:
         return Verdict(ring, False, f"{ring} {failure}")
 

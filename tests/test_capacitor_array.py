@@ -274,7 +274,8 @@ def test_value_against_the_extracted_netlist():
     assert spiceinit.is_file(), f"no {spiceinit}"
 
     # the LNA's Cc under its own name, so the catalog's extraction is left alone
-    unit = CapacitorArrayParams("cap_test_cc", w=LNA_CC.w, rows=LNA_CC.rows, columns=LNA_CC.columns)
+    unit = CapacitorArrayParams("cap_test_cc", w=LNA_CC.w, rows=LNA_CC.rows, columns=LNA_CC.columns,
+                                dummies=LNA_CC.dummies)
     work = ROOT / "build" / "test-extract" / "cap"
     shutil.rmtree(work, ignore_errors=True)
     capacitor_array(unit).write(work, work)

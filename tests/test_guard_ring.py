@@ -1,10 +1,10 @@
 import klayout.db as db
 import pytest
 
-from luzprim import catalog, kit, views
+from luzprim import catalog, draw, kit, rings, views
 from luzprim.cell import Cell
 from luzprim.primitives.diff_pair import DiffPairParams, diff_pair
-from luzprim.primitives.guard_ring import GuardRingParams, guard_ring
+from luzprim.primitives.guard_ring import WIDTH_MIN, GuardRingParams, draw_strips, guard_ring, ring_strips
 
 PMOS = DiffPairParams("dp_p", "sg13_hv_pmos", w=4.0, l=0.5, units=2)
 NMOS = DiffPairParams("dp_n", "sg13_hv_nmos", w=4.0, l=0.5, units=2)
@@ -119,3 +119,114 @@ def test_catalog_rings_build(inner, params):
     cell = catalog.builders()[params.name]()
     assert cell.name == params.name
     assert cell.layout.top_cells()[0].name == params.name
+
+
+# strips drawn into a cell of the caller
+
+INSIDE = db.Box(0, 0, 20000, 10000)
+
+
+@pytest.mark.parametrize("inside, width, limit", [
+    (INSIDE, WIDTH_MIN - 5, "width: 415 nm is below 420 nm"),
+    (INSIDE, 500.0, "not a whole number"),
+    (INSIDE, True, "not a whole number"),
+    (db.Box(), 500, "inside:"),
+    (db.Box(0, 0, 0, 10000), 500, "inside:"),
+])
+def test_ring_strips_refuse_past_a_limit(inside, width, limit):
+    with pytest.raises(ValueError, match=limit):
+        ring_strips(inside, width)
+
+
+def test_ring_strips_frame_the_box():
+    strips = ring_strips(INSIDE, WIDTH_MIN)
+    assert len(strips) == 4
+    ring = db.Region(strips).merged()
+    assert ring.count() == 1
+    loop = next(iter(ring.each()))
+    assert loop.holes() == 1
+    assert db.Polygon(list(loop.each_point_hole(0))).bbox() == INSIDE
+    assert loop.bbox() == INSIDE.enlarged(WIDTH_MIN, WIDTH_MIN)
+
+
+def new_top():
+    layout = kit.new_layout()
+    return layout, layout.create_cell("blk")
+
+
+@pytest.mark.parametrize("kind, strips, limit", [
+    ("pwell", ring_strips(INSIDE, 500), "kind:"),
+    ("psub", [], "no strip"),
+    ("psub", [db.Box(0, 0, 5000, WIDTH_MIN - 5)], "narrower than 420 nm"),
+])
+def test_draw_strips_refuses_bad_input(kind, strips, limit):
+    layout, top = new_top()
+    with pytest.raises(ValueError, match=limit):
+        draw_strips(top, kind, strips)
+
+
+@pytest.mark.parametrize("kind", ["psub", "nwell"])
+def test_draw_strips_returns_each_strap(kind):
+    layout, top = new_top()
+    strips = ring_strips(INSIDE, 500)
+    straps = draw_strips(top, kind, strips)
+    assert straps == [strip.enlarged(-50, -50) for strip in strips]
+    metal = db.Region(top.shapes(kit.layer(layout, "Metal1")))
+    assert (metal ^ db.Region(straps)).is_empty()
+    assert db.Region(top.shapes(kit.layer(layout, "pSD"))).is_empty() == (kind == "nwell")
+
+
+@pytest.mark.parametrize("hole, holes", [(None, 0), (INSIDE.enlarged(-240, -240), 1)])
+def test_nwell_covers_the_ring_and_its_inside(hole, holes):
+    layout, top = new_top()
+    strips = ring_strips(INSIDE, 500)
+    draw_strips(top, "nwell", strips[1:], well_hole=hole)
+    [well] = db.Region(top.shapes(kit.layer(layout, "NWell"))).merged().each()
+    assert well.bbox() == INSIDE.enlarged(500 + 240, 500 + 240)
+    assert well.holes() == holes
+
+
+@pytest.mark.parametrize("kind", ["psub", "nwell"])
+def test_contacts_of_the_strips_never_meet_in_a_corner(kind):
+    layout, top = new_top()
+    draw_strips(top, kind, ring_strips(INSIDE, 500))
+    contacts = db.Region(top.shapes(kit.layer(layout, "Cont")))
+    assert contacts.merged().count() == contacts.count()
+    assert contacts.space_check(kit.RULES["Cnt.b"]).is_empty()
+
+
+def ringed_pair(folder, pair, kind, net, left_out=None):
+    """A pair placed in a block cell with a ring of strips around it, one strip left out when asked."""
+    inner = diff_pair(pair)
+    layout, top = new_top()
+    placed = layout.create_cell(inner.name)
+    placed.copy_tree(inner.top)
+    top.insert(db.CellInstArray(placed.cell_index(), db.Trans()))
+    strips = ring_strips(placed.bbox().enlarged(1000, 1000), 500)
+    kept = [strip for index, strip in enumerate(strips) if index != left_out]
+    straps = draw_strips(top, kind, kept)
+    center = straps[0].center()
+    draw.label(top, "Metal1", net, center.x, center.y)
+    layout.write(str(folder / "blk.gds"))
+    return rings.Ring("blk", inner.name, kind, net)
+
+
+@pytest.mark.parametrize("pair, kind, net", [(PMOS, "nwell", "vdd"), (NMOS, "psub", "vss")])
+def test_strips_drawn_in_a_block_make_a_closed_tied_ring(tmp_path, pair, kind, net):
+    verdict = rings.judge(ringed_pair(tmp_path, pair, kind, net), tmp_path)
+    assert verdict.passed, verdict.text
+
+
+@pytest.mark.parametrize("left_out", range(4))
+def test_leaving_out_a_strip_opens_the_ring(tmp_path, left_out):
+    verdict = rings.judge(ringed_pair(tmp_path, NMOS, "psub", "vss", left_out), tmp_path)
+    assert not verdict.passed
+    assert " is open: " in verdict.text
+
+
+@pytest.mark.parametrize("pair, kind, net", [(PMOS, "nwell", "b"), (NMOS, "psub", "b"), (PMOS, "psub", "sub")])
+def test_guard_ring_draws_exactly_its_strips(pair, kind, net):
+    inner = diff_pair(pair)
+    cell = guard_ring(inner, ring(kind=kind, net=net, width=0.6, spacing=1.5))
+    strips = ring_strips(inner.top.bbox().enlarged(1500, 1500), 600)
+    assert (top_boxes(cell, "Activ") ^ db.Region(strips)).is_empty()

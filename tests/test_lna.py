@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from luzprim import catalog, views
+from luzprim import catalog, kit, views
 from luzprim.ngspice import run
 from luzprim.primitives.resistor_array import ResistorArrayParams
 from luzprim.sizing import lna as sizing
@@ -73,23 +73,29 @@ def test_params_list_the_required_rings():
 # the netlist
 def test_netlist_devices_follow_the_params():
     params = tomllib.loads(PARAMS.read_text())
-    found = subcircuits(NETLIST.read_text())
-    for cell, part in (("dp_pmos_input", "input"), ("dp_pmos_cascode", "cascode"), ("dp_nmos_load", "load")):
-        _ports, instances = found[cell]
-        side_a = [instance for instance in instances if instance.name.startswith("MA")]
+    ports, instances = subcircuits(NETLIST.read_text())["lna"]
+    assert ports == list(block.PORTS)
+    for prefix, part in (("input", "input"), ("cascode", "cascode"), ("load", "load")):
+        side_a = [instance for instance in instances if instance.name.startswith(f"{prefix}_MA")]
         assert len(side_a) == params[part]["units"]
         assert {instance.model for instance in side_a} == {params[part]["device"]}
         assert {dict(instance.params)["w"] for instance in side_a} == {f"{params[part]['unit_w']:g}u"}
         assert {dict(instance.params)["l"] for instance in side_a} == {f"{params[part]['l']:g}u"}
-    _ports, resistors = found["res_lna_sense"]
+    resistors = [instance for instance in instances if instance.name.startswith("sense_")]
     bodies = [instance for instance in resistors if instance.nets[0] != instance.nets[1]]
     assert {dict(instance.params)["l"] for instance in bodies} == {f"{params['sense']['l']:g}u"}
+    # kit devices only, no ideal element
+    assert {instance.model for instance in instances} == {"sg13_hv_pmos", "sg13_hv_nmos", "rppd", "cap_cmim"}
 
-    ports, instances = found["lna"]
-    assert ports == list(block.PORTS)
-    placed = {instance.model for instance in instances}
-    assert {cell for _name, cell, _nets in block.INSTANCES} <= placed
-    assert not [instance for instance in instances if instance.model in ("r", "c", "v", "i")]
+
+def test_netlist_is_every_cell_flattened():
+    built = block.cells()
+    _ports, instances = subcircuits(NETLIST.read_text())["lna"]
+    assert len(instances) == sum(len(built[cell].devices) for _name, cell, _nets in block.INSTANCES)
+    # inner nets take the instance's name, as the extracted netlist names them
+    nets = {net for instance in instances for net in instance.nets}
+    assert {"xtail_xo", "xbias_p_ctail_x", "xa", "xb"} <= nets
+    assert not [net for net in nets if net in ("xo", "xr", "da", "db")]
 
 
 def test_every_instance_is_wired_to_every_port():
@@ -99,15 +105,23 @@ def test_every_instance_is_wired_to_every_port():
 
 
 def test_schematic_netlists_to_the_subcircuit(tmp_path):
-    # xschem writes the generated schematic's instances exactly as the subcircuit has them
+    # xschem netlists the generated schematic cell by cell; flattened with each cell's own
+    # subcircuit in views/, it gives the LNA's flat subcircuit device for device
     text = xschem_netlist(ROOT / "views" / "lna.sch", ROOT / "views", tmp_path)
-    drawn = sorted([line.split()[0].lower()] + line.split()[1:] for line in text.splitlines()
-                   if line and line[0] in "xX")
+    drawn = []
+    for line in text.splitlines():
+        if not line or line[0] not in "xX":
+            continue
+        words = line.split()
+        cell = words[-1]
+        ports, devices = views.parse_subcircuit((ROOT / "views" / f"{cell}.spice").read_text())
+        nets = dict(zip(ports, words[1:-1]))
+        drawn += block.flatten(words[0].lower(), cell, nets, devices)
     _ports, instances = subcircuits(NETLIST.read_text())["lna"]
-    # the subcircuit reader drops the leading x of each instance name
-    expected = sorted([f"x{instance.name}".lower(), *instance.nets, instance.model,
-                       *(f"{key}={value}" for key, value in instance.params)] for instance in instances)
-    assert drawn == expected
+
+    def key(instance):
+        return (instance.name.lower(), instance.model, instance.nets, tuple(instance.params))
+    assert sorted(map(key, drawn)) == sorted(map(key, instances))
 
 
 # the operating point against the parameter set
@@ -116,8 +130,8 @@ def operating_point(tmp_path_factory):
     body = "vip inp 0 dc 1.2 ac 0.5\nvin inn 0 dc 1.2 ac 0.5 180\nxdut inp inn outp outn vocm ibias vdd vss lna"
     control = """op
 let supply_ma = (-i(vdd) + 20u) * 1e3
-let gm_unit = @n.xdut.xinput.xma1.nsg13_hv_pmos[gm]
-let gds_load = @n.xdut.xload.xma1.nsg13_hv_nmos[gds]
+let gm_unit = @n.xdut.xinput_ma1.nsg13_hv_pmos[gm]
+let gds_load = @n.xdut.xload_ma1.nsg13_hv_nmos[gds]
 let out_cm = (v(outp) + v(outn)) / 2
 print supply_ma gm_unit gds_load out_cm
 ac lin 1 10k 10k
@@ -175,8 +189,13 @@ wrdata loop mag ph""", vocm_ac=1)
     run(closed, tmp_path, "closed", ())
 
     # the same LNA with the CMFB amplifier's sense input broken open by a large L and C
-    text = NETLIST.read_text().replace(" gl sense vocm ctail vdd dp_pmos_cmfb", " gl sense_in vocm ctail vdd dp_pmos_cmfb")
-    assert "sense_in" in text
+    lines = NETLIST.read_text().splitlines()
+    side_a = [index for index, line in enumerate(lines) if line.startswith("Xcmfb_MA")]
+    assert side_a and all(lines[index].split()[2] == "sense" for index in side_a)
+    for index in side_a:
+        words = lines[index].split()
+        lines[index] = " ".join(words[:2] + ["sense_in"] + words[3:])
+    text = "\n".join(lines) + "\n"
     text = text.replace(".ends lna", "lbreak sense sense_in 1e6\ncbreak sense_in inject 1\nvinject inject 0 dc 0 ac 1\n.ends lna")
     broken_netlist = tmp_path / "lna_broken.spice"
     broken_netlist.write_text(text)
@@ -215,3 +234,31 @@ def test_phase_margin_of_an_inverted_loop_fails():
 def test_phase_margin_without_a_crossing_fails():
     with pytest.raises(AssertionError, match="never crosses"):
         phase_margin([1.0, 2.0], [10.0, 5.0], [0.0, -10.0])
+
+
+# the layout
+@pytest.fixture(scope="module")
+def drawn():
+    return block.layout(block.cells())
+
+
+def test_layout_labels_every_port_in_the_top_cell(drawn):
+    layout, top, ports = drawn
+    assert [port.name for port in ports] == list(block.PORTS)
+    labels = set()
+    for metal in ("Metal4", "Metal5"):
+        index = layout.find_layer(*kit.LAYERS[f"{metal}.text"])
+        labels |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+    assert labels == set(block.PORTS)
+
+
+def test_pairs_share_one_axis(drawn):
+    layout, top, _ports = drawn
+    centres = {instance.cell.name: instance.bbox().center().x for instance in top.each_inst()}
+    for cell in ("dp_pmos_input", "dp_pmos_cascode", "dp_nmos_load"):
+        assert centres[cell] == 0, cell
+
+
+def test_rings_follow_the_parameter_set():
+    assert block.ring_lists() == [(ring["protects"], ring["kind"], ring["net"])
+                                  for ring in tomllib.loads(PARAMS.read_text())["ring"]]

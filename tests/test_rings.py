@@ -50,16 +50,26 @@ def test_either_of_two_closed_rings_may_carry_the_tie(tmp_path, kind, tied):
     assert verdict.passed, verdict.text
 
 
-@pytest.mark.parametrize("metal", ["Metal2", "Metal3"])
+@pytest.mark.parametrize("metal", ring_cases.METALS[1:])
 def test_label_up_the_via_stack_ties(tmp_path, metal):
     verdict = only(tmp_path, ring_cases.lifted(tmp_path, "nwell", metal))
     assert verdict.passed, verdict.text
 
 
-def test_metal3_label_without_via2_is_not_tied(tmp_path):
-    verdict = only(tmp_path, ring_cases.lifted(tmp_path, "nwell", "Metal3", via2=False))
+@pytest.mark.parametrize("metal, missing", [("Metal3", "Via2"), ("Metal4", "Via3"), ("TopMetal1", "Via4"),
+                                            ("TopMetal1", "TopVia1")])
+def test_label_above_a_missing_cut_is_not_tied(tmp_path, metal, missing):
+    verdict = only(tmp_path, ring_cases.lifted(tmp_path, "nwell", metal, missing=missing))
     assert not verdict.passed
     assert " is not tied: its closed loop of " in verdict.text
+
+
+def test_metal4_label_through_via3_ties_and_fails_without_it(tmp_path):
+    assert only(tmp_path, ring_cases.lifted(tmp_path, "psub", "Metal4")).passed
+    verdict = only(tmp_path, ring_cases.lifted(tmp_path, "psub", "Metal4", missing="Via3"))
+    assert not verdict.passed
+    assert verdict.text.endswith("its closed loop of p+ Activ on the substrate reaches no label vss "
+                                 "through Cont and metal")
 
 
 # open
@@ -213,6 +223,43 @@ def test_nested_rings_both_pass(tmp_path):
     assert all(verdict.passed for verdict in judged(tmp_path, entries))
 
 
+# a loop counts only when it holds no other device
+
+@pytest.mark.parametrize("neighbour", ["instance", "top"])
+@pytest.mark.parametrize("order", ["inner", "outer"])
+@pytest.mark.parametrize("kind", KINDS)
+def test_own_ring_inside_a_shared_ring_passes(tmp_path, kind, order, neighbour):
+    verdict = only(tmp_path, ring_cases.shared(tmp_path, kind, "closed", order, neighbour))
+    assert verdict.passed, verdict.text
+
+
+@pytest.mark.parametrize("neighbour, owner", [("instance", "dp_other"), ("top", "Activ drawn in gr_shared"),
+                                             ("both", "dp_other, Activ drawn in gr_shared")])
+@pytest.mark.parametrize("order", ["inner", "outer"])
+@pytest.mark.parametrize("kind", KINDS)
+def test_cut_ring_inside_a_shared_ring_is_open(tmp_path, kind, order, neighbour, owner):
+    verdict = only(tmp_path, ring_cases.shared(tmp_path, kind, "cut", order, neighbour))
+    assert not verdict.passed
+    assert verdict.text.endswith(f" is open: every closed loop of {rings.KINDS[kind]} around the instance "
+                                 f"also holds other devices ({owner})")
+
+
+@pytest.mark.parametrize("order", ["inner", "outer"])
+def test_own_ring_with_two_holes_inside_a_shared_ring_says_so(tmp_path, order):
+    verdict = only(tmp_path, ring_cases.shared(tmp_path, "psub", "barred", order))
+    assert not verdict.passed
+    assert " has more than one hole: " in verdict.text
+
+
+@pytest.mark.parametrize("reach, passed", [(0, True), (-5, False)])
+@pytest.mark.parametrize("kind", KINDS)
+def test_top_cell_activ_counts_as_a_ring_only_when_it_wraps_the_instance(tmp_path, kind, reach, passed):
+    verdict = only(tmp_path, ring_cases.cupped(tmp_path, kind, reach))
+    assert verdict.passed is passed, verdict.text
+    if not passed:
+        assert verdict.text.endswith(f"also holds other devices (Activ drawn in gr_cupped_{kind})")
+
+
 # bad lists
 
 @pytest.mark.parametrize("name, words", [
@@ -263,6 +310,54 @@ def test_list_of_random_bytes(tmp_path):
     path.write_bytes(random.Random(11).randbytes(512))
     with pytest.raises(RingError, match="unreadable ring list|garbled ring list"):
         rings.read_list(path)
+
+
+# block parameter sets
+
+def test_block_parameter_set_reads():
+    assert rings.read_list(LISTS / "block_params.toml", "lna") == [
+        Ring("lna", "dp_pmos_input", "nwell", "vdd"),
+        Ring("lna", "dp_nmos_load", "psub", "vss"),
+    ]
+
+
+def test_lna_parameter_set_reads():
+    entries = rings.read_list(Path(__file__).parent.parent / "blocks" / "lna" / "params.toml", "lna")
+    assert entries and all(ring.cell == "lna" for ring in entries)
+
+
+def test_parameter_set_without_block_fails():
+    with pytest.raises(RingError, match="unknown key currents, input; the list holds only"):
+        rings.read_list(LISTS / "block_params.toml")
+
+
+def test_plain_list_as_a_block_fails():
+    with pytest.raises(RingError, match="entry 1, ring lna .*: cell key in a block's parameter set"):
+        rings.read_list(LISTS / "twice.toml", "lna")
+
+
+@pytest.mark.parametrize("name, words", [
+    ("block_no_rings.toml", "no rings"),
+    ("block_garbled.toml", "garbled ring list"),
+    ("block_single_table.toml", "array of tables"),
+    ("block_cell_key.toml", "entry 1, ring lna .*: cell key"),
+    ("block_unknown_key.toml", "entry 1, ring lna .*: unknown key width"),
+    ("block_missing_key.toml", "entry 1, ring lna .*: missing key net"),
+])
+def test_bad_block_parameter_set(name, words):
+    with pytest.raises(RingError, match=words):
+        rings.read_list(LISTS / name, "lna")
+
+
+def test_missing_block_parameter_set(tmp_path):
+    with pytest.raises(RingError, match="no such ring list"):
+        rings.read_list(tmp_path / "params.toml", "lna")
+
+
+@pytest.mark.parametrize("block", ["", " lna", "build/lna", 3])
+def test_block_must_be_a_cell_name(block):
+    with pytest.raises(RingError, match="must be a cell name"):
+        rings.read_list(LISTS / "block_params.toml", block)
 
 
 def test_good_list_reads(tmp_path):
@@ -363,6 +458,29 @@ def test_command_fails_a_missing_gds_and_judges_the_rest(tmp_path, capsys):
     assert code == 1
     assert "tied to b" in out
     assert "ring gr_nowhere (nwell around dp_pmos_input, net b)" in err
+
+
+@pytest.mark.parametrize("inner, code", [("closed", 0), ("cut", 1)])
+def test_command_judges_a_block_parameter_set(tmp_path, capsys, inner, code):
+    entries = ring_cases.shared(tmp_path, "psub", inner, "outer")
+    params = ring_cases.write_params(tmp_path / "params.toml", entries)
+    code_run, out, err = run(capsys, params, "--block", "gr_shared", "--gds", tmp_path)
+    assert code_run == code, err
+    word = "closed, one hole" if inner == "closed" else "is open: every closed loop"
+    assert out.startswith(f"ring gr_shared (psub around dp_nmos_input, net vss){':' if code == 0 else ''} {word}")
+
+
+def test_command_fails_a_block_without_its_gds(tmp_path, capsys):
+    code, out, err = run(capsys, LISTS / "block_params.toml", "--block", "lna", "--gds", tmp_path)
+    assert code == 1
+    assert out == ""
+    assert err.count("lna.gds: no such GDS file") == 2
+
+
+def test_command_fails_a_block_with_a_cell_key(tmp_path, capsys):
+    code, out, err = run(capsys, LISTS / "block_cell_key.toml", "--block", "lna", "--gds", tmp_path)
+    assert code == 1
+    assert "cell key" in err
 
 
 def test_module_command_prints_is_open(tmp_path):

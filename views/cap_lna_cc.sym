@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2 * cap_lna_cc: written by luzprim.primitives.capacitor_array from CapacitorArrayParams(name='cap_lna_cc', w=7.9, l=7.9, rows=4, columns=4, dummies=True); do not edit}
+v {xschem version=3.4.7 file_version=1.2 * cap_lna_cc: written by luzprim.primitives.capacitor_array from CapacitorArrayParams(name='cap_lna_cc', w=7.9, l=7.9, rows=4, columns=4, dummies=False); do not edit}
 G {}
 K {type=subcircuit
 format="@spiceprefix@name @pinlist @symname"

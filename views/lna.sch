@@ -72,171 +72,20 @@ C {lab_pin.sym} 1380 470 0 0 {name=l47 sig_type=std_logic lab=cmd}
 C {lab_pin.sym} 1380 530 0 0 {name=l48 sig_type=std_logic lab=ncas}
 C {lab_pin.sym} 1470 600 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1530 600 0 0 {name=l50 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1200 0 0 {name=mpc
-l=1u
-w=20u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 20 1230 0 0 {name=l51 sig_type=std_logic lab=ctail_x}
-C {lab_pin.sym} -20 1200 0 0 {name=l52 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 20 1170 0 0 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1200 0 0 {name=l54 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 1200 0 0 {name=mpc_cas
-l=0.5u
-w=20u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 220 1230 0 0 {name=l55 sig_type=std_logic lab=ctail}
-C {lab_pin.sym} 180 1200 0 0 {name=l56 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 220 1170 0 0 {name=l57 sig_type=std_logic lab=ctail_x}
-C {lab_pin.sym} 220 1200 0 0 {name=l58 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 1200 0 0 {name=mns
-l=2u
-w=5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 420 1170 0 0 {name=l59 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 380 1200 0 0 {name=l60 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 420 1230 0 0 {name=l61 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 420 1200 0 0 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1200 0 0 {name=mpb
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 620 1230 0 0 {name=l63 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 580 1200 0 0 {name=l64 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 620 1170 0 0 {name=l65 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 620 1200 0 0 {name=l66 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 1200 0 0 {name=mpn
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 820 1230 0 0 {name=l67 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 780 1200 0 0 {name=l68 sig_type=std_logic lab=pb}
-C {lab_pin.sym} 820 1170 0 0 {name=l69 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 820 1200 0 0 {name=l70 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1000 1200 0 0 {name=mnn
-l=2u
-w=2u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1020 1170 0 0 {name=l71 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 980 1200 0 0 {name=l72 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 1020 1230 0 0 {name=l73 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1020 1200 0 0 {name=l74 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 1200 0 0 {name=mpq
-l=1u
-w=5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1220 1230 0 0 {name=l75 sig_type=std_logic lab=pcasc_x}
-C {lab_pin.sym} 1180 1200 0 0 {name=l76 sig_type=std_logic lab=pref}
-C {lab_pin.sym} 1220 1170 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1220 1200 0 0 {name=l78 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1200 0 0 {name=mpq_cas
-l=0.5u
-w=5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1420 1230 0 0 {name=l79 sig_type=std_logic lab=pcasc}
-C {lab_pin.sym} 1380 1200 0 0 {name=l80 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1420 1170 0 0 {name=l81 sig_type=std_logic lab=pcasc_x}
-C {lab_pin.sym} 1420 1200 0 0 {name=l82 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1600 1200 0 0 {name=mnq
-l=1u
-w=6u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1620 1170 0 0 {name=l83 sig_type=std_logic lab=pcasc}
-C {lab_pin.sym} 1580 1200 0 0 {name=l84 sig_type=std_logic lab=pcasc}
-C {lab_pin.sym} 1620 1230 0 0 {name=l85 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 1200 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1200 0 0 {name=mnp1
-l=2u
-w=5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1820 1170 0 0 {name=l87 sig_type=std_logic lab=pcas_x1}
-C {lab_pin.sym} 1780 1200 0 0 {name=l88 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1820 1230 0 0 {name=l89 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1820 1200 0 0 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 1200 0 0 {name=mnp1_cas
-l=1u
-w=5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2020 1170 0 0 {name=l91 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 1980 1200 0 0 {name=l92 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 2020 1230 0 0 {name=l93 sig_type=std_logic lab=pcas_x1}
-C {lab_pin.sym} 2020 1200 0 0 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1200 0 0 {name=mnp2
-l=2u
-w=5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2220 1170 0 0 {name=l95 sig_type=std_logic lab=pcas_x2}
-C {lab_pin.sym} 2180 1200 0 0 {name=l96 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 2220 1230 0 0 {name=l97 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 2220 1200 0 0 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1200 0 0 {name=mnp2_cas
-l=1u
-w=5u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2420 1170 0 0 {name=l99 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 2380 1200 0 0 {name=l100 sig_type=std_logic lab=ncas}
-C {lab_pin.sym} 2420 1230 0 0 {name=l101 sig_type=std_logic lab=pcas_x2}
-C {lab_pin.sym} 2420 1200 0 0 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2600 1200 0 0 {name=mpp
-l=1u
-w=2u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2620 1230 0 0 {name=l103 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 2580 1200 0 0 {name=l104 sig_type=std_logic lab=pcas}
-C {lab_pin.sym} 2620 1170 0 0 {name=l105 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2620 1200 0 0 {name=l106 sig_type=std_logic lab=vdd}
+C {lna_bias_p.sym} 2000 500 0 0 {name=xbias_p}
+C {lab_pin.sym} 2000 340 0 0 {name=l51 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1900 500 0 0 {name=l52 sig_type=std_logic lab=pref}
+C {lab_pin.sym} 2100 410 0 0 {name=l53 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 2100 450 0 0 {name=l54 sig_type=std_logic lab=ctail}
+C {lab_pin.sym} 2100 500 0 0 {name=l55 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 2100 550 0 0 {name=l56 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 2100 590 0 0 {name=l57 sig_type=std_logic lab=pcasc}
+C {lab_pin.sym} 2000 660 0 0 {name=l58 sig_type=std_logic lab=vdd}
+C {lna_bias_n.sym} 0 1000 0 0 {name=xbias_n}
+C {lab_pin.sym} -30 1140 0 0 {name=l59 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -120 1000 0 0 {name=l60 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 120 930 0 0 {name=l61 sig_type=std_logic lab=pb}
+C {lab_pin.sym} 120 980 0 0 {name=l62 sig_type=std_logic lab=ncas}
+C {lab_pin.sym} 120 1020 0 0 {name=l63 sig_type=std_logic lab=pcasc}
+C {lab_pin.sym} 120 1070 0 0 {name=l64 sig_type=std_logic lab=pcas}
+C {lab_pin.sym} 30 1140 0 0 {name=l65 sig_type=std_logic lab=vss}

@@ -49,3 +49,15 @@ let flatness_db = deviation_max
 print gain_db bw_mhz flatness_db
 .endc
 "}
+C {devices/code_shown.sym} -720 760 0 0 {name=NODESET only_toplevel=true
+value="
+* A first guess for Newton near the operating point, the supply-side nets from \{vdd\}.
+* Without it the extracted LNA takes up to two thousand iterations, mostly gmin
+* stepping, for its first point. The startup bench has none, as it judges the way up.
+.nodeset v(outp)=1.2 v(outn)=1.2 v(xdut.sense)=1.2 v(xdut.gl)=1.12 v(xdut.cmd)=0.97
++ v(xdut.tail)=2.22 v(xdut.xa)=1.75 v(xdut.xb)=1.75 v(xdut.ncas)=1.1 v(xdut.pcasc)=0.82 v(ibias)=0.9
++ v(xdut.ctail)=2.58 v(xdut.pref)=\{vdd-1.06\} v(xdut.pcas)=\{vdd-1.45\} v(xdut.pb)=\{vdd-1.07\}
++ v(xdut.xtail_xo)=\{vdd-0.4\} v(xdut.xtail_xr)=\{vdd-0.4\} v(xdut.xbias_p_ctail_x)=\{vdd-0.37\}
++ v(xdut.xbias_p_pcasc_x)=\{vdd-0.4\} v(xdut.xbias_xo)=0.22 v(xdut.xbias_xr)=0.22
++ v(xdut.xcmfb_load_xo)=0.2 v(xdut.xcmfb_load_xr)=0.2
+"}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {LNA input offset, differential DC sweep through an ideal balun} -720 -420 0 0 0.3 0.3 {}
+T {LNA input offset, the differential input that an ideal loop finds for zero differential output} -720 -420 0 0 0.3 0.3 {}
 C {lna.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -100 -70 0 0 {name=p1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -100 -20 0 0 {name=p2 sig_type=std_logic lab=inn}
@@ -29,7 +29,7 @@ C {gnd.sym} -360 -210 0 0 {name=l3 lab=GND}
 C {vsource.sym} -600 240 0 0 {name=Vicm value="1.2" savecurrent=false}
 C {lab_pin.sym} -600 210 3 0 {name=p14 sig_type=std_logic lab=vicm}
 C {gnd.sym} -600 270 0 0 {name=l4 lab=GND}
-C {vsource.sym} -480 240 0 0 {name=Vdiff value="0" savecurrent=false}
+C {bsource.sym} -480 240 0 0 {name=Bdiff VAR=V FUNC="0.2 * tanh(5e4 * (v(outn) - v(outp)))" m=1}
 C {lab_pin.sym} -480 210 3 0 {name=p15 sig_type=std_logic lab=vdiff}
 C {gnd.sym} -480 270 0 0 {name=l5 lab=GND}
 C {vcvs.sym} -300 240 0 0 {name=Ep value=0.5}
@@ -46,10 +46,24 @@ C {devices/code_shown.sym} -720 400 0 0 {name=CONTROL only_toplevel=true
 value="
 .control
 set num_threads=1
-dc vdiff -10m 10m 1m
-let output = v(outp) - v(outn)
-meas dc null when output=0
-let vos_mv = 1000 * null
+* Bdiff closes the loop around the LNA with a gain of 1e4 about zero, so the loop holds
+* the differential output at zero and vdiff is the input offset to within 1e-5 of itself.
+* Its output stays within 0.2 V, because an unbounded source let one sample settle with
+* the inputs at 10 kV, where the models no longer hold.
+op
+let vos_mv = 1000 * v(vdiff)
 print vos_mv
 .endc
+"}
+C {devices/code_shown.sym} -720 760 0 0 {name=NODESET only_toplevel=true
+value="
+* A first guess for Newton near the operating point, the supply-side nets from \{vdd\}.
+* Without it the extracted LNA takes up to two thousand iterations, mostly gmin
+* stepping, for its first point. The startup bench has none, as it judges the way up.
+.nodeset v(outp)=1.2 v(outn)=1.2 v(xdut.sense)=1.2 v(xdut.gl)=1.12 v(xdut.cmd)=0.97
++ v(xdut.tail)=2.22 v(xdut.xa)=1.75 v(xdut.xb)=1.75 v(xdut.ncas)=1.1 v(xdut.pcasc)=0.82 v(ibias)=0.9
++ v(xdut.ctail)=2.58 v(xdut.pref)=\{vdd-1.06\} v(xdut.pcas)=\{vdd-1.45\} v(xdut.pb)=\{vdd-1.07\}
++ v(xdut.xtail_xo)=\{vdd-0.4\} v(xdut.xtail_xr)=\{vdd-0.4\} v(xdut.xbias_p_ctail_x)=\{vdd-0.37\}
++ v(xdut.xbias_p_pcasc_x)=\{vdd-0.4\} v(xdut.xbias_xo)=0.22 v(xdut.xbias_xr)=0.22
++ v(xdut.xcmfb_load_xo)=0.2 v(xdut.xcmfb_load_xr)=0.2 v(vdiff)=0
 "}

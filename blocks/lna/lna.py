@@ -8,7 +8,12 @@ ROOT = Path(__file__).resolve().parents[2]
 if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
-from luzprim import catalog, views  # noqa: E402
+import klayout.db as db  # noqa: E402
+
+from blocks.lna import bias  # noqa: E402
+from luzprim import catalog, kit, views  # noqa: E402
+from luzprim.floorplan import WIRE, Floorplan  # noqa: E402
+from luzprim.primitives import guard_ring  # noqa: E402
 
 NAME = "lna"
 GENERATOR = "blocks/lna/lna.py"
@@ -29,40 +34,39 @@ INSTANCES = (
     ("xbias", "mir_nmos_bias", dict(dr="ibias", do="pref", g="ibias", gc="ncas", s="vss", b="vss")),
     ("xcmfb", "dp_pmos_cmfb", dict(da="cmd", db="gl", ga="sense", gb="vocm", s="ctail", b="vdd")),
     ("xcmfb_load", "mir_nmos_cmfb", dict(dr="cmd", do="gl", g="cmd", gc="ncas", s="vss", b="vss")),
+    # bias stack: the CMFB tail and the cascode gate voltages
+    ("xbias_p", "lna_bias_p", dict(vdd="vdd", pref="pref", pcas="pcas", ctail="ctail", pb="pb", ncas="ncas",
+                                   pcasc="pcasc", b="vdd")),
+    ("xbias_n", "lna_bias_n", dict(vss="vss", ibias="ibias", pb="pb", ncas="ncas", pcasc="pcasc", pcas="pcas",
+                                   b="vss")),
 )
 
-# Bias stack, one device a unit: name, model, drain, gate, source, body, W and L (um)
-BIAS_STACK = (
-    # CMFB tail, one unit of the tail mirror
-    ("mpc", "sg13_hv_pmos", "ctail_x", "pref", "vdd", "vdd", 20.0, 1.0),
-    ("mpc_cas", "sg13_hv_pmos", "ctail", "pcas", "ctail_x", "vdd", 20.0, 0.5),
-    # The NMOS cascode gate comes straight from ibias through a simple NMOS and PMOS
-    # mirror, not from the cascoded mirrors it biases, so the bias has no zero-current state.
-    ("mns", "sg13_hv_nmos", "pb", "ibias", "vss", "vss", 5.0, 2.0),
-    ("mpb", "sg13_hv_pmos", "pb", "pb", "vdd", "vdd", 4.0, 1.0),
-    ("mpn", "sg13_hv_pmos", "ncas", "pb", "vdd", "vdd", 4.0, 1.0),
-    ("mnn", "sg13_hv_nmos", "ncas", "ncas", "vss", "vss", 2.0, 2.0),
-    # a quarter unit of the tail mirror feeds the input cascodes' gate diode
-    ("mpq", "sg13_hv_pmos", "pcasc_x", "pref", "vdd", "vdd", 5.0, 1.0),
-    ("mpq_cas", "sg13_hv_pmos", "pcasc", "pcas", "pcasc_x", "vdd", 5.0, 0.5),
-    ("mnq", "sg13_hv_nmos", "pcasc", "pcasc", "vss", "vss", 6.0, 1.0),
-    # two units of the NMOS bias mirror sink the PMOS cascode diode's current
-    ("mnp1", "sg13_hv_nmos", "pcas_x1", "ibias", "vss", "vss", 5.0, 2.0),
-    ("mnp1_cas", "sg13_hv_nmos", "pcas", "ncas", "pcas_x1", "vss", 5.0, 1.0),
-    ("mnp2", "sg13_hv_nmos", "pcas_x2", "ibias", "vss", "vss", 5.0, 2.0),
-    ("mnp2_cas", "sg13_hv_nmos", "pcas", "ncas", "pcas_x2", "vss", 5.0, 1.0),
-    ("mpp", "sg13_hv_pmos", "pcas", "pcas", "vdd", "vdd", 2.0, 1.0),
-)
 
 
 def cells():
-    """The primitive cells that the LNA places, by name."""
+    """The primitive and bias-stack cells that the LNA places, by name."""
     table = catalog.builders()
+    for cell in bias.bias_cells():
+        table[cell.name] = (lambda cell=cell: cell)
     return {cell: table[cell]() for cell in dict.fromkeys(cell for _name, cell, _nets in INSTANCES)}
 
 
+def flatten(name, cell, nets, devices):
+    """The devices of one placed cell, named and wired as the extracted netlist names them.
+
+    The cell's ports take the LNA's nets, and every other net takes the instance's name
+    before its own (the tail mirror's xo becomes xtail_xo), so one probe or nodeset of an
+    inner net reads the same on the schematic and after extraction.
+    """
+    wired = []
+    for device in devices:
+        nodes = tuple(nets[net] if net in nets else f"{name}_{net}" for net in device.nets)
+        wired.append(views.Instance(f"{name[1:]}_{device.name}", device.model, nodes, device.params))
+    return wired
+
+
 def subcircuit(built):
-    """The LNA's own subcircuit: the primitive instances and one device a bias-stack unit."""
+    """The LNA's own subcircuit, flat: every device of every placed cell."""
     instances = []
     for name, cell, nets in INSTANCES:
         ports = built[cell].port_names()
@@ -70,32 +74,19 @@ def subcircuit(built):
         extra = sorted(set(nets) - set(ports))
         if missing or extra:
             raise ValueError(f"{name}: ports of {cell} not wired {missing}, unknown {extra}")
-        # the writer puts back the leading x of the name
-        instances.append(views.Instance(name[1:], cell, tuple(nets[port] for port in ports), ()))
-    for name, model, drain, gate, source, body, w, l in BIAS_STACK:
-        instances.append(views.mos(name, model, drain, gate, source, body, round(w * 1000), round(l * 1000)))
+        instances += flatten(name, cell, nets, built[cell].devices)
     generator = f"{GENERATOR} from the catalog and blocks/lna/params.toml"
     return views.subcircuit(NAME, PORTS, instances, generator)
 
 
 def netlist(built):
-    """The LNA with every primitive subcircuit it uses, in one file, the LNA's header first."""
-    own = subcircuit(built).splitlines()
-    parts = own[:1]
-    for cell in built.values():
-        parts += [line for line in cell.spice.splitlines() if not line.startswith("* ")]
-    return "\n".join(parts + own[1:]) + "\n"
+    return subcircuit(built)
 
 
 def symbol():
     return views.symbol(NAME, PINS, GENERATOR)
 
 
-# pin ends of the kit's HV MOS symbols, placed unrotated
-MOS_PINS = {
-    "sg13_hv_nmos": {"d": (20, -30), "g": (-20, 0), "s": (20, 30), "b": (20, 0)},
-    "sg13_hv_pmos": {"d": (20, 30), "g": (-20, 0), "s": (20, -30), "b": (20, 0)},
-}
 HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 
 
@@ -109,7 +100,7 @@ def _pin_ends(symbol_text):
 
 
 def schematic(built):
-    """An xschem schematic that places the primitive symbols and the bias stack with net labels."""
+    """An xschem schematic that places the cells' symbols with net labels."""
     lines = [HEADER, f"T {{{NAME}: written by {GENERATOR}; do not edit}} 0 -400 0 0 0.4 0.4 {{}}"]
     labels = 0
 
@@ -125,34 +116,371 @@ def schematic(built):
         lines.append(f"C {{{cell}.sym}} {x} {y} 0 0 {{name={name}}}")
         for pin, (pin_x, pin_y) in _pin_ends(built[cell].symbol).items():
             label(x + pin_x, y + pin_y, nets[pin])
-    for index, (name, model, drain, gate, source, body, w, l) in enumerate(BIAS_STACK):
-        x, y = index * 200, 1200
-        lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={l:g}u\nw={w:g}u\nng=1\nm=1\n"
-                     f"model={model}\nspiceprefix=X\n}}")
-        for pin, net in zip("dgsb", (drain, gate, source, body)):
-            pin_x, pin_y = MOS_PINS[model][pin]
-            label(x + pin_x, y + pin_y, net)
     return "\n".join(lines) + "\n"
 
 
-def write(views_dir):
+# Layout. The input pair, its cascodes and the loads sit on one vertical axis, each pair
+# turned a quarter so its Metal3 bars run across the block and face its neighbour's. The
+# tail and bias mirrors and the bias stack fill the band above, the Miller capacitor, the
+# CMFB amplifier and the sense resistors the band below. Metal4 runs from the bars and
+# stubs, Metal5 carries the trunks on the right edge and the rails.
+
+RING_WIDTH = 500
+RING_SPACE = 1000
+GAP = 1500
+LEFT, RIGHT = -72000, 76000
+TRUNKS = {"pcasc": 70500, "ncas": 71500, "ctail": 72500, "vdd": 73750, "vss": 75250}
+RAIL_WIDTH = 1000
+VOCM_Y, GL_Y, RAIL_VSS = -3500, -2000, -5500
+M1, M2, M3, M4, M5, TM1 = "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"
+# strap positions across the pairs: xa and xb alternate in pairs, outn and outp about the load
+XA_XB = ((-42000, "xa"), (-30000, "xb"), (-18000, "xb"), (-6000, "xa"),
+         (6000, "xa"), (18000, "xb"), (30000, "xb"), (42000, "xa"))
+OUTPUTS = ((-6000, "outn"), (-2000, "outp"), (2000, "outp"), (6000, "outn"))
+GL_STRAPS = (-6000, 10000)
+SIDES = ("left", "right", "bottom", "top")
+
+
+def _x(box):
+    return box.center().x
+
+
+def _y(box):
+    return box.center().y
+
+
+def ring_lists():
+    """The rings the parameter set asks for: the protected cell, its kind and its net."""
+    return [(entry["protects"], entry["kind"], entry["net"]) for entry in catalog.LNA["ring"]]
+
+
+def draw_rings(plan, boxes):
+    """The guard rings around the protected instances; returns each ring's Metal1 straps by side."""
+    straps = {}
+    for protects, kind, net in ring_lists():
+        strips = dict(zip(SIDES, guard_ring.ring_strips(boxes[protects].enlarged(RING_SPACE, RING_SPACE), RING_WIDTH)))
+        drawn = guard_ring.draw_strips(plan.top, kind, strips.values())
+        straps[protects] = dict(zip(strips, drawn))
+        for strap in drawn:
+            plan.wires.setdefault(M1, []).append((net, strap))
+    return straps
+
+
+def layout(built):
+    """The LNA's top cell and its ports."""
+    plan = Floorplan(NAME)
+    port = plan.port
+    ports = []
+
+    def pin(net, layer, point):
+        x, y = point
+        ports.append(plan.label(net, layer, db.Box(x - WIRE // 2, y - WIRE // 2, x + WIRE // 2, y + WIRE // 2)))
+
+    # the axis: loads, cascodes and the input pair, bottom up
+    half = built["dp_pmos_input"].top.bbox().height() // 2
+    load_width = built["dp_nmos_load"].top.bbox().height()
+    load = plan.place("xload", built["dp_nmos_load"], 3, -load_width // 2, RING_SPACE + RING_WIDTH)
+    cascode = plan.place("xcascode", built["dp_pmos_cascode"], 3, -half, load.top + RING_SPACE + RING_WIDTH + 3000)
+    pair = plan.place("xinput", built["dp_pmos_input"], 1, -half, cascode.top + GAP + RING_SPACE + RING_WIDTH)
+    boxes = {"dp_pmos_input": pair, "dp_nmos_load": load}
+
+    # band above: tail mirror left, bias mirror and bias stack right
+    band = pair.top + RING_SPACE + RING_WIDTH + kit.RULES["NW.e"] + 2000
+    tail = plan.place("xtail", built["mir_pmos_tail"], 0, -55000, band)
+    mirror = plan.place("xbias", built["mir_nmos_bias"], 0, 8000, band)
+    stack_n = plan.place("xbias_n", built["lna_bias_n"], 0, 8000, mirror.top + 2500)
+    stack_p = plan.place("xbias_p", built["lna_bias_p"], 0, 8000, stack_n.top + 2500)
+    rail_vdd = stack_p.top + 2000
+
+    # band below: capacitor left, CMFB amplifier and sense resistors right
+    capacitor = plan.place("xcc", built["cap_lna_cc"], 0, -55000, 3000)
+    plan.place("xsense", built["res_lna_sense"], 2, 50000, 30000)
+    plan.place("xcmfb", built["dp_pmos_cmfb"], 0, 24000, 20000)
+    plan.place("xcmfb_load", built["mir_nmos_cmfb"], 0, 24000, 0)
+
+    straps = draw_rings(plan, boxes)
+
+    # xa and xb: input drains to cascode sources
+    top, bottom = _y(port("xinput", "ga")), _y(port("xcascode", "ga"))
+    for x, net in XA_XB:
+        drain, source = ("da", "sa") if net == "xa" else ("db", "sb")
+        plan.wire(net, M4, (x, bottom), (x, top))
+        plan.via(net, M3, M4, (x, _y(port("xinput", drain))))
+        plan.via(net, M3, M4, (x, _y(port("xcascode", source))))
+
+    # outputs: cascode drains to load drains
+    top, bottom = _y(port("xcascode", "gb", "right")), _y(port("xload", "ga"))
+    for x, net in OUTPUTS:
+        drain = "da" if net == "outn" else "db"
+        plan.wire(net, M4, (x, bottom), (x, top))
+        plan.via(net, M3, M4, (x, _y(port("xcascode", drain, "right"))))
+        plan.via(net, M3, M4, (x, _y(port("xload", drain))))
+
+    # tail: both mirror outputs into the pair's common source, and on to the cascodes' well
+    source_top = _y(port("xinput", "s", "right"))
+    for end in ("left", "right"):
+        stub = port("xtail", "do", end)
+        plan.wire("tail", M4, stub.center(), (_x(stub), source_top))
+        plan.via("tail", M3, M4, stub.center())
+        plan.via("tail", M3, M4, (_x(stub), source_top))
+    well = port("xcascode", "b")
+    source_bottom = _y(port("xinput", "s"))
+    entry = port("xinput", "s").left + 450
+    plan.path("tail", M4, [(entry, source_bottom), (_x(well), source_bottom), well.center()])
+    plan.via("tail", M3, M4, (entry, source_bottom))
+    plan.via("tail", M1, M4, well.center())
+
+    # inputs from the left edge onto the pair's outer gate bars
+    for net, gate in (("inp", "ga"), ("inn", "gb")):
+        level = _y(port("xinput", gate, "right"))
+        plan.wire(net, M4, (LEFT, level), (entry, level))
+        plan.via(net, M3, M4, (entry, level))
+        pin(net, M4, (LEFT, level))
+
+    # pcasc: both cascode gates from the right end of their bars
+    end = port("xcascode", "ga").right - 450
+    gates = [_y(port("xcascode", gate)) for gate in ("ga", "gb")]
+    plan.wire("pcasc", M4, (end, gates[0]), (end, gates[1]))
+    for level in gates:
+        plan.via("pcasc", M3, M4, (end, level))
+    plan.wire("pcasc", M4, (end, gates[1]), (TRUNKS["pcasc"], gates[1]))
+    plan.via("pcasc", M4, M5, (TRUNKS["pcasc"], gates[1]))
+
+    # outputs on to the sense resistors and the pins
+    for net, resistor, drain in (("outn", "a1", "da"), ("outp", "b1", "db")):
+        head = port("xsense", resistor).center()
+        level = _y(port("xcascode", drain, "right"))
+        plan.wire(net, M4, head, (head.x, level))
+        plan.via(net, M2, M4, head)
+        plan.via(net, M3, M4, (head.x, level))
+        plan.wire(net, M4, (end - 4000, level), (RIGHT, level))
+        plan.via(net, M3, M4, (end - 4000, level))
+        pin(net, M4, (RIGHT, level))
+
+    # sense: resistor midpoints, the capacitor's bottom plate and the CMFB input
+    heads = [port("xsense", resistor).center() for resistor in ("a2", "b2")]
+    for head in heads:
+        plan.via("sense", M2, M5, head)
+    plan.wire("sense", M5, (capacitor.right - 500, heads[0].y), (heads[-1].x, heads[0].y))
+    gate = port("xcmfb", "ga")
+    plan.wire("sense", M4, (_x(gate), gate.top - 400), (_x(gate), heads[0].y))
+    plan.via("sense", M3, M4, (_x(gate), gate.top - 400))
+    plan.via("sense", M4, M5, (_x(gate), heads[0].y))
+
+    # gl: load gates, the capacitor's top plate, the CMFB output and its mirror
+    gates = [_y(port("xload", gate, "right")) for gate in ("ga", "gb")]
+    for x in GL_STRAPS:
+        plan.wire("gl", M4, (x, GL_Y), (x, gates[1]))
+        for level in gates:
+            plan.via("gl", M3, M4, (x, level))
+        plan.via("gl", M4, M5, (x, GL_Y))
+    drain, stub = port("xcmfb", "db"), port("xcmfb_load", "do")
+    for point in ((_x(drain), drain.bottom + 400), (_x(stub), _y(stub))):
+        plan.wire("gl", M4, (point[0], GL_Y), point)
+        plan.via("gl", M3, M4, point)
+        plan.via("gl", M4, M5, (point[0], GL_Y))
+    plate = _x(capacitor)
+    plan.wire("gl", M5, (plate, GL_Y), (_x(drain), GL_Y), width=800)
+    reach = kit.RULES["TV1.a"] // 2 + kit.RULES["TV1.d"]
+    plan.add("gl", TM1, db.Box(plate - kit.RULES["TM1.a"] // 2, GL_Y - reach, plate + kit.RULES["TM1.a"] // 2,
+                               capacitor.bottom + 2000))
+    plan.via("gl", M5, TM1, (plate, GL_Y))
+
+    # vocm from the left edge to the CMFB pair's other gate
+    gate = port("xcmfb", "gb")
+    jog = gate.left - 1000
+    plan.wire("vocm", M5, (LEFT, VOCM_Y), (jog, VOCM_Y))
+    plan.path("vocm", M4, [(jog, VOCM_Y), (jog, gate.bottom + 400), (_x(gate), gate.bottom + 400)])
+    plan.via("vocm", M4, M5, (jog, VOCM_Y))
+    plan.via("vocm", M3, M4, (_x(gate), gate.bottom + 400))
+    pin("vocm", M5, (LEFT, VOCM_Y))
+
+    # cmd: CMFB pair drain into its mirror's diode
+    drain = port("xcmfb", "da")
+    sink, diode = port("xcmfb_load", "dr", "right"), port("xcmfb_load", "g", "right")
+    turn = _x(diode) - 1500
+    plan.path("cmd", M4, [(_x(drain), drain.bottom + 400), (_x(drain), _y(sink)), (turn, _y(sink)),
+                          (turn, _y(diode)), diode.center()])
+    for point in ((_x(drain), drain.bottom + 400), sink.center(), diode.center()):
+        plan.via("cmd", M3, M4, point)
+
+    # CMFB tail, load cascode gate and well from the trunks
+    for net, end, lower in (("ctail", port("xcmfb", "s", "right"), M3), ("ncas", port("xcmfb_load", "gc", "right"), M3),
+                            ("vdd", port("xcmfb", "b"), M1)):
+        plan.wire(net, M4, end.center(), (TRUNKS[net], _y(end)))
+        plan.via(net, lower, M4, end.center())
+        plan.via(net, M4, M5, (TRUNKS[net], _y(end)))
+
+    # vss in the band below
+    for end, lower in ((port("xcmfb_load", "s", "right"), M3), (port("xcmfb_load", "b"), M1)):
+        plan.wire("vss", M4, end.center(), (_x(end), RAIL_VSS))
+        plan.via("vss", lower, M4, end.center())
+        plan.via("vss", M4, M5, (_x(end), RAIL_VSS))
+    source = _y(port("xload", "s", "right"))
+    plan.wire("vss", M4, (2000, source), (2000, RAIL_VSS))
+    plan.via("vss", M3, M4, (2000, source))
+    plan.via("vss", M4, M5, (2000, RAIL_VSS))
+    ring = straps["dp_nmos_load"]
+    plan.wire("vss", M4, (-12000, _y(ring["bottom"])), (-12000, RAIL_VSS))
+    plan.via("vss", M1, M4, (-12000, _y(ring["bottom"])))
+    plan.via("vss", M4, M5, (-12000, RAIL_VSS))
+    body = port("xload", "b")
+    plan.add("vss", M1, db.Box(_x(ring["left"]), _y(body) - 500, _x(body), _y(body) + 500))
+    body = port("xsense", "b")
+    corner = (body.left + 400, _y(body) - 2500)
+    plan.path("vss", M4, [(body.left + 400, _y(body)), corner, (TRUNKS["vss"], corner[1])])
+    plan.via("vss", M1, M4, (body.left + 400, _y(body)))
+    plan.via("vss", M4, M5, (TRUNKS["vss"], corner[1]))
+
+    # pref: the bias mirror's output into the tail mirror's diode and the stack's mirror units
+    pref_x, vdd_x = -2000, -500
+    gate_cascode = port("xtail", "gc", "right")
+    stubs = [port("xtail", stub, "right") for stub in ("dr", "g")]
+    for stub in stubs:
+        plan.wire("pref", M4, stub.center(), (pref_x, _y(stub)))
+        plan.via("pref", M3, M4, stub.center())
+        plan.via("pref", M4, M5, (pref_x, _y(stub)))
+    output = port("xbias", "do")
+    stack_pref = port("xbias_p", "pref")
+    level = _y(gate_cascode) + 3000
+    plan.wire("pref", M5, (pref_x, _y(output)), (pref_x, level))
+    for point, end in (((pref_x, _y(output)), output), ((pref_x, level), db.Box(stack_pref.left, level, stack_pref.right, level))):
+        plan.wire("pref", M4, point, (_x(end), point[1]))
+        plan.via("pref", M4, M5, point)
+        plan.via("pref", M3, M4, (_x(end), point[1]))
+
+    # vdd: tail mirror source, stack, wells and the ring around the pair
+    source = port("xtail", "s", "right")
+    plan.wire("vdd", M4, source.center(), (vdd_x, _y(source)))
+    plan.via("vdd", M3, M4, source.center())
+    plan.via("vdd", M4, M5, (vdd_x, _y(source)))
+    plan.wire("vdd", M5, (vdd_x, _y(source)), (vdd_x, rail_vdd))
+    supply = port("xbias_p", "vdd")
+    level = _y(gate_cascode) + 6000
+    plan.wire("vdd", M4, (vdd_x, level), (_x(supply), level))
+    plan.via("vdd", M4, M5, (vdd_x, level))
+    plan.via("vdd", M3, M4, (_x(supply), level))
+    ring = straps["dp_pmos_input"]
+    body = port("xtail", "b")
+    for x in range(body.left + 2000, body.right - 1000, 8000):
+        plan.add("vdd", M1, db.Box(x - 500, ring["top"].bottom, x + 500, _y(body)))
+    body = port("xinput", "b")
+    for y in range(body.bottom + 2000, body.top - 1000, 8000):
+        plan.add("vdd", M1, db.Box(_x(body), y - 500, _x(ring["right"]), y + 500))
+    plan.via("vdd", M1, M4, (_x(ring["right"]), _y(body)))
+    plan.wire("vdd", M4, (_x(ring["right"]), _y(body)), (TRUNKS["vdd"], _y(body)))
+    plan.via("vdd", M4, M5, (TRUNKS["vdd"], _y(body)))
+
+    # ibias from the left edge into the bias mirror's diode and the stack
+    gate, sink = port("xbias", "g"), port("xbias", "dr")
+    plan.wire("ibias", M5, (LEFT, _y(gate)), gate.center())
+    plan.via("ibias", M3, M5, gate.center())
+    plan.wire("ibias", M4, sink.center(), (_x(sink), _y(gate)))
+    plan.via("ibias", M3, M4, sink.center())
+    plan.via("ibias", M4, M5, (_x(sink), _y(gate)))
+    stack_ibias = port("xbias_n", "ibias")
+    plan.wire("ibias", M4, (_x(stack_ibias), _y(gate)), (_x(stack_ibias), stack_n.bottom + 8000))
+    plan.via("ibias", M4, M5, (_x(stack_ibias), _y(gate)))
+    plan.via("ibias", M3, M4, (_x(stack_ibias), stack_n.bottom + 8000))
+    pin("ibias", M5, (LEFT, _y(gate)))
+
+    # bias mirror source and body, and its cascode gate
+    source, body = port("xbias", "s"), port("xbias", "b")
+    plan.wire("vss", M4, source.center(), (TRUNKS["vss"], _y(source)))
+    plan.via("vss", M3, M4, source.center())
+    plan.via("vss", M4, M5, (TRUNKS["vss"], _y(source)))
+    plan.wire("vss", M4, (body.right - 1000, _y(body)), (body.right - 1000, _y(source)))
+    plan.via("vss", M1, M4, (body.right - 1000, _y(body)))
+    gate_n = port("xbias", "gc", "right")
+    plan.wire("ncas", M4, gate_n.center(), (TRUNKS["ncas"], _y(gate_n)))
+    plan.via("ncas", M3, M4, gate_n.center())
+    plan.via("ncas", M4, M5, (TRUNKS["ncas"], _y(gate_n)))
+
+    # pcas: tail mirror cascode gate, the stack's diode and its cascoded sinks
+    stack_pcas = port("xbias_p", "pcas")
+    plan.wire("pcas", M4, gate_cascode.center(), (_x(stack_pcas), _y(gate_cascode)))
+    plan.via("pcas", M3, M4, gate_cascode.center())
+    plan.via("pcas", M3, M4, (_x(stack_pcas), _y(gate_cascode)))
+    sinks = port("xbias_n", "pcas")
+    plan.wire("pcas", M4, (_x(sinks), stack_n.bottom + 4000), (_x(sinks), _y(gate_cascode)))
+    plan.via("pcas", M3, M4, (_x(sinks), stack_n.bottom + 4000))
+
+    # pb between the two stack cells
+    low, high = port("xbias_n", "pb"), port("xbias_p", "pb")
+    plan.path("pb", M4, [(_x(low), stack_n.bottom + 6000), (_x(low), stack_p.bottom + 3000),
+                         (_x(high), stack_p.bottom + 3000)])
+    plan.via("pb", M3, M4, (_x(low), stack_n.bottom + 6000))
+    plan.via("pb", M3, M4, (_x(high), stack_p.bottom + 3000))
+
+    # the stack's right bars to the trunks, and its bodies
+    for name, base, nets in (("xbias_n", stack_n.bottom, (("pcasc", 5000), ("ncas", 8000), ("vss", 11000))),
+                             ("xbias_p", stack_p.bottom, (("pcasc", 6000), ("ncas", 9000), ("ctail", 12000)))):
+        for net, rise in nets:
+            end = port(name, net, "right")
+            plan.wire(net, M4, (_x(end), base + rise), (TRUNKS[net], base + rise))
+            plan.via(net, M3, M4, (_x(end), base + rise))
+            plan.via(net, M4, M5, (TRUNKS[net], base + rise))
+    for name, base, net in (("xbias_n", stack_n.bottom, "vss"), ("xbias_p", stack_p.bottom, "vdd")):
+        body = port(name, "b")
+        corner = (body.right - 1000, base + 2500)
+        plan.path(net, M4, [(body.right - 1000, _y(body)), corner, (TRUNKS[net], corner[1])])
+        plan.via(net, M1, M4, (body.right - 1000, _y(body)))
+        plan.via(net, M4, M5, (TRUNKS[net], corner[1]))
+
+    # trunks on the right edge and the rails
+    for net, x in TRUNKS.items():
+        ends = [box.center().y for name, box in plan.wires[M5] if name == net and abs(box.center().x - x) < 10]
+        low = RAIL_VSS if net == "vss" else min(ends)
+        high = rail_vdd if net == "vdd" else max(ends)
+        plan.wire(net, M5, (x, low), (x, high), width=RAIL_WIDTH if net in ("vdd", "vss") else WIRE)
+    for net, level in (("vss", RAIL_VSS), ("vdd", rail_vdd)):
+        plan.wire(net, M5, (LEFT, level), (RIGHT, level), width=RAIL_WIDTH)
+        ports.append(plan.label(net, M5, db.Box(LEFT, level - RAIL_WIDTH // 2, LEFT + RAIL_WIDTH, level + RAIL_WIDTH // 2)))
+
+    # p+ ring around the block, tied down to the vss rail
+    outline = db.Box(LEFT - GAP, RAIL_VSS - RAIL_WIDTH, RIGHT + GAP, rail_vdd + RAIL_WIDTH)
+    ring = dict(zip(SIDES, guard_ring.draw_strips(plan.top, "psub", guard_ring.ring_strips(outline, RING_WIDTH))))
+    for x in range(LEFT, RIGHT, 10000):
+        plan.via("vss", M1, M5, (x, _y(ring["bottom"])))
+        plan.wire("vss", M5, (x, _y(ring["bottom"])), (x, RAIL_VSS))
+
+    clashes = plan.clashes()
+    if clashes:
+        raise ValueError(f"{NAME}: wires of two nets meet on {'; '.join(clashes)}")
+    return plan.layout, plan.top, sorted(ports, key=lambda entry: PORTS.index(entry.name))
+
+
+def write(views_dir, gds_dir=None):
     built = cells()
     folder = Path(views_dir)
     folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in bias.bias_cells():
+        written += cell.write(views_dir=folder)
     spice = folder / f"{NAME}.spice"
     spice.write_text(netlist(built))
     sym = folder / f"{NAME}.sym"
     sym.write_text(symbol())
     sch = folder / f"{NAME}.sch"
     sch.write_text(schematic(built))
-    return [spice, sym, sch]
+    written += [spice, sym, sch]
+    if gds_dir is not None:
+        drawn, top, _ports = layout(built)
+        path = Path(gds_dir) / f"{NAME}.gds"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.write_context_info = False
+        drawn.write(str(path), options)
+        written.append(path)
+    return written
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="blocks/lna/lna.py")
     parser.add_argument("--views", default="build/views")
+    parser.add_argument("--gds", help="folder for lna.gds; the layout is drawn only when given")
     arguments = parser.parse_args(argv)
-    for path in write(arguments.views):
+    for path in write(arguments.views, arguments.gds):
         print(path)
     return 0
 

@@ -15,6 +15,8 @@ GENERATOR = "luzprim.primitives.guard_ring"
 KINDS = ("psub", "nwell")
 BODY = "b"
 STRAP_WIDTH = 500
+# mos_array.tie draws its Metal1 this far inside the strip's Activ
+METAL_INSET = 50
 # TGO.b: the ring's Activ stays outside the cell's ThickGateOx by this much
 SPACING_MIN = 270
 # contacts need their inset from both edges of the ring's Activ
@@ -56,6 +58,63 @@ def _check_net(params, cell):
     return joins_body
 
 
+def ring_strips(inside, width):
+    """The four strips of a ring of the given width (nm) around the box inside.
+
+    The left and right columns run the full height, and the bottom and top rows run
+    the full width across the columns' ends.
+    """
+    if inside.empty() or inside.width() <= 0 or inside.height() <= 0:
+        raise ValueError(f"inside: {inside} is not a box the ring can go around")
+    if isinstance(width, bool) or not isinstance(width, int):
+        raise ValueError(f"width: {width!r} is not a whole number of nm")
+    if width < WIDTH_MIN:
+        raise ValueError(f"width: {width} nm is below {WIDTH_MIN} nm, which the contacts' inset needs")
+    outside = inside.enlarged(width, width)
+    return [db.Box(outside.left, outside.bottom, inside.left, outside.top),
+            db.Box(inside.right, outside.bottom, outside.right, outside.top),
+            db.Box(outside.left, outside.bottom, outside.right, inside.bottom),
+            db.Box(outside.left, inside.top, outside.right, outside.top)]
+
+
+def draw_strips(cell, kind, strips, well_hole=None):
+    """Draw ring strips of a kind into a klayout cell, and return the Metal1 box of each strip.
+
+    Every strip gets its Activ, a contact row and a Metal1 strap, and a psub strip its pSD.
+    A strip wider than it is tall is taken for a row of ring_strips, whose contacts stop
+    short of the columns it crosses. The NWell of an nwell ring covers the bounding box of
+    the strips given in one call, less well_hole when given. Pass the strips of one ring
+    together, because strips drawn one call at a time get a well each and leave the inside bare.
+    """
+    if kind not in KINDS:
+        raise ValueError(f"kind: {kind!r} is neither 'psub' nor 'nwell'")
+    strips = list(strips)
+    if not strips:
+        raise ValueError("strips: no strip to draw")
+    for strip in strips:
+        if strip.empty() or min(strip.width(), strip.height()) < WIDTH_MIN:
+            raise ValueError(f"strips: {strip} is narrower than {WIDTH_MIN} nm")
+
+    straps = []
+    for strip in strips:
+        contacts_x = None
+        if strip.width() > strip.height():
+            end = strip.height() + kit.RULES["Cnt.b"]
+            contacts_x = (strip.left + end, strip.right - end)
+        mos_array.tie(cell, kind, strip.left, strip.bottom, strip.right, strip.top, contacts_x=contacts_x)
+        straps.append(strip.enlarged(-METAL_INSET, -METAL_INSET))
+
+    if kind == "nwell":
+        around = db.Box()
+        for strip in strips:
+            around += strip
+        well = db.Region(around.enlarged(kit.RULES["NW.e"], kit.RULES["NW.e"]))
+        if well_hole is not None:
+            well -= db.Region(well_hole)
+        cell.shapes(kit.layer(cell.layout(), "NWell")).insert(well)
+    return straps
+
+
 def guard_ring(cell, params):
     """A new cell holding the given cell and a closed ring around it, tied to params.net."""
     joins_body = _check_net(params, cell)
@@ -72,23 +131,14 @@ def guard_ring(cell, params):
         draw.label(top, port.layer, port.name, center.x, center.y)
         ports.append(port)
 
-    # ring strips: full-height columns, rows between them
+    # ring, with its well over the whole cell where the cell has a well of its own
     width = nm(params.width)
     inside = inner.bbox().enlarged(nm(params.spacing), nm(params.spacing))
     outside = inside.enlarged(width, width)
-    columns = ((outside.left, inside.left), (inside.right, outside.right))
-    for x0, x1 in columns:
-        mos_array.tie(top, params.kind, x0, outside.bottom, x1, outside.top)
-    for y0, y1 in ((outside.bottom, inside.bottom), (inside.top, outside.top)):
-        mos_array.tie(top, params.kind, outside.left, y0, outside.right, y1,
-                      contacts_x=(inside.left + kit.RULES["Cnt.b"], inside.right - kit.RULES["Cnt.b"]))
-
-    # the well of an n-well ring, over the whole cell where it has a well of its own
-    if params.kind == "nwell":
-        well = db.Region(outside.enlarged(kit.RULES["NW.e"], kit.RULES["NW.e"]))
-        if not _has_nwell(cell):
-            well -= db.Region(inside.enlarged(-kit.RULES["NW.e"], -kit.RULES["NW.e"]))
-        top.shapes(kit.layer(layout, "NWell")).insert(well)
+    hole = None
+    if params.kind == "nwell" and not _has_nwell(cell):
+        hole = inside.enlarged(-kit.RULES["NW.e"], -kit.RULES["NW.e"])
+    draw_strips(top, params.kind, ring_strips(inside, width), well_hole=hole)
 
     # ring port, strapped to the body where the ring shares it
     ring_y = (outside.bottom + inside.bottom) // 2

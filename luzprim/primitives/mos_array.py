@@ -176,7 +176,8 @@ def draw_array(name, model, fingers, rows, dummies, bars, ports, full_bars=False
     bars lists every net from the array outward at the left end; the right end takes the
     reverse order, so every net has one bar near the array and one far out. With full_bars
     every bar runs from the lowest track to the highest, so twin nets get bars of one length
-    whatever their tracks' order. ports names
+    whatever their tracks' order. A finger narrower than the tallest of its row sits on the
+    row's centre line, and its stripes reach tracks beyond its diffusion in Metal1. ports names
     the nets labelled on their left bar; "b" is the body, labelled on the bottom tie row.
     Returns the layout, the top cell and the ports in the order given.
     """
@@ -247,6 +248,13 @@ def draw_array(name, model, fingers, rows, dummies, bars, ports, full_bars=False
                              stripe_x + stripe_metal, y + lift(DUMMY) + 10)
                 else:
                     draw.via(top, "Via1", stripe_x, track_y[net])
+                    # a narrow finger's stripe runs out to a track beyond its diffusion
+                    key = keys[min(index, len(keys) - 1)]
+                    low = y + lift(key)
+                    high = low + fingers[key].width
+                    if track_y[net] - riser < low or track_y[net] + riser > high:
+                        draw.box(top, "Metal1", stripe_x - stripe_metal, min(low, track_y[net]),
+                                 stripe_x + stripe_metal, max(high, track_y[net]))
             for index, key in enumerate(keys):
                 gate_x = x + index * pitch + pitch // 2
                 head_bottom = y + lift(key) + fingers[key].width

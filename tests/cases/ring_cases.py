@@ -18,6 +18,10 @@ TAP = 400
 PROTECTS = {"nwell": "dp_pmos_input", "psub": "dp_nmos_input"}
 NETS = {"nwell": "b", "psub": "vss"}
 
+# label stack from the ring's strap up, metals and cuts alternating
+STACK = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5", "TopVia1", "TopMetal1")
+METALS = STACK[::2]
+
 
 def entry(cell, protects, kind, net):
     return {"cell": cell, "protects": protects, "kind": kind, "net": net}
@@ -28,6 +32,17 @@ def write_list(path, entries):
     for item in entries:
         lines.append("[[ring]]")
         lines.extend(f'{key} = "{value}"' for key, value in item.items())
+        lines.append("")
+    path.write_text("\n".join(lines))
+    return path
+
+
+def write_params(path, entries):
+    """A block parameter set: a table of its own, then the entries without their cell."""
+    lines = ["[input]", 'device = "sg13_hv_pmos"', "unit_w = 30.0", ""]
+    for item in entries:
+        lines.append("[[ring]]")
+        lines.extend(f'{key} = "{value}"' for key, value in item.items() if key != "cell")
         lines.append("")
     path.write_text("\n".join(lines))
     return path
@@ -75,7 +90,7 @@ def protected_cell(layout, name, kind, width=4000, height=3000, inset=300, own_w
 
 
 def ring(layout, top, kind, inner, net, *, gap=0, tap=False, bare=False, welled=False, kiss=False,
-         contacts=True, label="Metal1", via2=True):
+         contacts=True, label="Metal1", missing=None):
     """A 0.5 um Activ ring outside inner, with a contact row, a Metal1 strap and a label on the bottom side.
 
     The gap, the tap, the bare stretch without the kind's well or implant and the
@@ -127,18 +142,14 @@ def ring(layout, top, kind, inner, net, *, gap=0, tap=False, bare=False, welled=
             x += CONT_PITCH
     _draw(layout, top, "Metal1", strap)
 
-    # label, lifted to Metal2 or Metal3 through a via stack at the strap's middle
+    # label, lifted through a via stack at the strap's middle, less the cut named by missing
     centre = strap.center()
     via = db.Box(centre.x - VIA // 2, centre.y - VIA // 2, centre.x + VIA // 2, centre.y + VIA // 2)
     pad = db.Box(centre.x - PAD // 2, centre.y - PAD // 2, centre.x + PAD // 2, centre.y + PAD // 2)
-    if label in ("Metal2", "Metal3"):
-        _draw(layout, top, "Via1", via)
-        _draw(layout, top, "Metal2", pad)
-    if label == "Metal3" and via2:
-        _draw(layout, top, "Via2", via)
-    if label == "Metal3":
-        _draw(layout, top, "Metal3", pad)
     if label:
+        for name in STACK[1:STACK.index(label) + 1]:
+            if name != missing:
+                _draw(layout, top, name, pad if name in METALS else via)
         _draw(layout, top, f"{label}.text", db.Text(net, db.Trans(centre.x, centre.y)))
     return outer
 
@@ -173,8 +184,8 @@ def closed(folder, kind):
     return _single(folder, f"gr_closed_{kind}", kind)
 
 
-def lifted(folder, kind, metal, via2=True):
-    return _single(folder, f"gr_lifted_{kind}", kind, label=metal, via2=via2)
+def lifted(folder, kind, metal, missing=None):
+    return _single(folder, f"gr_lifted_{kind}", kind, label=metal, missing=missing)
 
 
 def gap(folder, kind, width=5):
@@ -323,5 +334,55 @@ def placed_twice(folder, kind):
     ring(layout, top, kind, box.enlarged(SPACE, SPACE), NETS[kind])
     cell = layout.cell(PROTECTS[kind])
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(0, 40000)))
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def shared(folder, kind, inner, order, neighbour="instance"):
+    """An inner ring around the protected instance, and an outer ring around it and a neighbour.
+
+    inner is "closed", "cut" or "barred" (closed, with a bar across above the instance),
+    order names the ring drawn first, and the neighbour is another instance, a box of
+    Activ drawn in the top cell, or "both".
+    """
+    layout, top, box = _setup("gr_shared", kind)
+    beside = db.Box(box.right + 4000, box.bottom, box.right + 8000, box.top)
+    if neighbour in ("instance", "both"):
+        other = protected_cell(layout, "dp_other", kind)
+        top.insert(db.CellInstArray(other.cell_index(), db.Trans(beside.left, beside.bottom)))
+    if neighbour == "top":
+        _draw(layout, top, "Activ", beside.enlarged(-1000, -1000))
+    if neighbour == "both":
+        _draw(layout, top, "Activ", db.Box(box.right + 2200, box.bottom, box.right + 3200, box.top))
+    rings = {
+        "inner": (box.enlarged(SPACE, SPACE), 5 if inner == "cut" else 0),
+        "outer": ((box + beside).enlarged(2 * SPACE + RING, 2 * SPACE + RING), 0),
+    }
+    for name in (order, "outer" if order == "inner" else "inner"):
+        around, gap_width = rings[name]
+        ring(layout, top, kind, around, NETS[kind], gap=gap_width)
+    if inner == "barred":
+        around = rings["inner"][0]
+        bar = db.Box(around.left, box.top + 250, around.right, box.top + 750)
+        _draw(layout, top, "Activ", bar)
+        if kind == "psub":
+            _draw(layout, top, "pSD", bar.enlarged(PSD_ENCLOSURE, PSD_ENCLOSURE))
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def cupped(folder, kind, reach):
+    """A closed ring around the instance alone, holding a U of bare Activ drawn in the top cell.
+
+    The U opens upward and its arms end reach nm above the top of the instance's box,
+    so it wraps the instance only when reach is not negative.
+    """
+    layout, top, box = _setup(f"gr_cupped_{kind}", kind)
+    ring(layout, top, kind, box.enlarged(2 * SPACE, 2 * SPACE), NETS[kind])
+    low = box.enlarged(500, 500)
+    for bar in (db.Box(low.left, low.bottom, box.left - 200, box.top + reach),
+                db.Box(box.right + 200, low.bottom, low.right, box.top + reach),
+                db.Box(low.left, low.bottom, low.right, box.bottom - 200)):
+        _draw(layout, top, "Activ", bar)
     _write(layout, folder, top)
     return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]

@@ -1,0 +1,104 @@
+import importlib.util
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from luzprim import kit, views
+from luzprim.primitives import mos_array
+from luzprim.primitives.mos_array import DUMMY, Finger, Row
+
+ROOT = Path(__file__).parent.parent
+
+spec = importlib.util.spec_from_file_location("lna_bias", ROOT / "blocks" / "lna" / "bias.py")
+bias = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bias)
+
+PORTS = {
+    "lna_bias_p": ["vdd", "pref", "pcas", "ctail", "pb", "ncas", "pcasc", "b"],
+    "lna_bias_n": ["vss", "ibias", "pb", "ncas", "pcasc", "pcas", "b"],
+}
+MODELS = {"sg13_hv_pmos": "lna_bias_p", "sg13_hv_nmos": "lna_bias_n"}
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return {cell.name: cell for cell in bias.bias_cells()}
+
+
+def microns(value):
+    assert value.endswith("u")
+    return float(value[:-1])
+
+
+def test_every_stack_device_is_drawn_with_its_size_and_nets(cells):
+    units = {}
+    for cell in cells.values():
+        _ports, instances = views.parse_subcircuit(cell.spice)
+        for instance in instances:
+            units.setdefault((cell.name, instance.name.rsplit("_", 1)[0]), []).append(instance)
+    for name, model, drain, gate, source, _body, w, l in bias.BIAS_STACK:
+        drawn = units.pop((MODELS[model], name))
+        assert sum(microns(dict(unit.params)["w"]) for unit in drawn) == pytest.approx(w)
+        for unit in drawn:
+            assert unit.model == model
+            assert microns(dict(unit.params)["l"]) == pytest.approx(l)
+            assert dict(unit.params)["ng"] == "1"
+            assert unit.nets == (drain, gate, source, "b")
+    assert {device for _cell, device in units} == {"dummy"}
+    assert all(set(unit.nets) == {"b"} for drawn in units.values() for unit in drawn)
+
+
+def test_ports_are_the_nets_that_leave_each_cell(cells):
+    assert set(cells) == set(PORTS)
+    for name, cell in cells.items():
+        assert cell.port_names() == PORTS[name]
+        assert views.parse_subcircuit(cell.spice)[0] == PORTS[name]
+        assert views.symbol_pins(cell.symbol) == PORTS[name]
+        labels = set()
+        for layer in ("Metal1.text", "Metal3.text"):
+            for shape in cell.top.shapes(kit.layer(cell.layout, layer)).each():
+                labels.add(shape.text.string)
+        assert labels == set(PORTS[name])
+
+
+def changed(name, **changes):
+    fields = ("name", "model", "drain", "gate", "source", "body", "w", "l")
+    stack = []
+    for entry in bias.BIAS_STACK:
+        if entry[0] == name:
+            entry = tuple(changes.get(field, value) for field, value in zip(fields, entry))
+        stack.append(entry)
+    return tuple(stack)
+
+
+@pytest.mark.parametrize("stack, device, reason", [
+    (changed("mpq", model="sg13_lv_pmos"), "mpq", "sg13_lv_pmos"),
+    (changed("mpc", w=20.01), "mpc", "5 equal units"),
+    (changed("mnq", w=5.01), "mnq", "2 equal units"),
+    (changed("mnn", l=0.44), "mnn", "0.45 um"),
+    (changed("mnq", drain="pcasc_x"), "mnq", "pcasc_x"),
+])
+def test_a_stack_the_cells_cannot_draw_is_refused(stack, device, reason):
+    with pytest.raises(ValueError) as error:
+        bias.bias_cells(stack)
+    assert str(error.value).startswith(f"{device}:")
+    assert reason in str(error.value)
+
+
+def test_a_narrow_finger_reaches_tracks_beyond_its_diffusion():
+    # four tracks over 5 um reach past both ends of the 1 um finger
+    fingers = {"A": Finger("x", "g", "s", 5000), "B": Finger("y", "g", "z", 1000),
+               DUMMY: Finger("b", "b", "b", 5000)}
+    rows = [Row("AB", 1000, ("y", "x", "s", "z"), ("g",))]
+    layout, top, _ports = mos_array.draw_array("narrow", "sg13_hv_nmos", fingers, rows, 1,
+                                               ("g", "x", "y", "s", "z"), ())
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(kit.layer(layout, name)))
+
+    metal = region("Metal1").merged()
+    contacts = region("Cont")
+    for cut in region("Via1").each():
+        landing = metal.interacting(db.Region(cut))
+        assert not landing.interacting(contacts).is_empty(), f"Via1 at {cut.bbox()} reaches no contact"

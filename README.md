@@ -2,7 +2,7 @@
 
 luzprim draws analog structures for the IHP SG13G2 process with `klayout.db` and builds signed-off blocks from them. Each structure is drawn from one parameter set, and the same parameter set writes its layout, its SPICE subcircuit and its xschem symbol, so the layout cannot drift from its schematic. The devices are the kit's 3.3 V thick-oxide MOS (`sg13_hv_nmos`, `sg13_hv_pmos`), placed through the kit's `SG13_dev` PCells.
 
-The first block is the differential LNA of a photoacoustic receiver, so far as a schematic with every bench of its specification (`doc/lna.rst`). The library holds its base, the common-centroid differential pair, the cascoded current mirror, the guard ring with the project's own check that every required ring is closed and tied, and the rppd resistor and MIM capacitor arrays.
+The first block is the differential LNA of a photoacoustic receiver, laid out whole from the library's cells and run through every bench of its specification after R/C extraction (`doc/lna.rst`). The library holds its base, the common-centroid differential pair, the cascoded current mirror, the guard ring with the project's own check that every required ring is closed and tied, and the rppd resistor and MIM capacitor arrays.
 
 ## Setup and tests
 
@@ -12,11 +12,13 @@ On a fresh machine these two commands do all the set-up:
 make        # creates .venv, draws every cell into build/gds/ and writes its views into build/views/
 make test   # runs the tests
 make check-rings   # every required guard ring closed around its cell and tied to its net
+make signoff       # signoff run on every configuration in signoff/
+make check-offset  # the LNA's offset sigma at typical, schematic against extracted, after make signoff
 ```
 
 `make tables` sweeps the gm/ID tables again (about half a minute on 8 cores), and `make sizing` writes the sizing result into `doc/sizing_result.rst`. Neither runs in CI. The LNA's input pair, loads, cascodes and sense resistors in the catalog come from the sizing (`doc/sizing.rst`).
 
-`make views` copies the built views into `views/`, where they are committed. `make signoff` runs `signoff run` on every configuration in `signoff/`. After a run of the primitives, `make couplings RUN="..."` rewrites the table of extracted couplings of the pairs, naming the run it came from. After a run of the LNA, `make results RUN="..."` rewrites its specification table in `doc/lna_results.rst` the same way.
+`make views` copies the built views into `views/`, where they are committed. `make signoff` runs `signoff run` on every configuration in `signoff/`. `make picture` draws the built LNA into `doc/lna_layout.png`. After a run of the primitives, `make couplings RUN="..."` rewrites the table of extracted couplings of the pairs, naming the run it came from. After a run of the LNA, `make results RUN="..."` rewrites its specification table in `doc/lna_results.rst` the same way.
 
 ## Tools
 
@@ -36,8 +38,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Path | Contents |
 |---|---|
-| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
-| `blocks/lna/` | the LNA assembly (`lna.py`) and its parameter set (`params.toml`, written by the sizing) |
+| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
+| `blocks/lna/` | the LNA assembly and layout (`lna.py`), its bias stack (`bias.py`) and its parameter set (`params.toml`, written by the sizing, with the rings the layout must close) |
 | `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`), netlisted by `make` into `build/benches/` |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
@@ -100,7 +102,7 @@ The ring's net depends on what it shares with the cell. An n-well ring around a 
 | `gr_dp_nmos_load` | `psub` around the load pair | `b` |
 | `gr_mir_pmos_tail` | `psub` around the tail mirror | `sub` |
 
-Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml`. The list names each ring's cell, the cell it protects, its kind and its net, and it is written apart from the generator. For each ring, the check selects Activ of the ring's own implant outside the protected instance, wants one merged loop with exactly one hole that holds the whole instance, and traces the loop through Cont and metal to a label of its net. It reports a ring that is not found, open, crossed or not tied, and it fails on an empty, missing or garbled list or GDS. `.ci/run` runs it on the clean build. The planted fault `ring_gap` in `signoff/primitives.toml` cuts 2 µm out of the left side of the input pair's ring, and the check must then print that the ring is open.
+Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml` and on the `[[ring]]` entries of the LNA's parameter set (`blocks/lna/params.toml`, read with `--block lna`). A list names each ring's cell (for a block, the block's top cell), the cell it protects, its kind and its net, and it is written apart from the generator. For each ring, the check selects Activ of the ring's own implant outside the protected instance, wants one merged loop with exactly one hole that holds the whole instance and no other device, and traces the loop through Cont, vias and metal up to TopMetal1 to a label of its net. A loop whose hole holds other devices, such as the p+ ring around the whole LNA, does not count as the instance's ring. It reports a ring that is not found, open, crossed or not tied, and it fails on an empty, missing or garbled list or GDS. `.ci/run` runs it on the clean build. The planted fault `ring_gap` in `signoff/primitives.toml` cuts 2 µm out of the left side of the input pair's ring, and the check must then print that the ring is open.
 
 ## Resistor array
 
@@ -125,7 +127,13 @@ The library reports the capacitance of the active units from the kit's typical c
 
 | Cell | Units | Dummy ring | Value at typical |
 |---|---|---|---|
-| `cap_lna_cc` | 4 × 4 of 7.9 µm | yes, 20 units | 1518.1 fF |
+| `cap_lna_cc` | 4 × 4 of 7.9 µm | no | 1518.1 fF |
 | `cap_8x8` | 8 × 8 of 5 µm | no | 2451.2 fF |
 
-For `cap_lna_cc` the hand calculation gives 16 × (62.41 µm² × 1.5 fF/µm² + 31.6 µm × 0.04 fF/µm) = 1518.1 fF. An AC run at 1 MHz in ngspice on the netlist that `signoff extract` writes gave 1547.9 fF, 1.97 % above the reported value, in `tests/test_capacitor_array.py` on 2026-12-20. The extracted wiring on `top` is 29.9 fF, which accounts for the difference. A lone MIM array fails the chip-wide density rules of Metal5 and TopMetal1, so these cells are not marked for density.
+For `cap_lna_cc` the hand calculation gives 16 × (62.41 µm² × 1.5 fF/µm² + 31.6 µm × 0.04 fF/µm) = 1518.1 fF. An AC run at 1 MHz in ngspice on the netlist that `signoff extract` writes gave 1530.2 fF, 0.80 % above the reported value, in `tests/test_capacitor_array.py` on 2026-12-20. The extracted wiring on `top` is 12.1 fF, which accounts for the difference. Cc matches nothing, so `cap_lna_cc` has no dummy ring, and its top plate can leave the array on TopMetal1. A lone MIM array fails the chip-wide density rules of Metal5 and TopMetal1, so these cells are not marked for density.
+
+## LNA
+
+`blocks/lna/lna.py` assembles the LNA from the catalog cells and the two cells of its bias stack (`blocks/lna/bias.py`, each a row array like the primitives). It writes `views/lna.spice`, one flat subcircuit with a device for every drawn unit, where a cell's inner nets take the instance's name first (`xtail_xo`) as the extracted netlist names them, and `build/gds/lna.gds`. The floorplan is in `doc/lna.rst`. `luzprim/floorplan.py` places the cells, reads the Metal3 bars at either end of a placed cell and draws every wire on a named net, and the layout is refused when two nets' wires on one metal come closer than the metal's space.
+
+`signoff/lna.toml` signs the LNA off on its R/C-extracted netlist at every corner of the specification. `make check-offset` then runs the offset bench on the schematic at typical with `signoff sim` and compares its sigma with the sigma after extraction from the sign-off's values, which must agree within a factor of 1.5 (`luzprim/offset.py`). The sigma is read from the pair mean ± 3σ that signoff writes, which for 40 samples at typical on the schematic gave 0.32019 mV, equal to the sample standard deviation computed from the 40 values in the runs' own logs on 2026-12-20.
