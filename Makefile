@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build views test check-rings check-offset signoff couplings results tables sizing picture clean
+.PHONY: all build views test check-rings check-offset signoff couplings results tables sizing picture datasheet crossings clean
 
 all: build
 
@@ -76,6 +76,18 @@ results:
 # the LNA's layout picture in the design document, drawn from the last build
 picture:
 	$(PY) -m luzprim picture build/gds/lna.gds doc/lna_layout.png
+
+# The LNA's datasheet: CACE runs datasheets/lna.yaml on views/lna.spice at every corner; CI does not run it
+$(VENV)/datasheet: $(VENV)/done pyproject.toml
+	$(PY) -m pip install --quiet -e ".[datasheet]"
+	touch $@
+
+datasheet: $(VENV)/datasheet
+	$(PY) -m luzprim datasheet --run "make datasheet on $$(date -u +%Y-%m-%d)"
+
+# the LNA's dc, ac, noise and cmloop benches at all 81 crossings of its corners on the extracted layout; CI does not run it
+crossings: build
+	$(PY) -m luzprim crossings --run "make crossings with $$(signoff --version) on $$(date -u +%Y-%m-%d)"
 
 clean:
 	rm -rf build

@@ -54,7 +54,7 @@ First review
      - moderate
      - The planted faults were patches in shared generators. A strap in ``diff_pair`` shorts every pair, not one load, and ``diff_pair`` could not change one side's W, so the W fault would crash the build, which signoff counts as no catch.
      - Every patch touches one instance in ``blocks/lna/lna.py``, and ``diff_pair`` takes an optional unit W for side A.
-     - In part. ``diff_pair`` takes ``w_a`` for side A alone, and ``tests/test_diff_pair.py`` checks that it changes side A only. The cell ``dp_pmos_narrow_a`` (side A at half width) passes DRC and LVS in ``signoff/primitives.toml``, and ``tests/test_centroid.py`` measures such a pair as common-centroid. The four ``[[fault]]`` entries in ``signoff/lna.toml``, each caught, are not built yet and come with the planted faults and the datasheet.
+     - In part. ``diff_pair`` takes ``w_a`` for side A alone, and ``tests/test_diff_pair.py`` checks that it changes side A only. The cell ``dp_pmos_narrow_a`` (side A at half width) passes DRC and LVS in ``signoff/primitives.toml``, and ``tests/test_centroid.py`` measures such a pair as common-centroid. The faults are ``[[fault]]`` entries of ``signoff/lna.toml``, each a patch under ``tests/faults/`` that touches one instance in ``blocks/lna/lna.py``. The halved W fails ``spec:offset`` (−56.9 mV at ``slow``), the opened cascode gate and the load short fail ``lvs``, and the gap in the input pair's ring makes ``make check-rings`` print ``is open``. The load short's second entry, against ``spec:gain``, is not caught and is listed in ``signoff/pending``: signoff refuses to extract a layout whose port ``outn`` lies on the substrate net, and on the schematic the same short leaves the gain at 22.38 dB, above the 20 dB limit, because the CMFB saturates and ``outp`` alone keeps the swing.
    * - 9
      - moderate
      - The gain flatness stretch row (±0.5 dB to 10 MHz) needs a −3 dB bandwidth of 28.6 MHz. The plan put that at gm1 near 10 mS at slow and a tail above 2 mA, beyond the 1.5 mA supply limit.
@@ -64,7 +64,7 @@ First review
 Second review
 -------------
 
-The cases of the second review were found by reading the plan and the specification, and none was simulated. Of the five, only case 4 has been run here, by DRC and LVS of the cascode cell ``dp_pmos_cascode``. For a part that is not built yet, the rule below is the part's requirement until it is built, and the pending row of the part names the case.
+The cases of the second review were found by reading the plan and the specification, and none was simulated. Cases 1, 2 and 4 have been run here since: the ring check on the built LNA in CI, the crossing study, and DRC and LVS of the cascode cell ``dp_pmos_cascode``. For a part that is not built yet, the rule below is the part's requirement until it is built, and the pending row of the part names the case.
 
 .. list-table:: Cases of the second review
    :header-rows: 1
@@ -76,12 +76,12 @@ The cases of the second review were found by reading the plan and the specificat
      - Rule kept for it
    * - 1
      - CI never runs the ring check on the built LNA. A gap in the input pair's ring passes DRC, LVS and every row, because the pair has its own ties, and the planted gap then fails on a ring that was already broken.
-     - in part
-     - ``.ci/run`` runs ``make check-rings`` on the freshly built primitive ring cells and on the built LNA, whose rings come from its parameter set, and fails on either, before signoff's faults check plants the gap. The gap planted in the LNA's own input-pair ring is still listed under ``fault:ring_gap``.
+     - done
+     - ``.ci/run`` runs ``make check-rings`` on the freshly built primitive ring cells and on the built LNA, whose rings come from its parameter set, and fails on either, before signoff's faults check plants the gap. The fault ``ring_gap`` of ``signoff/lna.toml`` then leaves the left strip out of the LNA's input-pair ring, and the faults check runs the clean ring check first.
    * - 2
      - The crossing study ran only the ``dc`` bench, which reads supply current, so gain, bandwidth, noise and CM phase margin are read only at the seven corners. Fast MOS with slow passives at 85 C could lose 1.8 % of bandwidth and fall below 15 MHz unseen.
-     - not built yet
-     - The crossing study runs ``ac``, ``noise`` and ``cmloop`` as well as ``dc`` at all 81 crossings, outside CI. Listed under ``study:crossings``.
+     - done
+     - ``make crossings`` runs ``dc``, ``ac``, ``noise`` and ``cmloop`` on the extracted LNA at all 81 crossings, outside CI, and ``doc/crossings.rst`` gives every crossing. No crossing misses a binding row. The lowest bandwidth is 17.09 MHz at ``slow``, and the lowest CM phase margin 79.93° at ``ff_m20_3v0_bcs``, which is not one of the seven corners.
    * - 3
      - Trimming gm1 back to typical at slow, 85 C takes the tail from 1.20 to at least 1.35 mA and the total to 1.55 mA or more, over the 1.5 mA supply limit, while the ``dc`` bench at 20 µA still passes.
      - in part

@@ -147,4 +147,11 @@ Results after extraction
 
 Every binding row holds at all seven corners on the netlist that Magic extracts with wiring resistance and capacitance. The tightest margins are the gain at ``slow_mos_fast_passives`` (21.86 dB, 1.86 dB above the limit) and the bandwidth at ``slow`` (17.09 MHz, 2.09 MHz above). On the schematic the same rows gave 17.61 MHz and 21.45 dB at the same corners. The offset sigma at typical is 0.359 mV after extraction against 0.320 mV on the schematic, a factor of 1.12, in the ``make check-offset`` run of 2026-12-20 (the limit is a factor of 1.5). The stretch row for flatness stays unmet at 0.83 to 1.17 dB, as the sizing predicted (``doc/sizing.rst``).
 
+The crossing study (``doc/crossings.rst``) runs the ``dc``, ``ac``, ``noise`` and ``cmloop`` benches at all 81 crossings of the specification's ranges on the extracted LNA, and no crossing misses a binding row. The datasheet (``datasheets/lna.md``, from ``make datasheet`` with CACE) gives the same rows on the schematic with a Bode plot and a noise plot.
+
 .. include:: lna_results.rst
+
+Planted faults
+--------------
+
+Each planted fault is a patch under ``tests/faults/`` that touches one instance in ``blocks/lna/lna.py``, and ``signoff run signoff/lna.toml`` applies it to a copy of the project. Side A of the input pair at half its W fails the offset row, with |mean| + 3σ of 56.9 mV at ``slow``. The opened gate of the cascodes' side A and a Metal1 box from one load unit's drain to its source both fail LVS. The input pair's ring without its left strip makes ``make check-rings`` report the ring as open. The load short does not fail the gain row. signoff cannot extract that layout, since ``outn`` then lies on the substrate net, and on the schematic the short leaves 22.38 dB of gain at typical, because the CMFB saturates with ``gl`` near 0.07 V and ``outp`` alone keeps the swing. That entry stays on the pending list.

@@ -1,6 +1,7 @@
 """Command line: build the cells and their views, netlist the benches, compare the couplings of extracted pairs."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -140,6 +141,48 @@ def offset_spread(arguments):
     return 0 if agree else 1
 
 
+def crossing_study(arguments):
+    import time
+    from . import crossings
+    start = time.monotonic()
+    try:
+        if arguments.report_only:
+            block = crossings.read_toml(arguments.block)
+            limits = crossings.read_toml(block["include"])
+        else:
+            block, limits = crossings.run(".", arguments.block, arguments.out)
+        study = crossings.study_from_runs(".", block, limits, logs=arguments.out)
+        config = Path(arguments.out) / f"{crossings.NAME}.toml"
+        text = crossings.render(study, arguments.run_text, config.as_posix(), block["include"])
+        Path(arguments.output).write_text(text)
+    except (crossings.CrossingError, KeyError, OSError) as error:
+        print(f"luzprim crossings: {error}", file=sys.stderr)
+        return 1
+    print(arguments.output)
+    print(crossings.summary(study))
+    if not arguments.report_only:
+        print(f"the study took {(time.monotonic() - start) / 60:.1f} min")
+
+    # A missed row is listed in the report. A voided run is listed too, and fails the command.
+    if study.voided:
+        print(f"luzprim crossings: {len(study.voided)} crossings have voided runs", file=sys.stderr)
+        return 1
+    return 0
+
+
+def datasheet_page(arguments):
+    from . import datasheet
+    try:
+        judged = datasheet.write(arguments)
+    except (datasheet.DatasheetError, OSError) as error:
+        print(f"luzprim datasheet: {error}", file=sys.stderr)
+        return 1
+    for entry in judged:
+        print(f"{entry['row']['name']}: {entry['status']}")
+    print(arguments.output)
+    return 0
+
+
 def picture(arguments):
     import klayout.lay as lay
     from . import kit
@@ -204,6 +247,25 @@ def main(argv=None):
     command.add_argument("--netlist", default="layout", help="the netlist column of the extracted values")
     command.add_argument("--corner", default="tt")
     command.set_defaults(run=offset_spread)
+    command = commands.add_parser("crossings", help="run the LNA's benches at every crossing of its corners, outside CI")
+    command.add_argument("--block", default="signoff/lna.toml", help="the block's sign-off configuration")
+    command.add_argument("--out", default="build/crossings", help="folder of the study configuration and run logs")
+    command.add_argument("--output", default="doc/crossings.rst")
+    command.add_argument("--run", dest="run_text", metavar="TEXT", required=True,
+                         help="the run that makes the figures, named in the report")
+    command.add_argument("--report-only", action="store_true", help="write the report from the last study's runs")
+    command.set_defaults(run=crossing_study)
+    command = commands.add_parser("datasheet", help="run the LNA's CACE datasheet and write its page and plots")
+    command.add_argument("--sheet", default="datasheets/lna.yaml")
+    command.add_argument("--config", default="signoff/lna.toml", help="the sign-off configuration with its rows and corners")
+    command.add_argument("--netlist", default="views/lna.spice")
+    command.add_argument("--symbol", default="views/lna.sym")
+    command.add_argument("--output", default="datasheets/lna.md", help="the page; the plots go beside it")
+    command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
+                         help="ngspice runs at once (default: the cores this process may use)")
+    command.add_argument("--run", dest="run_text", metavar="TEXT", required=True,
+                         help="the run that makes the figures, named in the page")
+    command.set_defaults(run=datasheet_page)
     command = commands.add_parser("picture", help="draw a GDS into a PNG with the kit's layer colours")
     command.add_argument("gds")
     command.add_argument("png")

@@ -1,7 +1,9 @@
 """The one place that knows the IHP SG13G2 kit."""
 
 import os
+import shutil
 import sys
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -131,8 +133,16 @@ def load(name=KIT):
         if str(path) not in sys.path:
             sys.path.append(str(path))
 
-    # The kit's PCell code imports pya, which the klayout wheel provides.
-    import sg13g2_pycell_lib  # noqa: F401
+    # The kit's PCell code imports pya, which the klayout wheel provides. It also writes a
+    # preprocessed module under a fixed name in the temp folder and deletes it after the
+    # import, so two processes loading it at once collide. Each load gets a folder of its own.
+    shared = tempfile.tempdir
+    tempfile.tempdir = tempfile.mkdtemp(prefix="luzprim-kit-")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = shared
 
     library = db.Library.library_by_name(PCELL_LIBRARY)
     if library is None:

@@ -262,3 +262,27 @@ def test_pairs_share_one_axis(drawn):
 def test_rings_follow_the_parameter_set():
     assert block.ring_lists() == [(ring["protects"], ring["kind"], ring["net"])
                                   for ring in tomllib.loads(PARAMS.read_text())["ring"]]
+
+
+# The planted load short on the schematic: signoff cannot extract the layout with outn on
+# the substrate net, so this stands in for the fault's gain entry. It is a listed miss: with
+# outn held at vss the CMFB saturates (gl near 0.07 V, outp at 1.91 V), outp alone keeps the
+# swing and the differential gain at typical stays at 22.4 dB, so the gain row cannot catch it.
+@pytest.mark.xfail(strict=True, reason="the gain row does not catch a load's drain shorted to its source")
+def test_load_drain_short_drops_the_gain(tmp_path):
+    lines = NETLIST.read_text().splitlines()
+    unit = next(line for line in lines if line.startswith("Xload_MA1 "))
+    drain, _gate, source = unit.split()[1:4]
+    assert (drain, source) == ("outn", "vss")
+    shorted = tmp_path / "lna_shorted.spice"
+    shorted.write_text("\n".join(lines).replace(".ends lna", f"vshort {drain} {source} 0\n.ends lna") + "\n")
+    body = "vip inp 0 dc 1.2 ac 0.5\nvin inn 0 dc 1.2 ac 0.5 180\nxdut inp inn outp outn vocm ibias vdd vss lna"
+    control = """ac lin 1 1meg 1meg
+let gain_db = db(mag(v(outp) - v(outn)))
+print gain_db"""
+    clean = run(deck("LNA gain", body, control), tmp_path / "clean", "clean", ("gain_db",))
+    faulty = run(deck("LNA gain, one load shorted", body, control, netlist=shorted), tmp_path / "short", "short",
+                 ("gain_db",))
+    print(f"gain at 1 MHz, typical: {clean['gain_db']:.2f} dB clean, {faulty['gain_db']:.2f} dB with the short")
+    assert clean["gain_db"] > 20
+    assert faulty["gain_db"] < 20
