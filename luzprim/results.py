@@ -1,6 +1,7 @@
 """The specification table of a signoff run, as an rst page for the design documents."""
 
 import csv
+import math
 import re
 from pathlib import Path
 
@@ -60,24 +61,31 @@ WHERE = re.compile(r"(?P<corner>[a-z_]+)(?P<rest>(?: [a-z_]+=\S+)*|, 3sigma of \
 LIMIT = re.compile(r"^(?:at least (?P<low>-?[\d.]+))?(?:, )?(?:at most (?P<high>-?[\d.]+))?$")
 
 
-def read_values(path):
-    """The rows of signoff's spec/values.csv as (row, where, value, unit)."""
+def read_records(path, columns=("row", "where", "value", "unit")):
+    """The lines of signoff's spec/values.csv as (line number, record), each value a finite number."""
     path = Path(path)
     try:
         with path.open(newline="") as handle:
             records = list(csv.DictReader(handle))
     except (OSError, UnicodeDecodeError, csv.Error) as error:
         raise ResultsError(f"{path}: cannot read the values ({error})") from error
-    if not records or not {"row", "where", "value", "unit"} <= set(records[0]):
-        raise ResultsError(f"{path}: no values with the columns row, where, value and unit")
+    if not records or not set(columns) <= set(records[0]):
+        raise ResultsError(f"{path}: no values with the columns {', '.join(columns)}")
     found = []
     for number, record in enumerate(records, 2):
         try:
-            value = float(record["value"])
+            record["value"] = float(record["value"])
         except (TypeError, ValueError) as error:
             raise ResultsError(f"{path}: line {number}: value {record['value']!r} is not a number") from error
-        found.append((record["row"], record["where"], value, record["unit"]))
+        if not math.isfinite(record["value"]):
+            raise ResultsError(f"{path}: line {number}: value {record['value']} is not finite")
+        found.append((number, record))
     return found
+
+
+def read_values(path):
+    """The rows of signoff's spec/values.csv as (row, where, value, unit)."""
+    return [(record["row"], record["where"], record["value"], record["unit"]) for _number, record in read_records(path)]
 
 
 def by_corner(values):
