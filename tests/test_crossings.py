@@ -51,7 +51,7 @@ def test_unreadable_values_fail(name, words):
 
 def results(case):
     folder = CASES / case
-    log = folder / "dc.log"
+    log = folder / "dc.out"
     return {"dc": (crossings.read_values(folder / "values.csv"), crossings.read_statuses(folder / "table.md"),
                    log.read_text(), str(log))}
 
