@@ -36,9 +36,9 @@ C {devices/code_shown.sym} -720 400 0 0 {name=CONTROL only_toplevel=true
 value="
 .control
 set num_threads=1
-* Steps of 100 ns resolve the 10 us ramp. At 20 ns the extracted LNA took three times as
-* long for the same figure to 1 uV.
-tran 100n 60u
+* Keep the 20 ns step. At 100 ns the extracted LNA ran three times faster at slow, but
+* four of the seven corners stopped with a time step too small during the ramp.
+tran 20n 60u
 let cm_error = (v(outp) + v(outn)) / 2 - v(vocm)
 meas tran settled find cm_error at=60u
 let cm_error_mv = 1000 * abs(settled)
