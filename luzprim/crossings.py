@@ -11,6 +11,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .results import ResultsError, read_table
+
 GENERATOR = "luzprim.crossings (python -m luzprim crossings)"
 PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-20, 27, 85)
@@ -244,20 +246,11 @@ def read_values(path):
 
 def read_statuses(path):
     """signoff's verdict on each row from spec/table.md, by the row's words."""
-    path = Path(path)
     try:
-        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    except (OSError, UnicodeDecodeError) as error:
-        raise CrossingError(f"{path}: cannot read the table ({error})") from error
-    if len(lines) < 3 or not lines[0].startswith("| Row |"):
-        raise CrossingError(f"{path}: no table of rows")
-    statuses = {}
-    for number, line in enumerate(lines[2:], 3):
-        cells = [cell.strip().replace("\\|", "|") for cell in re.split(r"(?<!\\)\|", line.strip("|"))]
-        if len(cells) != 8:
-            raise CrossingError(f"{path}: line {number} has {len(cells)} cells, not 8")
-        statuses[cells[0]] = cells[7].removesuffix(" (stretch)")
-    return statuses
+        rows = read_table(path)
+    except ResultsError as error:
+        raise CrossingError(str(error)) from error
+    return {row[0]: row[7].removesuffix(" (stretch)") for row in rows}
 
 
 def read_runs(text, bench, source="the log"):
