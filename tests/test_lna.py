@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from luzprim import catalog, kit, views
-from luzprim.ngspice import run
+from luzprim.ngspice import SimulationError, run
 from luzprim.primitives.resistor_array import ResistorArrayParams
 from luzprim.sizing import lna as sizing
 from luzprim.xschem import netlist as xschem_netlist
@@ -234,6 +234,67 @@ def test_phase_margin_of_an_inverted_loop_fails():
 def test_phase_margin_without_a_crossing_fails():
     with pytest.raises(AssertionError, match="never crosses"):
         phase_margin([1.0, 2.0], [10.0, 5.0], [0.0, -10.0])
+
+
+
+# the offset bench itself, on the schematic at typical: its sweep must read a known input
+# offset with the right sign and size, give the same figure from a nodeset far off, and
+# fail when the crossing lies beyond its span
+
+@pytest.fixture(scope="module")
+def offset_bench(tmp_path_factory):
+    text = xschem_netlist(ROOT / "benches" / "lna" / "offset.sch", ROOT / "views",
+                          tmp_path_factory.mktemp("offset_netlist"))
+    assert "\nEp inp vicm vdiff GND 0.5\n" in text and "\nVdiff vdiff GND 0\n" in text
+    return text
+
+
+def offset_deck(bench, known_mv=0.0, nodeset=None):
+    """The bench with the models and the LNA, and known_mv added in series with inp."""
+    body = bench.replace("Ep inp vicm vdiff GND 0.5", f"Ep inp vicm_known vdiff GND 0.5\nVknown vicm_known vicm {known_mv}m")
+    if nodeset:
+        old, new = nodeset
+        assert old in body
+        body = body.replace(old, new)
+    return f"""* LNA offset bench, {known_mv} mV added at inp
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=3.3
+.include {NETLIST}
+{body}"""
+
+
+def offset_mv(bench, folder, known_mv=0.0, nodeset=None):
+    return run(offset_deck(bench, known_mv, nodeset), folder, "offset", ("vos_mv",))["vos_mv"]
+
+
+def test_offset_bench_reads_a_known_input_offset(offset_bench, tmp_path):
+    # 3 mV more at inp needs 3 mV less from the sweep; a swapped sense gives +3 and a
+    # wrong split of vdiff between the inputs 1.5 or 6
+    clean = offset_mv(offset_bench, tmp_path / "clean")
+    shifted = offset_mv(offset_bench, tmp_path / "known", known_mv=3)
+    assert abs(clean) < 0.1
+    assert shifted - clean == pytest.approx(-3.0, abs=0.01)
+
+
+def test_offset_bench_reads_an_offset_near_the_end_of_its_span(offset_bench, tmp_path):
+    clean = offset_mv(offset_bench, tmp_path / "clean")
+    assert offset_mv(offset_bench, tmp_path / "near", known_mv=-77) - clean == pytest.approx(77.0, abs=0.01)
+
+
+def test_offset_bench_fails_past_its_span(offset_bench, tmp_path):
+    # an offset of 85 mV has no crossing within -80..80 mV, so the measure fails
+    with pytest.raises(SimulationError):
+        offset_mv(offset_bench, tmp_path / "past", known_mv=85)
+
+
+def test_offset_bench_from_a_nodeset_far_off(offset_bench, tmp_path):
+    # the sweep starts each point from the one before, so the first guess only costs time
+    clean = offset_mv(offset_bench, tmp_path / "clean")
+    moved = offset_mv(offset_bench, tmp_path / "moved",
+                      nodeset=("v(outp)=1.2 v(outn)=1.2", "v(outp)=1.5 v(outn)=0.9"))
+    assert moved == pytest.approx(clean, abs=1e-3)
 
 
 # the layout

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {LNA input offset, the differential input that an ideal loop finds for zero differential output} -720 -420 0 0 0.3 0.3 {}
+T {LNA input offset, the differential input where a DC sweep crosses zero differential output} -720 -420 0 0 0.3 0.3 {}
 C {lna.sym} 0 0 0 0 {name=xdut}
 C {lab_pin.sym} -100 -70 0 0 {name=p1 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -100 -20 0 0 {name=p2 sig_type=std_logic lab=inn}
@@ -29,7 +29,7 @@ C {gnd.sym} -360 -210 0 0 {name=l3 lab=GND}
 C {vsource.sym} -600 240 0 0 {name=Vicm value="1.2" savecurrent=false}
 C {lab_pin.sym} -600 210 3 0 {name=p14 sig_type=std_logic lab=vicm}
 C {gnd.sym} -600 270 0 0 {name=l4 lab=GND}
-C {bsource.sym} -480 240 0 0 {name=Bdiff VAR=V FUNC="0.2 * tanh(5e4 * (v(outn) - v(outp)))" m=1}
+C {vsource.sym} -480 240 0 0 {name=Vdiff value=0 savecurrent=false}
 C {lab_pin.sym} -480 210 3 0 {name=p15 sig_type=std_logic lab=vdiff}
 C {gnd.sym} -480 270 0 0 {name=l5 lab=GND}
 C {vcvs.sym} -300 240 0 0 {name=Ep value=0.5}
@@ -53,12 +53,15 @@ C {devices/code_shown.sym} -720 400 0 0 {name=CONTROL only_toplevel=true
 value="
 .control
 set num_threads=1
-* Bdiff closes the loop around the LNA with a gain of 1e4 about zero, so the loop holds
-* the differential output at zero and vdiff is the input offset to within 1e-5 of itself.
-* Its output stays within 0.2 V, because an unbounded source let one sample settle with
-* the inputs at 10 kV, where the models no longer hold.
-op
-let vos_mv = 1000 * v(vdiff)
+* The offset is the differential input at which outp and outn cross on a DC sweep of the
+* open loop. Each point starts from the one before, so Newton never sees a loop: a closed
+* loop of gain 1e4 about the LNA passed on this machine but on another ran an operating
+* point for over 30 minutes. 4 mV steps put the crossing within 1 uV of one found at 2 mV
+* steps at all 7 corners (the LNA gains about 12 here), in about 100 Newton iterations;
+* +-80 mV holds an input pair with half its W, whose offset is about -56 mV at worst.
+dc Vdiff -80m 80m 4m
+meas dc vos_v when v(outp)=v(outn)
+let vos_mv = 1000 * vos_v
 echo $&vos_mv > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
@@ -72,5 +75,5 @@ value="
 + v(xdut.ctail)=2.58 v(xdut.pref)=\{vdd-1.06\} v(xdut.pcas)=\{vdd-1.45\} v(xdut.pb)=\{vdd-1.07\}
 + v(xdut.xtail_xo)=\{vdd-0.4\} v(xdut.xtail_xr)=\{vdd-0.4\} v(xdut.xbias_p_ctail_x)=\{vdd-0.37\}
 + v(xdut.xbias_p_pcasc_x)=\{vdd-0.4\} v(xdut.xbias_xo)=0.22 v(xdut.xbias_xr)=0.22
-+ v(xdut.xcmfb_load_xo)=0.2 v(xdut.xcmfb_load_xr)=0.2 v(vdiff)=0
++ v(xdut.xcmfb_load_xo)=0.2 v(xdut.xcmfb_load_xr)=0.2
 "}
