@@ -138,7 +138,7 @@ The benches are xschem testbenches in ``benches/lna/``. ``make`` netlists them i
 
 Every bench but ``startup`` sets a ``.nodeset`` near the operating point, with the supply-side nets given from ``{vdd}``. Without it the first operating point of the extracted LNA took 800 to 2000 Newton iterations, most of them gmin stepping, and 15 to 20 s a run. With it a run takes about 2 s, most of which is reading the netlist. The nodeset names inner nets as both netlists name them (``xtail_xo`` is the tail mirror's node between its device and its cascode), because ``views/lna.spice`` is written flat with each inner net prefixed by its instance, as the extraction names it. The ``startup`` bench keeps no nodeset, since it judges the way up from zero supply.
 
-The ``offset`` bench sweeps the differential input from −80 to 80 mV in 4 mV steps on the open loop and takes the input at which ``outp`` and ``outn`` cross. It first closed a loop around the LNA with a behavioural source of gain 1e4, so that one operating point gave the offset. That passed every run on this machine, but in the project's CI one sample at ``fast_mos_slow_passives`` had not finished its operating point after 30 minutes, and here a nodeset with ``outp`` and ``outn`` moved by 0.2 to 0.3 V took that sample from 18 to 1414 Newton iterations through gmin stepping. The sweep needs about 100 iterations whatever the nodeset, since each point starts from the one before, and 4 mV steps put each crossing within 1 µV of 2 mV steps at 42 runs over the 7 corners, the planted fault's included. Over all 280 runs (7 corners, 40 samples) on the extracted layout the sweep and the loop agree within 2 µV (``signoff sim signoff/lna.toml offset`` on 2026-12-21, against the loop's logs of 2026-12-20), and the sweep takes about 3.4 s a run against about 2 s. The ±80 mV span holds the planted fault with half the input W, whose offsets run from −43 to −56 mV.
+The ``offset`` bench sweeps the differential input from −80 to 80 mV in 4 mV steps on the open loop and takes the input at which ``outp`` and ``outn`` cross. It first closed a loop around the LNA with a behavioural source of gain 1e4, so that one operating point gave the offset. That passed every run on this machine, but in the project's CI one sample at ``fast_mos_slow_passives`` had not finished its operating point after 30 minutes, and here a nodeset with ``outp`` and ``outn`` moved by 0.2 to 0.3 V took that sample from 18 to 1414 Newton iterations through gmin stepping. The sweep needs about 100 iterations whatever the nodeset, since each point starts from the one before, and 4 mV steps put each crossing within 1 µV of 2 mV steps at 42 runs over the 7 corners, the planted fault's included (the sign-off's saved decks of 2026-12-21 rerun with each step by a scratch script, which is not kept). Over all 280 runs (7 corners, 40 samples) on the extracted layout the sweep and the loop agree within 2 µV (``signoff sim signoff/lna.toml offset`` on 2026-12-21, against the loop's logs of 2026-12-20), and the sweep takes about 3.4 s a run against about 2 s. The ±80 mV span holds the planted fault with half the input W, whose offsets run from −43 to −56 mV.
 
 The ``cmloop`` bench reads the loop gain from the closed loop because the sense node lies inside the cell. ``tests/test_lna.py`` compares it once on the schematic at typical with an ideal break at the CMFB amplifier's sense input (a large inductor holding the DC path and a large capacitor injecting the signal). Both gave 83.3° at 11.2 MHz in that test on 2026-12-20.
 
