@@ -49,7 +49,7 @@ First review
      - serious
      - The locked rows imply about 390 runs on the RC netlist and about 290 more for the planted faults, near 40 minutes on 2 cores before DRC, LVS, extraction and the build. That leaves little of the hour CI is allowed.
      - A time budget table in the plan (section CI time). The offset deck is one operating point, unit devices are as wide as matching allows, and the first LNA sign-off in CI is timed on 2 cores. Corners and samples are never cut to fit.
-     - Timed. The first sign-off of the extracted LNA took 125 CPU minutes, because every first operating point needed 800 to 2000 Newton iterations. The benches now give a ``.nodeset`` near the operating point, from ``{vdd}`` for the supply-side nets, and the offset bench found the offset in one operating point, which brought the run to 24 CPU minutes with every corner and sample kept. That one operating point closed a loop of gain 1e4 around the LNA, and in the project's CI one sample had not converged after 30 minutes, so the offset bench now sweeps the open loop from −80 to 80 mV in 4 mV steps (about 100 Newton iterations, 3.4 s a run against 2 s). signoff runs a planted fault's rows on one worker, so the fault with half the input W, which runs the offset row, costs about 280 such runs in a row. A clean clone's ``.ci/run`` on 2 cores (``taskset -c 0,1``, an empty HOME) took 991 s on 2026-12-20, before the planted faults were added, and their check took 635 s of a later 2-core run the same day.
+     - Timed. The first sign-off of the extracted LNA took 125 CPU minutes, because every first operating point needed 800 to 2000 Newton iterations. The benches now give a ``.nodeset`` near the operating point, from ``{vdd}`` for the supply-side nets, and the offset bench found the offset in one operating point, which brought the run to 24 CPU minutes with every corner and sample kept. That one operating point closed a loop of gain 1e4 around the LNA, and in the project's CI one sample had not converged after 30 minutes, so the offset bench now sweeps the open loop from −80 to 80 mV in 4 mV steps (about 100 Newton iterations, 3.4 s a run against 2 s). signoff runs a planted fault's rows on one worker, so the fault with half the input W, which runs the offset row, costs about 280 such runs in a row. A clean clone's ``.ci/run`` on 2 cores (``taskset -c 0,1``, an empty HOME) took 991 s on 2026-12-20, before the planted faults were added, and their check took 635 s of a later 2-core run the same day. With the sweep the same run took 2263 s on 2026-12-21, of which the LNA's spec check took 1070 s and its faults check 975 s; the project's CI, whose one run with the loop took 2685 s with a 30-minute stop in it, has been slower than this machine by about a tenth.
    * - 8
      - moderate
      - The planted faults were patches in shared generators. A strap in ``diff_pair`` shorts every pair, not one load, and ``diff_pair`` could not change one side's W, so the W fault would crash the build, which signoff counts as no catch.
