@@ -237,10 +237,7 @@ def test_phase_margin_without_a_crossing_fails():
 
 
 
-# the offset bench itself, on the schematic at typical: its sweep must read a known input
-# offset with the right sign and size, give the same figure from a nodeset far off, and
-# fail when the crossing lies beyond its span
-
+# the offset bench on the schematic at typical
 @pytest.fixture(scope="module")
 def offset_bench(tmp_path_factory):
     text = xschem_netlist(ROOT / "benches" / "lna" / "offset.sch", ROOT / "views",
@@ -251,7 +248,8 @@ def offset_bench(tmp_path_factory):
 
 def offset_deck(bench, known_mv=0.0, nodeset=None):
     """The bench with the models and the LNA, and known_mv added in series with inp."""
-    body = bench.replace("Ep inp vicm vdiff GND 0.5", f"Ep inp vicm_known vdiff GND 0.5\nVknown vicm_known vicm {known_mv}m")
+    body = bench.replace("Ep inp vicm vdiff GND 0.5",
+                         f"Ep inp vicm_known vdiff GND 0.5\nVknown vicm_known vicm {known_mv}m")
     if nodeset:
         old, new = nodeset
         assert old in body
@@ -269,32 +267,31 @@ def offset_mv(bench, folder, known_mv=0.0, nodeset=None):
     return run(offset_deck(bench, known_mv, nodeset), folder, "offset", ("vos_mv",))["vos_mv"]
 
 
-def test_offset_bench_reads_a_known_input_offset(offset_bench, tmp_path):
-    # 3 mV more at inp needs 3 mV less from the sweep; a swapped sense gives +3 and a
-    # wrong split of vdiff between the inputs 1.5 or 6
-    clean = offset_mv(offset_bench, tmp_path / "clean")
-    shifted = offset_mv(offset_bench, tmp_path / "known", known_mv=3)
-    assert abs(clean) < 0.1
-    assert shifted - clean == pytest.approx(-3.0, abs=0.01)
+@pytest.fixture(scope="module")
+def clean_offset(offset_bench, tmp_path_factory):
+    return offset_mv(offset_bench, tmp_path_factory.mktemp("offset_clean"))
 
 
-def test_offset_bench_reads_an_offset_near_the_end_of_its_span(offset_bench, tmp_path):
-    clean = offset_mv(offset_bench, tmp_path / "clean")
-    assert offset_mv(offset_bench, tmp_path / "near", known_mv=-77) - clean == pytest.approx(77.0, abs=0.01)
+def test_offset_bench_reads_a_known_input_offset(offset_bench, clean_offset, tmp_path):
+    # 3 mV more at inp needs 3 mV less from the sweep. A swapped sense would give +3, and a
+    # wrong split of vdiff between the inputs 1.5 or 6.
+    assert abs(clean_offset) < 0.1
+    assert offset_mv(offset_bench, tmp_path, known_mv=3) - clean_offset == pytest.approx(-3.0, abs=0.01)
+
+
+def test_offset_bench_reads_an_offset_near_the_end_of_its_span(offset_bench, clean_offset, tmp_path):
+    assert offset_mv(offset_bench, tmp_path, known_mv=-77) - clean_offset == pytest.approx(77.0, abs=0.01)
 
 
 def test_offset_bench_fails_past_its_span(offset_bench, tmp_path):
-    # an offset of 85 mV has no crossing within -80..80 mV, so the measure fails
-    with pytest.raises(SimulationError):
-        offset_mv(offset_bench, tmp_path / "past", known_mv=85)
+    # no crossing within -80..80 mV, so the measure fails
+    with pytest.raises(SimulationError, match="vos_v"):
+        offset_mv(offset_bench, tmp_path, known_mv=85)
 
 
-def test_offset_bench_from_a_nodeset_far_off(offset_bench, tmp_path):
-    # the sweep starts each point from the one before, so the first guess only costs time
-    clean = offset_mv(offset_bench, tmp_path / "clean")
-    moved = offset_mv(offset_bench, tmp_path / "moved",
-                      nodeset=("v(outp)=1.2 v(outn)=1.2", "v(outp)=1.5 v(outn)=0.9"))
-    assert moved == pytest.approx(clean, abs=1e-3)
+def test_offset_bench_from_a_nodeset_far_off(offset_bench, clean_offset, tmp_path):
+    moved = offset_mv(offset_bench, tmp_path, nodeset=("v(outp)=1.2 v(outn)=1.2", "v(outp)=1.5 v(outn)=0.9"))
+    assert moved == pytest.approx(clean_offset, abs=1e-3)
 
 
 # the layout
