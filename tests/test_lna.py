@@ -236,7 +236,6 @@ def test_phase_margin_without_a_crossing_fails():
         phase_margin([1.0, 2.0], [10.0, 5.0], [0.0, -10.0])
 
 
-
 # the offset bench on the schematic at typical
 @pytest.fixture(scope="module")
 def offset_bench(tmp_path_factory):
