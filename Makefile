@@ -21,7 +21,7 @@ BENCHES := $(wildcard benches/*/*.sch)
 build: $(VENV)/done
 	rm -rf build/gds build/views build/benches
 	$(PY) -m luzprim build --gds build/gds --views build/views
-	$(PY) blocks/lna/lna.py --views build/views --gds build/gds
+	$(PY) -m blocks.lna.lna --views build/views --gds build/gds
 	$(PY) -m luzprim bench $(BENCHES) --views build/views --out build/benches
 
 # refresh the committed views from the ones just built
@@ -34,7 +34,7 @@ test: build
 # every required guard ring closed around its cell and tied to its net
 check-rings: build
 	$(PY) -m luzprim rings rings/primitives.toml --gds build/gds
-	$(PY) -m luzprim rings blocks/lna/params.toml --block lna --gds build/gds
+	$(PY) -m luzprim rings blocks/lna/rings.toml --gds build/gds
 
 # The offset sigma at tt on the schematic against the extracted netlist of the last LNA sign-off.
 check-offset:

@@ -1,10 +1,10 @@
-import importlib.util
 import math
 import tomllib
 from pathlib import Path
 
 import pytest
 
+from blocks.lna import lna as block
 from luzprim import catalog, kit, views
 from luzprim.ngspice import SimulationError, run
 from luzprim.primitives.resistor_array import ResistorArrayParams
@@ -14,10 +14,8 @@ from luzprim.xschem import netlist as xschem_netlist
 ROOT = Path(__file__).parent.parent
 NETLIST = ROOT / "views" / "lna.spice"
 PARAMS = ROOT / "blocks" / "lna" / "params.toml"
+RINGS = ROOT / "blocks" / "lna" / "rings.toml"
 
-spec = importlib.util.spec_from_file_location("lna_block", ROOT / "blocks" / "lna" / "lna.py")
-block = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(block)
 
 
 def deck(title, body, control, netlist=NETLIST, vocm_ac=0):
@@ -64,10 +62,10 @@ def test_params_match_the_sizing():
     assert PARAMS.read_text() == sizing.parameter_set(chosen), "run make sizing to write the parameter set again"
 
 
-def test_params_list_the_required_rings():
-    rings = tomllib.loads(PARAMS.read_text())["ring"]
-    assert {(ring["protects"], ring["kind"], ring["net"]) for ring in rings} == {
-        ("dp_pmos_input", "nwell", "vdd"), ("dp_nmos_load", "psub", "vss")}
+def test_ring_list_names_the_required_rings():
+    rings = tomllib.loads(RINGS.read_text())["ring"]
+    assert {(ring["cell"], ring["protects"], ring["kind"], ring["net"]) for ring in rings} == {
+        ("lna", "dp_pmos_input", "nwell", "vdd"), ("lna", "dp_nmos_load", "psub", "vss")}
 
 
 # the netlist
@@ -316,30 +314,56 @@ def test_pairs_share_one_axis(drawn):
         assert centres[cell] == 0, cell
 
 
-def test_rings_follow_the_parameter_set():
-    assert block.ring_lists() == [(ring["protects"], ring["kind"], ring["net"])
-                                  for ring in tomllib.loads(PARAMS.read_text())["ring"]]
+def test_layout_draws_every_listed_ring():
+    assert set(block.RINGS) == {(ring["protects"], ring["kind"], ring["net"])
+                                for ring in tomllib.loads(RINGS.read_text())["ring"]}
 
 
-# The planted load short on the schematic: signoff cannot extract the layout with outn on
-# the substrate net, so this stands in for the fault's gain entry. It is a listed miss: with
-# outn held at vss the CMFB saturates (gl near 0.07 V, outp at 1.91 V), outp alone keeps the
-# swing and the differential gain at typical stays at 22.4 dB, so the gain row cannot catch it.
-@pytest.mark.xfail(strict=True, reason="the gain row does not catch a load's drain shorted to its source")
-def test_load_drain_short_drops_the_gain(tmp_path):
+# The planted load short's gain entry. signoff cannot extract the layout with outn on the
+# substrate net, so the ac bench itself runs here on the schematic with outn tied to vss, at
+# the corner where the gain row catches the short (slow) and at typical, where it does not:
+# there the CMFB saturates and outp alone keeps the swing.
+CORNERS = {
+    "tt": ("mos_tt", "res_typ", "cap_typ", 27, 3.3),
+    "slow": ("mos_ss", "res_wcs", "cap_wcs", 85, 3.0),
+}
+GAIN_MIN_DB = 20
+
+
+@pytest.fixture(scope="module")
+def load_short_library(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("load_short_views")
     lines = NETLIST.read_text().splitlines()
     unit = next(line for line in lines if line.startswith("Xload_MA1 "))
     drain, _gate, source = unit.split()[1:4]
     assert (drain, source) == ("outn", "vss")
-    shorted = tmp_path / "lna_shorted.spice"
-    shorted.write_text("\n".join(lines).replace(".ends lna", f"vshort {drain} {source} 0\n.ends lna") + "\n")
-    body = "vip inp 0 dc 1.2 ac 0.5\nvin inn 0 dc 1.2 ac 0.5 180\nxdut inp inn outp outn vocm ibias vdd vss lna"
-    control = """ac lin 1 1meg 1meg
-let gain_db = db(mag(v(outp) - v(outn)))
-print gain_db"""
-    clean = run(deck("LNA gain", body, control), tmp_path / "clean", "clean", ("gain_db",))
-    faulty = run(deck("LNA gain, one load shorted", body, control, netlist=shorted), tmp_path / "short", "short",
-                 ("gain_db",))
-    print(f"gain at 1 MHz, typical: {clean['gain_db']:.2f} dB clean, {faulty['gain_db']:.2f} dB with the short")
-    assert clean["gain_db"] > 20
-    assert faulty["gain_db"] < 20
+    text = "\n".join(lines).replace(".ends lna", f"vshort {drain} {source} 0\n.ends lna") + "\n"
+    (folder / "lna.spice").write_text(text)
+    (folder / "lna.sym").write_text((ROOT / "views" / "lna.sym").read_text())
+    return folder
+
+
+def ac_gain(library, corner, folder):
+    bench = xschem_netlist(ROOT / "benches" / "lna" / "ac.sch", library, folder / "netlist")
+    assert f".include {library.resolve() / 'lna.spice'}" in bench
+    mos, res, cap, temp, vdd = CORNERS[corner]
+    deck = f"""* LNA ac bench at {corner}
+.lib cornerMOShv.lib {mos}
+.lib cornerRES.lib {res}
+.lib cornerCAP.lib {cap}
+.temp {temp}
+.param vdd={vdd}
+{bench}"""
+    return run(deck, folder, "ac", ("gain_db",))["gain_db"]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_load_drain_short_gain_at_each_corner(load_short_library, corner, tmp_path):
+    clean = ac_gain(ROOT / "views", corner, tmp_path / "clean")
+    faulty = ac_gain(load_short_library, corner, tmp_path / "short")
+    print(f"gain at 1 MHz, {corner}: {clean:.2f} dB clean, {faulty:.2f} dB with the load short")
+    assert clean > GAIN_MIN_DB
+    if corner == "slow":
+        assert faulty < GAIN_MIN_DB
+    else:
+        assert faulty > GAIN_MIN_DB

@@ -1,18 +1,15 @@
-import importlib.util
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
+from blocks.lna import bias
 from luzprim import kit, views
 from luzprim.primitives import mos_array
 from luzprim.primitives.mos_array import DUMMY, Finger, Row
 
 ROOT = Path(__file__).parent.parent
 
-spec = importlib.util.spec_from_file_location("lna_bias", ROOT / "blocks" / "lna" / "bias.py")
-bias = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(bias)
 
 PORTS = {
     "lna_bias_p": ["vdd", "pref", "pcas", "ctail", "pb", "ncas", "pcasc", "b"],
@@ -73,11 +70,11 @@ def changed(name, **changes):
 
 
 @pytest.mark.parametrize("stack, device, reason", [
-    (changed("mpq", model="sg13_lv_pmos"), "mpq", "sg13_lv_pmos"),
-    (changed("mpc", w=20.01), "mpc", "5 equal units"),
-    (changed("mnq", w=5.01), "mnq", "2 equal units"),
-    (changed("mnn", l=0.44), "mnn", "0.45 um"),
-    (changed("mnq", drain="pcasc_x"), "mnq", "pcasc_x"),
+    (changed("mp_pcasc_source", model="sg13_lv_pmos"), "mp_pcasc_source", "sg13_lv_pmos"),
+    (changed("mp_cmfb_tail", w=20.01), "mp_cmfb_tail", "5 equal units"),
+    (changed("mn_pcasc_diode", w=5.01), "mn_pcasc_diode", "2 equal units"),
+    (changed("mn_ncas_diode", l=0.44), "mn_ncas_diode", "0.45 um"),
+    (changed("mn_pcasc_diode", drain="pcasc_x"), "mn_pcasc_diode", "pcasc_x"),
 ])
 def test_a_stack_the_cells_cannot_draw_is_refused(stack, device, reason):
     with pytest.raises(ValueError) as error:

@@ -7,37 +7,33 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
-
-from luzprim import kit, views  # noqa: E402
-from luzprim.primitives import mos_array  # noqa: E402
-from luzprim.primitives.mos_array import DUMMY, TRACK_PITCH, Finger, Row, nm  # noqa: E402
+from luzprim import kit, views
+from luzprim.primitives import mos_array
+from luzprim.primitives.mos_array import DUMMY, TRACK_PITCH, Finger, Row, nm
 
 GENERATOR = "blocks/lna/bias.py"
 
 # one device a unit of the schematic: name, model, drain, gate, source, body, W and L (um)
 BIAS_STACK = (
     # CMFB tail, one unit of the tail mirror
-    ("mpc", "sg13_hv_pmos", "ctail_x", "pref", "vdd", "vdd", 20.0, 1.0),
-    ("mpc_cas", "sg13_hv_pmos", "ctail", "pcas", "ctail_x", "vdd", 20.0, 0.5),
+    ("mp_cmfb_tail", "sg13_hv_pmos", "ctail_x", "pref", "vdd", "vdd", 20.0, 1.0),
+    ("mp_cmfb_tail_cascode", "sg13_hv_pmos", "ctail", "pcas", "ctail_x", "vdd", 20.0, 0.5),
     # The NMOS cascode gate comes straight from ibias through a simple NMOS and PMOS
     # mirror, not from the cascoded mirrors it biases, so the bias has no zero-current state.
-    ("mns", "sg13_hv_nmos", "pb", "ibias", "vss", "vss", 5.0, 2.0),
-    ("mpb", "sg13_hv_pmos", "pb", "pb", "vdd", "vdd", 4.0, 1.0),
-    ("mpn", "sg13_hv_pmos", "ncas", "pb", "vdd", "vdd", 4.0, 1.0),
-    ("mnn", "sg13_hv_nmos", "ncas", "ncas", "vss", "vss", 2.0, 2.0),
-    # a quarter unit of the tail mirror feeds the input cascodes' gate diode
-    ("mpq", "sg13_hv_pmos", "pcasc_x", "pref", "vdd", "vdd", 5.0, 1.0),
-    ("mpq_cas", "sg13_hv_pmos", "pcasc", "pcas", "pcasc_x", "vdd", 5.0, 0.5),
-    ("mnq", "sg13_hv_nmos", "pcasc", "pcasc", "vss", "vss", 6.0, 1.0),
-    # two units of the NMOS bias mirror sink the PMOS cascode diode's current
-    ("mnp1", "sg13_hv_nmos", "pcas_x1", "ibias", "vss", "vss", 5.0, 2.0),
-    ("mnp1_cas", "sg13_hv_nmos", "pcas", "ncas", "pcas_x1", "vss", 5.0, 1.0),
-    ("mnp2", "sg13_hv_nmos", "pcas_x2", "ibias", "vss", "vss", 5.0, 2.0),
-    ("mnp2_cas", "sg13_hv_nmos", "pcas", "ncas", "pcas_x2", "vss", 5.0, 1.0),
-    ("mpp", "sg13_hv_pmos", "pcas", "pcas", "vdd", "vdd", 2.0, 1.0),
+    ("mn_pb_sink", "sg13_hv_nmos", "pb", "ibias", "vss", "vss", 5.0, 2.0),
+    ("mp_pb_diode", "sg13_hv_pmos", "pb", "pb", "vdd", "vdd", 4.0, 1.0),
+    ("mp_ncas_source", "sg13_hv_pmos", "ncas", "pb", "vdd", "vdd", 4.0, 1.0),
+    ("mn_ncas_diode", "sg13_hv_nmos", "ncas", "ncas", "vss", "vss", 2.0, 2.0),
+    # input cascode gate: a quarter unit of the tail mirror into an NMOS diode
+    ("mp_pcasc_source", "sg13_hv_pmos", "pcasc_x", "pref", "vdd", "vdd", 5.0, 1.0),
+    ("mp_pcasc_source_cascode", "sg13_hv_pmos", "pcasc", "pcas", "pcasc_x", "vdd", 5.0, 0.5),
+    ("mn_pcasc_diode", "sg13_hv_nmos", "pcasc", "pcasc", "vss", "vss", 6.0, 1.0),
+    # tail cascode gate: two units of the NMOS bias mirror sink a PMOS diode's current
+    ("mn_pcas_sink1", "sg13_hv_nmos", "pcas_x1", "ibias", "vss", "vss", 5.0, 2.0),
+    ("mn_pcas_sink1_cascode", "sg13_hv_nmos", "pcas", "ncas", "pcas_x1", "vss", 5.0, 1.0),
+    ("mn_pcas_sink2", "sg13_hv_nmos", "pcas_x2", "ibias", "vss", "vss", 5.0, 2.0),
+    ("mn_pcas_sink2_cascode", "sg13_hv_nmos", "pcas", "ncas", "pcas_x2", "vss", 5.0, 1.0),
+    ("mp_pcas_diode", "sg13_hv_pmos", "pcas", "pcas", "vdd", "vdd", 2.0, 1.0),
 )
 
 # A wider device is drawn as the fewest equal units of at most this width, which keeps the
@@ -209,7 +205,7 @@ def bias_cells(stack=BIAS_STACK):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="blocks/lna/bias.py")
+    parser = argparse.ArgumentParser(prog="python -m blocks.lna.bias")
     parser.add_argument("--gds", required=True)
     parser.add_argument("--views", required=True)
     arguments = parser.parse_args(argv)

@@ -4,16 +4,12 @@ import argparse
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-if str(ROOT) not in sys.path:
-    sys.path.insert(0, str(ROOT))
+import klayout.db as db
 
-import klayout.db as db  # noqa: E402
-
-from blocks.lna import bias  # noqa: E402
-from luzprim import catalog, kit, views  # noqa: E402
-from luzprim.floorplan import WIRE, Floorplan  # noqa: E402
-from luzprim.primitives import guard_ring  # noqa: E402
+from blocks.lna import bias
+from luzprim import catalog, kit, views
+from luzprim.floorplan import WIRE, Floorplan
+from luzprim.primitives import guard_ring
 
 NAME = "lna"
 GENERATOR = "blocks/lna/lna.py"
@@ -21,8 +17,8 @@ PORTS = ("inp", "inn", "outp", "outn", "vocm", "ibias", "vdd", "vss")
 PINS = [("inp", "left"), ("inn", "left"), ("outp", "right"), ("outn", "right"), ("vocm", "left"),
         ("ibias", "left"), ("vdd", "top"), ("vss", "bottom")]
 
-# Primitive instances: name, cell, and the LNA net on each of the cell's ports. Side A of
-# the input pair takes inp, so its drain side drives outn.
+# instances: name, cell and the LNA net on each port
+# Side A of the input pair takes inp, so its drain side drives outn.
 INSTANCES = (
     ("xinput", "dp_pmos_input", dict(da="xa", db="xb", ga="inp", gb="inn", s="tail", b="vdd")),
     # the cascodes' well sits on the tail, which keeps their body effect small
@@ -119,11 +115,8 @@ def schematic(built):
     return "\n".join(lines) + "\n"
 
 
-# Layout. The input pair, its cascodes and the loads sit on one vertical axis, each pair
-# turned a quarter so its Metal3 bars run across the block and face its neighbour's. The
-# tail and bias mirrors and the bias stack fill the band above, the Miller capacitor, the
-# CMFB amplifier and the sense resistors the band below. Metal4 runs from the bars and
-# stubs, Metal5 carries the trunks on the right edge and the rails.
+# layout
+# Each pair is turned a quarter, so its Metal3 bars run across the block and face its neighbour's.
 
 RING_WIDTH = 500
 RING_SPACE = 1000
@@ -133,7 +126,7 @@ TRUNKS = {"pcasc": 70500, "ncas": 71500, "ctail": 72500, "vdd": 73750, "vss": 75
 RAIL_WIDTH = 1000
 VOCM_Y, GL_Y, RAIL_VSS = -3500, -2000, -5500
 M1, M2, M3, M4, M5, TM1 = "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"
-# strap positions across the pairs: xa and xb alternate in pairs, outn and outp about the load
+# strap positions across the pairs
 XA_XB = ((-42000, "xa"), (-30000, "xb"), (-18000, "xb"), (-6000, "xa"),
          (6000, "xa"), (18000, "xb"), (30000, "xb"), (42000, "xa"))
 OUTPUTS = ((-6000, "outn"), (-2000, "outp"), (2000, "outp"), (6000, "outn"))
@@ -149,15 +142,17 @@ def _y(box):
     return box.center().y
 
 
-def ring_lists():
-    """The rings the parameter set asks for: the protected cell, its kind and its net."""
-    return [(entry["protects"], entry["kind"], entry["net"]) for entry in catalog.LNA["ring"]]
+# guard rings: protected cell, kind and net
+RINGS = (
+    ("dp_pmos_input", "nwell", "vdd"),
+    ("dp_nmos_load", "psub", "vss"),
+)
 
 
 def draw_rings(plan, boxes):
     """The guard rings around the protected instances; returns each ring's Metal1 straps by side."""
     straps = {}
-    for protects, kind, net in ring_lists():
+    for protects, kind, net in RINGS:
         strips = dict(zip(SIDES, guard_ring.ring_strips(boxes[protects].enlarged(RING_SPACE, RING_SPACE), RING_WIDTH)))
         drawn = guard_ring.draw_strips(plan.top, kind, strips.values())
         straps[protects] = dict(zip(strips, drawn))
@@ -476,7 +471,7 @@ def write(views_dir, gds_dir=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="blocks/lna/lna.py")
+    parser = argparse.ArgumentParser(prog="python -m blocks.lna.lna")
     parser.add_argument("--views", default="build/views")
     parser.add_argument("--gds", help="folder for lna.gds; the layout is drawn only when given")
     arguments = parser.parse_args(argv)

@@ -420,8 +420,5 @@ def parameter_set(sizing):
         "[currents]",
     ]
     lines += [f"{name.replace(' ', '_')} = {value:.6g}" for name, value in currents.items()]
-    lines += [f"tail_highest = {sizing.tail_highest:.6g}", "",
-              "# guard rings the layout must close around these instances",
-              "[[ring]]", 'protects = "dp_pmos_input"', 'kind = "nwell"', 'net = "vdd"', "",
-              "[[ring]]", 'protects = "dp_nmos_load"', 'kind = "psub"', 'net = "vss"']
+    lines.append(f"tail_highest = {sizing.tail_highest:.6g}")
     return "\n".join(lines) + "\n"
