@@ -34,7 +34,7 @@ test: build
 # every required guard ring closed around its cell and tied to its net
 check-rings: build
 	$(PY) -m luzprim rings rings/primitives.toml --gds build/gds
-	$(PY) -m luzprim rings blocks/lna/params.toml --block lna --gds build/gds
+	$(PY) -m luzprim rings blocks/lna/rings.toml --gds build/gds
 
 # The offset sigma at tt on the schematic against the extracted netlist of the last LNA sign-off.
 check-offset:

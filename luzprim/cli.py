@@ -76,7 +76,7 @@ def benches(arguments):
 
 def ring_check(arguments):
     try:
-        entries = rings.read_list(arguments.list, arguments.block)
+        entries = rings.read_list(arguments.list)
     except rings.RingError as error:
         print(f"luzprim rings: {error}", file=sys.stderr)
         return 1
@@ -220,10 +220,8 @@ def main(argv=None):
     command.add_argument("--views", default="views", help="folder of the generated symbols")
     command.add_argument("--out", default="build/benches")
     command.set_defaults(run=benches)
-    command = commands.add_parser("rings", help="check that each listed guard ring is closed and tied")
-    command.add_argument("list", help="TOML file of [[ring]] entries, or a block's parameter set with --block")
-    command.add_argument("--block", metavar="CELL",
-                         help="read the list as the parameter set of this block, whose rings are all in its top cell")
+    command = commands.add_parser("rings", help="check that each listed guard ring is closed, tied and contacted")
+    command.add_argument("list", help="TOML file of [[ring]] entries")
     command.add_argument("--gds", metavar="DIR", default="build/gds", help="folder of the GDS files, one per ring cell")
     command.set_defaults(run=ring_check)
     command = commands.add_parser("sizing", help="size the LNA, write its parameter set, and the result with its half-circuit check")

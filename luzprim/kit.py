@@ -74,6 +74,7 @@ RULES = {
     "pSD.d": 180,      # pSD space to n+ Activ
     "LU.a": 20000,     # p+ Activ in NWell to its nearest n+ tie
     "LU.b": 20000,     # n+ Activ in substrate to its nearest p+ tie
+    "LU.d": 6000,      # NWell tie Activ beyond its nearest Cont
     "MIM.a": 1140,     # MIM width
     "MIM.b": 600,      # MIM space
     "MIM.c": 600,      # Metal5 enclosure of MIM
@@ -90,6 +91,8 @@ RULES = {
     "Rppd.a": 500,     # rppd GatPoly width
     "Rppd.e": 500,     # rppd SalBlock length
 }
+# substrate ties have the same bound as NWell ties
+RULES["LU.d1"] = RULES["LU.d"]
 
 # Source and drain geometry of the SG13_dev MOS PCells, read off the drawn cells
 SD_EXTENSION = 340     # Activ edge to gate edge

@@ -1,4 +1,4 @@
-"""Closure and tie of the guard rings around protected cells in a drawn GDS."""
+"""Closure, tie and contacts of the guard rings around protected cells in a drawn GDS."""
 
 import tomllib
 from pathlib import Path
@@ -9,16 +9,21 @@ import klayout.db as db
 from . import gds, kit
 
 KEYS = ("cell", "protects", "kind", "net")
-# a block's parameter set names no cell, because every ring is in the block's top cell
-BLOCK_KEYS = ("protects", "kind", "net")
 KINDS = {
     "nwell": "n+ Activ in NWell",
     "psub": "p+ Activ on the substrate",
 }
+# latch-up rule on tie Activ beyond its contacts, by kind
+TIE_RULES = {"nwell": "LU.d", "psub": "LU.d1"}
 
 # Shapes of the ring's kind this close to the instance's box are a ring that is
 # there but broken, so they make it open rather than not found.
 NEAR_UM = 10
+
+# Contacts grow through the loop's own diffusion step by step, so the reach is measured
+# along the ring and never across its hole, as the kit's deck measures it. The deck's
+# 0.21 µm steps reach 6.09 µm, while 0.2 µm steps end on the rule's value.
+REACH_STEP = 200
 
 # Tie path from the ring's contacts up to TopMetal1, lowest first
 CONDUCTORS = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
@@ -55,22 +60,16 @@ def _shown(entry, key):
     return value if isinstance(value, str) and value.strip() else repr(value)
 
 
-def _entry(path, number, entry, block=None):
-    cell = block if block is not None else _shown(entry, "cell")
-    named = (f"{path}: entry {number}, ring {cell} ({_shown(entry, 'kind')} "
+def _entry(path, number, entry):
+    named = (f"{path}: entry {number}, ring {_shown(entry, 'cell')} ({_shown(entry, 'kind')} "
              f"around {_shown(entry, 'protects')}, net {_shown(entry, 'net')})")
-    keys = KEYS if block is None else BLOCK_KEYS
-    if block is not None and "cell" in entry:
-        raise RingError(f"{named}: cell key in a block's parameter set, whose rings are all in cell {block}")
-    unknown = sorted(set(entry) - set(keys))
+    unknown = sorted(set(entry) - set(KEYS))
     if unknown:
         raise RingError(f"{named}: unknown key {', '.join(unknown)}")
-    missing = [key for key in keys if key not in entry]
+    missing = [key for key in KEYS if key not in entry]
     if missing:
         raise RingError(f"{named}: missing key {', '.join(missing)}")
-    if block is not None:
-        entry = dict(entry, cell=block)
-    for key in keys:
+    for key in KEYS:
         value = entry[key]
         if not isinstance(value, str):
             raise RingError(f"{named}: {key} must be a string, not {type(value).__name__}")
@@ -85,21 +84,8 @@ def _entry(path, number, entry, block=None):
     return Ring(**{key: entry[key] for key in KEYS})
 
 
-def _check_block(block):
-    if not isinstance(block, str) or not block.strip() or block != block.strip():
-        raise RingError(f"block {block!r} must be a cell name")
-    if "/" in block or "\\" in block:
-        raise RingError(f"block {block!r} must be a cell name, not a path")
-
-
-def read_list(path, block=None):
-    """The rings of a list file, each entry checked.
-
-    With block, the file is that block's parameter set. Its other tables are left alone,
-    and its [[ring]] entries name no cell, because each ring is judged in cell block.
-    """
-    if block is not None:
-        _check_block(block)
+def read_list(path):
+    """The rings of a list file, each entry checked."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -113,9 +99,8 @@ def read_list(path, block=None):
         raise RingError(f"{path}: garbled ring list ({error})") from error
 
     stray = sorted(set(document) - {"ring"})
-    if stray and block is None:
-        raise RingError(f"{path}: unknown key {', '.join(stray)}; the list holds only [[ring]] entries "
-                        "(a block's parameter set is read with its block named)")
+    if stray:
+        raise RingError(f"{path}: unknown key {', '.join(stray)}; the list holds only [[ring]] entries")
     entries = document.get("ring", [])
     if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
         raise RingError(f"{path}: ring must be an array of tables, written [[ring]]")
@@ -124,7 +109,7 @@ def read_list(path, block=None):
 
     rings = []
     for number, entry in enumerate(entries, start=1):
-        ring = _entry(path, number, entry, block)
+        ring = _entry(path, number, entry)
         if ring in rings:
             raise RingError(f"{path}: entry {number}, {ring}: listed twice")
         rings.append(ring)
@@ -152,11 +137,11 @@ def _instance(top, ring, path):
     return placed[0]
 
 
-def _region(layout, top, name, skipped=None):
+def _region(layout, cell, name, skipped=None):
     index = layout.find_layer(*kit.LAYERS[name])
     if index is None:
         return db.Region()
-    shapes = top.begin_shapes_rec(index)
+    shapes = cell.begin_shapes_rec(index)
     if skipped is not None:
         shapes.unselect_cells([skipped])
     region = db.Region(shapes)
@@ -165,8 +150,8 @@ def _region(layout, top, name, skipped=None):
     return region
 
 
-def _selection(layout, top, kind, instance):
-    """Activ of the ring's own implant, without the protected instance's Activ."""
+def _diffusion(layout, top, kind, instance):
+    """Activ of the ring's own implant outside the protected instance and off GatPoly."""
     activ = _region(layout, top, "Activ", instance.cell_index)
     implant = _region(layout, top, "pSD")
     well = _region(layout, top, "NWell")
@@ -174,47 +159,88 @@ def _selection(layout, top, kind, instance):
         selected = (activ & implant) - well
     else:
         selected = (activ - implant) & well
+    # Activ under a gate is a channel, so GatPoly across the ring cuts it.
+    selected -= _region(layout, top, "GatPoly")
     return selected.merged(True, 0)
 
 
-class _Neighbours:
-    """Who else has Activ inside a hole of a loop around the protected instance.
+class _Devices:
+    """Other devices than the protected instance: Activ of any implant, poly resistors and MIM.
 
-    Activ of the top cell that wraps the instance's box is left out, because that is
-    another ring around the same instance, open or closed.
+    Activ is cut by implant, well and gate before it is merged, and the loop under judgment
+    is taken out, so a device butted to a ring stays a piece of its own. A piece of Activ
+    that spans the instance's box is another ring around it, open or closed, and is left out.
     """
 
     def __init__(self, layout, top, instance):
-        # owners() is asked only about loops of Activ, which cannot exist without the layer
-        self.index = layout.find_layer(*kit.LAYERS["Activ"])
+        self.layout = layout
         self.top = top
         self.instance = instance
-        self.top_activ = None
+        skipped = instance.cell_index
+        activ = _region(layout, top, "Activ", skipped)
+        implant = _region(layout, top, "pSD")
+        well = _region(layout, top, "NWell")
+        poly = _region(layout, top, "GatPoly")
+        rest = activ - poly
+        self.activ_parts = [activ & poly]
+        for doped in (rest & implant, rest - implant):
+            self.activ_parts += [doped & well, doped - well]
+        # The kit's poly resistors (rppd, rhigh, rsil) draw their body on PolyRes alone, and
+        # GatPoly only in the heads, so the body and the GatPoly it touches are the resistor.
+        bodies = _region(layout, top, "PolyRes", skipped)
+        self.resistors = bodies + _region(layout, top, "GatPoly", skipped).interacting(bodies)
+        self.mim = _region(layout, top, "MIM", skipped)
 
-    def _top_shapes(self):
-        if self.top_activ is None:
-            region = db.Region(self.top.shapes(self.index))
-            region.min_coherence = True
-            box = self.instance.bbox()
-            self.top_activ = db.Region([polygon for polygon in region.merged().each()
-                                  if not box.inside(polygon.bbox())])
-        return self.top_activ
+    def _activ(self, loop, hole):
+        box = self.instance.bbox()
+        pieces = db.Region()
+        for part in self.activ_parts:
+            for piece in (part - loop).merged(True, 0).interacting(hole).each():
+                if not box.inside(piece.bbox()):
+                    pieces.insert(piece)
+        return pieces & hole
 
-    def owners(self, points):
-        """The cells of other instances with Activ in the hole, and whether the top cell has Activ there."""
-        hole = db.Region(db.Polygon(points))
-        area = hole.bbox()
-        names = set()
+    def _own(self, cell, name):
+        """Device shapes of one kind in a cell and below it, or in the top cell alone when cell is None."""
+        def shapes(layer):
+            index = self.layout.find_layer(*kit.LAYERS[layer])
+            if index is None:
+                return db.Region()
+            return db.Region(self.top.shapes(index) if cell is None else cell.begin_shapes_rec(index))
+
+        if name == "PolyRes":
+            bodies = shapes("PolyRes")
+            return bodies + shapes("GatPoly").interacting(bodies)
+        return shapes(name)
+
+    def inside(self, loop, hole_points):
+        """Who owns a device in the hole: the cells of other instances, and what the top cell draws there."""
+        hole = db.Region(db.Polygon(hole_points))
+        found = {"Activ": self._activ(db.Region(loop), hole), "PolyRes": self.resistors & hole,
+                 "MIM": self.mim & hole}
+        found = {name: region for name, region in found.items() if not region.is_empty()}
+        if not found:
+            return set(), []
+
+        cells = set()
+        area = db.Box()
+        for region in found.values():
+            area += region.bbox()
         for other in self.top.each_overlapping_inst(area):
-            if other.cell_index == self.instance.cell_index or other.cell.name in names:
+            if other.cell_index == self.instance.cell_index or other.cell.name in cells:
                 continue
-            activ = db.Region(other.cell.begin_shapes_rec(self.index))
-            placed = db.Region()
-            for trans in other.cell_inst.each_cplx_trans():
-                placed += activ.transformed(trans)
-            if not (placed & hole).is_empty():
-                names.add(other.cell.name)
-        return names, not (self._top_shapes() & hole).is_empty()
+            for name, region in found.items():
+                shapes = self._own(other.cell, name)
+                placed = db.Region()
+                for trans in other.cell_inst.each_cplx_trans():
+                    placed += shapes.transformed(trans)
+                if not (placed & region).is_empty():
+                    cells.add(other.cell.name)
+                    break
+        drawn = [f"{what} drawn in {self.top.name}"
+                 for name, what in (("Activ", "Activ"), ("PolyRes", "a poly resistor"), ("MIM", "MIM"))
+                 if name in found and not (self._own(None, name) & found[name]).is_empty()]
+        return cells, drawn
 
 
 # closure
@@ -231,33 +257,33 @@ def _holes(polygon):
     return [list(polygon.each_point_hole(index)) for index in range(polygon.holes())]
 
 
-def _closure(selected, box, near, material, neighbours):
+def _closure(selected, box, near, material, devices):
     """The instance's own closed loops, or the words for why there are none."""
     ring = (selected - db.Region(box)).merged(True, 0)
     loops = []
     crowded = []
     shared = set()
-    shared_top = False
+    drawn = []
     for polygon in ring.each():
         holding = [hole for hole in _holes(polygon) if _covers(hole, box)]
         if not holding:
             continue
-        cells, in_top = neighbours.owners(holding[0])
+        cells, in_top = devices.inside(polygon, holding[0])
         if cells or in_top:
             shared |= cells
-            shared_top |= in_top
+            drawn += [what for what in in_top if what not in drawn]
         elif polygon.holes() == 1:
             loops.append(polygon)
         else:
             crowded.append(polygon)
     if loops:
-        return loops, None
+        # innermost first, so the words for a failure do not hang on the drawing order
+        return sorted(loops, key=lambda polygon: polygon.bbox().area()), None
     if crowded:
         return None, f"has more than one hole: its loop of {material} around the instance must have exactly one"
-    if shared or shared_top:
-        named = sorted(shared) + ([f"Activ drawn in {neighbours.top.name}"] if shared_top else [])
+    if shared or drawn:
         return None, (f"is open: every closed loop of {material} around the instance also holds other devices "
-                      f"({', '.join(named)})")
+                      f"({', '.join(sorted(shared) + drawn)})")
 
     # The part inside the box is gone from the ring above, so a loop that runs
     # through the instance shows only in the selection before the cut.
@@ -272,8 +298,23 @@ def _closure(selected, box, near, material, neighbours):
 
 # tie
 
+class _Label(NamedTuple):
+    metal: str
+    x: float
+    y: float
+    net: object
+
+    def __str__(self):
+        return f"({self.x:.2f}, {self.y:.2f}) µm on {self.metal}"
+
+
 def _tie(layout, top, loops, net, material):
-    """None when a label of the net reaches the loops, or the words for why not."""
+    """The loops tied to the net, or none and the words for why.
+
+    A loop is tied when its net reaches every label of the net in the cell. A label of the
+    net on metal that the loop does not reach splits the net, even where another label of
+    the net sits on the ring itself.
+    """
     extractor = db.LayoutToNetlist(top.name, layout.dbu)
     ring = db.Region()
     for loop in loops:
@@ -293,30 +334,65 @@ def _tie(layout, top, loops, net, material):
         extractor.connect(regions[lower], regions[upper])
     extractor.extract_netlist()
 
-    labels = on_metal = 0
+    labels = []
     for metal in LABELLED:
         index = layout.find_layer(*kit.LAYERS[f"{metal}.text"])
         if index is None:
             continue
+        found = []
         for text in db.Texts(top.begin_shapes_rec(index)).each():
-            if text.string != net:
-                continue
-            labels += 1
-            hit = extractor.probe_net(regions[metal], text.trans.disp.to_p())
-            if hit is None:
-                continue
-            on_metal += 1
-            if not extractor.shapes_of_net(hit, ring, True).is_empty():
-                return None
+            if text.string == net:
+                point = text.trans.disp.to_p()
+                found.append(_Label(metal, point.x * layout.dbu, point.y * layout.dbu,
+                                    extractor.probe_net(regions[metal], point)))
+        labels += sorted(found, key=lambda label: (label.y, label.x))
     if not labels:
-        return f"{top.name} holds no label {net} on {', '.join(LABELLED[:-1])} or {LABELLED[-1]}"
-    if not on_metal:
-        return f"no label {net} sits on a shape of its metal"
-    return f"its closed loop of {material} reaches no label {net} through Cont and metal"
+        return [], f"{top.name} holds no label {net} on {', '.join(LABELLED[:-1])} or {LABELLED[-1]}"
+    if all(label.net is None for label in labels):
+        return [], f"no label {net} sits on a shape of its metal"
+
+    reaches = {}
+    for number, label in enumerate(labels):
+        if label.net is not None:
+            reaches[number] = extractor.shapes_of_net(label.net, ring, True)
+    tied = []
+    split = None
+    for loop in loops:
+        shape = db.Region(loop)
+        reached = [number for number, shapes in reaches.items() if not (shapes & shape).is_empty()]
+        if not reached:
+            continue
+        missed = [label for number, label in enumerate(labels) if number not in reached]
+        if not missed:
+            tied.append(loop)
+        elif split is None:
+            split = labels[reached[0]], missed[0]
+    if tied:
+        return tied, None
+    if split:
+        on, off = split
+        where = f", which sits on no {off.metal} shape" if off.net is None else ", on metal the ring does not reach"
+        return [], (f"{net} is split: its closed loop of {material} reaches the label {net} at {on} "
+                    f"but not the one at {off}{where}")
+    return [], f"its closed loop of {material} reaches no label {net} through Cont and metal"
+
+
+# contacts
+
+def _far(loop, contacts, reach):
+    """The stretches of a loop farther than reach (nm) from every Cont on it, lowest first."""
+    body = db.Region(loop)
+    grown = contacts & body
+    for _ in range(reach // REACH_STEP):
+        grown = grown.sized(REACH_STEP) & body
+    if reach % REACH_STEP:
+        grown = grown.sized(reach % REACH_STEP) & body
+    far = (body - grown).merged(True, 0)
+    return sorted((polygon.bbox() for polygon in far.each()), key=lambda box: (box.bottom, box.left))
 
 
 def judge(ring, gds_dir):
-    """Whether the ring is closed around its instance and tied to its net.
+    """Whether the ring is closed around its instance alone, tied to its net and contacted along its length.
 
     A broken ring gives a failing verdict. Input that cannot be judged raises RingError.
     """
@@ -329,13 +405,31 @@ def judge(ring, gds_dir):
     box = instance.bbox()
     material = KINDS[ring.kind]
 
-    selected = _selection(layout, top, ring.kind, instance)
+    selected = _diffusion(layout, top, ring.kind, instance)
     near = round(NEAR_UM / layout.dbu)
-    loops, failure = _closure(selected, box, near, material, _Neighbours(layout, top, instance))
+    loops, failure = _closure(selected, box, near, material, _Devices(layout, top, instance))
     if failure:
         return Verdict(ring, False, f"{ring} {failure}")
 
-    failure = _tie(layout, top, loops, ring.net, material)
+    tied, failure = _tie(layout, top, loops, ring.net, material)
     if failure:
         return Verdict(ring, False, f"{ring} is not tied: {failure}")
-    return Verdict(ring, True, f"{ring}: closed, one hole holds the instance, tied to {ring.net}")
+
+    # Any one tied loop with contacts along its whole length is the ring.
+    rule = TIE_RULES[ring.kind]
+    reach = kit.RULES[rule]
+    contacts = _region(layout, top, "Cont")
+    stretches = None
+    for loop in tied:
+        far = _far(loop, contacts, reach)
+        if not far:
+            return Verdict(ring, True, f"{ring}: closed, one hole holds the instance, tied to {ring.net}")
+        stretches = stretches or far
+    first = stretches[0].to_dtype(layout.dbu)
+    where = f"({first.left:.2f}, {first.bottom:.2f}) and ({first.right:.2f}, {first.top:.2f}) µm"
+    if len(stretches) == 1:
+        far = f"a stretch of its {material} lies more than {reach / 1000:.2f} µm from every Cont on the loop, between {where}"
+    else:
+        far = (f"{len(stretches)} stretches of its {material} lie more than {reach / 1000:.2f} µm from every Cont "
+               f"on the loop, the first between {where}")
+    return Verdict(ring, False, f"{ring} breaks {rule}: {far}")

@@ -8,11 +8,13 @@ import pytest
 from luzprim import cli, rings
 from luzprim.rings import Ring, RingError
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 LISTS = CASES / "rings"
 
 sys.path.insert(0, str(CASES))
 import ring_cases  # noqa: E402
+import ring_review  # noqa: E402
 
 KINDS = ["nwell", "psub"]
 
@@ -260,6 +262,167 @@ def test_top_cell_activ_counts_as_a_ring_only_when_it_wraps_the_instance(tmp_pat
         assert verdict.text.endswith(f"also holds other devices (Activ drawn in gr_cupped_{kind})")
 
 
+# what else the hole holds
+
+OWNERS = {"mos": "Activ", "resistor": "a poly resistor", "mim": "MIM"}
+
+
+@pytest.mark.parametrize("what", list(OWNERS))
+@pytest.mark.parametrize("kind", KINDS)
+def test_device_in_the_hole_opens_the_ring(tmp_path, kind, what):
+    verdict = only(tmp_path, ring_cases.device(tmp_path, kind, what, "inside"))
+    assert not verdict.passed
+    assert verdict.text.endswith(f" is open: every closed loop of {rings.KINDS[kind]} around the instance "
+                                 f"also holds other devices ({OWNERS[what]} drawn in gr_device_{kind})")
+
+
+@pytest.mark.parametrize("what", [*OWNERS, "poly"])
+@pytest.mark.parametrize("kind", KINDS)
+def test_device_against_the_outer_edge_passes(tmp_path, kind, what):
+    verdict = only(tmp_path, ring_cases.device(tmp_path, kind, what, "outside"))
+    assert verdict.passed, verdict.text
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_gatpoly_without_resistor_marker_in_the_hole_passes(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.device(tmp_path, kind, "poly", "inside"))
+    assert verdict.passed, verdict.text
+
+
+@pytest.mark.parametrize("reach, passed", [(-5, True), (0, False)])
+@pytest.mark.parametrize("kind", KINDS)
+def test_gatpoly_across_the_ring_cuts_it(tmp_path, kind, reach, passed):
+    verdict = only(tmp_path, ring_cases.gated(tmp_path, kind, reach))
+    assert verdict.passed is passed, verdict.text
+    if not passed:
+        assert " is open: no closed loop of " in verdict.text
+
+
+# labels of the net away from the ring
+
+@pytest.mark.parametrize("tied, reached, missed", [("inner", "-1.25", "-2.75"), ("outer", "-2.75", "-1.25")])
+@pytest.mark.parametrize("kind", KINDS)
+def test_label_on_metal_the_ring_does_not_reach_splits_the_net(tmp_path, kind, tied, reached, missed):
+    verdict = only(tmp_path, ring_cases.double(tmp_path, kind, tied, both_labelled=True))
+    assert not verdict.passed
+    net = ring_cases.NETS[kind]
+    assert verdict.text.endswith(f" is not tied: {net} is split: its closed loop of {rings.KINDS[kind]} reaches the "
+                                 f"label {net} at (2.00, {reached}) µm on Metal1 but not the one at "
+                                 f"(2.00, {missed}) µm on Metal1, on metal the ring does not reach")
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_label_off_metal_beside_a_tied_label_splits_the_net(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.stray_beside(tmp_path, kind))
+    assert not verdict.passed
+    assert verdict.text.endswith("but not the one at (-20.00, -20.00) µm on Metal1, which sits on no Metal1 shape")
+
+
+# contacts along the ring
+
+@pytest.mark.parametrize("gap, passed", [(12000, True), (12010, False)])
+@pytest.mark.parametrize("kind", KINDS)
+def test_contact_gap_at_the_tie_rule(tmp_path, kind, gap, passed):
+    # The middle of the gap lies gap / 2 from the contacts at its ends, and the lower
+    # contact's top edge is at 3.75 µm.
+    verdict = only(tmp_path, ring_cases.sparse(tmp_path, kind, gap))
+    assert verdict.passed is passed, verdict.text
+    if not passed:
+        assert verdict.text == (f"ring gr_sparse_{kind} ({kind} around {ring_cases.PROTECTS[kind]}, net "
+                                f"{ring_cases.NETS[kind]}) breaks {rings.TIE_RULES[kind]}: a stretch of its "
+                                f"{rings.KINDS[kind]} lies more than 6.00 µm from every Cont on the loop, "
+                                "between (-1.50, 9.75) and (-1.00, 9.76) µm")
+
+
+@pytest.mark.parametrize("order", ["inner", "outer"])
+@pytest.mark.parametrize("sparse_ring, bridged, passed", [
+    (None, True, True),
+    ("outer", True, True),
+    ("inner", True, True),
+    ("outer", False, True),
+    ("inner", False, False),
+    ("both", True, False),
+])
+@pytest.mark.parametrize("kind", KINDS)
+def test_any_tied_loop_contacted_all_round_is_the_ring(tmp_path, kind, sparse_ring, bridged, passed, order):
+    verdict = only(tmp_path, ring_cases.two_loops(tmp_path, kind, sparse_ring, bridged, order))
+    assert verdict.passed is passed, verdict.text
+    if not passed:
+        # the inner loop's stretch, whichever ring was drawn first
+        assert f" breaks {rings.TIE_RULES[kind]}: a stretch of its {rings.KINDS[kind]} lies " in verdict.text
+        assert " between (-1.50, " in verdict.text
+
+
+@pytest.mark.xfail(strict=True, reason="a Cont with no metal over it counts toward the 6 µm reach, as it does in the "
+                   "kit's LU.d and LU.d1, though it reaches the net only through the ring's own Activ")
+@pytest.mark.parametrize("kind", KINDS)
+def test_contacts_without_metal_leave_their_side_untied(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.unstrapped(tmp_path, kind))
+    assert not verdict.passed
+
+
+# broken rings from the review, on the kit's cells
+
+@pytest.fixture(scope="module")
+def ring_cell(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ring_cell")
+    entries = ring_review.clean_ring(folder)
+    return folder / f"{ring_review.RING_CELL}.gds", entries
+
+
+@pytest.fixture(scope="module")
+def lna(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("lna")
+    entries = ring_review.clean_lna(folder)
+    return folder / "lna.gds", entries
+
+
+def test_review_ring_cell_passes_as_built(ring_cell):
+    source, entries = ring_cell
+    verdict = only(source.parent, entries)
+    assert verdict.passed, verdict.text
+
+
+@pytest.mark.parametrize("case, words", [
+    ("left_side_bare", " breaks LU.d1: a stretch of its p+ Activ on the substrate lies more than 6.00 µm "
+                       "from every Cont on the loop, between (-8.05, "),
+    ("one_contact", " breaks LU.d1: a stretch of its p+ Activ on the substrate lies more than 6.00 µm "),
+    ("butted_nmos", " is open: every closed loop of p+ Activ on the substrate around the instance also holds "
+                    "other devices (Activ drawn in gr_dp_nmos_load)"),
+    ("rppd_inside", " is open: every closed loop of p+ Activ on the substrate around the instance also holds "
+                    "other devices (rppd)"),
+    ("gate_across", " is open: no closed loop of p+ Activ on the substrate encloses the instance"),
+])
+def test_review_ring_cell_cases_fail(ring_cell, tmp_path, case, words):
+    source, _entries = ring_cell
+    verdict = only(tmp_path, getattr(ring_review, case)(source, tmp_path))
+    assert not verdict.passed
+    assert words in verdict.text
+
+
+def test_review_one_contact_case_keeps_one(ring_cell, tmp_path):
+    source, _entries = ring_cell
+    ring_review.one_contact(source, tmp_path)
+    assert ring_review.ring_contact_count(source) > 1
+    assert ring_review.ring_contact_count(tmp_path / source.name) == 1
+
+
+def test_review_lna_passes_as_drawn(lna):
+    source, entries = lna
+    verdicts = judged(source.parent, entries)
+    assert all(verdict.passed for verdict in verdicts), [verdict.text for verdict in verdicts]
+
+
+def test_review_lna_ring_cut_from_vdd_is_not_tied(lna, tmp_path):
+    source, _entries = lna
+    entries, removed = ring_review.lna_ring_cut_from_vdd(source, tmp_path)
+    assert removed == 1
+    verdict = only(tmp_path, entries)
+    assert not verdict.passed
+    assert " is not tied: vdd is split: its closed loop of n+ Activ in NWell reaches the label vdd at " in verdict.text
+    assert verdict.text.endswith(", on metal the ring does not reach")
+
+
 # bad lists
 
 @pytest.mark.parametrize("name, words", [
@@ -312,52 +475,16 @@ def test_list_of_random_bytes(tmp_path):
         rings.read_list(path)
 
 
-# block parameter sets
+def test_parameter_set_is_not_a_list():
+    with pytest.raises(RingError, match="unknown key currents, input; the list holds only"):
+        rings.read_list(LISTS / "parameter_set.toml")
 
-def test_block_parameter_set_reads():
-    assert rings.read_list(LISTS / "block_params.toml", "lna") == [
+
+def test_lna_list_reads():
+    assert rings.read_list(ROOT / "blocks" / "lna" / "rings.toml") == [
         Ring("lna", "dp_pmos_input", "nwell", "vdd"),
         Ring("lna", "dp_nmos_load", "psub", "vss"),
     ]
-
-
-def test_lna_parameter_set_reads():
-    entries = rings.read_list(Path(__file__).parent.parent / "blocks" / "lna" / "params.toml", "lna")
-    assert entries and all(ring.cell == "lna" for ring in entries)
-
-
-def test_parameter_set_without_block_fails():
-    with pytest.raises(RingError, match="unknown key currents, input; the list holds only"):
-        rings.read_list(LISTS / "block_params.toml")
-
-
-def test_plain_list_as_a_block_fails():
-    with pytest.raises(RingError, match="entry 1, ring lna .*: cell key in a block's parameter set"):
-        rings.read_list(LISTS / "twice.toml", "lna")
-
-
-@pytest.mark.parametrize("name, words", [
-    ("block_no_rings.toml", "no rings"),
-    ("block_garbled.toml", "garbled ring list"),
-    ("block_single_table.toml", "array of tables"),
-    ("block_cell_key.toml", "entry 1, ring lna .*: cell key"),
-    ("block_unknown_key.toml", "entry 1, ring lna .*: unknown key width"),
-    ("block_missing_key.toml", "entry 1, ring lna .*: missing key net"),
-])
-def test_bad_block_parameter_set(name, words):
-    with pytest.raises(RingError, match=words):
-        rings.read_list(LISTS / name, "lna")
-
-
-def test_missing_block_parameter_set(tmp_path):
-    with pytest.raises(RingError, match="no such ring list"):
-        rings.read_list(tmp_path / "params.toml", "lna")
-
-
-@pytest.mark.parametrize("block", ["", " lna", "build/lna", 3])
-def test_block_must_be_a_cell_name(block):
-    with pytest.raises(RingError, match="must be a cell name"):
-        rings.read_list(LISTS / "block_params.toml", block)
 
 
 def test_good_list_reads(tmp_path):
@@ -460,33 +587,10 @@ def test_command_fails_a_missing_gds_and_judges_the_rest(tmp_path, capsys):
     assert "ring gr_nowhere (nwell around dp_pmos_input, net b)" in err
 
 
-@pytest.mark.parametrize("inner, code", [("closed", 0), ("cut", 1)])
-def test_command_judges_a_block_parameter_set(tmp_path, capsys, inner, code):
-    entries = ring_cases.shared(tmp_path, "psub", inner, "outer")
-    params = ring_cases.write_params(tmp_path / "params.toml", entries)
-    code_run, out, err = run(capsys, params, "--block", "gr_shared", "--gds", tmp_path)
-    assert code_run == code, err
-    word = "closed, one hole" if inner == "closed" else "is open: every closed loop"
-    assert out.startswith(f"ring gr_shared (psub around dp_nmos_input, net vss){':' if code == 0 else ''} {word}")
-
-
-def test_command_fails_a_block_without_its_gds(tmp_path, capsys):
-    code, out, err = run(capsys, LISTS / "block_params.toml", "--block", "lna", "--gds", tmp_path)
-    assert code == 1
-    assert out == ""
-    assert err.count("lna.gds: no such GDS file") == 2
-
-
-def test_command_fails_a_block_with_a_cell_key(tmp_path, capsys):
-    code, out, err = run(capsys, LISTS / "block_cell_key.toml", "--block", "lna", "--gds", tmp_path)
-    assert code == 1
-    assert "cell key" in err
-
-
 def test_module_command_prints_is_open(tmp_path):
     entries = ring_cases.gap(tmp_path, "nwell")
     path = ring_cases.write_list(tmp_path / "rings.toml", entries)
     result = subprocess.run([sys.executable, "-m", "luzprim", "rings", str(path), "--gds", str(tmp_path)],
-                            capture_output=True, text=True, cwd=Path(__file__).parent.parent)
+                            capture_output=True, text=True, cwd=ROOT)
     assert result.returncode == 1
     assert "is open" in result.stdout

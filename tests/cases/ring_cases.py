@@ -9,6 +9,7 @@ RING = 500
 SPACE = 1000
 CONT = 160
 CONT_PITCH = 340
+CONT_SPACE = 180
 VIA = 190
 PAD = 500
 NWELL_ENCLOSURE = 240
@@ -32,17 +33,6 @@ def write_list(path, entries):
     for item in entries:
         lines.append("[[ring]]")
         lines.extend(f'{key} = "{value}"' for key, value in item.items())
-        lines.append("")
-    path.write_text("\n".join(lines))
-    return path
-
-
-def write_params(path, entries):
-    """A block parameter set: a table of its own, then the entries without their cell."""
-    lines = ["[input]", 'device = "sg13_hv_pmos"', "unit_w = 30.0", ""]
-    for item in entries:
-        lines.append("[[ring]]")
-        lines.extend(f'{key} = "{value}"' for key, value in item.items() if key != "cell")
         lines.append("")
     path.write_text("\n".join(lines))
     return path
@@ -90,11 +80,13 @@ def protected_cell(layout, name, kind, width=4000, height=3000, inset=300, own_w
 
 
 def ring(layout, top, kind, inner, net, *, gap=0, tap=False, bare=False, welled=False, kiss=False,
-         contacts=True, label="Metal1", missing=None):
-    """A 0.5 um Activ ring outside inner, with a contact row, a Metal1 strap and a label on the bottom side.
+         contacts=True, left_gap=0, label="Metal1", missing=None):
+    """A 0.5 um Activ ring outside inner, with a contact row and a Metal1 strap all round, labelled on the bottom side.
 
     The gap, the tap, the bare stretch without the kind's well or implant and the
-    stretch of substrate ring under an NWell all sit in the middle of the top side.
+    stretch of substrate ring under an NWell all sit in the middle of the top side,
+    where the contact row stops. With left_gap, the left column has no contacts over
+    that many nm about its middle.
     """
     outer = inner.enlarged(RING, RING)
     middle = inner.center().x
@@ -133,17 +125,14 @@ def ring(layout, top, kind, inner, net, *, gap=0, tap=False, bare=False, welled=
             _draw(layout, top, "NWell", opening.enlarged(NWELL_ENCLOSURE, NWELL_ENCLOSURE))
 
     # contact row and strap
-    strap = db.Box(outer.left, outer.bottom, outer.right, inner.bottom)
-    row = strap.center().y
     if contacts:
-        x = inner.left
-        while x + CONT <= inner.right:
-            _draw(layout, top, "Cont", db.Box(x, row - CONT // 2, x + CONT, row + CONT // 2))
-            x += CONT_PITCH
-    _draw(layout, top, "Metal1", strap)
+        for contact in contact_row(inner, left_gap=left_gap):
+            if not (opening.width() and contact.overlaps(opening.enlarged(CONT_SPACE, 0))):
+                _draw(layout, top, "Cont", contact)
+    _draw(layout, top, "Metal1", _frame(inner, RING))
 
-    # label, lifted through a via stack at the strap's middle, less the cut named by missing
-    centre = strap.center()
+    # label, lifted through a via stack at the middle of the bottom strap, less the cut named by missing
+    centre = db.Box(outer.left, outer.bottom, outer.right, inner.bottom).center()
     via = db.Box(centre.x - VIA // 2, centre.y - VIA // 2, centre.x + VIA // 2, centre.y + VIA // 2)
     pad = db.Box(centre.x - PAD // 2, centre.y - PAD // 2, centre.x + PAD // 2, centre.y + PAD // 2)
     if label:
@@ -152,6 +141,31 @@ def ring(layout, top, kind, inner, net, *, gap=0, tap=False, bare=False, welled=
                 _draw(layout, top, name, pad if name in METALS else via)
         _draw(layout, top, f"{label}.text", db.Text(net, db.Trans(centre.x, centre.y)))
     return outer
+
+
+def contact_row(inner, left_gap=0):
+    """Contacts on the middle line of a ring outside inner, the rows full width and the columns between them.
+
+    With left_gap, the left column stops before a stretch of left_gap nm about its middle
+    and starts again above it.
+    """
+    edge = (RING - CONT) // 2
+    outer = inner.enlarged(RING, RING)
+    row = []
+    for y in (outer.bottom + edge, inner.top + edge):
+        x = outer.left + edge
+        while x + CONT <= outer.right - edge:
+            row.append(db.Box(x, y, x + CONT, y + CONT))
+            x += CONT_PITCH
+    for x, gap in ((outer.left + edge, left_gap), (inner.right + edge, 0)):
+        y = inner.bottom + edge
+        while y + CONT <= inner.top - edge:
+            row.append(db.Box(x, y, x + CONT, y + CONT))
+            y += CONT_PITCH
+            if gap and y + CONT > inner.center().y - gap // 2:
+                y += CONT - CONT_PITCH + gap
+                gap = 0
+    return row
 
 
 def _setup(name, kind, width=4000, height=3000, **cell_options):
@@ -318,13 +332,18 @@ def abutting(folder, kind, gap=0):
     return [entry(name, PROTECTS[kind], kind, NETS[kind])]
 
 
-def double(folder, kind, tied):
-    """Two closed rings of the kind around the instance, only the one named by tied with contacts."""
+def double(folder, kind, tied, both_labelled=False):
+    """Two closed rings of the kind around the instance, only the one named by tied with contacts.
+
+    The label of the net sits on the tied ring's strap, and on the other ring's strap too
+    when both_labelled, which splits the net.
+    """
     name = f"gr_double_{kind}"
     layout, top, box = _setup(name, kind)
     inner = box.enlarged(SPACE, SPACE)
-    ring(layout, top, kind, inner, NETS[kind], contacts=tied == "inner")
-    ring(layout, top, kind, inner.enlarged(RING + SPACE, RING + SPACE), NETS[kind], contacts=tied == "outer")
+    for side, around in (("inner", inner), ("outer", inner.enlarged(RING + SPACE, RING + SPACE))):
+        label = "Metal1" if both_labelled or side == tied else None
+        ring(layout, top, kind, around, NETS[kind], contacts=side == tied, label=label)
     _write(layout, folder, top)
     return [entry(name, PROTECTS[kind], kind, NETS[kind])]
 
@@ -358,9 +377,10 @@ def shared(folder, kind, inner, order, neighbour="instance"):
         "inner": (box.enlarged(SPACE, SPACE), 5 if inner == "cut" else 0),
         "outer": ((box + beside).enlarged(2 * SPACE + RING, 2 * SPACE + RING), 0),
     }
+    # the net's one label is on the inner ring, because nothing joins the two straps
     for name in (order, "outer" if order == "inner" else "inner"):
         around, gap_width = rings[name]
-        ring(layout, top, kind, around, NETS[kind], gap=gap_width)
+        ring(layout, top, kind, around, NETS[kind], gap=gap_width, label="Metal1" if name == "inner" else None)
     if inner == "barred":
         around = rings["inner"][0]
         bar = db.Box(around.left, box.top + 250, around.right, box.top + 750)
@@ -384,5 +404,113 @@ def cupped(folder, kind, reach):
                 db.Box(box.right + 200, low.bottom, low.right, box.top + reach),
                 db.Box(low.left, low.bottom, low.right, box.bottom - 200)):
         _draw(layout, top, "Activ", bar)
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def stray_beside(folder, kind):
+    """A closed ring labelled on its strap, and a second label of the net where no metal is."""
+    entries = closed(folder, kind)
+    layout = db.Layout()
+    path = folder / f"gr_closed_{kind}.gds"
+    layout.read(str(path))
+    top = layout.cell(f"gr_closed_{kind}")
+    _draw(layout, top, "Metal1.text", db.Text(NETS[kind], db.Trans(-20000, -20000)))
+    _write(layout, folder, top)
+    return entries
+
+
+# contacts along the ring
+
+TALL = 20000
+
+
+def sparse(folder, kind, gap):
+    """A closed ring around a tall instance, its left column without contacts over gap nm about the middle."""
+    layout, top, box = _setup(f"gr_sparse_{kind}", kind, height=TALL)
+    ring(layout, top, kind, box.enlarged(SPACE, SPACE), NETS[kind], left_gap=gap)
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def unstrapped(folder, kind):
+    """A closed ring around a tall instance whose left column keeps its contacts but has no Metal1 over them."""
+    layout, top, box = _setup(f"gr_unstrapped_{kind}", kind, height=TALL)
+    inner = box.enlarged(SPACE, SPACE)
+    ring(layout, top, kind, inner, NETS[kind])
+    metal = layout.layer(*kit.LAYERS["Metal1"])
+    strap = db.Region(top.shapes(metal)) - db.Region(db.Box(inner.left - RING, inner.bottom, inner.left, inner.top))
+    top.shapes(metal).clear()
+    top.shapes(metal).insert(strap)
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def two_loops(folder, kind, sparse_ring, bridged, order="inner"):
+    """Two closed rings of the kind around a tall instance, with contacts all round and the net's label on the inner one.
+
+    sparse_ring ("inner", "outer", "both" or None) names the rings whose left column has no
+    contacts over 16 um, bridged joins the outer ring's strap to the inner one's with
+    Metal1, and order names the ring drawn first.
+    """
+    layout, top, box = _setup(f"gr_loops_{kind}", kind, height=TALL)
+    inner = box.enlarged(SPACE, SPACE)
+    arounds = {"inner": inner, "outer": inner.enlarged(RING + SPACE, RING + SPACE)}
+    for name in (order, "outer" if order == "inner" else "inner"):
+        left_gap = 16000 if sparse_ring in (name, "both") else 0
+        ring(layout, top, kind, arounds[name], NETS[kind], left_gap=left_gap,
+             label="Metal1" if name == "inner" else None)
+    if bridged:
+        middle = box.center().x
+        _draw(layout, top, "Metal1", db.Box(middle - 250, arounds["outer"].bottom - RING // 2,
+                                            middle + 250, inner.bottom - RING // 2))
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+# what the hole holds, and what cuts the ring
+
+def device(folder, kind, what, where):
+    """A closed ring with a device drawn in the top cell against the middle of its left side.
+
+    what is "mos" (Activ of the other implant across a GatPoly bar, under ThickGateOx),
+    "resistor" (a PolyRes body between GatPoly heads), "poly" (a GatPoly bar alone) or
+    "mim". where is "inside", from the ring's inner edge into its hole, or "outside",
+    from its outer edge away from it.
+    """
+    layout, top, box = _setup(f"gr_device_{kind}", kind)
+    inner = box.enlarged(SPACE, SPACE)
+    ring(layout, top, kind, inner, NETS[kind])
+    x = inner.left if where == "inside" else inner.left - RING - 800
+    y = box.center().y
+    if what == "mos":
+        activ = db.Box(x, y - 1000, x + 800, y + 1000)
+        _draw(layout, top, "Activ", activ)
+        _draw(layout, top, "GatPoly", db.Box(x + 300, y - 1180, x + 450, y + 1180))
+        _draw(layout, top, "ThickGateOx", activ.enlarged(270, 270))
+        if kind == "nwell":
+            _draw(layout, top, "pSD", activ)
+    elif what in ("resistor", "poly"):
+        body = db.Box(x + 150, y - 1000, x + 650, y + 1000)
+        if what == "resistor":
+            _draw(layout, top, "PolyRes", body)
+            for head in (db.Box(body.left, body.bottom - 430, body.right, body.bottom),
+                         db.Box(body.left, body.top, body.right, body.top + 430)):
+                _draw(layout, top, "GatPoly", head)
+        else:
+            _draw(layout, top, "GatPoly", body.enlarged(0, 430))
+    else:
+        _draw(layout, top, "MIM", db.Box(x + 100, y - 700, x + 700, y + 700))
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def gated(folder, kind, reach):
+    """A closed ring with a GatPoly bar over the middle of its left side, from 180 nm outside it to reach nm past its inner edge."""
+    layout, top, box = _setup(f"gr_gated_{kind}", kind)
+    inner = box.enlarged(SPACE, SPACE)
+    ring(layout, top, kind, inner, NETS[kind])
+    y = box.center().y
+    _draw(layout, top, "GatPoly", db.Box(inner.left - RING - 180, y - 250, inner.left + reach, y + 250))
     _write(layout, folder, top)
     return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]

@@ -1,7 +1,0 @@
-[input]
-device = "sg13_hv_pmos
-
-[[ring]]
-protects = "dp_pmos_input"
-kind = "nwell"
-net = "vdd"
