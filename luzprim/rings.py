@@ -427,9 +427,9 @@ def judge(ring, gds_dir):
         stretches = stretches or far
     first = stretches[0].to_dtype(layout.dbu)
     where = f"({first.left:.2f}, {first.bottom:.2f}) and ({first.right:.2f}, {first.top:.2f}) µm"
+    limit = f"more than {reach / 1000:.2f} µm from every Cont on the loop"
     if len(stretches) == 1:
-        far = f"a stretch of its {material} lies more than {reach / 1000:.2f} µm from every Cont on the loop, between {where}"
+        far = f"a stretch of its {material} lies {limit}, between {where}"
     else:
-        far = (f"{len(stretches)} stretches of its {material} lie more than {reach / 1000:.2f} µm from every Cont "
-               f"on the loop, the first between {where}")
+        far = f"{len(stretches)} stretches of its {material} lie {limit}, the first between {where}"
     return Verdict(ring, False, f"{ring} breaks {rule}: {far}")

@@ -334,6 +334,15 @@ def test_contact_gap_at_the_tie_rule(tmp_path, kind, gap, passed):
                                 "between (-1.50, 9.75) and (-1.00, 9.76) µm")
 
 
+@pytest.mark.parametrize("kind", KINDS)
+def test_gaps_in_both_columns_name_the_left_one_first(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.sparse(tmp_path, kind, 16000, both=True))
+    assert not verdict.passed
+    assert verdict.text.endswith(f" breaks {rings.TIE_RULES[kind]}: 2 stretches of its {rings.KINDS[kind]} lie "
+                                 "more than 6.00 µm from every Cont on the loop, the first between "
+                                 "(-1.50, 7.71) and (-1.00, 11.71) µm")
+
+
 @pytest.mark.parametrize("order", ["inner", "outer"])
 @pytest.mark.parametrize("sparse_ring, bridged, passed", [
     (None, True, True),

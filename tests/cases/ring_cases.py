@@ -80,13 +80,13 @@ def protected_cell(layout, name, kind, width=4000, height=3000, inset=300, own_w
 
 
 def ring(layout, top, kind, inner, net, *, gap=0, tap=False, bare=False, welled=False, kiss=False,
-         contacts=True, left_gap=0, label="Metal1", missing=None):
+         contacts=True, left_gap=0, right_gap=0, label="Metal1", missing=None):
     """A 0.5 um Activ ring outside inner, with a contact row and a Metal1 strap all round, labelled on the bottom side.
 
     The gap, the tap, the bare stretch without the kind's well or implant and the
     stretch of substrate ring under an NWell all sit in the middle of the top side,
-    where the contact row stops. With left_gap, the left column has no contacts over
-    that many nm about its middle.
+    where the contact row stops. With left_gap or right_gap, that column has no contacts
+    over that many nm about its middle.
     """
     outer = inner.enlarged(RING, RING)
     middle = inner.center().x
@@ -126,7 +126,7 @@ def ring(layout, top, kind, inner, net, *, gap=0, tap=False, bare=False, welled=
 
     # contact row and strap
     if contacts:
-        for contact in contact_row(inner, left_gap=left_gap):
+        for contact in contact_row(inner, left_gap, right_gap):
             if not (opening.width() and contact.overlaps(opening.enlarged(CONT_SPACE, 0))):
                 _draw(layout, top, "Cont", contact)
     _draw(layout, top, "Metal1", _frame(inner, RING))
@@ -143,11 +143,11 @@ def ring(layout, top, kind, inner, net, *, gap=0, tap=False, bare=False, welled=
     return outer
 
 
-def contact_row(inner, left_gap=0):
+def contact_row(inner, left_gap=0, right_gap=0):
     """Contacts on the middle line of a ring outside inner, the rows full width and the columns between them.
 
-    With left_gap, the left column stops before a stretch of left_gap nm about its middle
-    and starts again above it.
+    With left_gap or right_gap, that column stops before a stretch of so many nm about
+    its middle and starts again above it.
     """
     edge = (RING - CONT) // 2
     outer = inner.enlarged(RING, RING)
@@ -157,7 +157,7 @@ def contact_row(inner, left_gap=0):
         while x + CONT <= outer.right - edge:
             row.append(db.Box(x, y, x + CONT, y + CONT))
             x += CONT_PITCH
-    for x, gap in ((outer.left + edge, left_gap), (inner.right + edge, 0)):
+    for x, gap in ((outer.left + edge, left_gap), (inner.right + edge, right_gap)):
         y = inner.bottom + edge
         while y + CONT <= inner.top - edge:
             row.append(db.Box(x, y, x + CONT, y + CONT))
@@ -425,10 +425,13 @@ def stray_beside(folder, kind):
 TALL = 20000
 
 
-def sparse(folder, kind, gap):
-    """A closed ring around a tall instance, its left column without contacts over gap nm about the middle."""
+def sparse(folder, kind, gap, both=False):
+    """A closed ring around a tall instance, its left column without contacts over gap nm about the middle.
+
+    With both, the right column has the same gap.
+    """
     layout, top, box = _setup(f"gr_sparse_{kind}", kind, height=TALL)
-    ring(layout, top, kind, box.enlarged(SPACE, SPACE), NETS[kind], left_gap=gap)
+    ring(layout, top, kind, box.enlarged(SPACE, SPACE), NETS[kind], left_gap=gap, right_gap=gap if both else 0)
     _write(layout, folder, top)
     return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
 
@@ -447,7 +450,7 @@ def unstrapped(folder, kind):
 
 
 def two_loops(folder, kind, sparse_ring, bridged, order="inner"):
-    """Two closed rings of the kind around a tall instance, with contacts all round and the net's label on the inner one.
+    """Two closed rings of the kind around a tall instance, contacted all round, the net's label on the inner one.
 
     sparse_ring ("inner", "outer", "both" or None) names the rings whose left column has no
     contacts over 16 um, bridged joins the outer ring's strap to the inner one's with
@@ -506,7 +509,10 @@ def device(folder, kind, what, where):
 
 
 def gated(folder, kind, reach):
-    """A closed ring with a GatPoly bar over the middle of its left side, from 180 nm outside it to reach nm past its inner edge."""
+    """A closed ring with a GatPoly bar over the middle of its left side.
+
+    The bar runs from 180 nm outside the ring to reach nm past its inner edge.
+    """
     layout, top, box = _setup(f"gr_gated_{kind}", kind)
     inner = box.enlarged(SPACE, SPACE)
     ring(layout, top, kind, inner, NETS[kind])
