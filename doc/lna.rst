@@ -74,7 +74,7 @@ The cascodes' well sits on the tail node rather than on ``vdd``. With the well o
 
 The bias stack (``xbias_p`` and ``xbias_n``, the cells ``lna_bias_p`` and ``lna_bias_n``) sets the three cascode gates with diode-connected devices. Each cell is a row array of the same kind as the primitives, with every device in units of at most 5 µm. ``pcas`` (the tail mirror's cascode gate) is a PMOS diode fed from two units of the NMOS bias mirror, ``pcasc`` (the input cascodes' gate, about 0.8 V) an NMOS diode fed from a quarter unit of the tail mirror, and ``ncas`` (the NMOS mirrors' cascode gate) an NMOS diode fed through a simple NMOS and PMOS mirror straight from ``ibias``. The last path matters at start-up. If ``ncas`` came from the tail mirror, as it first did, the cascoded NMOS mirror and the tail mirror would hold each other off, and the operating point at the slow, cold corner found that state, with ``ibias`` at 16 V and 0.4 mA of supply current. A CMFB tail of one unit of the tail mirror completes the stack.
 
-The CM loop closes through the loads, the outputs, the sense resistors, the CMFB amplifier and back to ``gl``. The amplifier's diode sits on the side of the sense input, so a rising output common mode raises ``gl`` and pulls the outputs down. Cc from ``gl`` to the sense node is the Miller compensation that the design review asked for, since both nodes move only in common mode.
+The CM loop closes through the loads, the outputs, the sense resistors, the CMFB amplifier and back to ``gl``. The amplifier's diode sits on the side of the sense input, so a rising output common mode raises ``gl`` and pulls the outputs down. Cc from ``gl`` to the sense node is a Miller capacitor. Both nodes move only in common mode, so Cc does not load the differential signal, and it splits the CM loop's poles with 1 to 2 pF where a capacitor from ``gl`` to ground would need close to a nanofarad, because each output alone has about 80 kΩ and 0.4 pF in common mode.
 
 Layout
 ------
@@ -107,7 +107,7 @@ The band above the input pair holds the tail mirror on the left and the NMOS bia
      - Metal5
      - top and bottom rails
 
-The floorplan code (``luzprim/floorplan.py``) draws every wire on a named net and refuses a layout in which two nets' wires on one metal come closer than its spacing, so a routing slip shows when the layout is built, before LVS. The guard rings come from the parameter set's ``[[ring]]`` entries (the input pair in an n-well ring on ``vdd``, the loads in a p+ ring on ``vss``), and ``make check-rings`` judges them in the built LNA.
+The floorplan code (``luzprim/floorplan.py``) draws every wire on a named net and refuses a layout in which two nets' wires on one metal come closer than its spacing, so a routing slip shows when the layout is built, before LVS. The layout code draws two guard rings (the input pair in an n-well ring on ``vdd``, the loads in a p+ ring on ``vss``). The rings the LNA must have are listed apart in ``blocks/lna/rings.toml``, which no generator writes, and ``make check-rings`` judges them in the built LNA.
 
 The block measures 152.4 µm by 200.9 µm, or 30 606 µm² against the limit of 40 000 µm² (the figure ``lna.area_um2`` of the sign-off run below).
 

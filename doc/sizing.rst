@@ -28,9 +28,9 @@ Choosing the sizes
 
 The tail is 1 mA at the middle trim code. For each input width from 1080 to 6000 µm a side (units of 30 µm, the widest the tie rows allow at a round number), the sizing sets R where the gain margin at the worst corner equals the bandwidth margin in dB, and it takes the narrowest width at which both reach 1 dB, with the noise, the supply at the highest trim code and a rough area estimate inside their rows. The area estimate scales the pair cells drawn so far and adds 30 % for rings and routing, so it is only a guide until the LNA is laid out.
 
-The monitor trims the tail so that gm1 stays at its typical value. The sizing finds the tail that restores typical gm1 at every corner, rounds it up to 10 µA and takes that as the highest trim code, and the supply row is checked there. The tables put this at 1.22 mA whatever the input width, because gm/ID falls with temperature by about the same factor from weak to moderate inversion. The plan's estimate for a pair of about 3000 µm was 1.2 mA, and the supply at 1.22 mA is still 1.421 mA against the 1.5 mA row.
+The monitor trims the tail so that gm1 stays at its typical value. The sizing finds the tail that restores typical gm1 at every corner, rounds it up to 10 µA and takes that as the highest trim code, and the supply row is checked there. The tables put this at 1.22 mA whatever the input width, because gm/ID falls with temperature by about the same factor from weak to moderate inversion. A first estimate from the half-circuit probe for a pair of about 3000 µm was 1.2 mA, and the supply at 1.22 mA is still 1.421 mA against the 1.5 mA row.
 
-The plan's estimate of about 3000 µm a side was made before the tables existed. With the tables, 2040 µm already gives the gain and bandwidth rows more than 1 dB at their worst corners, and a wider pair adds only a few tenths of a dB, so the sizing takes 2040 µm.
+The first estimate of about 3000 µm a side came from a half-circuit probe made before the tables existed. With the tables, 2040 µm already gives the gain and bandwidth rows more than 1 dB at their worst corners, and a wider pair adds only a few tenths of a dB, so the sizing takes 2040 µm.
 
 The flatness row
 ----------------

@@ -1,10 +1,10 @@
 """Broken rings from the review, drawn on the built ring cell gr_dp_nmos_load and on the LNA."""
 
-import importlib.util
 from pathlib import Path
 
 import klayout.db as db
 
+from blocks.lna import lna
 from luzprim import catalog, kit
 from luzprim.primitives import guard_ring
 from luzprim.primitives.resistor_array import rppd_pcell
@@ -116,17 +116,9 @@ def gate_across(source, folder):
 
 # the LNA
 
-def _lna_block():
-    spec = importlib.util.spec_from_file_location("lna_block", ROOT / "blocks" / "lna" / "lna.py")
-    block = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(block)
-    return block
-
-
 def clean_lna(folder):
     """The LNA as blocks/lna/lna.py draws it, with the entries of blocks/lna/rings.toml."""
-    block = _lna_block()
-    layout, top, _ports = block.layout(block.cells())
+    layout, top, _ports = lna.layout(lna.cells())
     _write(layout, folder, top)
     return [entry("lna", "dp_pmos_input", "nwell", "vdd"), entry("lna", "dp_nmos_load", "psub", "vss")]
 
@@ -136,11 +128,10 @@ def lna_ring_cut_from_vdd(source, folder):
 
     Returns the entries and the number of Via1 shapes removed.
     """
-    block = _lna_block()
     layout, top = _open(source, "lna")
     [instance] = [instance for instance in top.each_inst() if instance.cell.name == "dp_pmos_input"]
-    inside = instance.bbox().enlarged(block.RING_SPACE, block.RING_SPACE)
-    right = guard_ring.ring_strips(inside, block.RING_WIDTH)[1]
+    inside = instance.bbox().enlarged(lna.RING_SPACE, lna.RING_SPACE)
+    right = guard_ring.ring_strips(inside, lna.RING_WIDTH)[1]
     vias = top.shapes(_layer(layout, "Via1"))
     removed = [shape for shape in vias.each() if right.contains(shape.bbox().center())]
     for shape in removed:

@@ -6,19 +6,25 @@ The first block is the differential LNA of a photoacoustic receiver, laid out wh
 
 ## Setup and tests
 
-On a fresh machine these two commands do all the set-up:
+On a fresh machine `make` sets everything up: it creates `.venv`, draws every cell into `build/gds/` and writes its views into `build/views/`. `make test` then runs the tests. The README's test command is `make test`, and `.ci/run` runs it with the other CI targets below.
 
-```
-make        # creates .venv, draws every cell into build/gds/ and writes its views into build/views/
-make test   # runs the tests
-make check-rings   # every required guard ring closed around its cell and tied to its net
-make signoff       # signoff run on every configuration in signoff/
-make check-offset  # the LNA's offset sigma at typical, schematic against extracted, after make signoff
-```
+| Target | What it does | In CI |
+|---|---|---|
+| `make` | the venv, every layout and view, the bench decks | yes |
+| `make test` | the pytest suite | yes |
+| `make check-rings` | every required guard ring closed around its cell, contacted all round and tied to its net | yes |
+| `make signoff` | `signoff run` on every configuration in `signoff/` | yes |
+| `make check-offset` | the LNA's offset sigma at typical, schematic against extracted, after `make signoff` | yes |
+| `make views` | copies the built views into `views/`, where they are committed | no |
+| `make tables` | sweeps the gm/ID tables again, about half a minute on 8 cores | no |
+| `make sizing` | writes the sizing result into `doc/sizing_result.rst` | no |
+| `make picture` | draws the built LNA into `doc/lna_layout.png` | no |
+| `make datasheet` | writes the LNA's CACE datasheet (below) | no |
+| `make crossings` | the LNA's `dc`, `ac`, `noise` and `cmloop` benches at all 81 crossings, into `doc/crossings.rst` | no |
+| `make couplings RUN="..."` | the table of extracted couplings of the pairs, from the last primitives run | no |
+| `make results RUN="..."` | the LNA's specification table in `doc/lna_results.rst`, from the last LNA run | no |
 
-`make tables` sweeps the gm/ID tables again (about half a minute on 8 cores), and `make sizing` writes the sizing result into `doc/sizing_result.rst`. Neither runs in CI. The LNA's input pair, loads, cascodes and sense resistors in the catalog come from the sizing (`doc/sizing.rst`).
-
-`make views` copies the built views into `views/`, where they are committed. `make signoff` runs `signoff run` on every configuration in `signoff/`. `make picture` draws the built LNA into `doc/lna_layout.png`. `make datasheet` writes the LNA's datasheet (below), and `make crossings` runs the LNA's `dc`, `ac`, `noise` and `cmloop` benches with `signoff sim` on the extracted layout at all 81 crossings of the specification's MOS corners, temperatures, supplies and passive corners, and writes the figures and worst cases into `doc/crossings.rst`. It takes about a quarter of an hour on six cores. Neither runs in CI. After a run of the primitives, `make couplings RUN="..."` rewrites the table of extracted couplings of the pairs, naming the run it came from. After a run of the LNA, `make results RUN="..."` rewrites its specification table in `doc/lna_results.rst` the same way.
+The LNA's input pair, loads, cascodes and sense resistors in the catalog come from the sizing (`doc/sizing.rst`). `make crossings` runs the benches with `signoff sim` on the extracted layout at every crossing of the specification's MOS corners, temperatures, supplies and passive corners, and takes about a quarter of an hour on six cores. `make couplings` and `make results` take `RUN`, which names the run their figures came from.
 
 ## Tools
 
@@ -39,7 +45,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | Path | Contents |
 |---|---|
 | `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
-| `blocks/lna/` | the LNA assembly and layout (`lna.py`), its bias stack (`bias.py`) and its parameter set (`params.toml`, written by the sizing, with the rings the layout must close) |
+| `blocks/lna/` | the LNA assembly and layout (`lna.py`), its bias stack (`bias.py`), its parameter set (`params.toml`, written by the sizing) and the rings its layout must close (`rings.toml`, written by no generator) |
 | `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`), netlisted by `make` into `build/benches/` |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
@@ -83,7 +89,7 @@ The node between a mirror unit and its cascode is `xr` on the reference side and
 
 | Cell | Device | W, L, cascode L (µm) | Ratio | Use |
 |---|---|---|---|---|
-| `mir_pmos_tail` | PMOS | 20, 1, 0.5 | 1:20 | the LNA's tail, 60 µA in and 1.2 mA out |
+| `mir_pmos_tail` | PMOS | 20, 1, 0.5 | 1:20 | the LNA's tail, 50 µA in and 1.0 mA out |
 | `mir_nmos_bias` | NMOS | 5, 2, 1 | 2:5 | the LNA's bias mirror, 20 µA from `ibias` in and 50 µA out to the tail's reference |
 | `mir_nmos_cmfb` | NMOS | 5, 2, 1 | 2:2 | the load of the LNA's CMFB amplifier |
 | `mir_pmos_1to1` | PMOS | 10, 1, 0.5 | 2:2 in two rows | a 1:1 mirror |
@@ -141,7 +147,7 @@ For `cap_lna_cc` the hand calculation gives 16 × (62.41 µm² × 1.5 fF/µm² +
 
 ## LNA
 
-`blocks/lna/lna.py` assembles the LNA from the catalog cells and the two cells of its bias stack (`blocks/lna/bias.py`, each a row array like the primitives). It writes `views/lna.spice`, one flat subcircuit with a device for every drawn unit, where a cell's inner nets take the instance's name first (`xtail_xo`) as the extracted netlist names them, and `build/gds/lna.gds`. The floorplan is in `doc/lna.rst`. `luzprim/floorplan.py` places the cells, reads the Metal3 bars at either end of a placed cell and draws every wire on a named net, and the layout is refused when two nets' wires on one metal come closer than the metal's space.
+`blocks/lna/lna.py` (run as `python -m blocks.lna.lna`) assembles the LNA from the catalog cells and the two cells of its bias stack (`blocks/lna/bias.py`, each a row array like the primitives). It writes `views/lna.spice`, one flat subcircuit with a device for every drawn unit, where a cell's inner nets take the instance's name first (`xtail_xo`) as the extracted netlist names them, and `build/gds/lna.gds`. The floorplan is in `doc/lna.rst`. `luzprim/floorplan.py` places the cells, reads the Metal3 bars at either end of a placed cell and draws every wire on a named net, and the layout is refused when two nets' wires on one metal come closer than the metal's space.
 
 `signoff/lna.toml` signs the LNA off on its R/C-extracted netlist at every corner of the specification. `make check-offset` then runs the offset bench on the schematic at typical with `signoff sim` and compares its sigma with the sigma after extraction from the sign-off's values, which must agree within a factor of 1.5 (`luzprim/offset.py`). The sigma is read from the pair mean ± 3σ that signoff writes, which for 40 samples at typical on the schematic gave 0.32019 mV, equal to the sample standard deviation computed from the 40 values in the runs' own logs on 2026-12-20.
 
@@ -150,9 +156,11 @@ The planted faults of the LNA are patches under `tests/faults/`, each touching o
 | Fault | Patch | Must fail |
 |---|---|---|
 | `input_w_halved` | side A of the input pair at half its unit W, in layout and netlist (built with `make views`) | `spec:offset` |
-| `load_drain_short`, `load_drain_short_gain` | a Metal1 box across the first unit of the load pair's bottom row, drain to source, after placement | `lvs`, and `spec:gain` |
+| `load_drain_short`, `load_drain_short_gain` | a Metal1 box from one stripe to the other of the first unit of the load pair's bottom row, drain to source, after placement, drawn so that DRC stays clean | `lvs`, and `spec:gain` |
 | `ring_gap` | the input pair's n-well ring without its left strip | `make check-rings`, which must print `is open` |
 | `cascode_gate_open` | no via from `pcasc` onto the gate bar of the cascodes' side A | `lvs` |
+
+signoff does not extract the layout with the load short, because `outn` then lies on the substrate net, so the gain entry has no figure and stays on the pending list as a `tool:` row. `tests/test_lna.py` stands in for it. It runs the `ac` bench on the schematic with `outn` tied to `vss`, and the gain at 1 MHz falls from 23.05 to 17.32 dB at `slow`, below the 20 dB limit. At `tt` it falls only from 23.40 to 22.38 dB, because the CMFB saturates (`gl` near 0.07 V) and `outp` alone keeps the swing, so the gain row catches the short at `slow` alone. These figures are from `make test` on 2026-12-21.
 
 ## Datasheet
 
