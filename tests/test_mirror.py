@@ -6,7 +6,7 @@ import pytest
 from luzprim import catalog, kit, views
 from luzprim.cell import Cell
 from luzprim.centroid import balance, chain_centroids
-from luzprim.primitives.mirror import MirrorParams, draw_mirror, mirror
+from luzprim.primitives.mirror import MirrorParams, draw_mirror, drawable, mirror, nearest_ratio
 
 CASES = Path(__file__).parent / "cases"
 BASE = dict(name="mir", device="sg13_hv_pmos", w=4.0, l=1.0, l_cascode=0.5, ref=1, out=4)
@@ -36,6 +36,16 @@ def microns(value):
     (dict(ref=3, out=3, rows=3), "ref", "odd number of rows"),
     (dict(ref=1, out=4, rows=2), "ref", "rows = 2"),
     (dict(ref=2, out=3, rows=2), "out", "rows = 2"),
+    (dict(ref=1, out=3, rows=2), "ref", "rows = 2 can draw is 2:6"),
+    (dict(ref=3, out=5, rows=2), "ref", "rows = 2 can draw is 6:10"),
+    (dict(ref=5, out=3, rows=2), "ref", "rows = 2 can draw is 10:6"),
+    (dict(ref=1, out=3), "ref", "rows = 1 can draw is 2:6"),
+    (dict(ref=1, out=1), "ref", "rows = 1 can draw is 2:2"),
+    (dict(ref=1, out=4, rows=2), "ref", "rows = 2 can draw is 2:8"),
+    (dict(ref=2, out=3, rows=2), "out", "rows = 2 can draw is 4:6"),
+    (dict(ref=3, out=3, rows=3), "ref", "rows = 3 can draw is 6:6"),
+    (dict(ref=2, out=4, rows=3), "ref", "rows = 3 can draw is 3:6"),
+    (dict(ref=3, out=3, rows=4), "ref", "rows = 4 can draw is 4:4"),
     (dict(l=0.39), "l", "0.4 um"),
     (dict(l_cascode=0.39), "l_cascode", "0.4 um"),
     (dict(device="sg13_hv_nmos", l=0.44), "l", "0.45 um"),
@@ -63,8 +73,11 @@ def test_past_a_limit_is_refused(changes, parameter, limit):
     dict(ref=1, out=2),
     dict(ref=2, out=1),
     dict(ref=2, out=6, rows=2),
+    dict(ref=6, out=10, rows=2),
     dict(ref=2, out=6, rows=1),
     dict(ref=3, out=6, rows=3),
+    dict(ref=6, out=6, rows=3),
+    dict(ref=4, out=4, rows=4),
     dict(l=0.4, l_cascode=0.4),
     dict(device="sg13_hv_nmos", l=0.45, l_cascode=0.45),
     dict(w=2.8),
@@ -73,6 +86,25 @@ def test_past_a_limit_is_refused(changes, parameter, limit):
 ])
 def test_inside_the_limits_builds(changes):
     assert isinstance(mirror(params(**changes)), Cell)
+
+
+# the fewest units at the same ratio that a form can draw
+@pytest.mark.parametrize("ref, out, rows, nearest", [
+    (1, 3, 2, (2, 6)),
+    (3, 1, 2, (6, 2)),
+    (3, 5, 2, (6, 10)),
+    (2, 6, 2, (2, 6)),
+    (1, 3, 1, (2, 6)),
+    (1, 2, 1, (1, 2)),
+    (2, 1, 1, (2, 1)),
+    (1, 1, 3, (6, 6)),
+    (2, 4, 3, (3, 6)),
+    (4, 12, 1, (2, 6)),
+    (2, 5, 4, (8, 20)),
+])
+def test_nearest_ratio(ref, out, rows, nearest):
+    assert nearest_ratio(ref, out, rows) == nearest
+    assert drawable(*nearest, rows)
 
 
 # placement

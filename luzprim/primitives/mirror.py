@@ -1,5 +1,6 @@
 """Interdigitated cascoded MOS current mirror."""
 
+import math
 from dataclasses import dataclass
 
 from .. import kit, views
@@ -33,16 +34,18 @@ class MirrorParams:
         spec = kit.device(self.device)
         for name in ("ref", "out", "rows", "dummies"):
             mos_array.check_count(name, getattr(self, name), 1)
+        nearest = "{}:{}".format(*nearest_ratio(self.ref, self.out, self.rows))
         for name in ("ref", "out"):
             if getattr(self, name) % self.rows:
-                raise ValueError(f"{name}: {getattr(self, name)} units cannot be spread evenly "
-                                 f"over rows = {self.rows}")
+                raise ValueError(f"{name}: {getattr(self, name)} units cannot be spread evenly over "
+                                 f"rows = {self.rows}; the nearest ratio that rows = {self.rows} can draw "
+                                 f"is {nearest}")
         ref_per_row, out_per_row = self.ref // self.rows, self.out // self.rows
-        if self.rows % 2 and ref_per_row % 2 and out_per_row % 2:
+        if not drawable(self.ref, self.out, self.rows):
             raise ValueError(
                 f"ref: {ref_per_row} reference and {out_per_row} output units in a row, both odd, cannot be "
                 f"interdigitated about a common centroid in an odd number of rows ({self.rows}); "
-                "use an even count or an even number of rows")
+                f"the nearest ratio that rows = {self.rows} can draw is {nearest}")
         mos_array.check_length("l", self.l, spec.l_min)
         mos_array.check_length("l_cascode", self.l_cascode, spec.l_min)
         mos_array.check_width("w", self.w, self.device, max(len(MIRROR_TRACKS), len(CASCODE_TRACKS)), 1)
@@ -70,6 +73,25 @@ class MirrorParams:
             partner = self.rows - 1 - number
             patterns.append(per_row if number <= partner else per_row[::-1])
         return patterns
+
+
+def drawable(ref, out, rows):
+    """Whether ref and out units share out evenly over rows with a common centroid.
+
+    Rows pair off as mirror images, and with an odd count the middle row has no partner,
+    so it must read the same both ways, which a row of two odd counts cannot.
+    """
+    if ref % rows or out % rows:
+        return False
+    return not (rows % 2 and (ref // rows) % 2 and (out // rows) % 2)
+
+
+def nearest_ratio(ref, out, rows):
+    """The fewest units at the ratio ref:out that the rows can draw, as (ref, out)."""
+    common = math.gcd(ref, out)
+    ref, out = ref // common, out // common
+    factor = next(factor for factor in range(1, 2 * rows + 1) if drawable(factor * ref, factor * out, rows))
+    return factor * ref, factor * out
 
 
 def _spread(ref, out):

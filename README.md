@@ -68,7 +68,16 @@ The netlist writes one device per drawn unit with `ng = 1`, because the kit's mi
 
 ## Current mirror
 
-`mirror` draws a cascoded mirror of ratio M:N as `ref` reference units and `out` output units of one width. The mirror units sit in one row, interdigitated so that the row reads the same both ways, and the cascode units sit in the row above in the same order. The odd count takes the middle of the row, so a ratio whose two counts are both odd cannot be drawn in one row. With `rows = 2` the second row is the mirror image of the first, which takes any ratio. A row that reads the same both ways is also split into diffusion islands as its own mirror image, so the gaps fall symmetrically about the centre. The rows, ties and bars come from the same code as the differential pair, with one gate track a row, so the widest unit is 37.7 µm.
+`mirror` draws a cascoded mirror of ratio M:N as `ref` reference units and `out` output units of one width. The mirror units sit in one row, interdigitated so that the row reads the same both ways, and the cascode units sit in the row above in the same order. The odd count takes the middle of the row, so a ratio whose two counts are both odd cannot be drawn in one row. With more rows, every row holds the same share of both counts, and the rows pair off from the outside in, the second of each pair the reverse of the first. A pair of rows balances whatever its counts, but the middle row of an odd row count has no partner and must read the same both ways. A row that reads the same both ways is also split into diffusion islands as its own mirror image, so the gaps fall symmetrically about the centre. The rows, ties and bars come from the same code as the differential pair, with one gate track a row, so the widest unit is 37.7 µm.
+
+| Rows | Ratios M:N that can be drawn | Refused, and the nearest that can be drawn |
+|---|---|---|
+| 1 | any, unless M and N are both odd | 1:3, as 2:6 |
+| 2 | M and N both even | 1:3 as 2:6, and 3:5 as 6:10 |
+| k, even | M and N both multiples of k | 3:3 in four rows, as 4:4 |
+| k, odd | M and N both multiples of k, and M/k and N/k not both odd | 3:3 in three rows, as 6:6 |
+
+A refused ratio is named in the error together with the fewest units at the same ratio that its number of rows can draw.
 
 | Port | Description |
 |---|---|
