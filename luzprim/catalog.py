@@ -69,6 +69,11 @@ RINGS = (
     ("dp_pmos_input", GuardRingParams("gr_dp_pmos_input", "nwell", "b")),
     ("dp_nmos_load", GuardRingParams("gr_dp_nmos_load", "psub", "b")),
     ("mir_pmos_tail", GuardRingParams("gr_mir_pmos_tail", "psub", "sub")),
+    # The least spacing around a resistor array, whose tie ring's pSD reaches its edge, so the
+    # kit's deck checks guard_ring.least_spacing on every run. The n-well ring brings a net of
+    # its own (NW.f binds) and the substrate ring shares the array's body (pSD.b binds).
+    ("res_match8", GuardRingParams("gr_res_match8_nwell", "nwell", "vdd", width=0.42, spacing=0.3)),
+    ("res_match8", GuardRingParams("gr_res_match8_psub", "psub", "b", width=0.42, spacing=0.49)),
 )
 
 # Known reasons for twin couplings that differ, printed beside each miss in the coupling table

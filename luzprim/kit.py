@@ -48,6 +48,7 @@ LAYERS = {
     "NWell": (31, 0),
     "ThickGateOx": (44, 0),
     "PolyRes": (128, 0),
+    "SalBlock": (28, 0),
     "EXTBlock": (111, 0),
 }
 
@@ -61,7 +62,9 @@ RULES = {
     "Cnt.e": 140,      # Cont on GatPoly space to Activ
     "Cnt.f": 110,      # Cont on Activ space to GatPoly
     "Gat.b": 180,      # GatPoly space
+    "Gat.d": 70,       # GatPoly space to Activ
     "M1.b": 180,       # Metal1 space
+    "M1.e": 220,       # Metal1 space where one line is wider than 0.3 um over a run of 1 um
     "M1.c1": 50,       # Metal1 end enclosure of Cont
     "V1.a": 190,       # Via1 size
     "V1.c1": 50,       # Metal1 end enclosure of Via1
@@ -69,9 +72,20 @@ RULES = {
     "Vn.c1": 50,       # Metaln end enclosure of Vian
     "Mn.b": 210,       # Metal2 and Metal3 space
     "NW.c": 310,       # NWell enclosure of p+ Activ
+    "NW.d": 310,       # NWell space to n+ Activ outside it
+    "NW.d1": 620,      # NWell space to n+ Activ outside it, inside ThickGateOx
     "NW.e": 240,       # NWell enclosure of n+ Activ
+    "NW.f": 240,       # NWell space to a p+ substrate tie
+    "NW.f1": 620,      # NWell space to a p+ substrate tie inside ThickGateOx
+    "TGO.b": 270,      # ThickGateOx space to Activ outside it
+    "pSD.b": 310,      # pSD space
     "pSD.c": 180,      # pSD enclosure of p+ Activ
     "pSD.d": 180,      # pSD space to n+ Activ
+    "pSD.d1": 30,      # pSD space to n+ Activ in NWell
+    "pSD.j": 300,      # pSD space to an NMOS gate
+    "pSD.j1": 400,     # pSD space to an NMOS gate inside ThickGateOx
+    "EXTB.c": 310,     # EXTBlock space to pSD
+    "Sal.d": 200,      # SalBlock space to unrelated Activ or GatPoly
     "LU.a": 20000,     # p+ Activ in NWell to its nearest n+ tie
     "LU.b": 20000,     # n+ Activ in substrate to its nearest p+ tie
     "MIM.a": 1140,     # MIM width

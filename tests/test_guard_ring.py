@@ -3,11 +3,17 @@ import pytest
 
 from luzprim import catalog, draw, kit, rings, views
 from luzprim.cell import Cell
+from luzprim.primitives.capacitor_array import CapacitorArrayParams, capacitor_array
 from luzprim.primitives.diff_pair import DiffPairParams, diff_pair
-from luzprim.primitives.guard_ring import WIDTH_MIN, GuardRingParams, draw_strips, guard_ring, ring_strips
+from luzprim.primitives.guard_ring import (SPACING_MIN, WIDTH_MIN, GuardRingParams, draw_strips, guard_ring,
+                                           least_spacing, ring_strips)
+from luzprim.primitives.mos_array import nm
+from luzprim.primitives.resistor_array import ResistorArrayParams, resistor_array
 
 PMOS = DiffPairParams("dp_p", "sg13_hv_pmos", w=4.0, l=0.5, units=2)
 NMOS = DiffPairParams("dp_n", "sg13_hv_nmos", w=4.0, l=0.5, units=2)
+RESISTORS = ResistorArrayParams("res", w=0.5, l=0.5, units=6, resistors=4, connection="series")
+CAPACITORS = CapacitorArrayParams("cap", w=5.0, rows=2, columns=2)
 BASE = dict(name="gr", kind="nwell", net="b")
 
 
@@ -68,6 +74,118 @@ def test_ring_keeps_the_devices_and_adds_its_port(pair, changes, ports):
     assert views.symbol_pins(cell.symbol) == ports
 
 
+def test_substrate_ring_around_a_cell_without_a_body_is_refused():
+    for net in ("b", "sub"):
+        with pytest.raises(ValueError) as error:
+            guard_ring(capacitor_array(CAPACITORS), ring(kind="psub", net=net))
+        message = str(error.value)
+        assert message.startswith("kind: a 'psub' ring around cap")
+        assert "no body port 'b'" in message and f"net {net!r}" in message
+
+
+def test_nwell_ring_around_a_capacitor_array_brings_its_net():
+    cell = guard_ring(capacitor_array(CAPACITORS), ring(kind="nwell", net="vdd"))
+    assert cell.port_names() == ["top", "bot", "vdd"]
+
+
+# the least spacing of each kind around each kind of cell; below 0.27 um the parameters refuse
+BUILDERS = {"pmos": lambda: diff_pair(PMOS), "nmos": lambda: diff_pair(NMOS),
+            "resistors": lambda: resistor_array(RESISTORS), "capacitors": lambda: capacitor_array(CAPACITORS)}
+LEAST = [
+    ("pmos", "nwell", "b", 0.27, "TGO.b"),
+    ("pmos", "psub", "sub", 0.27, "TGO.b"),
+    ("nmos", "nwell", "vdd", 0.27, "TGO.b"),
+    ("nmos", "psub", "b", 0.27, "TGO.b"),
+    ("resistors", "nwell", "vdd", 0.3, "NW.f"),
+    ("resistors", "psub", "b", 0.49, "pSD.b"),
+    ("capacitors", "nwell", "vdd", 0.27, None),
+]
+
+
+@pytest.mark.parametrize("inner, kind, net, least, rule", LEAST)
+def test_least_spacing_builds(inner, kind, net, least, rule):
+    cell = BUILDERS[inner]()
+    found, clearance = least_spacing(cell, kind)
+    assert (found, getattr(clearance, "rule", None)) == (nm(least), rule)
+    assert isinstance(guard_ring(cell, ring(kind=kind, net=net, width=0.42, spacing=least)), Cell)
+
+
+@pytest.mark.parametrize("inner, kind, net, least, rule", LEAST)
+def test_one_step_below_the_least_spacing_is_refused(inner, kind, net, least, rule):
+    with pytest.raises(ValueError) as error:
+        guard_ring(BUILDERS[inner](), ring(kind=kind, net=net, width=0.42, spacing=round(least - 0.01, 2)))
+    message = str(error.value)
+    assert message.startswith("spacing:")
+    assert f"{least:g} um" in message
+    if nm(least) > SPACING_MIN:
+        assert f"least that {rule} allows" in message
+
+
+def drawn(boxes):
+    """A cell of the given (layer, box) shapes inside a frame of Metal2 from (0, 0) to (20, 20) um."""
+    layout = kit.new_layout()
+    top = layout.create_cell("drawn")
+    draw.box(top, "Metal2", 0, 0, 20000, 20000)
+    for layer, box in boxes:
+        top.shapes(kit.layer(layout, layer)).insert(box)
+    return Cell("drawn", layout, top, [])
+
+
+def inset(depth, x=9000):
+    """A 1 um box whose nearest edge lies depth nm inside the frame's top edge."""
+    return db.Box(x, 20000 - depth - 1000, x + 1000, 20000 - depth)
+
+
+def p_tie(depth):
+    return [("Activ", inset(depth)), ("pSD", inset(depth))]
+
+
+def n_activ(depth):
+    return [("Activ", inset(depth, x=3000))]
+
+
+# the greatest need wins, whichever comes first in the table
+@pytest.mark.parametrize("kind, boxes, least, rule", [
+    ("psub", [("ThickGateOx", inset(0)), ("pSD", inset(0))], 490, "pSD.b"),
+    ("psub", [("ThickGateOx", inset(0)), ("pSD", inset(300))], 270, "TGO.b"),
+    ("nwell", p_tie(0) + n_activ(0), 550, "NW.d"),
+    ("nwell", p_tie(0) + n_activ(100), 480, "NW.f"),
+])
+def test_least_spacing_takes_the_greatest_need(kind, boxes, least, rule):
+    found, clearance = least_spacing(drawn(boxes), kind)
+    assert (found, clearance.rule) == (least, rule)
+
+
+@pytest.mark.parametrize("depth, least", [(0, 490), (5, 490), (11, 480), (181, 310), (300, 270)])
+def test_least_spacing_rounds_up_to_the_grid(depth, least):
+    assert least_spacing(drawn([("pSD", inset(depth))]), "psub")[0] == least
+
+
+@pytest.mark.parametrize("box", [db.Box(2, 9000, 1002, 10000), db.Box(18998, 9000, 19998, 10000),
+                                 db.Box(9000, 2, 10000, 1002), db.Box(9000, 18998, 10000, 19998)])
+def test_least_spacing_sees_every_side(box):
+    assert least_spacing(drawn([("pSD", box)]), "psub")[0] == 490
+
+
+def empty_cell():
+    layout = kit.new_layout()
+    return Cell("drawn", layout, layout.create_cell("drawn"), [])
+
+
+@pytest.mark.parametrize("make, kind, limit", [
+    (empty_cell, "psub", "cell: drawn is empty"),
+    (lambda: drawn([]), "pwell", "kind:"),
+])
+def test_least_spacing_refuses_bad_input(make, kind, limit):
+    with pytest.raises(ValueError, match=limit):
+        least_spacing(make(), kind)
+
+
+def test_no_ring_around_an_empty_cell():
+    with pytest.raises(ValueError, match="cell: drawn is empty"):
+        guard_ring(empty_cell(), ring(kind="nwell", net="vdd"))
+
+
 def labels(cell):
     found = []
     for layer in ("Metal1.text", "Metal3.text"):
@@ -119,6 +237,14 @@ def test_catalog_rings_build(inner, params):
     cell = catalog.builders()[params.name]()
     assert cell.name == params.name
     assert cell.layout.top_cells()[0].name == params.name
+
+
+@pytest.mark.parametrize("name", ["gr_res_match8_nwell", "gr_res_match8_psub"])
+def test_catalog_keeps_rings_at_the_least_spacing(name):
+    inner, params = next((inner, params) for inner, params in catalog.RINGS if params.name == name)
+    least, clearance = least_spacing(catalog.builders()[inner](), params.kind)
+    assert nm(params.spacing) == least
+    assert clearance.rule == {"nwell": "NW.f", "psub": "pSD.b"}[params.kind]
 
 
 # strips drawn into a cell of the caller

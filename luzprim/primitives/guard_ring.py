@@ -17,11 +17,14 @@ BODY = "b"
 STRAP_WIDTH = 500
 # mos_array.tie draws its Metal1 this far inside the strip's Activ
 METAL_INSET = 50
-# TGO.b: the ring's Activ stays outside the cell's ThickGateOx by this much
-SPACING_MIN = 270
+# Every MOS cell has ThickGateOx up to its edge, so no ring comes closer than TGO.b. The
+# cell inside can ask for more (least_spacing), which only the build can tell.
+SPACING_MIN = kit.RULES["TGO.b"]
 # contacts need their inset from both edges of the ring's Activ
 WIDTH_MIN = 2 * mos_array.TIE_CONTACT_INSET + kit.RULES["Cnt.a"]
 NET_NAME = re.compile(r"[a-z][a-z0-9_]*")
+# parameters in um are taken on this grid (mos_array.check_length)
+GRID = 10
 
 
 @dataclass(frozen=True)
@@ -48,14 +51,125 @@ def _has_nwell(cell):
 def _check_net(params, cell):
     """The ring either joins the cell's body or brings a net of its own."""
     joins_body = (params.kind == "nwell") == _has_nwell(cell)
+    shared = "NWell" if params.kind == "nwell" else "substrate"
+    if joins_body and BODY not in cell.port_names():
+        other = "psub" if params.kind == "nwell" else "nwell"
+        raise ValueError(f"kind: a {params.kind!r} ring around {cell.name} shares its {shared}, but {cell.name} "
+                         f"has no body port {BODY!r} to tie the ring's net {params.net!r} to; "
+                         f"a {other!r} ring brings a net of its own")
     if joins_body and params.net != BODY:
-        what = "n-well ring shares the NWell" if params.kind == "nwell" else "substrate ring shares the substrate"
-        raise ValueError(f"net: {params.net!r} cannot be the ring's net, because the {what} "
+        what = "n-well ring" if params.kind == "nwell" else "substrate ring"
+        raise ValueError(f"net: {params.net!r} cannot be the ring's net, because the {what} shares the {shared} "
                          f"of {cell.name}, whose body is {BODY!r}")
     if not joins_body and params.net in cell.port_names():
         raise ValueError(f"net: {params.net!r} is a port of {cell.name}, which this ring does not touch; "
                          "name a net of its own")
     return joins_body
+
+
+@dataclass(frozen=True)
+class Clearance:
+    rule: str       # kit.RULES name
+    ring: str       # layer of the ring, a key of ring_reach
+    inner: str      # shapes of the cell, a key of inner_shapes
+
+
+CLEARANCES = (
+    Clearance("Act.b", "Activ", "Activ"),
+    Clearance("TGO.b", "Activ", "ThickGateOx"),
+    Clearance("Gat.d", "Activ", "GatPoly"),
+    Clearance("Sal.d", "Activ", "SalBlock"),
+    # The ring's Metal1 is at least 0.32 um wide, so the wide-line space applies.
+    Clearance("M1.e", "Metal1", "Metal1"),
+    Clearance("NW.f", "p+ Activ", "NWell"),
+    Clearance("pSD.b", "pSD", "pSD"),
+    Clearance("EXTB.c", "pSD", "EXTBlock"),
+    Clearance("pSD.d", "pSD", "n+ Activ on the substrate"),
+    Clearance("pSD.d1", "pSD", "n+ Activ in NWell"),
+    Clearance("pSD.j", "pSD", "NMOS gate"),
+    Clearance("pSD.j1", "pSD", "NMOS gate in ThickGateOx"),
+    Clearance("pSD.d1", "n+ Activ", "pSD"),
+    Clearance("NW.f", "NWell", "p+ substrate tie"),
+    Clearance("NW.f1", "NWell", "p+ substrate tie in ThickGateOx"),
+    Clearance("NW.d", "NWell", "n+ Activ on the substrate"),
+    Clearance("NW.d1", "NWell", "n+ Activ on the substrate in ThickGateOx"),
+)
+
+
+def ring_reach(kind, own_well):
+    """How far each layer of the ring reaches in from the inner edge of its Activ, in nm.
+
+    Metal1 stops short of the edge. The ring's NWell only counts where it has a hole,
+    because a ring whose well covers the cell leaves no edge inside.
+    """
+    reach = {"Activ": 0, "Metal1": -METAL_INSET}
+    if kind == "psub":
+        reach.update({"p+ Activ": 0, "pSD": kit.RULES["pSD.c"]})
+    else:
+        reach["n+ Activ"] = 0
+        if own_well:
+            reach["NWell"] = kit.RULES["NW.e"]
+    return reach
+
+
+def inner_shapes(cell):
+    """The cell's shapes that the ring's rules bind, flattened, by name."""
+    def region(name):
+        return db.Region(cell.top.begin_shapes_rec(kit.layer(cell.layout, name))).merged()
+
+    activ, psd, nwell, oxide, poly = (region(name) for name in ("Activ", "pSD", "NWell", "ThickGateOx", "GatPoly"))
+    substrate_p = (activ & psd) - nwell
+    substrate_n = (activ - psd) - nwell
+    nmos_gate = (poly & activ) - psd - nwell
+    return {
+        "Activ": activ, "ThickGateOx": oxide, "GatPoly": poly, "SalBlock": region("SalBlock"),
+        "Metal1": region("Metal1"), "NWell": nwell, "pSD": psd, "EXTBlock": region("EXTBlock"),
+        "n+ Activ on the substrate": substrate_n,
+        "n+ Activ on the substrate in ThickGateOx": substrate_n & oxide,
+        "n+ Activ in NWell": (activ - psd) & nwell,
+        "p+ substrate tie": substrate_p,
+        "p+ substrate tie in ThickGateOx": substrate_p & oxide,
+        "NMOS gate": nmos_gate,
+        "NMOS gate in ThickGateOx": nmos_gate & oxide,
+    }
+
+
+def least_spacing(cell, kind):
+    """The least spacing in nm of a ring of the kind around the cell, and the clearance that sets it.
+
+    Each clearance asks for its rule's space between a layer of the ring and shapes of the
+    cell. A shape's distance to the ring is its least distance to an edge of the bounding box
+    plus the spacing, less the ring layer's reach. The clearance is None where SPACING_MIN
+    alone binds.
+    """
+    if kind not in KINDS:
+        raise ValueError(f"kind: {kind!r} is neither 'psub' nor 'nwell'")
+    box = cell.top.bbox()
+    if box.empty():
+        raise ValueError(f"cell: {cell.name} is empty, so a ring has nothing to go around")
+    reach = ring_reach(kind, own_well=kind == "nwell" and not _has_nwell(cell))
+    shapes = inner_shapes(cell)
+
+    least, binding = SPACING_MIN, None
+    for clearance in CLEARANCES:
+        if clearance.ring not in reach or shapes[clearance.inner].is_empty():
+            continue
+        extent = shapes[clearance.inner].bbox()
+        depth = min(extent.left - box.left, box.right - extent.right, extent.bottom - box.bottom, box.top - extent.top)
+        needed = kit.RULES[clearance.rule] + reach[clearance.ring] - depth
+        needed = -(-needed // GRID) * GRID
+        if needed >= least:
+            least, binding = needed, clearance
+    return least, binding
+
+
+def _check_spacing(params, cell):
+    least, binding = least_spacing(cell, params.kind)
+    if nm(params.spacing) < least:
+        raise ValueError(
+            f"spacing: {params.spacing} um around {cell.name} is below {least / 1000:g} um, the least that "
+            f"{binding.rule} allows ({binding.ring} of the ring to {binding.inner} of the cell, "
+            f"{kit.RULES[binding.rule] / 1000:g} um)")
 
 
 def ring_strips(inside, width):
@@ -118,6 +232,7 @@ def draw_strips(cell, kind, strips, well_hole=None):
 def guard_ring(cell, params):
     """A new cell holding the given cell and a closed ring around it, tied to params.net."""
     joins_body = _check_net(params, cell)
+    _check_spacing(params, cell)
     layout = kit.new_layout()
     inner = layout.create_cell(cell.name)
     inner.copy_tree(cell.top)

@@ -102,15 +102,27 @@ The `mirror` bench (`benches/primitives/mirror.sch`) drives `mir_pmos_tail` with
 
 ## Guard ring
 
-`guard_ring` takes any cell and returns a new cell that holds it inside a closed ring, at a given spacing from the cell's bounding box. A `psub` ring is p+ Activ with `pSD` on the substrate, and an `nwell` ring is n+ Activ in an NWell. Both have a contact row and a Metal1 strap all round. The kit allows drawn `nSD` only inside Rhigh resistors (rule Rhi.b), so the n+ of the ring is Activ without `pSD`, as in the ties of the MOS arrays. The ring keeps out of the cell's ThickGateOx by at least 0.27 µm (TGO.b), and its Activ is at least 0.42 µm wide so the contacts keep their inset.
+`guard_ring` takes any cell and returns a new cell that holds it inside a closed ring, at a given spacing from the cell's bounding box. A `psub` ring is p+ Activ with `pSD` on the substrate, and an `nwell` ring is n+ Activ in an NWell. Both have a contact row and a Metal1 strap all round. The kit allows drawn `nSD` only inside Rhigh resistors (rule Rhi.b), so the n+ of the ring is Activ without `pSD`, as in the ties of the MOS arrays. The ring's Activ is at least 0.42 µm wide so the contacts keep their inset.
 
-The ring's net depends on what it shares with the cell. An n-well ring around a PMOS cell covers the whole cell with its NWell, and a substrate ring around an NMOS cell sits on the same substrate, so either ring is the cell's body `b`, and a Metal1 strap joins it to the body's tie row. An n-well ring around an NMOS cell has an NWell of its own, and a substrate ring around a PMOS cell lies outside the cell's well, so either brings a new port. Any other choice is refused. The netlist holds the cell's devices unchanged, with the ring's net as a port, because ties are wires in LVS.
+The least spacing depends on the cell inside, so it is found when the ring is built (`least_spacing`). For every rule that binds a layer of the ring to shapes of the cell, we take the cell's nearest such shape to the edge of its bounding box and ask for the rule's space. The ring's pSD reaches 0.18 µm inside its Activ, and an NWell of its own 0.24 µm. The shapes are the cell's Activ, ThickGateOx, GatPoly, SalBlock, Metal1, NWell, pSD and EXTBlock, and the p+ ties, n+ Activ and NMOS gates found from them, inside ThickGateOx or not. A closer ring is refused with the rule and the least spacing. The parameters alone refuse a spacing below 0.27 µm (TGO.b), because every MOS cell has ThickGateOx up to its edge.
+
+| Cell inside | `nwell` ring | `psub` ring |
+|---|---|---|
+| MOS arrays | 0.27 µm (TGO.b) | 0.27 µm (TGO.b) |
+| resistor arrays | 0.30 µm (NW.f, the ring's NWell to the array's p+ tie ring) | 0.49 µm (pSD.b, the ring's pSD to the array's) |
+| capacitor arrays | 0.27 µm, the parameters' floor, since no rule binds | refused, since the array has no body |
+
+On 2026-12-21 we drew each case of this table outside the catalog with a 0.42 µm ring, once at its least spacing and once 0.01 µm closer with the refusal switched off, and ran `signoff run --only drc,lvs` on them with a configuration written for that run and not kept in the project. Every ring at its least spacing was clean in the kit's DRC and matched in LVS. Every closer one failed the rule named in the table, except around the capacitor array, which was clean at 0.26 µm as well.
+
+The ring's net depends on what it shares with the cell. An n-well ring around a PMOS cell covers the whole cell with its NWell, and a substrate ring around an NMOS cell sits on the same substrate, so either ring is the cell's body `b`, and a Metal1 strap joins it to the body's tie row. An n-well ring around an NMOS cell has an NWell of its own, and a substrate ring around a PMOS cell lies outside the cell's well, so either brings a new port. Any other choice is refused, as is a ring that would join the body of a cell that has no body port, such as a `psub` ring around a capacitor array. The netlist holds the cell's devices unchanged, with the ring's net as a port, because ties are wires in LVS.
 
 | Cell | Ring | Net |
 |---|---|---|
 | `gr_dp_pmos_input` | `nwell` around the input pair | `b` |
 | `gr_dp_nmos_load` | `psub` around the load pair | `b` |
 | `gr_mir_pmos_tail` | `psub` around the tail mirror | `sub` |
+| `gr_res_match8_nwell` | `nwell` around `res_match8`, 0.42 µm wide at the least spacing of 0.30 µm | `vdd` |
+| `gr_res_match8_psub` | `psub` around `res_match8`, 0.42 µm wide at the least spacing of 0.49 µm | `b` |
 
 Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml` and on the `[[ring]]` entries of the LNA's parameter set (`blocks/lna/params.toml`, read with `--block lna`). A list names each ring's cell (for a block, the block's top cell), the cell it protects, its kind and its net, and it is written apart from the generator. For each ring, the check selects Activ of the ring's own implant outside the protected instance, wants one merged loop with exactly one hole that holds the whole instance and no other device, and traces the loop through Cont, vias and metal up to TopMetal1 to a label of its net. A loop whose hole holds other devices, such as the p+ ring around the whole LNA, does not count as the instance's ring. It reports a ring that is not found, open, crossed or not tied, and it fails on an empty, missing or garbled list or GDS. `.ci/run` runs it on the clean build. The planted fault `ring_gap` in `signoff/lna.toml` leaves the left strip out of the n-well ring around the LNA's input pair, and the check must then print that the ring is open.
 
