@@ -74,7 +74,16 @@ The netlist writes one device per drawn unit with `ng = 1`, because the kit's mi
 
 ## Current mirror
 
-`mirror` draws a cascoded mirror of ratio M:N as `ref` reference units and `out` output units of one width. The mirror units sit in one row, interdigitated so that the row reads the same both ways, and the cascode units sit in the row above in the same order. The odd count takes the middle of the row, so a ratio whose two counts are both odd cannot be drawn in one row. With `rows = 2` the second row is the mirror image of the first, which takes any ratio. A row that reads the same both ways is also split into diffusion islands as its own mirror image, so the gaps fall symmetrically about the centre. The rows, ties and bars come from the same code as the differential pair, with one gate track a row, so the widest unit is 37.7 µm.
+`mirror` draws a cascoded mirror of ratio M:N as `ref` reference units and `out` output units of one width. The mirror units sit in one row, interdigitated so that the row reads the same both ways, and the cascode units sit in the row above in the same order. The odd count takes the middle of the row, so a ratio whose two counts are both odd cannot be drawn in one row. With more rows, every row holds the same share of both counts, and the rows pair off from the outside in, the second of each pair the reverse of the first. A pair of rows balances whatever its counts, but the middle row of an odd row count has no partner and must read the same both ways. A row that reads the same both ways is also split into diffusion islands as its own mirror image, so the gaps fall symmetrically about the centre. The rows, ties and bars come from the same code as the differential pair, with one gate track a row, so the widest unit is 37.7 µm.
+
+| Rows | Ratios M:N that can be drawn | Refused, and the nearest that can be drawn |
+|---|---|---|
+| 1 | any, unless M and N are both odd | 1:3, as 2:6 |
+| 2 | M and N both even | 1:3 as 2:6, and 3:5 as 6:10 |
+| k, even | M and N both multiples of k | 3:3 in four rows, as 4:4 |
+| k, odd | M and N both multiples of k, and M/k and N/k not both odd | 3:3 in three rows, as 6:6 |
+
+A refused ratio is named in the error together with the fewest units at the same ratio that its number of rows can draw.
 
 | Port | Description |
 |---|---|
@@ -99,15 +108,27 @@ The `mirror` bench (`benches/primitives/mirror.sch`) drives `mir_pmos_tail` with
 
 ## Guard ring
 
-`guard_ring` takes any cell and returns a new cell that holds it inside a closed ring, at a given spacing from the cell's bounding box. A `psub` ring is p+ Activ with `pSD` on the substrate, and an `nwell` ring is n+ Activ in an NWell. Both have a contact row and a Metal1 strap all round. The kit allows drawn `nSD` only inside Rhigh resistors (rule Rhi.b), so the n+ of the ring is Activ without `pSD`, as in the ties of the MOS arrays. The ring keeps out of the cell's ThickGateOx by at least 0.27 µm (TGO.b), and its Activ is at least 0.42 µm wide so the contacts keep their inset.
+`guard_ring` takes any cell and returns a new cell that holds it inside a closed ring, at a given spacing from the cell's bounding box. A `psub` ring is p+ Activ with `pSD` on the substrate, and an `nwell` ring is n+ Activ in an NWell. Both have a contact row and a Metal1 strap all round. The kit allows drawn `nSD` only inside Rhigh resistors (rule Rhi.b), so the n+ of the ring is Activ without `pSD`, as in the ties of the MOS arrays. The ring's Activ is at least 0.42 µm wide so the contacts keep their inset.
 
-The ring's net depends on what it shares with the cell. An n-well ring around a PMOS cell covers the whole cell with its NWell, and a substrate ring around an NMOS cell sits on the same substrate, so either ring is the cell's body `b`, and a Metal1 strap joins it to the body's tie row. An n-well ring around an NMOS cell has an NWell of its own, and a substrate ring around a PMOS cell lies outside the cell's well, so either brings a new port. Any other choice is refused. The netlist holds the cell's devices unchanged, with the ring's net as a port, because ties are wires in LVS.
+The least spacing depends on the cell inside, so it is found when the ring is built (`least_spacing`). For every rule that binds a layer of the ring to shapes of the cell, we take the cell's nearest such shape to the edge of its bounding box and ask for the rule's space. The ring's pSD reaches 0.18 µm inside its Activ, and an NWell of its own 0.24 µm. The shapes are the cell's Activ, ThickGateOx, GatPoly, SalBlock, Metal1, NWell, pSD and EXTBlock, and the p+ ties, n+ Activ and NMOS gates found from them, inside ThickGateOx or not. A closer ring is refused with the rule and the least spacing. The parameters alone refuse a spacing below 0.27 µm (TGO.b), because every MOS cell has ThickGateOx up to its edge.
+
+| Cell inside | `nwell` ring | `psub` ring |
+|---|---|---|
+| MOS arrays | 0.27 µm (TGO.b) | 0.27 µm (TGO.b) |
+| resistor arrays | 0.30 µm (NW.f, the ring's NWell to the array's p+ tie ring) | 0.49 µm (pSD.b, the ring's pSD to the array's) |
+| capacitor arrays | 0.27 µm, the parameters' floor, since no rule binds | refused, since the array has no body |
+
+On 2026-12-21 we drew each case of this table outside the catalog with a 0.42 µm ring, once at its least spacing and once 0.01 µm closer with the refusal switched off, and ran `signoff run --only drc,lvs` on them with a configuration written for that run and not kept in the project. Every ring at its least spacing was clean in the kit's DRC and matched in LVS. Every closer one failed the rule named in the table, except around the capacitor array, which was clean at 0.26 µm as well.
+
+The ring's net depends on what it shares with the cell. An n-well ring around a PMOS cell covers the whole cell with its NWell, and a substrate ring around an NMOS cell sits on the same substrate, so either ring is the cell's body `b`, and a Metal1 strap joins it to the body's tie row. An n-well ring around an NMOS cell has an NWell of its own, and a substrate ring around a PMOS cell lies outside the cell's well, so either brings a new port. Any other choice is refused, as is a ring that would join the body of a cell that has no body port, such as a `psub` ring around a capacitor array. The netlist holds the cell's devices unchanged, with the ring's net as a port, because ties are wires in LVS.
 
 | Cell | Ring | Net |
 |---|---|---|
 | `gr_dp_pmos_input` | `nwell` around the input pair | `b` |
 | `gr_dp_nmos_load` | `psub` around the load pair | `b` |
 | `gr_mir_pmos_tail` | `psub` around the tail mirror | `sub` |
+| `gr_res_match8_nwell` | `nwell` around `res_match8`, 0.42 µm wide at the least spacing of 0.30 µm | `vdd` |
+| `gr_res_match8_psub` | `psub` around `res_match8`, 0.42 µm wide at the least spacing of 0.49 µm | `b` |
 
 Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml` and in `blocks/lna/rings.toml`. A list names each ring's cell, the cell it protects, its kind and its net, and it is written apart from the generator. `.ci/run` runs the check on the clean build. It reports a ring that is not found, open, crossed, not tied or short of contacts, and it fails on an empty, missing or garbled list or GDS.
 
