@@ -335,32 +335,32 @@ Xcmfb_load_MCR2 cmd ncas xcmfb_load_xr vss sg13_hv_nmos w=5u l=1u ng=1 m=1
 Xcmfb_load_MCO2 gl ncas xcmfb_load_xo vss sg13_hv_nmos w=5u l=1u ng=1 m=1
 Xcmfb_load_MD4 vss vss vss vss sg13_hv_nmos w=5u l=1u ng=1 m=1
 Xbias_p_dummy_1 vdd vdd vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
-Xbias_p_mpc_1 xbias_p_ctail_x pref vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
-Xbias_p_mpc_2 xbias_p_ctail_x pref vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
-Xbias_p_mpc_3 xbias_p_ctail_x pref vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
-Xbias_p_mpc_4 xbias_p_ctail_x pref vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
-Xbias_p_mpq_1 xbias_p_pcasc_x pref vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
-Xbias_p_mpb_1 pb pb vdd vdd sg13_hv_pmos w=4u l=1u ng=1 m=1
-Xbias_p_mpn_1 ncas pb vdd vdd sg13_hv_pmos w=4u l=1u ng=1 m=1
-Xbias_p_mpp_1 pcas pcas vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
+Xbias_p_mp_cmfb_tail_1 xbias_p_ctail_x pref vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
+Xbias_p_mp_cmfb_tail_2 xbias_p_ctail_x pref vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
+Xbias_p_mp_cmfb_tail_3 xbias_p_ctail_x pref vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
+Xbias_p_mp_cmfb_tail_4 xbias_p_ctail_x pref vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
+Xbias_p_mp_pcasc_source_1 xbias_p_pcasc_x pref vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
+Xbias_p_mp_pb_diode_1 pb pb vdd vdd sg13_hv_pmos w=4u l=1u ng=1 m=1
+Xbias_p_mp_ncas_source_1 ncas pb vdd vdd sg13_hv_pmos w=4u l=1u ng=1 m=1
+Xbias_p_mp_pcas_diode_1 pcas pcas vdd vdd sg13_hv_pmos w=2u l=1u ng=1 m=1
 Xbias_p_dummy_2 vdd vdd vdd vdd sg13_hv_pmos w=5u l=1u ng=1 m=1
 Xbias_p_dummy_3 vdd vdd vdd vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=1
-Xbias_p_mpc_cas_1 ctail pcas xbias_p_ctail_x vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=1
-Xbias_p_mpc_cas_2 ctail pcas xbias_p_ctail_x vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=1
-Xbias_p_mpc_cas_3 ctail pcas xbias_p_ctail_x vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=1
-Xbias_p_mpc_cas_4 ctail pcas xbias_p_ctail_x vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=1
-Xbias_p_mpq_cas_1 pcasc pcas xbias_p_pcasc_x vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=1
+Xbias_p_mp_cmfb_tail_cascode_1 ctail pcas xbias_p_ctail_x vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=1
+Xbias_p_mp_cmfb_tail_cascode_2 ctail pcas xbias_p_ctail_x vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=1
+Xbias_p_mp_cmfb_tail_cascode_3 ctail pcas xbias_p_ctail_x vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=1
+Xbias_p_mp_cmfb_tail_cascode_4 ctail pcas xbias_p_ctail_x vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=1
+Xbias_p_mp_pcasc_source_cascode_1 pcasc pcas xbias_p_pcasc_x vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=1
 Xbias_p_dummy_4 vdd vdd vdd vdd sg13_hv_pmos w=5u l=0.5u ng=1 m=1
 Xbias_n_dummy_1 vss vss vss vss sg13_hv_nmos w=5u l=2u ng=1 m=1
-Xbias_n_mns_1 pb ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 m=1
-Xbias_n_mnp1_1 xbias_n_pcas_x1 ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 m=1
-Xbias_n_mnp2_1 xbias_n_pcas_x2 ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 m=1
-Xbias_n_mnn_1 ncas ncas vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1
+Xbias_n_mn_pb_sink_1 pb ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 m=1
+Xbias_n_mn_pcas_sink1_1 xbias_n_pcas_x1 ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 m=1
+Xbias_n_mn_pcas_sink2_1 xbias_n_pcas_x2 ibias vss vss sg13_hv_nmos w=5u l=2u ng=1 m=1
+Xbias_n_mn_ncas_diode_1 ncas ncas vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1
 Xbias_n_dummy_2 vss vss vss vss sg13_hv_nmos w=5u l=2u ng=1 m=1
 Xbias_n_dummy_3 vss vss vss vss sg13_hv_nmos w=5u l=1u ng=1 m=1
-Xbias_n_mnp1_cas_1 pcas ncas xbias_n_pcas_x1 vss sg13_hv_nmos w=5u l=1u ng=1 m=1
-Xbias_n_mnp2_cas_1 pcas ncas xbias_n_pcas_x2 vss sg13_hv_nmos w=5u l=1u ng=1 m=1
-Xbias_n_mnq_1 pcasc pcasc vss vss sg13_hv_nmos w=3u l=1u ng=1 m=1
-Xbias_n_mnq_2 pcasc pcasc vss vss sg13_hv_nmos w=3u l=1u ng=1 m=1
+Xbias_n_mn_pcas_sink1_cascode_1 pcas ncas xbias_n_pcas_x1 vss sg13_hv_nmos w=5u l=1u ng=1 m=1
+Xbias_n_mn_pcas_sink2_cascode_1 pcas ncas xbias_n_pcas_x2 vss sg13_hv_nmos w=5u l=1u ng=1 m=1
+Xbias_n_mn_pcasc_diode_1 pcasc pcasc vss vss sg13_hv_nmos w=3u l=1u ng=1 m=1
+Xbias_n_mn_pcasc_diode_2 pcasc pcasc vss vss sg13_hv_nmos w=3u l=1u ng=1 m=1
 Xbias_n_dummy_4 vss vss vss vss sg13_hv_nmos w=5u l=1u ng=1 m=1
 .ends lna
