@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16. So far we have built the library base, the primitives (the common-centroid differential pair ``diff_pair``, the cascoded current mirror ``mirror``, the guard ring ``guard_ring`` and the resistor and capacitor arrays) and the LNA, laid out whole and signed off after R/C extraction. Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
+This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16, and a review of the LNA landing found the faults in its last section. So far we have built the library base, the primitives (the common-centroid differential pair ``diff_pair``, the cascoded current mirror ``mirror``, the guard ring ``guard_ring`` and the resistor and capacitor arrays) and the LNA, laid out whole and signed off after R/C extraction. Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
 
 First review
 ------------
@@ -119,3 +119,33 @@ The first landing was run from a clean clone, and a draw of pair parameter sets 
      - Side A and side B nets had unequal neighbours. The Metal3 bars ran ``da, s, db, ga, gb`` at both ends, so ``db`` lay beside ``ga`` along the whole array. In ``dp_pmos_input`` the coupling from ``da`` to ``gb`` was 3.7 fF and from ``db`` to ``ga`` 9.2 fF.
      - The bars run ``ga, da, s, db, gb`` (``ga, da, sa, sb, db, gb`` for separate sources) outward from the array at the left end and in the reverse order at the right end, and the tracks of odd rows take the reverse order of even rows. With an even row count every net of side A has the same neighbours as its twin.
      - Tests in ``tests/test_diff_pair.py`` read the drawn bars and tracks back and check the mirror-symmetric order in both source forms. ``doc/diff_pair_couplings.md`` holds the extracted couplings of every catalog pair, where ``dp_pmos_input`` (now 2040 µm a side, from the sizing) gives 2.37 fF against 2.33 fF. The bars of a pair also run the full height of the array, because a bar that spans only its own tracks came out 2.8 µm longer for ``da`` than for ``db`` and left the load pair's drain-to-body twins 10 % apart. The twins agree within 10 % or 0.3 fF in every pair with an even row count and equal widths. The misses are ``dp_pmos_odd_rows`` (drain to body, 4.04 against 2.71 fF), whose middle row has no twin row, and ``dp_pmos_narrow_a``, whose side A is half width on purpose.
+
+Review of the LNA landing
+-------------------------
+
+The LNA landing was run again from a clean clone on 2 cores, its extracted netlist was simulated with a second deck, and new parameter draws and broken rings went through the checks. The figures held, and the findings below came out of it.
+
+.. list-table:: Findings of the review of the LNA landing
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - Load short's gain entry
+     - The pending row said that the load short leaves the gain at 22.38 dB, so the gain row would not catch it. That holds at ``tt`` only. With ``outn`` tied to ``vss`` the gain at ``slow`` is 17.3 dB, because the side-B cascode and input device sit near triode. Only the extraction stands in the way, since signoff does not extract a layout whose port lies on the substrate net. The patch's Metal1 box also broke M1.b, so DRC caught the ``lvs`` entry too.
+     - The pending row is a ``tool:`` row that quotes what signoff prints and names the test that stands in. The box now spans the unit's two Metal1 stripes a quarter of the way up, clear of the track pads.
+     - ``tests/test_lna.py::test_load_drain_short_gain_at_each_corner`` runs the ``ac`` bench on the schematic with the short. The gain is 17.32 dB at ``slow`` (23.05 dB clean) and 22.38 dB at ``tt`` (23.40 dB clean) in ``make test`` on 2026-12-21. ``signoff run signoff/lna.toml --only drc,lvs`` on a copy with the patch applied passed DRC and failed LVS with "the ports outn and vss are shorted".
+   * - Ring check
+     - Six broken rings passed ``luzprim rings``: a side with no contacts, one contact left of 396, a flat NMOS butted inside the ring, an ``rppd`` inside it, GatPoly across one side, and the LNA with the Via1 from the input pair's ring to ``vdd`` removed and a Metal1 ``vdd`` text placed on the ring.
+     - The ring's diffusion is Activ of its implant not under GatPoly. Any Activ, poly resistor or MIM in the hole is another device, and Activ is split by implant, well and gate before it is merged. A ring is tied only when every label of its net lies on the metal it reaches. Every stretch of ring Activ must lie within 6 µm of a Cont (LU.d, LU.d1).
+     - ``tests/test_rings.py`` draws all six cases (``tests/cases/ring_review.py``), and each fails. Contact gaps of 12.00 and 12.01 µm, each device type inside and outside the hole, and two loops in both orders are cases too. A Cont with no metal over it still counts toward the 6 µm, as in the kit's deck, and that case is a listed miss.
+   * - Ring spacing and mirror ratios
+     - An n-well ring at 0.27 µm around a resistor array failed NW.f, and a substrate ring at 0.27 µm failed pSD.b. A substrate ring around a capacitor array raised ``StopIteration``. The README said that two mirror rows take any ratio, but 1:3 and 3:5 were refused.
+     - ``guard_ring.least_spacing`` takes the least spacing from the layers of the cell inside and refuses a closer ring with the rule's name: 0.30 µm (NW.f) and 0.49 µm (pSD.b) around a resistor array, 0.27 µm (TGO.b) around MOS cells. A ring that would share a body the cell does not have is refused with a ``ValueError``. A mirror refusal names the fewest units at the same ratio that the rows can draw (2:6 for 1:3 in two rows).
+     - ``gr_res_match8_nwell`` and ``gr_res_match8_psub`` sit at their least spacing in the catalog and pass DRC and LVS in ``signoff run signoff/primitives.toml`` and the ring check in every CI run. ``tests/test_guard_ring.py`` builds each least spacing and refuses 0.01 µm less, and ``tests/test_mirror.py`` covers 1:3 and 3:5 in two rows.
+   * - Documents and structure
+     - The README listed five commands as the two that set up the project, and gave the tail as 60 µA in and 1.2 mA out. The LNA's rings were written by the sizing into its parameter set. ``blocks`` patched ``sys.path``, the bias devices had terse names, and ``kit.RULES`` repeated the kit's values with nothing to hold them equal.
+     - The README gives the targets in a table that marks the CI ones. The tail is 50 µA in and 1.0 mA out, as in the parameter set. The rings are listed in ``blocks/lna/rings.toml``, which no generator writes, and the layout code holds its own list. ``blocks`` is a package, and the bias devices are named by their roles (``mp_cmfb_tail``, ``mn_pcasc_diode``).
+     - ``tests/test_kit.py`` compares every rule value with the kit's ``sg13g2_tech_default.json``, and ``tests/test_lna.py`` holds the layout's ring list equal to ``blocks/lna/rings.toml``.
