@@ -39,7 +39,7 @@ First review
      - serious
      - The ring check looped over the rings that the generators recorded. A ring that was never drawn left nothing to check, so the check passed, and a gap closed by an abutting tap passed too.
      - The required rings are listed in the block's committed parameter set, apart from the generator. The check fails on a required ring not found, an empty list, or a missing list or GDS, and selects ring shapes by Activ with the ring's own implant.
-     - Built for the primitive ring cells. ``luzprim/rings.py`` reads the required rings from ``rings/primitives.toml``, which is kept apart from the generator, and ``tests/test_rings.py`` covers an absent ring, a one-grid gap, a gap closed only by a tap of the other implant, a ring that closes but is not tied, two rings of unequal size in both orders, an empty list and a missing or garbled list or GDS, each failing as it should. The planted gap in the input pair's ring is a ``[[fault]]`` of ``signoff/primitives.toml``. The LNA's own list is the ``[[ring]]`` part of its parameter set, and ``make check-rings`` judges it in the built LNA in every CI run. There a loop only counts when its hole holds no other device, because the p+ ring around the whole block also encloses the loads, and ``tests/test_rings.py`` covers an inner ring cut inside a closed outer ring.
+     - Built for the primitive ring cells. ``luzprim/rings.py`` reads the required rings from ``rings/primitives.toml``, which is kept apart from the generator, and ``tests/test_rings.py`` covers an absent ring, a one-grid gap, a gap closed only by a tap of the other implant, a ring that closes but is not tied, two rings of unequal size in both orders, an empty list and a missing or garbled list or GDS, each failing as it should. The planted gap in the input pair's ring is a ``[[fault]]`` of ``signoff/primitives.toml``. The LNA's own list is ``blocks/lna/rings.toml``, and ``make check-rings`` judges it in the built LNA in every CI run. There a loop only counts when its hole holds no other device, because the p+ ring around the whole block also encloses the loads, and ``tests/test_rings.py`` covers an inner ring cut inside a closed outer ring.
    * - 6
      - serious
      - The kit draws its 3 nm length mismatch once per device instance. One instance per side with many fingers gave σ(Vos) of 1.7 to 1.9 mV over 40 seeds, against 0.3 mV for the same pair split per finger as extraction writes it, so schematic and layout disagreed about 5.5 times.
@@ -77,7 +77,7 @@ The cases of the second review were found by reading the plan and the specificat
    * - 1
      - CI never runs the ring check on the built LNA. A gap in the input pair's ring passes DRC, LVS and every row, because the pair has its own ties, and the planted gap then fails on a ring that was already broken.
      - done
-     - ``.ci/run`` runs ``make check-rings`` on the freshly built primitive ring cells and on the built LNA, whose rings come from its parameter set, and fails on either, before signoff's faults check plants the gap. The fault ``ring_gap`` of ``signoff/lna.toml`` then leaves the left strip out of the LNA's input-pair ring, and the faults check runs the clean ring check first.
+     - ``.ci/run`` runs ``make check-rings`` on the freshly built primitive ring cells and on the built LNA, whose rings are listed in ``blocks/lna/rings.toml``, and fails on either, before signoff's faults check plants the gap. The fault ``ring_gap`` of ``signoff/lna.toml`` then leaves the left strip out of the LNA's input-pair ring, and the faults check runs the clean ring check first.
    * - 2
      - The crossing study ran only the ``dc`` bench, which reads supply current, so gain, bandwidth, noise and CM phase margin are read only at the seven corners. Fast MOS with slow passives at 85 C could lose 1.8 % of bandwidth and fall below 15 MHz unseen.
      - done
@@ -149,3 +149,43 @@ The LNA landing was run again from a clean clone on 2 cores, its extracted netli
      - The README listed five commands as the two that set up the project, and gave the tail as 60 µA in and 1.2 mA out. The LNA's rings were written by the sizing into its parameter set. ``blocks`` patched ``sys.path``, the bias devices had terse names, and ``kit.RULES`` repeated the kit's values with nothing to hold them equal.
      - The README gives the targets in a table that marks the CI ones. The tail is 50 µA in and 1.0 mA out, as in the parameter set. The rings are listed in ``blocks/lna/rings.toml``, which no generator writes, and the layout code holds its own list. ``blocks`` is a package, and the bias devices are named by their roles (``mp_cmfb_tail``, ``mn_pcasc_diode``).
      - ``tests/test_kit.py`` compares every rule value with the kit's ``sg13g2_tech_default.json``, and ``tests/test_lna.py`` holds the layout's ring list equal to ``blocks/lna/rings.toml``.
+
+Review of the monitor plan
+--------------------------
+
+The plan of the monitor release was reviewed once before any of its parts were built. The reviewer worked each case with the gm/ID tables and small ngspice probes (a PTAT core with and without a start-up branch, 11-stage HV rings at three supplies and corners). Each fix is in the plan, and each row below names the test or run that covers it, or the part that will build it while that part is open.
+
+.. list-table:: Findings of the review of the monitor plan
+   :header-rows: 1
+   :widths: 3 8 30 27 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 17
+     - serious
+     - With the LNA biased from the PTAT core, every branch scales with ``iout``, which is about 1.31 times its typical value at 85 C with ``rppd`` at its low corner. A 1.0 mA nominal tail then draws about 1.87 mA at the highest code with the core, against the 1.5 mA supply row.
+     - The tail at the highest code is at most about 0.91 mA at a 20 µA reference and 27 C, and the nominal code gives about 0.8 mA. The LNA's own benches tie the code pins to the highest code.
+     - Not built yet. The bias trim (``block:bias_trim``) will bring the rows ``supply_current`` and ``supply_current_highest_code`` of ``frontend`` at every corner, and the LNA's supply row at its highest code.
+   * - 18
+     - serious
+     - A planted fault that removes the PTAT core's start-up branch cannot fail the ``startup`` row, because the kit's models show no stable zero state for such a core.
+     - The start-up branch stays for silicon. The planted faults short one unit of the core resistor, in layout and netlist for ``spec:output_current`` and in layout alone for ``lvs``.
+     - Part of the PTAT core (``block:ptat``): ``core_resistor_short`` and ``core_resistor_short_layout`` in ``signoff/ptat.toml``.
+   * - 19
+     - serious
+     - A probe transient of a few microseconds in each of 13 front-end runs, with about 450 PSP instances in the matrix, costs at least 15 minutes on 2 cores, where the CI had about 19 minutes left.
+     - The probe is read from interpolated crossings over its start and four periods, one front-end run is timed on 2 cores before the layout, and the CI table keeps measured figures.
+     - Part of the probe and the front end (``block:ring_oscillator``, ``block:bias_trim``). Each closing note gives a timed 2-core clean-clone ``.ci/run`` with a line per configuration.
+   * - 20
+     - serious
+     - A ring runs 18.7 % faster at 3.6 V than at 3.0 V, while the MOS corner moves it by only about 7 %, so frequency and ``vptat`` alone cannot sort the 81 crossings.
+     - The supply is the monitor's third reading, the trim table is indexed by it, and the probe is drawn for the largest process sensitivity it can get.
+     - Part of the probe and the trim (``block:ring_oscillator``, ``block:bias_trim``): the trim study at all 81 crossings with the margin of every reading to its nearest threshold, and the row ``gain_window`` of ``frontend`` at every corner.
+   * - 21
+     - moderate
+     - A strap across one probe inverter in layout alone makes LVS fail or the extraction refuse, and with the strap in the netlist too the ring latches, so the frequency measure fails and voids the run, which is no catch.
+     - A layout-only entry for ``lvs``, a second entry with the strap in netlist and layout for ``spec:frequency``, and an ``osc`` bench that prints ``f_mhz = 0`` when it sees fewer than two edges.
+     - Part of the probe (``block:ring_oscillator``): ``stage_shorted`` and ``stage_shorted_layout`` in ``signoff/ring_oscillator.toml``.
