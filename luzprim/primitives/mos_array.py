@@ -118,17 +118,21 @@ class Row:
     length: int             # nm
     sd_tracks: tuple        # source and drain nets over the diffusion, bottom to top
     gate_tracks: tuple      # gate nets above the fingers, bottom to top
+    island_lengths: tuple = None    # fingers in each diffusion island, left to right; None splits the row
 
 
-def islands(pattern, fingers):
+def islands(pattern, fingers, lengths=None):
     """Split a row into diffusion islands.
 
     Each island is (keys, stripes): the fingers' keys and the net of every stripe from
     its left end to its right end. A finger joins its left neighbour where the shared
     stripe carries one of its own nets and the widths agree. A row that reads the same
     both ways is split as a mirror image about its centre, so the gaps between islands
-    fall symmetrically and an odd middle finger stands alone.
+    fall symmetrically and an odd middle finger stands alone. lengths, when given, sets
+    the number of fingers in each island, so a row can take the gaps of the row it mirrors.
     """
+    if lengths is not None:
+        return _split(pattern, fingers, lengths)
     if len(pattern) < 2 or pattern != pattern[::-1]:
         return _greedy_islands(pattern, fingers)
     half = len(pattern) // 2
@@ -144,28 +148,50 @@ def islands(pattern, fingers):
     return left[:-1] + [merged] + right[1:]
 
 
+def _run(pattern, fingers, source_left):
+    """The longest island from the start of pattern, its first finger turned as asked."""
+    first = fingers[pattern[0]]
+    stripes = [first.source, first.drain] if source_left else [first.drain, first.source]
+    keys = [pattern[0]]
+    for key in pattern[1:]:
+        finger = fingers[key]
+        if finger.width != fingers[keys[-1]].width or stripes[-1] not in (finger.drain, finger.source):
+            break
+        stripes.append(finger.source if stripes[-1] == finger.drain else finger.drain)
+        keys.append(key)
+    return keys, stripes
+
+
 def _greedy_islands(pattern, fingers):
     """Islands from left to right, each started in the orientation that lets it run further."""
-    def run(start, source_left):
-        first = fingers[pattern[start]]
-        stripes = [first.source, first.drain] if source_left else [first.drain, first.source]
-        keys = [pattern[start]]
-        for key in pattern[start + 1:]:
-            finger = fingers[key]
-            if finger.width != fingers[keys[-1]].width or stripes[-1] not in (finger.drain, finger.source):
-                break
-            stripes.append(finger.source if stripes[-1] == finger.drain else finger.drain)
-            keys.append(key)
-        return keys, stripes
-
     result = []
     start = 0
     while start < len(pattern):
-        by_source = run(start, True)
-        by_drain = run(start, False)
+        by_source = _run(pattern[start:], fingers, True)
+        by_drain = _run(pattern[start:], fingers, False)
         keys, stripes = by_drain if len(by_drain[0]) > len(by_source[0]) else by_source
         result.append((keys, stripes))
         start += len(keys)
+    return result
+
+
+def _split(pattern, fingers, lengths):
+    """Islands of the given lengths, each turned as the greedy split would turn it."""
+    if sum(lengths) != len(pattern) or min(lengths, default=1) < 1:
+        raise ValueError(f"island_lengths: {tuple(lengths)} do not split the {len(pattern)} fingers "
+                         f"of row {pattern!r}")
+    result = []
+    start = 0
+    for length in lengths:
+        part = pattern[start:start + length]
+        for source_left in (True, False):
+            keys, stripes = _run(part, fingers, source_left)
+            if len(keys) == length:
+                break
+        else:
+            raise ValueError(f"island_lengths: fingers {part!r} of row {pattern!r} cannot share one diffusion")
+        result.append((keys, stripes))
+        start += length
     return result
 
 
@@ -204,7 +230,7 @@ def draw_array(name, model, fingers, rows, dummies, bars, ports, full_bars=False
     for row in rows:
         pitch = row.length + STRIPE
         dummy_island = ([DUMMY] * dummies, [None] * (dummies + 1))
-        row_islands = [dummy_island] + islands(row.pattern, fingers) + [dummy_island]
+        row_islands = [dummy_island] + islands(row.pattern, fingers, row.island_lengths) + [dummy_island]
         span = sum((len(stripes) - 1) * pitch for _keys, stripes in row_islands)
         span += (len(row_islands) - 1) * gap_pitch
         plans.append((row, pitch, row_islands, span))
