@@ -45,6 +45,14 @@ MIRRORS = (
     # 1:1 in two rows, RO below OR
     MirrorParams("mir_pmos_1to1", "sg13_hv_pmos", w=10.0, l=1.0, l_cascode=0.5, ref=2, out=2, rows=2),
     MirrorParams("mir_nmos_1to4", "sg13_hv_nmos", w=5.0, l=1.0, l_cascode=0.5, ref=1, out=4),
+    # the PTAT core's ratioed pair, 2:16 without cascodes, each side on its own source
+    MirrorParams("mir_nmos_ratio8", "sg13_hv_nmos", w=10.0, l=1.0, ref=2, out=16, rows=2, cascode=False,
+                 sources="separate"),
+    # three output groups on one cascode gate, in two rows that reverse each other
+    MirrorParams("mir_pmos_multi", "sg13_hv_pmos", w=6.0, l=2.0, l_cascode=1.0, ref=2, out=(2, 8, 2), rows=2),
+    # a fixed group and groups of 1, 2 and 4 units, each with a cascode gate of its own
+    MirrorParams("mir_pmos_trim", "sg13_hv_pmos", w=10.0, l=1.0, l_cascode=0.5, ref=2, out=(4, 1, 2, 4),
+                 cascode_gates="separate"),
 )
 
 RESISTORS = (

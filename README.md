@@ -106,6 +106,31 @@ The node between a mirror unit and its cascode is `xr` on the reference side and
 
 The `mirror` bench (`benches/primitives/mirror.sch`) drives `mir_pmos_tail` with an ideal 60 µA into `dr`, ties `g` to `dr`, sets `gc` with a PMOS diode of a quarter of the unit width carrying the same 60 µA, and holds `do` at vdd − 1 V, the tail node of the LNA. It prints `ratio_error_pct`, the output current over 20 times the reference, minus one. In the `signoff run signoff/primitives.toml` of 2026-12-20 on the extracted cell, the error was −0.010 % at typical, and −0.019 % at the worst corner (`slow`). With 0.68 V across the mirror, which is what the LNA leaves its tail at 3.0 V with slow MOS at −20 C, the project's own stretch row gave −0.28 % at its worst corner (`slow`) in the same run.
 
+### Other forms of the mirror
+
+Three options change the form, and each is named in the views' header only when it is set. With `cascode = False` there is no cascode row, the mirror units' drains are the ports `dr` and `do`, and `l_cascode` may be left out. With `sources = "separate"` the reference units' sources are `sr` and the output units' `so`, and the two never share diffusion. This is the ratioed pair of a beta-multiplier reference, where `g` is tied to `dr` and `so` goes to the resistor.
+
+`out` may also be a tuple of counts, one per output group, such as `out = (2, 8, 2)`. All groups share `g` and `gc`, and their drains are `do1`, `do2` and so on, over the inner nets `xo1`, `xo2` (and the sources `so1`, `so2` in the separate form). With `cascode_gates = "separate"` every group gets a cascode gate of its own, `gc1`, `gc2` and so on, while the reference keeps `gc`, so a group can be switched off at its cascode gate. The separate cascode gates need a tuple, even one of a single group such as `out = (4,)`.
+
+| Form | Ports, in the order of the subcircuit and the symbol |
+|---|---|
+| default | `dr do g gc s b` |
+| `cascode = False` | `dr do g s b` |
+| `sources = "separate"` | `dr do g gc sr so b` |
+| `cascode = False, sources = "separate"` | `dr do g sr so b` |
+| `out = (2, 8, 2)` | `dr do1 do2 do3 g gc s b` |
+| `out = (4, 1, 2, 4), cascode_gates = "separate"` | `dr do1 do2 do3 do4 g gc gc1 gc2 gc3 gc4 s b` |
+
+The reference and every output group are placed by the rule for a ratio. Each count must share out evenly over the rows, and a row without a partner reads the same both ways, so it may hold only one odd count, which takes the middle. A row with several odd counts puts one unit of each in the middle and must pair with a row that reverses it. The reversed row takes its partner's diffusion gaps in reverse, because splitting it afresh can move the gaps and pull the groups apart (the second row of `mir_pmos_multi` would break after 3 and 5 units instead of 2 and 4). A refused set of counts is named with the fewest units at the same proportions that the rows can draw, so `ref = 1, out = (4, 1, 2, 4)` in one row is refused as `ref = 2, out = (8, 2, 4, 8)`, while `ref = 2, out = (4, 1, 2, 4)` can be drawn as it is.
+
+Every net of a row needs a track of its own over the diffusion, 0.7 µm a track, so more groups need wider units. The cascode row of a grouped mirror holds `dr`, `xr` and an inner net and a drain for each group, so three groups need at least 5.6 µm and four need 7 µm. A group's own cascode gate adds a gate track above the cascode row, and each gate track brings the widest unit down by 0.7 µm, to 34.9 µm with four groups.
+
+| Cell | Device | W, L, cascode L (µm) | Units | Use |
+|---|---|---|---|---|
+| `mir_nmos_ratio8` | NMOS | 10, 1, none | 2:16 in two rows, separate sources | the ratioed pair of the PTAT core |
+| `mir_pmos_multi` | PMOS | 6, 2, 1 | 2:(2, 8, 2) in two rows | three output groups on one cascode gate |
+| `mir_pmos_trim` | PMOS | 10, 1, 0.5 | 2:(4, 1, 2, 4), separate cascode gates | a fixed group and groups of 1, 2 and 4 units, the form of a trimmed tail |
+
 ## Guard ring
 
 `guard_ring` takes any cell and returns a new cell that holds it inside a closed ring, at a given spacing from the cell's bounding box. A `psub` ring is p+ Activ with `pSD` on the substrate, and an `nwell` ring is n+ Activ in an NWell. Both have a contact row and a Metal1 strap all round. The kit allows drawn `nSD` only inside Rhigh resistors (rule Rhi.b), so the n+ of the ring is Activ without `pSD`, as in the ties of the MOS arrays. The ring's Activ is at least 0.42 µm wide so the contacts keep their inset.
