@@ -1,14 +1,7 @@
-from pathlib import Path
-
-import klayout.db as db
 import pytest
 
 from blocks.lna import bias
 from luzprim import kit, views
-from luzprim.primitives import mos_array
-from luzprim.primitives.mos_array import DUMMY, Finger, Row
-
-ROOT = Path(__file__).parent.parent
 
 
 PORTS = {
@@ -71,8 +64,8 @@ def changed(name, **changes):
 
 @pytest.mark.parametrize("stack, device, reason", [
     (changed("mp_pcasc_source", model="sg13_lv_pmos"), "mp_pcasc_source", "sg13_lv_pmos"),
-    (changed("mp_cmfb_tail", w=20.01), "mp_cmfb_tail", "5 equal units"),
-    (changed("mn_pcasc_diode", w=5.01), "mn_pcasc_diode", "2 equal units"),
+    (changed("mp_cmfb_tail", w=20.01), "mp_cmfb_tail", "5 equal units of at most 5 um"),
+    (changed("mn_pcasc_diode", w=5.01), "mn_pcasc_diode", "2 equal units of at most 5 um"),
     (changed("mn_ncas_diode", l=0.44), "mn_ncas_diode", "0.45 um"),
     (changed("mn_pcasc_diode", drain="pcasc_x"), "mn_pcasc_diode", "pcasc_x"),
 ])
@@ -83,19 +76,10 @@ def test_a_stack_the_cells_cannot_draw_is_refused(stack, device, reason):
     assert reason in str(error.value)
 
 
-def test_a_narrow_finger_reaches_tracks_beyond_its_diffusion():
-    # four tracks over 5 um reach past both ends of the 1 um finger
-    fingers = {"A": Finger("x", "g", "s", 5000), "B": Finger("y", "g", "z", 1000),
-               DUMMY: Finger("b", "b", "b", 5000)}
-    rows = [Row("AB", 1000, ("y", "x", "s", "z"), ("g",))]
-    layout, top, _ports = mos_array.draw_array("narrow", "sg13_hv_nmos", fingers, rows, 1,
-                                               ("g", "x", "y", "s", "z"), ())
+# units of at most 5 um, so the cells stay low enough to stack beside the tail mirror
+def test_the_widest_unit_is_5_um_and_the_views_name_the_stack(cells):
+    for cell in cells.values():
+        _ports, instances = views.parse_subcircuit(cell.spice)
+        assert max(microns(dict(instance.params)["w"]) for instance in instances) == 5.0
+        assert cell.spice.startswith(f"* {cell.name}: written by blocks/lna/bias.py from its BIAS_STACK; do not edit")
 
-    def region(name):
-        return db.Region(top.begin_shapes_rec(kit.layer(layout, name)))
-
-    metal = region("Metal1").merged()
-    contacts = region("Cont")
-    for cut in region("Via1").each():
-        landing = metal.interacting(db.Region(cut))
-        assert not landing.interacting(contacts).is_empty(), f"Via1 at {cut.bbox()} reaches no contact"

@@ -1,0 +1,179 @@
+import klayout.db as db
+import pytest
+
+from luzprim import kit, views
+from luzprim.cell import Cell
+from luzprim.primitives import device_rows as rows_module
+from luzprim.primitives import mos_array
+from luzprim.primitives.device_rows import device_rows, split, track_order
+from luzprim.primitives.mos_array import DUMMY, Finger, Row
+
+# a start-up branch and a cascode bias, both types, with nets that cross between them
+STACK = (
+    ("mp_start", "sg13_hv_pmos", "kick", "bias", "vdd", "vdd", 2.0, 4.0),
+    ("mp_mirror", "sg13_hv_pmos", "pc", "pc", "vdd", "vdd", 12.0, 1.0),
+    ("mp_copy", "sg13_hv_pmos", "ncas", "pc", "vdd", "vdd", 4.0, 1.0),
+    ("mn_sense", "sg13_hv_nmos", "pc", "kick", "vss", "vss", 3.0, 2.0),
+    ("mn_diode", "sg13_hv_nmos", "ncas", "ncas", "vss", "vss", 3.0, 2.0),
+    ("mn_stop", "sg13_hv_nmos", "kick", "ncas", "vss", "vss", 1.0, 1.0),
+)
+P_PORTS = ("vdd", "bias", "kick", "pc", "ncas", "b")
+N_PORTS = ("vss", "kick", "pc", "ncas", "b")
+
+
+def microns(value):
+    assert value.endswith("u")
+    return float(value[:-1])
+
+
+def changed(name, **changes):
+    fields = ("name", "model", "drain", "gate", "source", "body", "w", "l")
+    stack = []
+    for entry in STACK:
+        if entry[0] == name:
+            entry = tuple(changes.get(field, value) for field, value in zip(fields, entry))
+        stack.append(entry)
+    return tuple(stack)
+
+
+@pytest.mark.parametrize("model, ports", [("sg13_hv_pmos", P_PORTS), ("sg13_hv_nmos", N_PORTS)])
+def test_every_device_of_the_model_is_drawn_with_its_size_and_nets(model, ports):
+    cell = device_rows("rows", model, ports, STACK)
+    assert isinstance(cell, Cell)
+    found, instances = views.parse_subcircuit(cell.spice)
+    assert found == list(ports)
+    assert views.symbol_pins(cell.symbol) == list(ports)
+    assert cell.spice.startswith("* rows: written by luzprim.primitives.device_rows; do not edit\n")
+    units = {}
+    for instance in instances:
+        units.setdefault(instance.name.rsplit("_", 1)[0], []).append(instance)
+    for name, device_model, drain, gate, source, _body, w, l in STACK:
+        if device_model != model:
+            assert name not in units
+            continue
+        drawn = units.pop(name)
+        assert sum(microns(dict(unit.params)["w"]) for unit in drawn) == pytest.approx(w)
+        assert max(microns(dict(unit.params)["w"]) for unit in drawn) <= rows_module.WIDEST_UNIT
+        for unit in drawn:
+            assert unit.model == model
+            assert microns(dict(unit.params)["l"]) == pytest.approx(l)
+            assert dict(unit.params)["ng"] == "1"
+            assert unit.nets == (drain, gate, source, "b")
+    assert list(units) == ["dummy"]
+    assert all(set(unit.nets) == {"b"} for unit in units["dummy"])
+
+    labels = set()
+    for layer in ("Metal1.text", "Metal3.text"):
+        for shape in cell.top.shapes(kit.layer(cell.layout, layer)).each():
+            labels.add(shape.text.string)
+    assert labels == set(ports)
+
+
+def test_one_row_per_length_the_longest_at_the_bottom():
+    chosen, _supply = rows_module.devices(STACK, "sg13_hv_pmos", P_PORTS)
+    _fingers, rows, names = rows_module.plan("rows", chosen)
+    assert [row.length for row in rows] == [4000, 1000]
+    # the wider units first, so units of one width share diffusion
+    assert [names[key] for key in rows[1].pattern] == ["mp_mirror"] * 3 + ["mp_copy"]
+
+
+def test_a_wider_unit_limit_draws_fewer_units():
+    cell = device_rows("rows", "sg13_hv_pmos", P_PORTS, STACK, widest_unit=12.0, generator="a test")
+    _ports, instances = views.parse_subcircuit(cell.spice)
+    assert [instance.name for instance in instances if instance.name.startswith("mp_mirror")] == ["mp_mirror_1"]
+    assert cell.spice.startswith("* rows: written by a test; do not edit\n")
+
+
+@pytest.mark.parametrize("w, widest, expected", [
+    (5.0, 5.0, (1, 5000)),
+    (5.01, 5.0, None),
+    (5.02, 5.0, (2, 2510)),
+    (20.0, 5.0, (4, 5000)),
+    (20.01, 5.0, None),
+    (0.3, 5.0, (1, 300)),
+])
+def test_split_into_equal_units(w, widest, expected):
+    if expected is None:
+        with pytest.raises(ValueError, match=f"^mx: w = {w:g} um does not split into"):
+            split("mx", w, 1.0, "sg13_hv_nmos", widest)
+    else:
+        assert split("mx", w, 1.0, "sg13_hv_nmos", widest) == expected
+
+
+@pytest.mark.parametrize("nets, narrowest, expected", [
+    (["x", "y", "z"], {"x": 1000, "y": 5000, "z": 3000}, ("z", "x", "y")),
+    (["x", "y", "z"], {"x": 5000, "y": 1000, "z": 3000}, ("z", "y", "x")),
+    (["x", "y"], {"x": 2000, "y": 1000}, ("y", "x")),
+    (["x", "y"], {"x": 1000, "y": 2000}, ("x", "y")),
+    (["x", "y", "z", "u"], {"x": 4000, "y": 3000, "z": 2000, "u": 1000}, ("y", "u", "z", "x")),
+])
+def test_the_narrowest_fingers_take_the_middle_tracks(nets, narrowest, expected):
+    assert track_order(nets, narrowest) == expected
+
+
+@pytest.mark.parametrize("stack, model, ports, start, reason", [
+    (changed("mp_copy", model="sg13_lv_pmos"), "sg13_hv_pmos", P_PORTS, "mp_copy:", "sg13_lv_pmos"),
+    (changed("mn_stop", model="nokit_nmos"), "sg13_hv_pmos", P_PORTS, "mn_stop:", "nokit_nmos"),
+    (STACK, "nokit_pmos", P_PORTS, "device:", "nokit_pmos"),
+    (changed("mn_stop", w=0.29), "sg13_hv_nmos", N_PORTS, "mn_stop: w:", "0.3 um"),
+    (changed("mn_stop", l=0.44), "sg13_hv_nmos", N_PORTS, "mn_stop: l:", "0.45 um"),
+    (changed("mp_start", l=0.39), "sg13_hv_pmos", P_PORTS, "mp_start: l:", "0.4 um"),
+    (changed("mn_stop", w="1"), "sg13_hv_nmos", N_PORTS, "mn_stop: w:", "size in um"),
+    (changed("mn_sense", w=5.01), "sg13_hv_nmos", N_PORTS, "mn_sense:", "2 equal units"),
+    (changed("mp_copy", body="pc"), "sg13_hv_pmos", P_PORTS, "mp_copy:", "body on pc"),
+    (changed("mp_start", drain="inner"), "sg13_hv_pmos", P_PORTS, "ports ['kick']", "touch no"),
+    (changed("mp_start", gate="vdd"), "sg13_hv_pmos", P_PORTS, "ports ['bias']", "touch no"),
+    (STACK, "sg13_hv_pmos", ("vdd", "bias", "kick", "pc", "b"), "mn_diode: net ncas leaves the sg13_hv_pmos",
+     "no port"),
+    (STACK, "sg13_hv_nmos", N_PORTS[:-1] + ("vdd", "b"), "ports ['vdd']", "touch no"),
+    (tuple(entry for entry in STACK if entry[1] == "sg13_hv_pmos"), "sg13_hv_nmos", N_PORTS, "the stack holds no",
+     "sg13_hv_nmos"),
+])
+def test_a_stack_the_cell_cannot_draw_is_refused(stack, model, ports, start, reason):
+    with pytest.raises(ValueError) as error:
+        device_rows("rows", model, ports, stack)
+    assert str(error.value).startswith(start)
+    assert reason in str(error.value)
+
+
+def test_a_net_inside_one_model_that_the_other_uses_is_refused():
+    # pc leaves the NMOS devices for the PMOS ones, so it must be a port of the NMOS cell
+    with pytest.raises(ValueError, match="^mp_mirror: net pc leaves the sg13_hv_nmos devices but is no port"):
+        device_rows("rows", "sg13_hv_nmos", ("vss", "kick", "ncas", "b"), STACK)
+
+
+def test_too_many_devices_are_refused():
+    stack = tuple((f"mn{index}", "sg13_hv_nmos", "d", "g", "vss", "vss", 2.0, 1.0)
+                  for index in range(len(rows_module.KEYS) + 1))
+    with pytest.raises(ValueError, match=f"^many: {len(rows_module.KEYS) + 1} devices, more than the "
+                                         f"{len(rows_module.KEYS)}"):
+        device_rows("many", "sg13_hv_nmos", ("vss", "d", "g", "b"), stack)
+    assert isinstance(device_rows("many", "sg13_hv_nmos", ("vss", "d", "g", "b"), stack[:-1]), Cell)
+
+
+def test_more_tracks_than_the_units_hold_are_refused():
+    # four source and drain nets need 2.8 um over the tallest unit
+    stack = (("mn_a", "sg13_hv_nmos", "x", "g", "y", "vss", 2.79, 1.0),
+             ("mn_b", "sg13_hv_nmos", "z", "g", "u", "vss", 2.79, 1.0))
+    with pytest.raises(ValueError, match="^tracks: the row at l = 1 um needs 4 source and drain tracks, 2.8 um"):
+        device_rows("tracks", "sg13_hv_nmos", ("x", "y", "z", "u", "g", "b"), stack)
+    wide = tuple(entry[:6] + (2.8, 1.0) for entry in stack)
+    assert isinstance(device_rows("tracks", "sg13_hv_nmos", ("x", "y", "z", "u", "g", "b"), wide), Cell)
+
+
+def test_a_narrow_finger_reaches_tracks_beyond_its_diffusion():
+    # four tracks over 5 um reach past both ends of the 1 um finger
+    fingers = {"A": Finger("x", "g", "s", 5000), "B": Finger("y", "g", "z", 1000),
+               DUMMY: Finger("b", "b", "b", 5000)}
+    rows = [Row("AB", 1000, ("y", "x", "s", "z"), ("g",))]
+    layout, top, _ports = mos_array.draw_array("narrow", "sg13_hv_nmos", fingers, rows, 1,
+                                               ("g", "x", "y", "s", "z"), ())
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(kit.layer(layout, name)))
+
+    metal = region("Metal1").merged()
+    contacts = region("Cont")
+    for cut in region("Via1").each():
+        landing = metal.interacting(db.Region(cut))
+        assert not landing.interacting(contacts).is_empty(), f"Via1 at {cut.bbox()} reaches no contact"
