@@ -44,7 +44,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Path | Contents |
 |---|---|
-| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
+| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares, and `device_rows.py`, which draws a block's list of devices on them), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
 | `blocks/lna/` | the LNA assembly and layout (`lna.py`), its bias stack (`bias.py`), its parameter set (`params.toml`, written by the sizing) and the rings its layout must close (`rings.toml`, written by no generator) |
 | `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`), netlisted by `make` into `build/benches/` |
 | `views/` | generated subcircuits and symbols, committed |
@@ -105,6 +105,37 @@ The node between a mirror unit and its cascode is `xr` on the reference side and
 | `mir_nmos_1to4` | NMOS | 5, 1, 0.5 | 1:4 | a 1:4 mirror |
 
 The `mirror` bench (`benches/primitives/mirror.sch`) drives `mir_pmos_tail` with an ideal 60 µA into `dr`, ties `g` to `dr`, sets `gc` with a PMOS diode of a quarter of the unit width carrying the same 60 µA, and holds `do` at vdd − 1 V, the tail node of the LNA. It prints `ratio_error_pct`, the output current over 20 times the reference, minus one. In the `signoff run signoff/primitives.toml` of 2026-12-20 on the extracted cell, the error was −0.010 % at typical, and −0.019 % at the worst corner (`slow`). With 0.68 V across the mirror, which is what the LNA leaves its tail at 3.0 V with slow MOS at −20 C, the project's own stretch row gave −0.28 % at its worst corner (`slow`) in the same run.
+
+### Other forms of the mirror
+
+Three options change the form, and each is named in the views' header only when it is set. With `cascode = False` there is no cascode row, the mirror units' drains are the ports `dr` and `do`, and `l_cascode` may be left out. With `sources = "separate"` the reference units' sources are `sr` and the output units' `so`, and the two never share diffusion. This is the ratioed pair of a beta-multiplier reference, where `g` is tied to `dr` and `so` goes to the resistor.
+
+`out` may also be a tuple of counts, one per output group, such as `out = (2, 8, 2)`. All groups share `g` and `gc`, and their drains are `do1`, `do2` and so on, over the inner nets `xo1`, `xo2` (and the sources `so1`, `so2` in the separate form). With `cascode_gates = "separate"` every group gets a cascode gate of its own, `gc1`, `gc2` and so on, while the reference keeps `gc`, so a group can be switched off at its cascode gate. The separate cascode gates need a tuple, even one of a single group such as `out = (4,)`.
+
+| Form | Ports, in the order of the subcircuit and the symbol |
+|---|---|
+| default | `dr do g gc s b` |
+| `cascode = False` | `dr do g s b` |
+| `sources = "separate"` | `dr do g gc sr so b` |
+| `cascode = False, sources = "separate"` | `dr do g sr so b` |
+| `out = (2, 8, 2)` | `dr do1 do2 do3 g gc s b` |
+| `out = (4, 1, 2, 4), cascode_gates = "separate"` | `dr do1 do2 do3 do4 g gc gc1 gc2 gc3 gc4 s b` |
+
+The reference and every output group are placed by the rule for a ratio. Each count must share out evenly over the rows, and a row without a partner reads the same both ways, so it may hold only one odd count, which takes the middle. A row with several odd counts puts one unit of each in the middle and must pair with a row that reverses it. The reversed row takes its partner's diffusion gaps in reverse, because splitting it afresh can move the gaps and pull the groups apart (the second row of `mir_pmos_multi` would break after 3 and 5 units instead of 2 and 4). A refused set of counts is named with the fewest units at the same proportions that the rows can draw, so `ref = 1, out = (4, 1, 2, 4)` in one row is refused as `ref = 2, out = (8, 2, 4, 8)`, while `ref = 2, out = (4, 1, 2, 4)` can be drawn as it is.
+
+Every net of a row needs a track of its own over the diffusion, 0.7 µm a track, so more groups need wider units. The cascode row of a grouped mirror holds `dr`, `xr` and an inner net and a drain for each group, so three groups need at least 5.6 µm and four need 7 µm. A group's own cascode gate adds a gate track above the cascode row, and each gate track brings the widest unit down by 0.7 µm, to 34.9 µm with four groups.
+
+| Cell | Device | W, L, cascode L (µm) | Units | Use |
+|---|---|---|---|---|
+| `mir_nmos_ratio8` | NMOS | 10, 1, none | 2:16 in two rows, separate sources | the ratioed pair of the PTAT core |
+| `mir_pmos_multi` | PMOS | 6, 2, 1 | 2:(2, 8, 2) in two rows | three output groups on one cascode gate |
+| `mir_pmos_trim` | PMOS | 10, 1, 0.5 | 2:(4, 1, 2, 4), separate cascode gates | a fixed group and groups of 1, 2 and 4 units, the form of a trimmed tail |
+
+## Device rows
+
+`device_rows` draws the devices of one type from a list, such as a block's bias stack, as one cell. Each entry gives a device's name, model, drain, gate, source, body, W and L (µm), and the cell takes the devices of its own model. A device wider than the widest unit (5 µm unless given) is drawn as the fewest equal units that fit. There is one row for each length, the longest at the bottom, and within a row the wider units come first, so units of one width share diffusion. The nets of the narrowest fingers take the middle tracks.
+
+The ports are the nets that leave the cell, with the body `b` last. The list is refused when a device's body differs from the others, when a net that a device of the other type uses is not a port, when a port touches no device, and when a row holds more source and drain nets than its units have room for. The netlist names every unit after its device (`mp_pcas_diode_1`), and the dummies have every terminal on `b`. The LNA's bias cells `lna_bias_p` and `lna_bias_n` are drawn this way from the list in `blocks/lna/bias.py`.
 
 ## Guard ring
 
@@ -168,7 +199,7 @@ For `cap_lna_cc` the hand calculation gives 16 × (62.41 µm² × 1.5 fF/µm² +
 
 ## LNA
 
-`blocks/lna/lna.py` (run as `python -m blocks.lna.lna`) assembles the LNA from the catalog cells and the two cells of its bias stack (`blocks/lna/bias.py`, each a row array like the primitives). It writes `views/lna.spice`, one flat subcircuit with a device for every drawn unit, where a cell's inner nets take the instance's name first (`xtail_xo`) as the extracted netlist names them, and `build/gds/lna.gds`. The floorplan is in `doc/lna.rst`. `luzprim/floorplan.py` places the cells, reads the Metal3 bars at either end of a placed cell and draws every wire on a named net, and the layout is refused when two nets' wires on one metal come closer than the metal's space.
+`blocks/lna/lna.py` (run as `python -m blocks.lna.lna`) assembles the LNA from the catalog cells and the two cells of its bias stack (`blocks/lna/bias.py`, drawn by `device_rows`). It writes `views/lna.spice`, one flat subcircuit with a device for every drawn unit, where a cell's inner nets take the instance's name first (`xtail_xo`) as the extracted netlist names them, and `build/gds/lna.gds`. The floorplan is in `doc/lna.rst`. `luzprim/floorplan.py` places the cells, reads the Metal3 bars at either end of a placed cell and draws every wire on a named net, and the layout is refused when two nets' wires on one metal come closer than the metal's space.
 
 `signoff/lna.toml` signs the LNA off on its R/C-extracted netlist at every corner of the specification. `make check-offset` then runs the offset bench on the schematic at typical with `signoff sim` and compares its sigma with the sigma after extraction from the sign-off's values, which must agree within a factor of 1.5 (`luzprim/offset.py`). The sigma is read from the pair mean ± 3σ that signoff writes, which for 40 samples at typical on the schematic gave 0.32019 mV, equal to the sample standard deviation computed from the 40 values in the runs' own logs on 2026-12-20.
 
