@@ -1,3 +1,4 @@
+import sys
 from pathlib import Path
 import tomllib
 
@@ -8,6 +9,10 @@ from luzprim.cli import main
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "crossings"
+
+sys.path.insert(0, str(CASES))
+import render_lna  # noqa: E402
+
 LIMITS = crossings.read_toml(ROOT / "signoff" / "lna.limits.toml")
 BLOCK = crossings.read_toml(ROOT / "signoff" / "lna.toml")
 ROWS = {row.name: row for row in crossings.spec_rows(LIMITS)}
@@ -103,3 +108,12 @@ def test_a_value_just_past_the_limit_is_missed(row, inside, past):
     assert "One crossing misses a binding row" in text
     assert f"{past:g} missed" in text
     assert f"{inside:g} missed" not in text
+
+
+# The reference renderings were written by render_lna.py before the study took a block's name.
+@pytest.mark.parametrize("name", sorted(render_lna.cases()))
+def test_the_lna_report_renders_as_before(name):
+    study, run_text, config, limits = render_lna.cases()[name]
+    first, _, expected = (CASES / name).read_text().partition("\n")
+    assert first == render_lna.FIRST_LINE
+    assert crossings.render(study, run_text, config, limits) == expected
