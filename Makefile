@@ -85,9 +85,10 @@ $(VENV)/datasheet: $(VENV)/done pyproject.toml
 datasheet: $(VENV)/datasheet
 	$(PY) -m luzprim datasheet --run "make datasheet on $$(date -u +%Y-%m-%d)"
 
-# the LNA's dc, ac, noise and cmloop benches at all 81 crossings of its corners on the extracted layout; CI does not run it
+# one block's study benches at all 81 crossings of its corners on the extracted layout, BLOCK=lna unless set; CI does not run it
+BLOCK ?= lna
 crossings: build
-	$(PY) -m luzprim crossings --run "make crossings with $$(signoff --version) on $$(date -u +%Y-%m-%d)"
+	$(PY) -m luzprim crossings --block signoff/$(BLOCK).toml --run "make crossings BLOCK=$(BLOCK) with $$(signoff --version) on $$(date -u +%Y-%m-%d)"
 
 clean:
 	rm -rf build

@@ -146,19 +146,20 @@ def crossing_study(arguments):
     from . import crossings
     start = time.monotonic()
     try:
-        if arguments.report_only:
-            block = crossings.read_toml(arguments.block)
-            limits = crossings.read_toml(block["include"])
-        else:
-            block, limits = crossings.run(".", arguments.block, arguments.out)
-        study = crossings.study_from_runs(".", block, limits, logs=arguments.out)
-        config = Path(arguments.out) / f"{crossings.NAME}.toml"
-        text = crossings.render(study, arguments.run_text, config.as_posix(), block["include"])
-        Path(arguments.output).write_text(text)
+        plan = crossings.plan(".", arguments.block)
+        out = arguments.out or plan.block.folder
+        output = arguments.output or plan.block.report
+        if not arguments.report_only:
+            crossings.run(".", plan, out)
+        study = crossings.study_from_runs(".", plan, logs=out)
+        config = Path(out) / f"{plan.block.study}.toml"
+        text = crossings.render(study, arguments.run_text, config.as_posix(), plan.config["include"],
+                                plan.block, plan.extraction)
+        Path(output).write_text(text)
     except (crossings.CrossingError, KeyError, OSError) as error:
         print(f"luzprim crossings: {error}", file=sys.stderr)
         return 1
-    print(arguments.output)
+    print(output)
     print(crossings.summary(study))
     if not arguments.report_only:
         print(f"the study took {(time.monotonic() - start) / 60:.1f} min")
@@ -245,10 +246,12 @@ def main(argv=None):
     command.add_argument("--netlist", default="layout", help="the netlist column of the extracted values")
     command.add_argument("--corner", default="tt")
     command.set_defaults(run=offset_spread)
-    command = commands.add_parser("crossings", help="run the LNA's benches at every crossing of its corners, outside CI")
-    command.add_argument("--block", default="signoff/lna.toml", help="the block's sign-off configuration")
-    command.add_argument("--out", default="build/crossings", help="folder of the study configuration and run logs")
-    command.add_argument("--output", default="doc/crossings.rst")
+    command = commands.add_parser("crossings", help="run a block's benches at every crossing of its corners, outside CI")
+    command.add_argument("--block", default="signoff/lna.toml",
+                         help="the block's sign-off configuration, signoff/NAME.toml (default: the LNA's)")
+    command.add_argument("--out", help="folder of the study configuration and run logs "
+                                       "(default: build/crossings for the LNA, build/NAME_crossings for the others)")
+    command.add_argument("--output", help="the report (default: doc/crossings.rst for the LNA, doc/NAME_crossings.rst for the others)")
     command.add_argument("--run", dest="run_text", metavar="TEXT", required=True,
                          help="the run that makes the figures, named in the report")
     command.add_argument("--report-only", action="store_true", help="write the report from the last study's runs")

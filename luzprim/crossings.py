@@ -1,4 +1,4 @@
-"""The LNA's benches at every crossing of its specification's ranges, and the report of their figures."""
+"""A block's benches at every crossing of the specification's ranges, and the report of their figures."""
 
 import csv
 import itertools
@@ -8,7 +8,7 @@ import re
 import shutil
 import subprocess
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .results import ResultsError, read_table
@@ -18,19 +18,6 @@ PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-20, 27, 85)
 SUPPLIES = (3.0, 3.3, 3.6)
 PASSIVES = ("typ", "wcs", "bcs")
-BENCHES = ("dc", "ac", "noise", "cmloop")
-NAME = "lna_crossings"
-
-# report columns, one for each row that the four benches serve
-COLUMNS = {
-    "supply_current": "Supply current",
-    "gain": "Gain",
-    "bandwidth": "Bandwidth",
-    "noise_1m": "Noise at 1 MHz",
-    "noise_100k": "Noise at 100 kHz",
-    "flatness": "Flatness",
-    "cm_phase_margin": "CM phase margin",
-}
 
 # "dc ss_m20_3v0_wcs vdd=3.3: supply_ma=1.1991", one line for each run of signoff sim
 RUN_LINE = re.compile(r"(?P<bench>\w+) (?P<corner>\w[\w.+-]*)(?P<changes>(?: \w+=\S+)*): (?P<summary>.*)")
@@ -40,6 +27,52 @@ WHERE = re.compile(r"(?P<corner>\w[\w.+-]*)(?P<changes>(?: \w+=\S+)*)")
 
 class CrossingError(ValueError):
     pass
+
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    title: str
+    benches: tuple
+    report: str
+    folder: str
+    columns: dict = None    # row name to column title in report order; without it, the limits' rows in their order
+
+    @property
+    def study(self):
+        return f"{self.name}_crossings"
+
+    def column(self, row):
+        if self.columns is not None:
+            return self.columns[row.name]
+        return row.name.replace("_", " ").capitalize()
+
+
+BLOCKS = {block.name: block for block in (
+    Block("lna", "the LNA", ("dc", "ac", "noise", "cmloop"), "doc/crossings.rst", "build/crossings", {
+        "supply_current": "Supply current",
+        "gain": "Gain",
+        "bandwidth": "Bandwidth",
+        "noise_1m": "Noise at 1 MHz",
+        "noise_100k": "Noise at 100 kHz",
+        "flatness": "Flatness",
+        "cm_phase_margin": "CM phase margin",
+    }),
+    Block("ptat", "the PTAT core", ("dc", "tempco", "line", "startup"), "doc/ptat_crossings.rst", "build/ptat_crossings"),
+    Block("ring_oscillator", "the ring oscillator", ("osc", "off"), "doc/ring_oscillator_crossings.rst",
+          "build/ring_oscillator_crossings"),
+    Block("frontend", "the front end", ("trim",), "doc/frontend_crossings.rst", "build/frontend_crossings", {
+        "gain_window": "Gain",
+        "bandwidth": "Bandwidth",
+        "noise_1m": "Noise at 1 MHz",
+        "cm_phase_margin": "CM phase margin",
+        "supply_current": "Supply current",
+        "supply_current_highest_code": "Supply current at the highest code",
+        "gain_window_tight": "Gain, tight",
+        "noise_1m_tight": "Noise at 1 MHz, tight",
+    }),
+)}
+LNA = BLOCKS["lna"]
 
 
 @dataclass(frozen=True)
@@ -71,6 +104,11 @@ class Row:
         return self.figure.partition(".")[0]
 
     @property
+    def changes(self):
+        """The conditions that the row sets, as signoff writes them after the corner."""
+        return " ".join(f"{key}={value}" for key, value in self.at)
+
+    @property
     def limit(self):
         words = [f"at {word} {bar:g}" for word, bar in (("least", self.min), ("most", self.max)) if bar is not None]
         return ", ".join(words)
@@ -87,6 +125,7 @@ class Study:
     figures: dict           # (row name, corner name) to value
     voided: dict            # corner name to [(bench, signoff's reason)]
     printed: list           # benches whose figures come from signoff's run lines
+    left_out: tuple = field(default=())     # rows judged over mismatch samples, which the study leaves out
 
     def worst(self, row):
         """The least margin of a row over the crossings that gave it, as (corner name, value, margin)."""
@@ -145,22 +184,39 @@ def named(limits):
     return [(crossing, locked.get(crossing, crossing.name)) for crossing in crossings()]
 
 
-def spec_rows(limits, benches=BENCHES):
+def _served(limits, block):
+    """The limits' rows whose figures the block's study benches print."""
+    entries = limits.get("spec", [])
+    if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+        raise CrossingError("the limits' [[spec]] rows are not tables")
+    return [entry for entry in entries if str(entry.get("figure", "")).partition(".")[0] in block.benches]
+
+
+def sampled_rows(limits, block=LNA):
+    return tuple(entry["name"] for entry in _served(limits, block) if "samples" in entry)
+
+
+def spec_rows(limits, block=LNA):
+    """The report's columns: every row the study benches serve, except those judged over mismatch samples."""
     rows = []
-    for entry in limits.get("spec", []):
-        if entry.get("figure", "").partition(".")[0] not in benches:
+    for entry in _served(limits, block):
+        if "samples" in entry:
             continue
         rows.append(Row(entry["name"], entry["figure"], entry.get("unit", ""), entry.get("about", ""),
                         entry.get("min"), entry.get("max"), entry.get("stretch", False),
                         tuple(sorted((key, value[0] if isinstance(value, list) and len(value) == 1 else value)
                                      for key, value in entry.get("at", {}).items()))))
-    if sorted(row.name for row in rows) != sorted(COLUMNS):
-        raise CrossingError(f"the benches {', '.join(benches)} serve the rows {', '.join(row.name for row in rows)}, "
-                            f"and the report has columns for {', '.join(COLUMNS)}")
+    if idle := [bench for bench in block.benches if not any(row.bench == bench for row in rows)]:
+        raise CrossingError(f"the limits hold no row for the crossing study of {block.title} "
+                            f"from the bench {', '.join(idle)}")
+    if block.columns is not None and sorted(row.name for row in rows) != sorted(block.columns):
+        raise CrossingError(f"the benches {', '.join(block.benches)} serve the rows {', '.join(row.name for row in rows)}, "
+                            f"and the report has columns for {', '.join(block.columns)}")
     for row in rows:
         if any(isinstance(value, list) and len(value) != 1 for _, value in row.at):
             raise CrossingError(f"row {row.name} sweeps a condition, and the report holds one figure a crossing")
-    return sorted(rows, key=lambda row: list(COLUMNS).index(row.name))
+    order = list(block.columns or [row.name for row in rows])
+    return sorted(rows, key=lambda row: order.index(row.name))
 
 
 def _value(value):
@@ -181,22 +237,24 @@ def _table(kind, entry):
     return [f"[[{kind}]]", *(f"{key} = {_value(value)}" for key, value in entry.items()), ""]
 
 
-def study_config(block, limits, copies=None, benches=BENCHES):
-    """The study configuration: the block's include, cells and benches, and a corner for each crossing not locked.
+def study_config(config, limits, copies=None, block=LNA):
+    """The study configuration: the block's include, simulation settings, cells and benches, and a corner for
+    each crossing not locked.
     copies maps a path in the block's configuration to the copy that the study reads."""
     copies = copies or {}
-    if "include" not in block:
+    if "include" not in config:
         raise CrossingError("the block's configuration includes no limits file")
-    entries = {entry.get("name"): entry for entry in block.get("bench", [])}
-    if missing := [name for name in benches if name not in entries]:
+    entries = {entry.get("name"): entry for entry in config.get("bench", [])}
+    if missing := [name for name in block.benches if name not in entries]:
         raise CrossingError(f"the block's configuration has no bench {', '.join(missing)}")
     locked = locked_corners(limits)
 
-    lines = ["# The crossing study of the LNA. It is written by make crossings and is not a sign-off configuration.",
-             f"include = {_value(block['include'])}", ""]
-    for cell in block.get("cell", []):
+    lines = [f"# The crossing study of {block.title}. It is written by make crossings and is not a sign-off configuration.",
+             f"include = {_value(config['include'])}"]
+    lines += [f"{key} = {_value(config[key])}" for key in ("vars", "spice", "patience") if key in config] + [""]
+    for cell in config.get("cell", []):
         lines += _table("cell", {key: copies.get(value, value) if key == "layout" else value for key, value in cell.items()})
-    for name in benches:
+    for name in block.benches:
         lines += _table("bench", {key: copies.get(value, value) if key == "deck" else value
                                   for key, value in entries[name].items()})
     for crossing in crossings():
@@ -205,6 +263,43 @@ def study_config(block, limits, copies=None, benches=BENCHES):
         lines += _table("corner", {"name": crossing.name, "process": crossing.process, "vdd": crossing.vdd,
                                    "temp": crossing.temp, "res": crossing.passives, "cap": crossing.passives})
     return "\n".join(lines)
+
+
+@dataclass
+class Plan:
+    block: Block
+    config: dict            # the block's sign-off configuration
+    limits: dict
+    rows: list
+    left_out: tuple         # names of the sampled rows that the study benches serve
+
+    @property
+    def extraction(self):
+        kinds = {cell.get("parasitics", "c") for cell in self.config.get("cell", []) if "layout" in cell}
+        words = {"rc": "R/C-extracted", "c": "C-extracted"}
+        return words.get(kinds.pop(), "extracted") if len(kinds) == 1 else "extracted"
+
+
+def plan(root, path):
+    """The study of the block whose sign-off configuration is path, named signoff/NAME.toml."""
+    name = Path(path).stem
+    if name not in BLOCKS:
+        raise CrossingError(f"{path}: there is no crossing study for a block {name}, only for {', '.join(BLOCKS)}")
+    block = BLOCKS[name]
+    config = read_toml(Path(root) / path)
+    include = config.get("include")
+    if not isinstance(include, str):
+        raise CrossingError(f"{path} includes no limits file")
+    for kind in ("cell", "bench"):
+        entries = config.get(kind, [])
+        if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+            raise CrossingError(f"{path}: its {kind} entries are not [[{kind}]] tables")
+    names = {entry.get("name") for entry in config.get("bench", [])}
+    if missing := [bench for bench in block.benches if bench not in names]:
+        raise CrossingError(f"{path} has no bench {', '.join(missing)}, and the crossing study of {block.title} "
+                            f"runs {', '.join(block.benches)}")
+    limits = read_toml(Path(root) / include)
+    return Plan(block, config, limits, spec_rows(limits, block), sampled_rows(limits, block))
 
 
 # reading signoff's results
@@ -254,17 +349,19 @@ def read_statuses(path):
 
 
 def read_runs(text, bench, source="the log"):
-    """{corner: reason} from signoff sim's run lines, the reason empty for a run that printed its figures."""
+    """{(corner, changes): reason} from signoff sim's run lines, the reason empty for a run that printed its figures.
+    A bench runs once at each corner for every set of conditions that its rows hold."""
     runs = {}
     for line in text.splitlines():
         match = RUN_LINE.fullmatch(line.strip())
         if match is None or match["bench"] != bench:
             continue
-        if match["corner"] in runs:
-            raise CrossingError(f"{source}: two runs of {bench} at {match['corner']}")
+        key = match["corner"], match["changes"].strip()
+        if key in runs:
+            raise CrossingError(f"{source}: two runs of {bench} at {' '.join(filter(None, key))}")
         summary = match["summary"]
         printed = FIGURES.fullmatch(summary) and "=none" not in summary
-        runs[match["corner"]] = "" if printed else summary
+        runs[key] = "" if printed else summary
     return runs
 
 
@@ -277,6 +374,8 @@ def printed_figures(text, bench, rows, source="the log"):
             continue
         printed = dict(word.split("=", 1) for word in match["summary"].split())
         for row in rows:
+            if match["changes"].strip() != row.changes:
+                continue
             word = printed.get(row.figure.partition(".")[2].lower())
             if word is None:
                 continue
@@ -293,13 +392,16 @@ def gather(rows, named_crossings, results):
     figures, voided, printed = {}, {}, []
     for bench, (values, statuses, text, source) in results.items():
         bench_rows = [row for row in rows if row.bench == bench]
+        conditions = list(dict.fromkeys(row.changes for row in bench_rows))
+        wanted = [(name, changes) for name in names for changes in conditions]
         runs = read_runs(text, bench, source)
-        if missing := [name for name in names if name not in runs]:
+        if missing := [" ".join(filter(None, key)) for key in wanted if key not in runs]:
             raise CrossingError(f"{source}: no run of {bench} at {', '.join(missing[:5])}"
                                 + f" and {len(missing) - 5} more" * (len(missing) > 5))
-        for name in names:
-            if runs[name]:
-                voided.setdefault(name, []).append((bench, runs[name]))
+        for name, changes in wanted:
+            if runs[name, changes]:
+                label = f"{bench} ({changes or 'own conditions'})" if len(conditions) > 1 else bench
+                voided.setdefault(name, []).append((label, runs[name, changes]))
 
         found = {}
         for (row_name, where), value in values.items():
@@ -307,20 +409,20 @@ def gather(rows, named_crossings, results):
             row = next((row for row in bench_rows if row.name == row_name), None)
             if row is None or match is None or match["corner"] not in names:
                 raise CrossingError(f"{source}: the values hold row {row_name} at {where!r}, which the study did not run")
-            expected = "".join(f" {key}={setting:g}" for key, setting in row.at)
-            if match["changes"] != expected:
-                raise CrossingError(f"row {row_name} at {where!r} was judged at{match['changes'] or ' its own conditions'}, "
-                                    f"not at{expected or ' its own conditions'}")
+            changes = match["changes"].strip()
+            if changes != row.changes:
+                raise CrossingError(f"row {row_name} at {where!r} was judged at {changes or 'its own conditions'}, "
+                                    f"not at {row.changes or 'its own conditions'}")
             found[row_name, match["corner"]] = value
 
         # A voided run leaves its rows out of values.csv at every crossing, so the
         # other crossings' figures are read from the run lines that signoff printed.
-        if any(runs[name] for name in names):
+        if any(runs[key] for key in wanted):
             found = printed_figures(text, bench, bench_rows, source)
             printed.append(bench)
         for row in bench_rows:
             for name in names:
-                if not runs[name] and (row.name, name) not in found:
+                if not runs[name, row.changes] and (row.name, name) not in found:
                     raise CrossingError(f"{source}: row {row.name} has no value at {name}, and its run was not voided")
         figures |= found
 
@@ -329,33 +431,34 @@ def gather(rows, named_crossings, results):
             if status is None:
                 raise CrossingError(f"{source}: signoff's table has no row {row.name}")
             measured = [figures[row.name, name] for name in names if (row.name, name) in figures]
-            mine = ("not measured" if any(runs[name] for name in names)
+            mine = ("not measured" if any(runs[name, row.changes] for name in names)
                     else "missed" if any(row.margin(value) < 0 for value in measured) else "met")
             if status != mine:
                 raise CrossingError(f"{source}: signoff's table says row {row.name} was {status}, its values say {mine}")
     return Study(named_crossings, rows, figures, voided, printed)
 
 
-def study_from_runs(root, block, limits, benches=BENCHES, name=NAME, logs=None):
+def study_from_runs(root, plan, logs=None):
     """The study from the last signoff sim runs of each bench."""
     root = Path(root)
-    logs = Path(logs or root / "build" / "crossings")
-    rows = spec_rows(limits, benches)
+    logs = Path(logs or root / plan.block.folder)
     results = {}
-    for bench in benches:
-        spec = root / "build" / "signoff" / f"{name}.sim.{bench}" / "spec"
+    for bench in plan.block.benches:
+        spec = root / "build" / "signoff" / f"{plan.block.study}.sim.{bench}" / "spec"
         log = logs / f"{bench}.log"
         try:
             text = log.read_text()
         except (OSError, UnicodeDecodeError) as error:
             raise CrossingError(f"{log}: cannot read the run's output ({error})") from error
         results[bench] = (read_values(spec / "values.csv"), read_statuses(spec / "table.md"), text, str(log))
-    return gather(rows, named(limits), results)
+    study = gather(plan.rows, named(plan.limits), results)
+    study.left_out = plan.left_out
+    return study
 
 
 # running the study
 
-def snapshot(root, block, out, benches=BENCHES):
+def snapshot(root, config, out, benches):
     """Copy the layouts and decks into the study's own folder. A make build elsewhere empties
     build/gds and build/benches, and every bench must see the same layout."""
     import klayout.db as db
@@ -365,8 +468,8 @@ def snapshot(root, block, out, benches=BENCHES):
     shutil.rmtree(inputs, ignore_errors=True)
     inputs.mkdir(parents=True)
     copies = {}
-    files = [(cell["layout"], cell.get("name")) for cell in block.get("cell", []) if "layout" in cell]
-    files += [(bench["deck"], None) for bench in block.get("bench", []) if bench.get("name") in benches]
+    files = [(cell["layout"], cell.get("name")) for cell in config.get("cell", []) if "layout" in cell]
+    files += [(bench["deck"], None) for bench in config.get("bench", []) if bench.get("name") in benches]
     for path, cell in files:
         source = root / path
         if not source.is_file():
@@ -387,25 +490,27 @@ def snapshot(root, block, out, benches=BENCHES):
     return copies
 
 
-def run(root, block_path, out, benches=BENCHES, name=NAME):
+def sim_options(plan):
+    # Rows over mismatch samples run at their own corners only, so they stay out of the crossings.
+    return ["--samples", "0"] if plan.left_out else []
+
+
+def run(root, plan, out):
     """Write the study configuration and run signoff sim once for each bench."""
     root = Path(root).resolve()
     out = (root / out).resolve()
-    block = read_toml(root / block_path)
-    limits = read_toml(root / block["include"])
-    copies = snapshot(root, block, out, benches)
-    config = out / f"{name}.toml"
-    config.write_text(study_config(block, limits, copies, benches))
+    copies = snapshot(root, plan.config, out, plan.block.benches)
+    config = out / f"{plan.block.study}.toml"
+    config.write_text(study_config(plan.config, plan.limits, copies, plan.block))
 
-    for bench in benches:
+    for bench in plan.block.benches:
         log = out / f"{bench}.log"
         with log.open("w") as handle:
-            done = subprocess.run(["signoff", "sim", str(config.relative_to(root)), bench], cwd=root,
+            done = subprocess.run(["signoff", "sim", str(config.relative_to(root)), bench, *sim_options(plan)], cwd=root,
                                   stdout=handle, stderr=subprocess.STDOUT)
         # exit 1 is a voided run or a missed row, which the report lists
         if done.returncode not in (0, 1):
             raise CrossingError(f"signoff sim of {bench} exited with {done.returncode}; see {log}")
-    return block, limits
 
 
 # the report
@@ -439,31 +544,62 @@ def _where(crossing):
     return f"{crossing.process}, {crossing.temp} C, {crossing.vdd:.1f} V, passives {crossing.passives}"
 
 
-def render(study, run_text, config, limits="the limits file"):
+def _series(words):
+    return " and ".join(filter(None, [", ".join(words[:-1]), words[-1]]))
+
+
+def _held(row):
+    """The paragraph on a row whose limits set the conditions it is judged at."""
+    units = {"vdd": " V", "temp": " C"}
+    held = ", ".join(f"{key} = {value:g}{units.get(key, '')}" if isinstance(value, (int, float)) else f"{key} = {value}"
+                     for key, value in row.at)
+    text = (f"Note that the ``{row.name}`` row is judged at {held} at every crossing, because its row in the "
+            "limits file sets ``at``.")
+    noun = "current" if row.unit.endswith("A") else "figure"
+    axes = {key for key, _ in row.at} & {"vdd", "temp"}
+    if axes == {"vdd"}:
+        text += (" Its figure does not follow the crossing's own supply, so the three supplies of one MOS corner, "
+                 f"temperature and passive corner give the same {noun}.")
+    elif axes == {"temp"}:
+        text += (" Its figure does not follow the crossing's own temperature, so the three temperatures of one MOS "
+                 f"corner, supply and passive corner give the same {noun}.")
+    elif axes:
+        text += (" Its figure follows neither the crossing's own supply nor its temperature, so the nine crossings "
+                 f"of one MOS corner and passive corner give the same {noun}.")
+    return text
+
+
+def render(study, run_text, config, limits="the limits file", block=LNA, extraction="R/C-extracted"):
     run_text = " ".join(str(run_text).split())
     if not run_text:
         raise CrossingError("the run that made the figures must be named")
     by_name = {name: crossing for crossing, name in study.crossings}
     locked = sum(crossing.name != name for crossing, name in study.crossings)
-    supply = next((row for row in study.rows if row.at), None)
+    heading = f"Crossing study of {block.title}"
+    runs = _series([f"``{bench}``" for bench in block.benches]) + (" bench" if len(block.benches) == 1 else " benches")
+    options = " --samples 0" if study.left_out else ""
 
     lines = [f".. written by {GENERATOR}; do not edit", "",
-             "Crossing study of the LNA", "=========================", "",
-             "Before the LNA's corners count as closed, we run its ``dc``, ``ac``, ``noise`` and ``cmloop`` benches "
+             heading, "=" * len(heading), "",
+             f"Before {block.title}'s corners count as closed, we run its {runs} "
              f"once at every crossing of the specification's ranges, {len(study.crossings)} crossings in all. They cross "
              "the MOS corners tt, ss and ff, the temperatures -20, 27 and 85 C, the supplies 3.0, 3.3 and 3.6 V, and "
              "three passive corners, in which rppd and MIM are both typ, both wcs or both bcs. The study holds the "
              f"{locked} locked corners of ``{limits}`` under their own names and names the others by MOS corner, "
              "temperature, supply and passives, so ``ss_m20_3v0_wcs`` is ss at -20 C and 3.0 V with wcs passives.", "",
-             f"Every run is on the R/C-extracted layout, with one ngspice thread a run, by ``signoff sim {config} "
-             "BENCH``. The study copies the layout and the decks next to its configuration before the first run, "
+             f"Every run is on the {extraction} layout, with one ngspice thread a run, by ``signoff sim {config} "
+             f"BENCH{options}``. The study copies the layout and the decks next to its configuration before the first run, "
              "so a build elsewhere cannot change them halfway. It does not run in CI.", "",
              f"The figures come from {run_text}.", ""]
-    if supply is not None:
-        held = ", ".join(f"{key} = {value:g}" + " V" * (key == "vdd") for key, value in supply.at)
-        lines += [f"Note that the ``{supply.name}`` row is judged at {held} at every crossing, because its row in the "
-                  "limits file sets ``at``. Its figure does not follow the crossing's own supply, so the three supplies "
-                  "of one MOS corner, temperature and passive corner give the same current.", ""]
+    for row in study.rows:
+        if row.at:
+            lines += [_held(row), ""]
+    if study.left_out:
+        one = len(study.left_out) == 1
+        rows = _series([f"``{name}``" for name in study.left_out])
+        lines += [f"The {rows} {'row is' if one else 'rows are'} judged over mismatch samples at "
+                  f"{'its' if one else 'their'} own corners, not at each crossing, so the study leaves "
+                  f"{'it' if one else 'them'} out and runs every bench with ``--samples 0``.", ""]
 
     # worst cases
     lines += ["Worst cases", "-----------", "",
@@ -516,11 +652,11 @@ def render(study, run_text, config, limits="the limits file"):
     lines += ["Every crossing", "--------------", "",
               "A binding figure outside its limit is marked missed, and a voided run is marked voided.", ""]
     header = ["Crossing", "MOS", "Temp (C)", "Supply (V)", "Passives",
-              *(f"{COLUMNS[row.name]} ({row.unit})" for row in study.rows)]
+              *(f"{block.column(row)} ({row.unit})" for row in study.rows)]
     table = []
     for crossing, name in study.crossings:
         cells = [f"``{name}``", crossing.process, f"{crossing.temp}", f"{crossing.vdd:.1f}", crossing.passives]
-        benches = {bench for bench, _ in study.voided.get(name, [])}
+        benches = {label.split()[0] for label, _ in study.voided.get(name, [])}
         for row in study.rows:
             value = study.figures.get((row.name, name))
             if value is None:

@@ -1,0 +1,27 @@
+# The PTAT core configuration of the crossing tests with a limits file that does not exist.
+include = "signoff/nokit_ptat.limits.toml"
+
+[[cell]]
+name = "ptat"
+layout = "build/gds/ptat.gds"
+schematic = "views/ptat.spice"
+
+[[bench]]
+name = "dc"
+deck = "build/benches/ptat_dc.spice"
+
+[[bench]]
+name = "tempco"
+deck = "build/benches/ptat_tempco.spice"
+
+[[bench]]
+name = "line"
+deck = "build/benches/ptat_line.spice"
+
+[[bench]]
+name = "startup"
+deck = "build/benches/ptat_startup.spice"
+
+[[bench]]
+name = "noise"
+deck = "build/benches/ptat_noise.spice"

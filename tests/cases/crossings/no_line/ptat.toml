@@ -1,0 +1,23 @@
+# The PTAT core configuration of the crossing tests without its line bench.
+include = "signoff/ptat.limits.toml"
+
+[[cell]]
+name = "ptat"
+layout = "build/gds/ptat.gds"
+schematic = "views/ptat.spice"
+
+[[bench]]
+name = "dc"
+deck = "build/benches/ptat_dc.spice"
+
+[[bench]]
+name = "tempco"
+deck = "build/benches/ptat_tempco.spice"
+
+[[bench]]
+name = "startup"
+deck = "build/benches/ptat_startup.spice"
+
+[[bench]]
+name = "noise"
+deck = "build/benches/ptat_noise.spice"

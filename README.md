@@ -20,11 +20,20 @@ On a fresh machine `make` sets everything up: it creates `.venv`, draws every ce
 | `make sizing` | writes the sizing result into `doc/sizing_result.rst` | no |
 | `make picture` | draws the built LNA into `doc/lna_layout.png` | no |
 | `make datasheet` | writes the LNA's CACE datasheet (below) | no |
-| `make crossings` | the LNA's `dc`, `ac`, `noise` and `cmloop` benches at all 81 crossings, into `doc/crossings.rst` | no |
+| `make crossings BLOCK=lna` | one block's study benches at all 81 crossings, into its report (below) | no |
 | `make couplings RUN="..."` | the table of extracted couplings of the pairs, from the last primitives run | no |
 | `make results RUN="..."` | the LNA's specification table in `doc/lna_results.rst`, from the last LNA run | no |
 
-The LNA's input pair, loads, cascodes and sense resistors in the catalog come from the sizing (`doc/sizing.rst`). `make crossings` runs the benches with `signoff sim` on the extracted layout at every crossing of the specification's MOS corners, temperatures, supplies and passive corners, and takes about a quarter of an hour on six cores. `make couplings` and `make results` take `RUN`, which names the run their figures came from.
+The LNA's input pair, loads, cascodes and sense resistors in the catalog come from the sizing (`doc/sizing.rst`). `make crossings` runs a block's benches with `signoff sim` on the extracted layout at every crossing of the specification's MOS corners, temperatures, supplies and passive corners. For the LNA it takes about a quarter of an hour on six cores. `BLOCK` names the block by its configuration `signoff/BLOCK.toml` and is `lna` unless set. The report has a column for each row of the block's limits file that the benches serve, except rows judged over mismatch samples, which the study leaves out.
+
+| `BLOCK` | Benches | Report |
+|---|---|---|
+| `lna` | `dc`, `ac`, `noise`, `cmloop` | `doc/crossings.rst` |
+| `ptat` | `dc`, `tempco`, `line`, `startup` | `doc/ptat_crossings.rst` |
+| `ring_oscillator` | `osc`, `off` | `doc/ring_oscillator_crossings.rst` |
+| `frontend` | `trim` | `doc/frontend_crossings.rst` |
+
+`make couplings` and `make results` take `RUN`, which names the run their figures came from.
 
 ## Tools
 
