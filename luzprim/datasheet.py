@@ -19,6 +19,7 @@ PLOTS = {"lna_bode": "bode", "lna_noise": "noise_density"}
 # CACE exits 2 when a row misses its limit, which the page reports; any other failure stops the command
 CACE_PASSED = (0, 2)
 CONDITION = re.compile(r"^(?P<key>[A-Za-z_]\w*): *(?P<value>.*)$")
+REPORTED_HEADING = "## Reported figures"
 
 
 class DatasheetError(ValueError):
@@ -262,11 +263,78 @@ def judge(rows, corners, figures):
     return judged, layout
 
 
+def reported(sheet, rows, corners, figures):
+    """The sheet's spec entries that its benches write and no row judges, with one value at each corner.
+
+    Returns dicts with the figure (bench.variable), its display text, unit and cells by corner.
+    """
+    judged = {row["figure"] for row in rows}
+    benches = simulated(sheet)
+    names = [corner["name"] for corner in corners]
+    found = []
+    for name, parameter in sheet.get("parameters", {}).items():
+        if name not in benches:
+            continue
+        bench, variables = benches[name]
+        wanted = parameter.get("conditions", {}).get("corner", {}).get("enumerate") or names
+        for variable, entry in (parameter.get("spec") or {}).items():
+            figure = f"{bench}.{variable}"
+            if figure in judged or variable not in variables:
+                continue
+            cells = {}
+            for corner in wanted:
+                values = figures.get((bench, variable), {}).get(corner)
+                if not values:
+                    raise DatasheetError(f"reported figure {figure}: no value at {corner}")
+                if len(values) != 1:
+                    raise DatasheetError(f"reported figure {figure} at {corner}: {len(values)} values, not one")
+                cells[corner] = f"{values[0]:.4g}"
+            found.append({"figure": figure, "about": entry.get("display", variable), "unit": entry.get("unit", ""),
+                          "method": parameter.get("description", ""), "cells": cells})
+    return found
+
+
 def cell(text):
     return str(text).replace("|", "\\|")
 
 
-def render(judged, layout, corners, config, run_text, cace_run):
+def cells_of(line):
+    return [part.strip() for part in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
+
+
+def read_reported(text, figure, corner):
+    """One reported figure at one corner, read back from a written page."""
+    lines = text.splitlines()
+    if REPORTED_HEADING not in lines:
+        raise DatasheetError(f"the page has no section {REPORTED_HEADING!r}")
+    table = []
+    for line in lines[lines.index(REPORTED_HEADING) + 1:]:
+        if line.startswith("## "):
+            break
+        if line.startswith("|"):
+            table.append(cells_of(line))
+    if len(table) < 2:
+        raise DatasheetError("the reported figures have no table")
+    header = table[0]
+    if corner not in header:
+        raise DatasheetError(f"the reported figures have no column {corner}")
+    matches = [row for row in table[2:] if row[0].strip("`") == figure]
+    if len(matches) != 1:
+        raise DatasheetError(f"{figure}: {len(matches)} rows among the reported figures, not one")
+    row = matches[0]
+    if len(row) != len(header):
+        raise DatasheetError(f"{figure}: {len(row)} cells under {len(header)} headings")
+    text_value = row[header.index(corner)]
+    try:
+        value = float(text_value)
+    except ValueError as error:
+        raise DatasheetError(f"{figure} at {corner}: {text_value!r} is not a number") from error
+    if not math.isfinite(value):
+        raise DatasheetError(f"{figure} at {corner}: {text_value!r} is not finite")
+    return value
+
+
+def render(judged, layout, corners, config, run_text, cace_run, reports=()):
     run_text = " ".join(str(run_text).split())
     if not run_text:
         raise DatasheetError("the run that made the figures must be named")
@@ -296,6 +364,19 @@ def render(judged, layout, corners, config, run_text, cace_run):
     for row in layout:
         lines += ["", f"The row \"{row['about']}\" ({limit_text(row)} {row.get('unit', '')}) is a layout figure, "
                   "so the sign-off judges it on `build/gds/lna.gds` and this page does not."]
+    if reports:
+        lines += ["", REPORTED_HEADING, "",
+                  "These figures have no row in the specification, so the page gives them at every corner "
+                  "without a verdict.", "",
+                  "| Figure | About | Unit | " + " | ".join(names) + " |",
+                  "|---|---|---|" + "---:|" * len(names)]
+        for entry in reports:
+            values = [entry["cells"].get(name, "") for name in names]
+            lines.append(f"| `{entry['figure']}` | {cell(entry['about'])} | {cell(entry['unit'])} | "
+                         + " | ".join(values) + " |")
+        methods = dict.fromkeys(entry["method"] for entry in reports if entry["method"])
+        for method in methods:
+            lines += ["", " ".join(method.split())]
     lines += ["", "## Differential gain", "", "![Differential gain at every corner](lna_bode.png)", "",
               "## Input-referred noise", "", "![Input-referred noise density at every corner](lna_noise.png)", ""]
     return "\n".join(lines)
@@ -312,7 +393,9 @@ def write(arguments):
     corners, rows = read_limits(arguments.config)
     paths = stage(sheet, sheet_path, corners, arguments.netlist, arguments.symbol)
     run = run_cace(sheet_path, paths["runs"], arguments.jobs)
-    judged, layout = judge(rows, corners, collect(run, sheet))
+    figures = collect(run, sheet)
+    judged, layout = judge(rows, corners, figures)
+    reports = reported(sheet, rows, corners, figures)
 
     output = Path(arguments.output)
     output.parent.mkdir(parents=True, exist_ok=True)
@@ -321,5 +404,5 @@ def write(arguments):
         if not source.is_file():
             raise DatasheetError(f"CACE drew no {source}")
         shutil.copyfile(source, output.parent / f"{plot}.png")
-    output.write_text(render(judged, layout, corners, arguments.config, arguments.run_text, run.name))
+    output.write_text(render(judged, layout, corners, arguments.config, arguments.run_text, run.name, reports))
     return judged

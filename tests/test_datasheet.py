@@ -3,18 +3,28 @@ import statistics
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from luzprim import datasheet
+from luzprim.ngspice import run as simulate
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
 SHEET = {
     "name": "lna",
     "default_conditions": {"corner": {"enumerate": ["tt", "slow"]}},
     "parameters": {
-        "ac": {"tool": {"ngspice": {"template": "ac.sch", "variables": ["gain_db", "bw_mhz", "flatness_db"]}}},
-        "offset": {"tool": {"ngspice": {"template": "offset.sch", "collate": "iterations", "variables": ["vos_mv"]}}},
+        "ac": {"spec": {"gain_db": {"minimum": {"value": 20}}},
+               "tool": {"ngspice": {"template": "ac.sch", "variables": ["gain_db", "bw_mhz", "flatness_db"]}}},
+        "offset": {"spec": {"vos_3sigma_mv": {"maximum": {"value": 6}}},
+                   "tool": {"ngspice": {"template": "offset.sch", "collate": "iterations", "variables": ["vos_mv"],
+                                        "script_variables": ["vos_3sigma_mv"]}}},
         "startup_cm": {"tool": {"ngspice": {"template": "startup.sch", "variables": ["cm_error_mv"]}}},
+        "input_cm_range": {"description": "Steps VICM.",
+                           "spec": {"vicm_low_v": {"display": "lowest VICM", "unit": "V"},
+                                    "vicm_high_v": {"display": "highest VICM", "unit": "V"}},
+                           "tool": {"ngspice": {"template": "vicm.sch", "variables": ["vicm_low_v", "vicm_high_v"]}}},
         "area": {"tool": "magic_area"},
     },
 }
@@ -164,3 +174,263 @@ def test_cace_exit_and_error_log(tmp_path, monkeypatch, code, error_log, words):
     else:
         with pytest.raises(datasheet.DatasheetError, match=words):
             datasheet.run_cace("lna.yaml", tmp_path, 2)
+
+
+# figures that no row judges
+def test_unjudged_figures_are_reported(limits, run):
+    corners, rows = limits
+    figures = datasheet.reported(SHEET, rows, corners, datasheet.collect(run, SHEET))
+    assert [entry["figure"] for entry in figures] == ["vicm.vicm_low_v", "vicm.vicm_high_v"]
+    assert figures[0]["cells"] == {"tt": "0.5105", "slow": "0.6214"}
+    assert figures[1]["cells"] == {"tt": "2.308", "slow": "1.987"}
+    assert figures[1]["unit"] == "V"
+
+
+def test_reported_figure_missing_at_a_corner_fails(limits, run):
+    corners, rows = limits
+    shutil.rmtree(run / "parameters" / "input_cm_range" / "run_1")
+    with pytest.raises(datasheet.DatasheetError, match="vicm.vicm_low_v: no value at slow"):
+        datasheet.reported(SHEET, rows, corners, datasheet.collect(run, SHEET))
+
+
+def test_reported_figure_with_two_values_fails(limits, run):
+    corners, rows = limits
+    (run / "parameters" / "input_cm_range" / "run_0" / "vicm_0.data").write_text("0.51 2.3\n0.52 2.31\n")
+    with pytest.raises(datasheet.DatasheetError, match="at tt: 2 values, not one"):
+        datasheet.reported(SHEET, rows, corners, datasheet.collect(run, SHEET))
+
+
+@pytest.fixture
+def page(limits, run):
+    corners, rows = limits
+    figures = datasheet.collect(run, SHEET)
+    judged, layout = datasheet.judge(rows, corners, figures)
+    return datasheet.render(judged, layout, corners, "config.toml", "make datasheet on 2026-12-21", "RUN_1",
+                            datasheet.reported(SHEET, rows, corners, figures))
+
+
+def test_reported_figures_read_back_from_the_page(page):
+    assert "\n| `vicm.vicm_low_v` | lowest VICM | V | 0.5105 | 0.6214 |\n" in page
+    assert "\nSteps VICM.\n" in page
+    assert datasheet.read_reported(page, "vicm.vicm_low_v", "slow") == 0.6214
+    assert datasheet.read_reported(page, "vicm.vicm_high_v", "tt") == 2.308
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("## Reported figures", "## Other figures", "no section"),
+    ("| `vicm.vicm_low_v` |", "| `vicm.vicm_top_v` |", "0 rows"),
+    ("| `vicm.vicm_high_v` |", "| `vicm.vicm_low_v` |", "2 rows"),
+    ("| Figure | About | Unit | tt | slow |", "| Figure | About | Unit | typ | slow |", "no column tt"),
+    ("| 0.5105 |", "| 0.51o5 |", "'0.51o5' is not a number"),
+    ("| 0.5105 |", "| nan |", "'nan' is not finite"),
+    ("| 0.5105 |", "|  |", "'' is not a number"),
+    ("| 0.5105 | 0.6214 |", "| 0.5105 | 0.6214 | 0.7 |", "6 cells under 5 headings"),
+])
+def test_missing_or_garbled_reported_figure_fails(page, old, new, words):
+    assert old in page
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.read_reported(page.replace(old, new), "vicm.vicm_low_v", "tt")
+
+
+# the reported figures at typical against a second method on the schematic
+def compression_point(inputs, outputs, drop_db=1.0):
+    """Input and output amplitude at which a sine through a static transfer curve keeps a fundamental
+    drop_db below its small-signal gain."""
+    inputs, outputs = np.asarray(inputs, float), np.asarray(outputs, float)
+    if len(inputs) < 3 or np.any(np.diff(inputs) <= 0):
+        raise ValueError("the inputs of the transfer curve must rise")
+    span = min(-inputs[0], inputs[-1])
+    if span <= 0:
+        raise ValueError("the transfer curve must span zero")
+    phase = np.linspace(0, 2 * np.pi, 720, endpoint=False)
+    amplitudes = np.linspace(np.max(np.diff(inputs)), span, 1000)
+    gains = np.array([2 * np.mean(np.interp(amplitude * np.sin(phase), inputs, outputs) * np.sin(phase)) / amplitude
+                      for amplitude in amplitudes])
+    floor = gains[0] * 10 ** (-drop_db / 20)
+    below = np.nonzero(gains < floor)[0]
+    if not below.size:
+        raise ValueError(f"the gain stays within {drop_db} dB up to {span:g} at the input")
+    index = below[0]
+    share = (gains[index - 1] - floor) / (gains[index - 1] - gains[index])
+    amplitude = amplitudes[index - 1] + share * (amplitudes[index] - amplitudes[index - 1])
+    return amplitude, floor * amplitude
+
+
+def gain_limits(levels, gains_db, reference=1.2, drop_db=1.0):
+    """The levels below and above reference at which the gain has fallen drop_db below its value there."""
+    order = np.argsort(levels)
+    levels, gains_db = np.asarray(levels, float)[order], np.asarray(gains_db, float)[order]
+    if not levels[0] < reference < levels[-1]:
+        raise ValueError(f"the levels do not hold {reference:g}")
+    start = np.interp(reference, levels, gains_db)
+    floor = start - drop_db
+    limits = []
+    for side, indices in (("below", np.nonzero(levels < reference)[0][::-1]),
+                          ("above", np.nonzero(levels > reference)[0])):
+        last_level, last_gain = reference, start
+        for index in indices:
+            if gains_db[index] < floor:
+                share = (last_gain - floor) / (last_gain - gains_db[index])
+                limits.append(last_level + share * (levels[index] - last_level))
+                break
+            last_level, last_gain = levels[index], gains_db[index]
+        else:
+            raise ValueError(f"the gain stays within {drop_db} dB of its value at {reference:g} {side} it")
+    return tuple(limits)
+
+
+def test_compression_point_of_a_cubic():
+    # x - x^3/3 has a fundamental of A - A^3/4, so it is 1 dB down at A = 2 (1 - 10^(-1/20))^0.5
+    inputs = np.linspace(-1, 1, 2001)
+    amplitude, output = compression_point(inputs, inputs - inputs ** 3 / 3)
+    assert amplitude == pytest.approx(2 * (1 - 10 ** (-1 / 20)) ** 0.5, rel=1e-3)
+    assert output == pytest.approx(amplitude * 10 ** (-1 / 20), rel=1e-3)
+
+
+def test_compression_point_of_a_straight_line_fails():
+    inputs = np.linspace(-1, 1, 201)
+    with pytest.raises(ValueError, match="stays within 1.0 dB up to 1"):
+        compression_point(inputs, 12 * inputs)
+
+
+def test_compression_point_of_a_falling_sweep_fails():
+    inputs = np.linspace(1, -1, 201)
+    with pytest.raises(ValueError, match="must rise"):
+        compression_point(inputs, inputs - inputs ** 3 / 3)
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_gain_limits_of_a_lopsided_curve(flip):
+    # 1 dB down 0.5 below 1.2 and 1.0 above it, on a rising or a falling sweep
+    levels = np.linspace(0, 3, 301)
+    gains = np.where(levels < 1.2, 20 - 4 * (levels - 1.2) ** 2, 20 - (levels - 1.2) ** 2)
+    if flip:
+        levels, gains = levels[::-1], gains[::-1]
+    low, high = gain_limits(levels, gains)
+    assert low == pytest.approx(0.7, abs=2e-3)
+    assert high == pytest.approx(2.2, abs=2e-3)
+
+
+def test_gain_limits_without_a_crossing_fail():
+    levels = np.linspace(0, 3, 301)
+    with pytest.raises(ValueError, match="above it"):
+        gain_limits(levels, 20 - 4 * np.minimum(levels - 1.2, 0) ** 2)
+    with pytest.raises(ValueError, match="do not hold 1.2"):
+        gain_limits(levels[:100], 20 - levels[:100])
+
+
+def tt_deck(title, control):
+    return f"""* {title}
+.lib cornerMOShv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include {ROOT / "views" / "lna.spice"}
+vdd vdd 0 3.3
+vss vss 0 0
+vocm vocm 0 1.2
+iib vdd ibias 20u
+vicm vicm 0 1.2
+vdiff vdiff 0 0
+ep inp vicm vdiff 0 0.5
+en inn vicm vdiff 0 -0.5
+xdut inp inn outp outn vocm ibias vdd vss lna
+cl outp outn 2p
+.control
+set num_threads=1
+{control}
+.endc
+.end
+"""
+
+
+def columns(path):
+    rows = [[float(word) for word in line.split()] for line in Path(path).read_text().splitlines() if line.strip()]
+    return np.array(rows).T
+
+
+def page_figure(figure):
+    return datasheet.read_reported((ROOT / "datasheets" / "lna.md").read_text(), figure, "tt")
+
+
+@pytest.fixture(scope="module")
+def swing_from_transfer_curve(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("transfer")
+    simulate(tt_deck("LNA DC transfer", """dc vdiff -0.4 0.4 4m
+let vd = v(outp) - v(outn)
+wrdata transfer vd"""), folder, "transfer", ())
+    return compression_point(*columns(folder / "transfer"))[1]
+
+
+@pytest.fixture(scope="module")
+def range_from_dc_gain(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("vicm")
+    simulate(tt_deck("LNA DC gain against VICM", """alter vdiff dc = -1m
+dc vicm 0.2 2.8 20m
+let vd = v(outp) - v(outn)
+wrdata minus vd
+alter vdiff dc = 1m
+dc vicm 0.2 2.8 20m
+let vd = v(outp) - v(outn)
+wrdata plus vd"""), folder, "vicm", ())
+    levels, minus = columns(folder / "minus")
+    _levels, plus = columns(folder / "plus")
+    return gain_limits(levels, 20 * np.log10((plus - minus) / 2e-3))
+
+
+def swing_agrees(sheet, predicted):
+    # 10 % keeps out a factor of 2 either way, an rms or peak-to-peak reading, and the amplitude
+    # at which the slope rather than the fundamental is 1 dB down (about half the input here)
+    return abs(sheet / predicted - 1) <= 0.10
+
+
+def range_agrees(sheet, predicted):
+    # 50 mV: a factor of 2 on either distance from 1.2 V moves a limit by 0.34 V or more,
+    # and swapped limits sit 1.8 V apart
+    return all(abs(value - reference) <= 0.05 for value, reference in zip(sheet, predicted))
+
+
+@pytest.mark.parametrize("ratio, agrees", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
+def test_swing_tolerance(ratio, agrees):
+    assert swing_agrees(ratio * 1.4, 1.4) is agrees
+
+
+@pytest.mark.parametrize("side", [0, 1])
+@pytest.mark.parametrize("shift, agrees", [(0.049, True), (0.051, False), (-0.049, True), (-0.051, False)])
+def test_range_tolerance(side, shift, agrees):
+    sheet = [0.5, 2.3]
+    sheet[side] += shift
+    assert range_agrees(sheet, (0.5, 2.3)) is agrees
+
+
+def test_swing_against_the_dc_transfer_curve(swing_from_transfer_curve):
+    sheet = page_figure("swing.swing_vpk")
+    print(f"swing at tt: {sheet:.4g} V on the datasheet, {swing_from_transfer_curve:.4g} V from the DC transfer curve")
+    assert swing_agrees(sheet, swing_from_transfer_curve)
+
+
+@pytest.mark.parametrize("scale", [2, 0.5, 2 ** 0.5, 2 ** -0.5])
+def test_swing_comparison_refuses_a_scaled_figure(swing_from_transfer_curve, scale):
+    assert not swing_agrees(scale * page_figure("swing.swing_vpk"), swing_from_transfer_curve)
+
+
+def test_vicm_range_against_the_dc_gain(range_from_dc_gain):
+    sheet = (page_figure("vicm.vicm_low_v"), page_figure("vicm.vicm_high_v"))
+    low, high = range_from_dc_gain
+    print(f"VICM range at tt: {sheet[0]:.4g} to {sheet[1]:.4g} V on the datasheet, {low:.4g} to {high:.4g} V "
+          "from the DC gain")
+    assert range_agrees(sheet, range_from_dc_gain)
+
+
+@pytest.mark.parametrize("change", ["low twice as far", "low half as far", "high twice as far", "high half as far",
+                                    "swapped"])
+def test_vicm_comparison_refuses_a_wrong_range(range_from_dc_gain, change):
+    low, high = page_figure("vicm.vicm_low_v"), page_figure("vicm.vicm_high_v")
+    side, _, factor = change.partition(" ")
+    scale = {"twice as far": 2, "half as far": 0.5}.get(factor)
+    if side == "low":
+        low = 1.2 - scale * (1.2 - low)
+    elif side == "high":
+        high = 1.2 + scale * (high - 1.2)
+    else:
+        low, high = high, low
+    assert not range_agrees((low, high), range_from_dc_gain)

@@ -1,0 +1,3 @@
+N: 0
+corner: tt
+filename: vicm

@@ -1,0 +1,3 @@
+N: 1
+corner: slow
+filename: vicm
