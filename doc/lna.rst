@@ -149,6 +149,32 @@ Every binding row holds at all seven corners on the netlist that Magic extracts 
 
 The crossing study (``doc/crossings.rst``) runs the ``dc``, ``ac``, ``noise`` and ``cmloop`` benches at all 81 crossings of the specification's ranges on the extracted LNA, and no crossing misses a binding row. The datasheet (``datasheets/lna.md``, from ``make datasheet`` with CACE) gives the same rows on the schematic with a Bode plot and a noise plot.
 
+The datasheet also reports two figures that the specification does not bound, the output swing and the input common-mode range. The swing is the peak differential output amplitude at 1 MHz where the gain has fallen by 1 dB, found on transients of rising input amplitude. The range runs between the lowest and highest VICM at which the 1 MHz gain stays within 1 dB of its value at 1.2 V. The figures below come from ``make datasheet`` on 2026-12-21 (CACE run ``RUN_2026-12-21_04-55-59``), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - Least, at its corner
+     - Greatest, at its corner
+   * - output swing (V, peak differential)
+     - 1.379
+     - 1.194 (``fast_hot_low``)
+     - 1.528 (``slow_cold``)
+   * - lowest VICM (V)
+     - 0.5105
+     - 0.3825 (``fast``)
+     - 0.6946 (``slow_cold``)
+   * - highest VICM (V)
+     - 2.308
+     - 1.932 (``slow_cold``)
+     - 2.67 (``fast_mos_slow_passives``)
+
+The swing is set by the input pair. At tt the DC transfer curve levels off at ±1.81 V of differential output once the tail current is steered to one side, and a sine of about 105 mV at the input is 1 dB down in its fundamental. The slope of that curve is already 1 dB down at about half that input, so a compression point read from the slope would come out at half the input. The low end of the range is where the input pair leaves saturation, since at tt its drain-source voltage reaches its saturation voltage at a VICM of 0.507 V. The high end is where the tail mirror runs out of headroom. The tail's cascode leaves saturation first, at a VICM of 1.77 V, but costs no gain, because the mirror device below it still sets the current. That device reaches its saturation voltage at 2.12 V, and at the 1 dB point its current is 14 % below its value at 1.2 V. These figures come from DC sweeps at tt of the differential input and of VICM, the latter with each device's saturation voltage, run as scratch decks on 2026-12-21 and not kept.
+
+Because the first device to leave saturation misplaces the high limit by nearly a factor of 2, ``tests/test_datasheet.py`` checks the range against the DC gain instead. It reads the tt figures back from ``datasheets/lna.md`` and reruns each in ngspice on the schematic at tt by a second method. The swing is compared with the fundamental of a sine through the DC transfer curve, which gave 1.385 V against 1.379 V on the page, within 10 %. The range is compared with the VICM at which the DC gain, from two DC sweeps of VICM with the inputs 1 mV apart in either sense, is 1 dB down from its value at 1.2 V. That gave 0.5102 and 2.308 V against 0.5105 and 2.308 V, within 50 mV. Both tests together took about 20 s on 2 cores on 2026-12-21 (``pytest tests/test_datasheet.py``). The tolerances keep out a figure off by a factor of 2, a swapped pair of limits, and a swing read as rms or peak to peak.
+
 .. include:: lna_results.rst
 
 Planted faults

@@ -150,4 +150,8 @@ The planted faults of the LNA are patches under `tests/faults/`, each touching o
 
 ## Datasheet
 
-`make datasheet` writes the LNA's datasheet, `datasheets/lna.md`, with the differential gain at every corner (`datasheets/lna_bode.png`) and the input-referred noise density (`datasheets/lna_noise.png`). We use CACE 2.13 from PyPI, which the target installs into the venv as the optional group `datasheet`. CACE runs on this kit as it stands, since it netlists its templates with the kit's xschemrc and runs ngspice with the kit's `.spiceinit`, so no plain-ngspice fallback was needed. The sheet `datasheets/lna.yaml` runs the benches of `benches/lna`, copied into `datasheets/templates` in CACE's template form, on the schematic netlist `views/lna.spice` at the seven corners of `signoff/lna.limits.toml`, with 40 mismatch samples for the offset, CMRR and PSRR. `luzprim datasheet` writes the corner files into `datasheets/corners` from the limits, runs CACE and judges every figure against the rows of `signoff/lna.toml`. It fails on a simulation error or on a figure that is missing or unreadable. A missed row is reported on the page and does not fail the command. CACE knows no stretch rows, so its own summary marks the unmet flatness row as failed. The area is a layout figure and stays with the sign-off. A run takes 3 to 6 minutes on 6 cores and is not part of CI.
+`make datasheet` writes the LNA's datasheet, `datasheets/lna.md`, with the differential gain at every corner (`datasheets/lna_bode.png`) and the input-referred noise density (`datasheets/lna_noise.png`). We use CACE 2.13 from PyPI, which the target installs into the venv as the optional group `datasheet`. CACE runs on this kit as it stands, since it netlists its templates with the kit's xschemrc and runs ngspice with the kit's `.spiceinit`, so no plain-ngspice fallback was needed. The sheet `datasheets/lna.yaml` runs the benches of `benches/lna`, copied into `datasheets/templates` in CACE's template form, on the schematic netlist `views/lna.spice` at the seven corners of `signoff/lna.limits.toml`, with 40 mismatch samples for the offset, CMRR and PSRR. `luzprim datasheet` writes the corner files into `datasheets/corners` from the limits, runs CACE and judges every figure against the rows of `signoff/lna.toml`. It fails on a simulation error or on a figure that is missing or unreadable. A missed row is reported on the page and does not fail the command. CACE knows no stretch rows, so its own summary marks the unmet flatness row as failed. The area is a layout figure and stays with the sign-off.
+
+Two figures have no row in the specification, so the page reports them at every corner without a verdict: the output swing, which is the peak differential output amplitude at 1 MHz where the gain has fallen by 1 dB (template `swing.sch`), and the input common-mode range, which is the lowest and highest VICM with the 1 MHz gain within 1 dB of its value at 1.2 V (template `vicm.sch`). Any figure that a template writes and names under its parameter's `spec` in the sheet, and that no row names, is reported in the same way. The two templates have no bench in `benches/lna`, so neither CI nor the sign-off runs them. At tt the page gives a swing of 1.379 V and a range of 0.5105 to 2.308 V (`make datasheet` on 2026-12-21, CACE run `RUN_2026-12-21_04-55-59`). `tests/test_datasheet.py` reads these tt figures back from the page and compares them with a second method in ngspice on the schematic, which takes about 20 s (`doc/lna.rst`).
+
+Before these two templates a run took 3 to 6 minutes on 6 cores. The run named above took 20.5 minutes on 2 cores (`taskset -c 6,7 make datasheet`), and a CACE run of the two templates alone took 9 minutes on 2 cores the same day. The datasheet is not part of CI.
