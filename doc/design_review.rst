@@ -149,6 +149,10 @@ The LNA landing was run again from a clean clone on 2 cores, its extracted netli
      - The README listed five commands as the two that set up the project, and gave the tail as 60 µA in and 1.2 mA out. The LNA's rings were written by the sizing into its parameter set. ``blocks`` patched ``sys.path``, the bias devices had terse names, and ``kit.RULES`` repeated the kit's values with nothing to hold them equal.
      - The README gives the targets in a table that marks the CI ones. The tail is 50 µA in and 1.0 mA out, as in the parameter set. The rings are listed in ``blocks/lna/rings.toml``, which no generator writes, and the layout code holds its own list. ``blocks`` is a package, and the bias devices are named by their roles (``mp_cmfb_tail``, ``mn_pcasc_diode``).
      - ``tests/test_kit.py`` compares every rule value with the kit's ``sg13g2_tech_default.json``, and ``tests/test_lna.py`` holds the layout's ring list equal to ``blocks/lna/rings.toml``.
+   * - Output swing and input common-mode range
+     - The LNA's datasheet gave neither the output swing nor the input common-mode range, which a receiver designer asks for.
+     - The CACE sheet runs two more templates at every corner. ``swing`` takes the differential output amplitude at 1 MHz where the gain has fallen by 1 dB, from the fundamental of a transient, and ``vicm`` the range of VICM over which the 1 MHz gain stays within 1 dB of its value at 1.2 V. Neither figure has a row in the specification, so the page reports them without a verdict.
+     - ``tests/test_datasheet.py`` compares both at ``tt`` with a second method in ngspice on the schematic. The fundamental of a sine through the DC transfer curve gives 1.385 V against 1.379 V on the page, and the 1 dB points of the DC gain against VICM give 0.510 and 2.308 V against 0.511 and 2.308 V (CACE run RUN_2026-12-21_04-55-59). Further cases show that a factor of 2, an rms or peak-to-peak swing and a swapped pair of limits are refused.
 
 Review of the monitor plan
 --------------------------
