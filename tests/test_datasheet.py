@@ -1,6 +1,7 @@
 import shutil
 import statistics
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,23 +12,11 @@ from luzprim.ngspice import run as simulate
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
-SHEET = {
-    "name": "lna",
-    "default_conditions": {"corner": {"enumerate": ["tt", "slow"]}},
-    "parameters": {
-        "ac": {"spec": {"gain_db": {"minimum": {"value": 20}}},
-               "tool": {"ngspice": {"template": "ac.sch", "variables": ["gain_db", "bw_mhz", "flatness_db"]}}},
-        "offset": {"spec": {"vos_3sigma_mv": {"maximum": {"value": 6}}},
-                   "tool": {"ngspice": {"template": "offset.sch", "collate": "iterations", "variables": ["vos_mv"],
-                                        "script_variables": ["vos_3sigma_mv"]}}},
-        "startup_cm": {"tool": {"ngspice": {"template": "startup.sch", "variables": ["cm_error_mv"]}}},
-        "input_cm_range": {"description": "Steps VICM.",
-                           "spec": {"vicm_low_v": {"display": "lowest VICM", "unit": "V"},
-                                    "vicm_high_v": {"display": "highest VICM", "unit": "V"}},
-                           "tool": {"ngspice": {"template": "vicm.sch", "variables": ["vicm_low_v", "vicm_high_v"]}}},
-        "area": {"tool": "magic_area"},
-    },
-}
+
+sys.path.insert(0, str(CASES))
+import render_lna_pages  # noqa: E402
+
+SHEET = render_lna_pages.SHEET
 
 
 @pytest.fixture
@@ -154,6 +143,14 @@ def test_page_names_its_run_and_escapes_bars(limits, run):
     assert "layout bounding box" in page
     with pytest.raises(datasheet.DatasheetError, match="must be named"):
         datasheet.render(judged, layout, corners, "config.toml", "  ", "RUN_1")
+
+
+# The reference pages were written by render_lna_pages.py before the datasheet took a block's name.
+@pytest.mark.parametrize("name", sorted(render_lna_pages.cases()))
+def test_the_lna_page_renders_as_before(name):
+    first, _, expected = (CASES / name).read_text().partition("\n")
+    assert first == render_lna_pages.FIRST_LINE
+    assert render_lna_pages.cases()[name] == expected
 
 
 @pytest.mark.parametrize("code, error_log, words", [
