@@ -77,13 +77,14 @@ results:
 picture:
 	$(PY) -m luzprim picture build/gds/lna.gds doc/lna_layout.png
 
-# The LNA's datasheet: CACE runs datasheets/lna.yaml on views/lna.spice at every corner; CI does not run it
+# One block's datasheet, BLOCK=lna unless set: CACE runs datasheets/BLOCK.yaml on views/BLOCK.spice at every
+# corner of signoff/BLOCK.limits.toml into datasheets/BLOCK.md. CI does not run it.
 $(VENV)/datasheet: $(VENV)/done pyproject.toml
 	$(PY) -m pip install --quiet -e ".[datasheet]"
 	touch $@
 
 datasheet: $(VENV)/datasheet
-	$(PY) -m luzprim datasheet --run "make datasheet on $$(date -u +%Y-%m-%d)"
+	$(PY) -m luzprim datasheet --block $(BLOCK) --run "make datasheet BLOCK=$(BLOCK) on $$(date -u +%Y-%m-%d)"
 
 # one block's study benches at all 81 crossings of its corners on the extracted layout, BLOCK=lna unless set; CI does not run it
 BLOCK ?= lna

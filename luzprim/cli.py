@@ -174,13 +174,13 @@ def crossing_study(arguments):
 def datasheet_page(arguments):
     from . import datasheet
     try:
-        judged = datasheet.write(arguments)
+        judged, page = datasheet.write(".", arguments.block, arguments.run_text, arguments.jobs)
     except (datasheet.DatasheetError, OSError) as error:
         print(f"luzprim datasheet: {error}", file=sys.stderr)
         return 1
     for entry in judged:
         print(f"{entry['row']['name']}: {entry['status']}")
-    print(arguments.output)
+    print(page)
     return 0
 
 
@@ -256,12 +256,10 @@ def main(argv=None):
                          help="the run that makes the figures, named in the report")
     command.add_argument("--report-only", action="store_true", help="write the report from the last study's runs")
     command.set_defaults(run=crossing_study)
-    command = commands.add_parser("datasheet", help="run the LNA's CACE datasheet and write its page and plots")
-    command.add_argument("--sheet", default="datasheets/lna.yaml")
-    command.add_argument("--config", default="signoff/lna.toml", help="the sign-off configuration with its rows and corners")
-    command.add_argument("--netlist", default="views/lna.spice")
-    command.add_argument("--symbol", default="views/lna.sym")
-    command.add_argument("--output", default="datasheets/lna.md", help="the page; the plots go beside it")
+    command = commands.add_parser("datasheet", help="run a block's CACE datasheet and write its page and plots")
+    command.add_argument("--block", default="lna", metavar="NAME",
+                         help="the block: its sheet datasheets/NAME.yaml on views/NAME.spice, judged against "
+                              "signoff/NAME.toml, into datasheets/NAME.md (default: lna)")
     command.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)),
                          help="ngspice runs at once (default: the cores this process may use)")
     command.add_argument("--run", dest="run_text", metavar="TEXT", required=True,

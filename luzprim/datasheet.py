@@ -1,4 +1,4 @@
-"""The LNA's datasheet: CACE runs the benches at every corner, and each row is judged against the locked limits."""
+"""A block's datasheet: CACE runs its benches at every corner, and each row is judged against the locked limits."""
 
 import math
 import os
@@ -8,14 +8,16 @@ import statistics
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
+
+import yaml
 
 GENERATOR = "luzprim.datasheet through `make datasheet`"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "wcs", "bcs")
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
 LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
-PLOTS = {"lna_bode": "bode", "lna_noise": "noise_density"}
 # CACE exits 2 when a row misses its limit, which the page reports; any other failure stops the command
 CACE_PASSED = (0, 2)
 CONDITION = re.compile(r"^(?P<key>[A-Za-z_]\w*): *(?P<value>.*)$")
@@ -26,6 +28,74 @@ class DatasheetError(ValueError):
     pass
 
 
+@dataclass(frozen=True)
+class Plot:
+    name: str           # the CACE plot of the parameter, copied beside the page as NAME.png
+    parameter: str
+    heading: str
+    caption: str
+
+
+ROW_NOTES = ("A row judged on every mismatch sample gives the least and greatest of its samples. "
+                 "A stretch row gates nothing.")
+
+
+@dataclass(frozen=True)
+class Block:
+    name: str
+    title: str
+    summary: str        # the page's opening clause
+    plots: tuple = ()
+    corners: str = ""   # the folder of its corner files, which its templates include
+    notes: str = ROW_NOTES  # above the specification table
+
+    def __post_init__(self):
+        if not self.corners:
+            object.__setattr__(self, "corners", f"datasheets/corners/{self.name}")
+
+    @property
+    def sheet(self):
+        return f"datasheets/{self.name}.yaml"
+
+    @property
+    def config(self):
+        return f"signoff/{self.name}.toml"
+
+    @property
+    def limits(self):
+        return f"signoff/{self.name}.limits.toml"
+
+    @property
+    def netlist(self):
+        return f"views/{self.name}.spice"
+
+    @property
+    def symbol(self):
+        return f"views/{self.name}.sym"
+
+    @property
+    def page(self):
+        return f"datasheets/{self.name}.md"
+
+
+# The LNA's corner files stay in datasheets/corners, where its templates include them.
+BLOCKS = {block.name: block for block in (
+    Block("lna", "LNA", "The LNA is a fully differential single stage with common-mode feedback",
+          (Plot("lna_bode", "bode", "Differential gain", "Differential gain at every corner"),
+           Plot("lna_noise", "noise_density", "Input-referred noise", "Input-referred noise density at every corner")),
+          corners="datasheets/corners",
+          notes="An offset is |mean| + 3 sigma of its mismatch samples at each corner. " + ROW_NOTES),
+    Block("ptat", "PTAT core", "The PTAT core of the process and temperature monitor sources the LNA's bias "
+                               "reference current from `iout` and gives a voltage `vptat` proportional to absolute "
+                               "temperature"),
+    Block("ring_oscillator", "Ring oscillator", "The ring oscillator is the monitor's process probe, which runs while "
+                                                "`en` is high and stays off while the LNA receives"),
+    Block("frontend", "Front end", "The front end is the LNA biased from the PTAT core, with its tail trimmed at the "
+                                   "code that the monitor's readings select at each corner and the probe off while "
+                                   "it amplifies"),
+)}
+
+
 def read_toml(path):
     path = Path(path)
     try:
@@ -34,12 +104,21 @@ def read_toml(path):
         raise DatasheetError(f"{path}: cannot read ({error})") from error
 
 
-def read_limits(config):
-    """The corners and rows of a signoff configuration, with those of the limits file it includes."""
+def read_limits(config, root="."):
+    """The corners and rows of a signoff configuration, with those of the limits file it includes, which is
+    named from root."""
     block = read_toml(config)
-    limits = read_toml(block["include"]) if "include" in block else {}
-    corners = limits.get("corner", []) + block.get("corner", [])
-    rows = limits.get("spec", []) + block.get("spec", [])
+    include = block.get("include")
+    if include is not None and not isinstance(include, str):
+        raise DatasheetError(f"{config}: include is not a file name")
+    limits = read_toml(Path(root) / include) if include else {}
+    corners, rows = [], []
+    for source in (limits, block):
+        for kind, found in (("corner", corners), ("spec", rows)):
+            entries = source.get(kind, [])
+            if not isinstance(entries, list) or not all(isinstance(entry, dict) for entry in entries):
+                raise DatasheetError(f"{config}: its {kind} entries, with its include, are not [[{kind}]] tables")
+            found += entries
     if not corners or not rows:
         raise DatasheetError(f"{config}: no [[corner]] or no [[spec]] entries, with its include")
     for corner in corners:
@@ -67,7 +146,16 @@ def corner_deck(corner, mismatch=False):
 
 
 def sheet_corners(sheet):
-    return sheet.get("default_conditions", {}).get("corner", {}).get("enumerate", [])
+    try:
+        return list(sheet.get("default_conditions", {}).get("corner", {}).get("enumerate", []))
+    except (AttributeError, TypeError) as error:
+        raise DatasheetError(f"the sheet's default_conditions give no list of corners ({error})") from error
+
+
+def check_corners(sheet, corners):
+    names = [corner["name"] for corner in corners]
+    if sheet_corners(sheet) != names:
+        raise DatasheetError(f"the sheet's corners {sheet_corners(sheet)} are not those of the limits, {names}")
 
 
 def sheet_paths(sheet, sheet_path):
@@ -76,24 +164,89 @@ def sheet_paths(sheet, sheet_path):
     try:
         paths = sheet["paths"]
         root = sheet_path.parent / paths["root"]
-        return {"corners": sheet_path.parent / "corners",
-                "netlist": root / paths["netlist"] / "schematic" / f"{sheet['name']}.spice",
+        return {"netlist": root / paths["netlist"] / "schematic" / f"{sheet['name']}.spice",
                 "symbol": root / paths["schematic"] / f"{sheet['name']}.sym",
-                "runs": root / paths["runs"]}
+                "runs": root / paths["runs"],
+                "templates": root / paths["templates"]}
     except (KeyError, TypeError) as error:
         raise DatasheetError(f"{sheet_path}: no name, or no path {error} under paths") from error
 
 
-def stage(sheet, sheet_path, corners, netlist, symbol):
-    """Write the corner files beside the sheet, and copy the netlist and symbol where its paths expect them."""
-    names = [corner["name"] for corner in corners]
-    if sheet_corners(sheet) != names:
-        raise DatasheetError(f"the sheet's corners {sheet_corners(sheet)} are not those of the limits, {names}")
+def read_sheet(path, name):
+    """The block's CACE sheet, which must be named for the block and give its parameters as tables."""
+    path = Path(path)
+    if not path.is_file():
+        raise DatasheetError(f"{path}: the block {name} has no sheet")
+    try:
+        sheet = yaml.safe_load(path.read_text())
+    except (OSError, UnicodeDecodeError, yaml.YAMLError) as error:
+        raise DatasheetError(f"{path}: cannot read the sheet ({error})") from error
+    if not isinstance(sheet, dict):
+        raise DatasheetError(f"{path}: the sheet is not a mapping")
+    if sheet.get("name") != name:
+        raise DatasheetError(f"{path}: the sheet is named {sheet.get('name')!r}, not {name!r}")
+    parameters = sheet.get("parameters")
+    if not isinstance(parameters, dict) or not parameters or not all(isinstance(entry, dict)
+                                                                     for entry in parameters.values()):
+        raise DatasheetError(f"{path}: the sheet's parameters are not a mapping of tables")
+    return sheet
+
+
+def corner_include(folder):
+    """The include of a corner file from folder in a template, plain or its mismatch twin."""
+    return re.compile(re.escape(f"CACE{{root}}/{folder}/CACE{{corner}}") + r"(_mismatch)?\.spice")
+
+
+def check_sheet(block, sheet, sheet_path, root="."):
+    """Every template of the sheet is in its templates folder and includes the block's corner files,
+    and every plot of the block is drawn by its parameter."""
+    folder = sheet_paths(sheet, sheet_path)["templates"]
+    include = corner_include(block.corners)
+    for name, (template, _) in simulated(sheet, stems=False).items():
+        path = folder / template
+        try:
+            text = path.read_text()
+        except (OSError, UnicodeDecodeError) as error:
+            raise DatasheetError(f"parameter {name}: cannot read its template {path} ({error})") from error
+        # xschem escapes the braces of CACE's fields in a schematic's text.
+        if not include.search(text.replace("\\{", "{").replace("\\}", "}")):
+            raise DatasheetError(f"{path} does not include the corner files of {block.name} from {block.corners}")
+    for plot in block.plots:
+        drawn = sheet["parameters"].get(plot.parameter, {}).get("plot") or {}
+        if plot.name not in drawn:
+            raise DatasheetError(f"plot {plot.name}: the sheet's parameter {plot.parameter} draws no such plot")
+    return Path(os.path.relpath(folder, root)).as_posix()
+
+
+def load(root, name):
+    """A block's entry, sheet, corners and rows, checked against each other. Returns (block, sheet, corners,
+    rows, templates), with templates the folder of its templates from root."""
+    if name not in BLOCKS:
+        raise DatasheetError(f"there is no datasheet for a block {name}, only for {', '.join(BLOCKS)}")
+    block = BLOCKS[name]
+    root = Path(root)
+    sheet_path = root / block.sheet
+    sheet = read_sheet(sheet_path, name)
+    config = read_toml(root / block.config)
+    if config.get("include") != block.limits:
+        raise DatasheetError(f"{block.config} includes {config.get('include')!r}, and the datasheet of {name} "
+                             f"takes its corners from {block.limits}")
+    corners, rows = read_limits(root / block.config, root)
+    check_corners(sheet, corners)
+    templates = check_sheet(block, sheet, sheet_path, root)
+    return block, sheet, corners, rows, templates
+
+
+def stage(sheet, sheet_path, corners, netlist, symbol, corner_folder):
+    """Write the corner files into corner_folder, and copy the netlist and symbol where the sheet's paths
+    expect them."""
+    check_corners(sheet, corners)
     paths = sheet_paths(sheet, sheet_path)
-    paths["corners"].mkdir(parents=True, exist_ok=True)
+    corner_folder = Path(corner_folder)
+    corner_folder.mkdir(parents=True, exist_ok=True)
     for corner in corners:
-        (paths["corners"] / f"{corner['name']}.spice").write_text(corner_deck(corner))
-        (paths["corners"] / f"{corner['name']}_mismatch.spice").write_text(corner_deck(corner, mismatch=True))
+        (corner_folder / f"{corner['name']}.spice").write_text(corner_deck(corner))
+        (corner_folder / f"{corner['name']}_mismatch.spice").write_text(corner_deck(corner, mismatch=True))
 
     # CACE includes the netlist itself, so the symbol's own include is dropped.
     for target in (paths["netlist"], paths["symbol"]):
@@ -170,14 +323,18 @@ def read_data(path, variables):
     return rows
 
 
-def simulated(sheet):
-    """Each ngspice parameter of the sheet with its bench (the template's stem) and variables."""
+def simulated(sheet, stems=True):
+    """Each ngspice parameter of the sheet with its bench (the template's stem, or its file name) and variables."""
     found = {}
     for name, parameter in sheet.get("parameters", {}).items():
         tool = parameter.get("tool")
         if isinstance(tool, dict) and "ngspice" in tool:
             config = tool["ngspice"]
-            found[name] = (Path(config["template"]).stem, list(config.get("variables", [])))
+            template = config.get("template") if isinstance(config, dict) else None
+            variables = config.get("variables", []) if isinstance(config, dict) else None
+            if not isinstance(template, str) or not isinstance(variables, list):
+                raise DatasheetError(f"parameter {name}: its ngspice tool names no template or no list of variables")
+            found[name] = (Path(template).stem if stems else template, list(variables))
     return found
 
 
@@ -334,26 +491,23 @@ def read_reported(text, figure, corner):
     return value
 
 
-def render(judged, layout, corners, config, run_text, cace_run, reports=()):
+def render(block, judged, layout, corners, config, templates, run_text, cace_run, reports=()):
     run_text = " ".join(str(run_text).split())
     if not run_text:
         raise DatasheetError("the run that made the figures must be named")
     names = [corner["name"] for corner in corners]
     lines = [f"Generated by {GENERATOR}. Do not edit by hand.", "",
-             "# LNA datasheet", "",
-             "The LNA is a fully differential single stage with common-mode feedback, and the figures below "
-             "are those of its schematic netlist, `views/lna.spice`. CACE runs the testbenches of "
-             "`benches/lna`, adapted as CACE templates in `datasheets/templates`, at every corner of the "
-             f"specification, and each figure is judged against the rows of `{config}` and the limits it includes. "
-             f"The figures come from {run_text}, CACE run {cace_run}.", "",
+             f"# {block.title} datasheet", "",
+             f"{block.summary}, and the figures below are those of its schematic netlist, `{block.netlist}`. "
+             f"CACE runs the testbenches of `benches/{block.name}`, adapted as CACE templates in `{templates}`, "
+             "at every corner of the specification, and each figure is judged against the rows of "
+             f"`{config}` and the limits it includes. The figures come from {run_text}, CACE run {cace_run}.", "",
              "## Corners", "",
              "| Corner | MOS | vdd (V) | Temperature (C) | rppd | MIM |", "|---|---|---:|---:|---|---|"]
     for corner in corners:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.1f} | {corner['temp']:g} "
                      f"| {corner.get('res', 'typ')} | {corner.get('cap', 'typ')} |")
-    lines += ["", "## Specification", "",
-              "An offset is |mean| + 3 sigma of its mismatch samples at each corner. A row judged on every "
-              "mismatch sample gives the least and greatest of its samples. A stretch row gates nothing.", "",
+    lines += ["", "## Specification", "", block.notes, "",
               "| Row | Limit | Unit | " + " | ".join(names) + " | Status |",
               "|---|---|---|" + "---:|" * len(names) + "---|"]
     for entry in judged:
@@ -362,8 +516,9 @@ def render(judged, layout, corners, config, run_text, cace_run, reports=()):
         lines.append(f"| {cell(row['about'])} | {limit_text(row)} | {cell(row.get('unit', ''))} | "
                      + " | ".join(figures) + f" | {entry['status']} |")
     for row in layout:
+        layout_cell = row["figure"].partition(".")[0]
         lines += ["", f"The row \"{row['about']}\" ({limit_text(row)} {row.get('unit', '')}) is a layout figure, "
-                  "so the sign-off judges it on `build/gds/lna.gds` and this page does not."]
+                  f"so the sign-off judges it on `build/gds/{layout_cell}.gds` and this page does not."]
     if reports:
         lines += ["", REPORTED_HEADING, "",
                   "These figures have no row in the specification, so the page gives them at every corner "
@@ -377,32 +532,36 @@ def render(judged, layout, corners, config, run_text, cace_run, reports=()):
         methods = dict.fromkeys(entry["method"] for entry in reports if entry["method"])
         for method in methods:
             lines += ["", " ".join(method.split())]
-    lines += ["", "## Differential gain", "", "![Differential gain at every corner](lna_bode.png)", "",
-              "## Input-referred noise", "", "![Input-referred noise density at every corner](lna_noise.png)", ""]
+    for plot in block.plots:
+        lines += ["", f"## {plot.heading}", "", f"![{plot.caption}]({plot.name}.png)"]
+    lines.append("")
     return "\n".join(lines)
 
 
-def write(arguments):
-    """The whole run: stage, CACE, judge, and the page with its plots. Returns the judged rows."""
-    import yaml
-    sheet_path = Path(arguments.sheet)
-    try:
-        sheet = yaml.safe_load(sheet_path.read_text())
-    except (OSError, yaml.YAMLError) as error:
-        raise DatasheetError(f"{sheet_path}: cannot read the sheet ({error})") from error
-    corners, rows = read_limits(arguments.config)
-    paths = stage(sheet, sheet_path, corners, arguments.netlist, arguments.symbol)
-    run = run_cace(sheet_path, paths["runs"], arguments.jobs)
+def prepare(root, name):
+    """Load the block and stage its corner files, netlist and symbol. Returns load's five and the staged paths."""
+    root = Path(root)
+    block, sheet, corners, rows, templates = load(root, name)
+    paths = stage(sheet, root / block.sheet, corners, root / block.netlist, root / block.symbol, root / block.corners)
+    return block, sheet, corners, rows, templates, paths
+
+
+def write(root, name, run_text, jobs):
+    """The whole run for one block: stage, CACE, judge, and the page with its plots. Returns the judged rows
+    and the page."""
+    root = Path(root)
+    block, sheet, corners, rows, templates, paths = prepare(root, name)
+    run = run_cace(root / block.sheet, paths["runs"], jobs)
     figures = collect(run, sheet)
     judged, layout = judge(rows, corners, figures)
     reports = reported(sheet, rows, corners, figures)
 
-    output = Path(arguments.output)
-    output.parent.mkdir(parents=True, exist_ok=True)
-    for plot, parameter in PLOTS.items():
-        source = run / "parameters" / parameter / f"{plot}.png"
+    page = root / block.page
+    page.parent.mkdir(parents=True, exist_ok=True)
+    for plot in block.plots:
+        source = run / "parameters" / plot.parameter / f"{plot.name}.png"
         if not source.is_file():
             raise DatasheetError(f"CACE drew no {source}")
-        shutil.copyfile(source, output.parent / f"{plot}.png")
-    output.write_text(render(judged, layout, corners, arguments.config, arguments.run_text, run.name, reports))
-    return judged
+        shutil.copyfile(source, page.parent / f"{plot.name}.png")
+    page.write_text(render(block, judged, layout, corners, block.config, templates, run_text, run.name, reports))
+    return judged, page
