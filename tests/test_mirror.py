@@ -23,6 +23,14 @@ def microns(value):
 
 
 # just past each limit
+def assert_refused(changes, parameter, limit):
+    with pytest.raises(ValueError) as error:
+        params(**changes)
+    message = str(error.value)
+    assert message.startswith(f"{parameter}:")
+    assert limit in message
+
+
 @pytest.mark.parametrize("changes, parameter, limit", [
     (dict(ref=0), "ref", "limit of 1"),
     (dict(out=0), "out", "limit of 1"),
@@ -60,11 +68,7 @@ def microns(value):
     (dict(device="nokit_pmos"), "device", "sg13_hv_pmos"),
 ])
 def test_past_a_limit_is_refused(changes, parameter, limit):
-    with pytest.raises(ValueError) as error:
-        params(**changes)
-    message = str(error.value)
-    assert message.startswith(f"{parameter}:")
-    assert limit in message
+    assert_refused(changes, parameter, limit)
 
 
 # just inside each limit
@@ -247,11 +251,7 @@ TRIM = dict(ref=2, out=(4, 1, 2, 4), w=7.0, cascode_gates="separate")
     (dict(PLAIN, l_cascode="1"), "l_cascode", "size in um"),
 ])
 def test_past_a_limit_of_a_form_is_refused(changes, parameter, limit):
-    with pytest.raises(ValueError) as error:
-        params(**changes)
-    message = str(error.value)
-    assert message.startswith(f"{parameter}:")
-    assert limit in message
+    assert_refused(changes, parameter, limit)
 
 
 @pytest.mark.parametrize("changes", [
