@@ -11,6 +11,7 @@ import pytest
 from luzprim import datasheet
 from luzprim.cli import main
 from luzprim.ngspice import run as simulate
+from test_lna import deck
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "datasheet"
@@ -536,28 +537,15 @@ def test_gain_limits_without_a_crossing_fail():
         gain_limits(levels[:100], 20 - levels[:100])
 
 
-def tt_deck(title, control):
-    return f"""* {title}
-.lib cornerMOShv.lib mos_tt
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
-.include {ROOT / "views" / "lna.spice"}
-vdd vdd 0 3.3
-vss vss 0 0
-vocm vocm 0 1.2
-iib vdd ibias 20u
-vicm vicm 0 1.2
+INPUTS = """vicm vicm 0 1.2
 vdiff vdiff 0 0
 ep inp vicm vdiff 0 0.5
 en inn vicm vdiff 0 -0.5
-xdut inp inn outp outn vocm ibias vdd vss lna
-cl outp outn 2p
-.control
-set num_threads=1
-{control}
-.endc
-.end
-"""
+xdut inp inn outp outn vocm ibias vdd vss lna"""
+
+
+def tt_deck(title, control):
+    return deck(title, INPUTS, control)
 
 
 def columns(path):
