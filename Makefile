@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build views test check-rings check-offset signoff couplings results tables sizing picture datasheet crossings clean
+.PHONY: all build views test check-rings check-offset signoff couplings results tables sizing ptat-sizing picture datasheet crossings clean
 
 all: build
 
@@ -16,13 +16,20 @@ $(VENV)/done: pyproject.toml
 	touch $@
 
 # Output folders start empty, so nothing stale reaches views/, the decks or the rebuilt check.
-BENCHES := $(wildcard benches/*/*.sch)
+# The LNA's and the primitives' decks go straight into build/benches, every other block's
+# into a folder of its own, since blocks share bench names such as dc and startup.
+BENCHES := $(wildcard benches/lna/*.sch benches/primitives/*.sch)
+BLOCK_BENCHES := $(filter-out lna primitives,$(notdir $(patsubst %/,%,$(wildcard benches/*/))))
 
 build: $(VENV)/done
 	rm -rf build/gds build/views build/benches
 	$(PY) -m luzprim build --gds build/gds --views build/views
 	$(PY) -m blocks.lna.lna --views build/views --gds build/gds
+	$(PY) -m blocks.ptat.ptat --views build/views
 	$(PY) -m luzprim bench $(BENCHES) --views build/views --out build/benches
+	for block in $(BLOCK_BENCHES); do \
+	  $(PY) -m luzprim bench benches/$$block/*.sch --views build/views --out build/benches/$$block || exit 1; \
+	done
 
 # refresh the committed views from the ones just built
 views: build
@@ -67,6 +74,10 @@ tables: $(VENV)/done
 # the LNA sizing from the tables, with its half circuit in ngspice at the limiting corners
 sizing: $(VENV)/done
 	$(PY) -m luzprim sizing --run "make sizing on $$(date -u +%Y-%m-%d), on the tables in tables/"
+
+# the PTAT core's parameter set from its specification and the tables; CI does not size it
+ptat-sizing: $(VENV)/done
+	$(PY) -m luzprim.sizing.ptat --limits signoff/ptat.limits.toml --tables tables --params blocks/ptat/params.toml
 
 # the LNA's specification table from the last run of signoff/lna.toml; RUN names that run
 results:

@@ -16,6 +16,10 @@ ROOT = Path(__file__).resolve().parent.parent
 LNA_PARAMS = ROOT / "blocks" / "lna" / "params.toml"
 LNA = tomllib.loads(LNA_PARAMS.read_text())
 
+# The PTAT core's pair, mirror and resistors come from its own sizing (make ptat-sizing).
+PTAT_PARAMS = ROOT / "blocks" / "ptat" / "params.toml"
+PTAT = tomllib.loads(PTAT_PARAMS.read_text())
+
 DIFF_PAIRS = (
     DiffPairParams("dp_pmos_small", "sg13_hv_pmos", w=4.0, l=0.5, units=2, rows=2, dummies=1),
     # the LNA's input pair, loads and cascodes (common gate drive, separate sources)
@@ -53,6 +57,15 @@ MIRRORS = (
     # a fixed group and groups of 1, 2 and 4 units, each with a cascode gate of its own
     MirrorParams("mir_pmos_trim", "sg13_hv_pmos", w=10.0, l=1.0, l_cascode=0.5, ref=2, out=(4, 1, 2, 4),
                  cascode_gates="separate"),
+    # the PTAT core's pair, narrow diode and K times wider device on sources of their own
+    MirrorParams("mir_ptat_pair", PTAT["pair"]["device"], w=PTAT["pair"]["unit_w"], l=PTAT["pair"]["l"],
+                 ref=PTAT["pair"]["ref"], out=PTAT["pair"]["out"], rows=PTAT["pair"]["rows"], cascode=False,
+                 sources="separate"),
+    # the PTAT core's PMOS mirror: the wide device's branch in, the diode's, iout and vptat out
+    MirrorParams("mir_ptat_mirror", PTAT["mirror"]["device"], w=PTAT["mirror"]["unit_w"], l=PTAT["mirror"]["l"],
+                 l_cascode=PTAT["mirror"]["l_cascode"], ref=PTAT["mirror"]["ref"],
+                 out=tuple(PTAT["mirror"][group] for group in ("core", "iout", "vptat")),
+                 rows=PTAT["mirror"]["rows"]),
 )
 
 RESISTORS = (
@@ -63,6 +76,11 @@ RESISTORS = (
     ResistorArrayParams("res_match8", w=1.0, l=4.0, units=2, resistors=4, connection="series", dummies=1),
     ResistorArrayParams("res_series_pair4", w=0.5, l=2.0, units=4, resistors=2, connection="series", dummies=2),
     ResistorArrayParams("res_parallel_pair", w=2.0, l=5.0, units=4, resistors=2, connection="parallel"),
+    # the PTAT core's resistor (A) in the middle of the vptat resistor's pieces, all of one unit
+    ResistorArrayParams("res_ptat", w=PTAT["resistor"]["w"], l=PTAT["resistor"]["l"],
+                        units=PTAT["resistor"]["core_units"],
+                        resistors=1 + PTAT["resistor"]["vptat_units"] // PTAT["resistor"]["core_units"],
+                        connection="series", dummies=1),
 )
 
 CAPACITORS = (

@@ -1,0 +1,365 @@
+"""PTAT core sizing from the weak-inversion relation and the gm/ID tables.
+
+The core is a beta multiplier: a narrow NMOS diode and a K times wider NMOS whose
+source sits on R, with a PMOS mirror forcing equal currents, so I·R is the difference
+of their gate-source voltages. The wide device's body is on vss, so its threshold
+rises with the drop across R by n - 1 times that drop, and I·R = ΔVGS / n, where ΔVGS
+is read from the tables at each device's own current density and n from the peak gm/ID
+of the same table. Deep in weak inversion this is UT·ln K.
+"""
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..primitives.resistor_array import ResistorArrayParams
+from . import gmid
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+KELVIN = 273.15
+
+K = 8
+PAIR = dict(device="sg13_hv_nmos", l=2.0, vds=0.6, gm_id=21.5, ref=4, rows=2)
+# The PMOS mirror runs in strong inversion at a long L, which keeps its share of the mismatch
+# small. Its reference feeds the wide device, and its groups the narrow diode, iout and vptat.
+MIRROR = dict(device="sg13_hv_pmos", unit_w=6.0, l=4.0, l_cascode=1.0, vds=1.2, ref=2, core=2, rows=2)
+OUTPUT_RATIO = 4                # iout over the core current
+VPTAT_RATIO = 2                 # vptat branch over the core current
+RESISTOR = dict(w=1.0, core_units=2)
+VPTAT_TARGET = 1.0              # V at 27 C, a third of the lowest supply
+VPTAT_HEADROOM = 1.2            # V, the PMOS copy and its cascode above vptat
+# the bias branches in core currents, the pcas diode (1/2) and the ncas diodes (1/12), and
+# the start-up pull-up, which is a fixed current rather than a share
+BIAS_SHARE = 0.5 + 1 / 12
+PULLUP = 1.6e-6                 # A at 3.6 V and -20 C, fast MOS
+
+# Pelgrom coefficients of the kit's mismatch library (sg13g2_moshv_mismatch.lib), V um
+MISMATCH_VT = {"sg13_hv_nmos": 7e-3, "sg13_hv_pmos": 4.5e-3}
+# relative sigma of the rppd sheet (resistors_mod_mismatch.lib), taken over the square root
+# of the body's area in um2
+MISMATCH_RSH = 0.015
+
+TEMPS = (-20, 27, 85)
+NOMINAL_TEMP = 27
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Spec:
+    current: tuple          # iout in uA at 27 C, (min, max)
+    slope: tuple            # ppm/K, (min, max)
+    linearity: float        # %, at most
+    supply: float           # uA, at most
+    supply_vdd: float       # V, where the supply row holds
+    mismatch: float         # sigma over mean, at most
+    corners: tuple          # (name, process, vdd, temp, res)
+
+
+def read_spec(path):
+    """The rows and corners the sizing needs, from the locked limits file."""
+    path = Path(path)
+    try:
+        limits = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: cannot read the limits ({error})") from error
+    rows = {row.get("name"): row for row in limits.get("spec", [])}
+
+    def bound(name, key):
+        try:
+            return float(rows[name][key])
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{path}: row {name} has no {key}") from error
+
+    try:
+        supply_vdd = float(rows["supply_current"]["at"]["vdd"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: row supply_current has no supply in its at") from error
+    corners = []
+    for corner in limits.get("corner", []):
+        try:
+            corners.append((corner["name"], corner["process"], float(corner["vdd"]), int(corner["temp"]),
+                            corner.get("res", "typ")))
+        except (KeyError, TypeError, ValueError) as error:
+            raise SizingError(f"{path}: corner {corner!r} is incomplete") from error
+    if not any(corner[1] == "tt" for corner in corners):
+        raise SizingError(f"{path}: no typical corner")
+    return Spec((bound("output_current", "min"), bound("output_current", "max")),
+                (bound("slope", "min"), bound("slope", "max")), bound("linearity", "max"),
+                bound("supply_current", "max"), supply_vdd, bound("mismatch", "max"), tuple(corners))
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + KELVIN) / CHARGE
+
+
+def slope_factor(table):
+    """n from the peak gm/ID of the pair's curve, which lies in weak inversion."""
+    curve = table.curves.get((PAIR["l"], PAIR["vds"]))
+    if curve is None:
+        raise SizingError(f"{table.path}: no curve at l {PAIR['l']:g} um, vds {PAIR['vds']:g} V")
+    return 1 / (thermal_voltage(table.temp) * float(curve.columns["gm_id"].max()))
+
+
+def core_drop(table, current, narrow_w, n):
+    """The drop across R at a core current, in V: ΔVGS of the pair over n."""
+    narrow = table.at(PAIR["l"], PAIR["vds"], id_w=current / (narrow_w * 1e-6))
+    wide = table.at(PAIR["l"], PAIR["vds"], id_w=current / (K * narrow_w * 1e-6))
+    return (narrow.vgs - wide.vgs) / n
+
+
+def core_current(table, narrow_w, ohms, n):
+    """The core current where I·R meets the pair's drop, by bisection."""
+    low, high = 0.05e-6, 50e-6
+    for _step in range(60):
+        middle = math.sqrt(low * high)
+        if middle * ohms < core_drop(table, middle, narrow_w, n):
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    current: float          # core current at 27 C, A
+    iout_ua: float
+    supply_ua: float        # at the supply row's vdd and the corner's own temperature
+
+
+@dataclass(frozen=True)
+class Sizing:
+    current: float          # core current at typical and 27 C, A
+    drop: float             # V across R there
+    slope_factor: float
+    gm_id: float            # of the narrow device
+    pair_unit_w: float
+    resistor: ResistorArrayParams       # one resistor of the core's unit count
+    vptat_units: int
+    iout_ua: float
+    vptat: dict             # V at each table temperature, typical
+    slope_ppm: float
+    linearity_pct: float
+    hand_slope_ppm: float   # 1/T at 27 C
+    mismatch: float         # sigma over mean, estimated
+    corners: tuple = field(default_factory=tuple)
+
+    @property
+    def narrow_w(self):
+        return self.pair_unit_w * PAIR["ref"]
+
+    @property
+    def core_units(self):
+        return RESISTOR["core_units"]
+
+    def worst(self, figure, least=True):
+        pick = min if least else max
+        return pick(self.corners, key=lambda corner: getattr(corner, figure))
+
+
+def unit_length(ohms):
+    """The rppd unit length, on the 10 nm grid, that puts the core resistor nearest to ohms.
+
+    A unit is linear in its length, the body's squares plus the two heads.
+    """
+    def unit(l):
+        return ResistorArrayParams("ptat_core", w=RESISTOR["w"], l=l, units=1, resistors=1).unit_resistance()
+
+    per_um = unit(2.0) - unit(1.0)
+    heads = unit(1.0) - per_um
+    return round((ohms / RESISTOR["core_units"] - heads) / per_um, 2)
+
+
+def pair_width(table, current):
+    """Unit width of the narrow device at the pair's gm/ID, rounded up to whole um."""
+    point = table.at(PAIR["l"], PAIR["vds"], gm_id=PAIR["gm_id"])
+    width = current / point.id_w * 1e6
+    return float(math.ceil(width / PAIR["ref"]))
+
+
+def line_fit(temps, values):
+    """Slope over the value at 27 C in ppm/K, and the largest deviation in % of that value."""
+    count = len(temps)
+    mean_t, mean_v = sum(temps) / count, sum(values) / count
+    slope = sum((t - mean_t) * (v - mean_v) for t, v in zip(temps, values)) / sum((t - mean_t) ** 2 for t in temps)
+    nominal = mean_v + slope * (NOMINAL_TEMP - mean_t)
+    deviation = max(abs(v - (mean_v + slope * (t - mean_t))) for t, v in zip(temps, values))
+    return 1e6 * slope / nominal, 100 * deviation / nominal
+
+
+def mismatch_estimate(tables, current, drop, narrow_w):
+    """sigma/mean of iout from the pair's ΔVGS, both PMOS mirrors and the core resistor."""
+    nmos = MISMATCH_VT[PAIR["device"]] / math.sqrt(narrow_w * PAIR["l"]) * math.sqrt(1 + 1 / K)
+    pmos_table = tables(MIRROR["device"], "tt", NOMINAL_TEMP)
+    unit_current = current / MIRROR["ref"]
+    gm_id = pmos_table.at(MIRROR["l"], MIRROR["vds"], id_w=unit_current / (MIRROR["unit_w"] * 1e-6)).gm_id
+    unit_vt = MISMATCH_VT[MIRROR["device"]] / math.sqrt(MIRROR["unit_w"] * MIRROR["l"])
+    # the core mirror's error moves I·R by UT times its ratio error
+    core_ratio = gm_id * unit_vt * math.sqrt(1 / MIRROR["ref"] + 1 / MIRROR["core"])
+    output_ratio = gm_id * unit_vt * math.sqrt(1 / MIRROR["ref"] + 1 / (OUTPUT_RATIO * MIRROR["ref"]))
+    ut = thermal_voltage(NOMINAL_TEMP)
+    return math.sqrt((nmos / drop) ** 2 + (core_ratio * ut / drop) ** 2 + output_ratio ** 2)
+
+
+def resistor_mismatch(resistor):
+    return MISMATCH_RSH / math.sqrt(resistor.w * resistor.l * resistor.units)
+
+
+def size(spec, tables):
+    """The core current, the pair, R and the vptat resistor from the specification.
+
+    The first pass aims iout at the middle of its row at typical. The corners spread
+    unevenly about typical, so the second pass moves the target until the lowest and the
+    highest corner lie equally far inside the row.
+    """
+    middle = (spec.current[0] + spec.current[1]) / 2
+    first = evaluate(spec, tables, middle)
+    low, high = first.worst("iout_ua").iout_ua, first.worst("iout_ua", least=False).iout_ua
+    # scale the target so the corners' spread sits in the middle of the row
+    sizing = evaluate(spec, tables, middle * (spec.current[0] + spec.current[1]) / (low + high))
+    check(spec, sizing)
+    return sizing
+
+
+def evaluate(spec, tables, iout_ua):
+    """The sizing for a target iout at typical and 27 C, in uA."""
+    typical = tables(PAIR["device"], "tt", NOMINAL_TEMP)
+    n = slope_factor(typical)
+    target = iout_ua * 1e-6 / OUTPUT_RATIO
+    unit_w = pair_width(typical, target)
+    narrow_w = unit_w * PAIR["ref"]
+    l = unit_length(core_drop(typical, target, narrow_w, n) / target)
+    resistor = ResistorArrayParams("ptat_core", w=RESISTOR["w"], l=l, units=RESISTOR["core_units"], resistors=1)
+    ohms = resistor.resistance()
+    current = core_current(typical, narrow_w, ohms, n)
+    drop = current * ohms
+    unit = resistor.unit_resistance()
+    vptat_units = 2 * max(1, round(VPTAT_TARGET / (VPTAT_RATIO * current * unit) / 2))
+
+    # vptat over temperature at typical, where the unit's temperature factor cancels in the ratio
+    vptat = {}
+    for temp in TEMPS:
+        table = tables(PAIR["device"], "tt", temp)
+        hot = resistor.resistance(temp=temp)
+        vptat[temp] = VPTAT_RATIO * core_current(table, narrow_w, hot, slope_factor(table)) * hot / resistor.units \
+            * vptat_units
+    slope, linearity = line_fit(list(vptat), list(vptat.values()))
+
+    corners = []
+    for name, process, _vdd, temp, res in spec.corners:
+        table = tables(PAIR["device"], process, NOMINAL_TEMP)
+        nominal = core_current(table, narrow_w, resistor.resistance("A", res, NOMINAL_TEMP), slope_factor(table))
+        table = tables(PAIR["device"], process, temp)
+        own = core_current(table, narrow_w, resistor.resistance("A", res, temp), slope_factor(table))
+        supply = own * (2 + OUTPUT_RATIO + VPTAT_RATIO + BIAS_SHARE) + PULLUP
+        corners.append(Corner(name, nominal, nominal * OUTPUT_RATIO * 1e6, supply * 1e6))
+
+    mismatch = math.hypot(mismatch_estimate(tables, current, drop, narrow_w), resistor_mismatch(resistor))
+    return Sizing(current=current, drop=drop, slope_factor=n,
+                  gm_id=typical.at(PAIR["l"], PAIR["vds"], id_w=current / (narrow_w * 1e-6)).gm_id,
+                  pair_unit_w=unit_w, resistor=resistor, vptat_units=vptat_units,
+                  iout_ua=current * OUTPUT_RATIO * 1e6, vptat=vptat, slope_ppm=slope, linearity_pct=linearity,
+                  hand_slope_ppm=1e6 / (NOMINAL_TEMP + KELVIN), mismatch=mismatch, corners=tuple(corners))
+
+
+def check(spec, sizing):
+    """Refuse a sizing whose predicted current, supply, mismatch or vptat misses its row.
+
+    The slope and the linearity are predicted too but not held here. The tables put the
+    slope about 6 % below ngspice on the schematic (the drop across R at -20 C comes out
+    2 mV low), which is more than the rows leave, so the sign-off holds those two rows.
+    """
+    misses = []
+    low, high = sizing.worst("iout_ua"), sizing.worst("iout_ua", least=False)
+    if low.iout_ua < spec.current[0] or high.iout_ua > spec.current[1]:
+        misses.append(f"iout at 27 C spans {low.iout_ua:.2f} uA ({low.name}) to {high.iout_ua:.2f} uA "
+                      f"({high.name}), outside {spec.current[0]:g} to {spec.current[1]:g} uA")
+    supply = sizing.worst("supply_ua", least=False)
+    if supply.supply_ua > spec.supply:
+        misses.append(f"supply {supply.supply_ua:.1f} uA ({supply.name}) above {spec.supply:g} uA")
+    if sizing.mismatch > spec.mismatch:
+        misses.append(f"mismatch {100 * sizing.mismatch:.2f} % above {100 * spec.mismatch:g} %")
+    lowest = min(spec.corners, key=lambda corner: corner[2])[2]
+    if max(sizing.vptat.values()) * 1.1 > lowest - VPTAT_HEADROOM:
+        misses.append(f"vptat reaches {max(sizing.vptat.values()):.2f} V, within {VPTAT_HEADROOM:g} V and 10 % "
+                      f"of the {lowest:g} V supply")
+    if misses:
+        raise SizingError("; ".join(misses))
+
+
+def table_source(folder):
+    """A cached lookup of the tables in a folder by device, process and temperature."""
+    loaded = {}
+
+    def tables(device, process, temp):
+        key = (device, process, temp)
+        if key not in loaded:
+            loaded[key] = gmid.load_set(folder, device, process, temp)
+        return loaded[key]
+    return tables
+
+
+def parameter_set(sizing):
+    """The PTAT core's parameter set in TOML, as blocks/ptat/params.toml holds it."""
+    resistor = sizing.resistor
+    lines = [
+        "# written by luzprim.sizing.ptat (make ptat-sizing) from the specification and the gm/ID tables; do not edit",
+        "",
+        "[core]",
+        f"current = {sizing.current:.4g}",
+        f"k = {K}",
+        f"drop = {sizing.drop:.4g}",
+        f"slope_factor = {sizing.slope_factor:.4g}",
+        "",
+        "[pair]",
+        f'device = "{PAIR["device"]}"', f"unit_w = {sizing.pair_unit_w}", f"l = {PAIR['l']}",
+        f"ref = {PAIR['ref']}", f"out = {PAIR['ref'] * K}", f"rows = {PAIR['rows']}",
+        "",
+        "[mirror]",
+        f'device = "{MIRROR["device"]}"', f"unit_w = {MIRROR['unit_w']}", f"l = {MIRROR['l']}",
+        f"l_cascode = {MIRROR['l_cascode']}", f"ref = {MIRROR['ref']}", f"core = {MIRROR['core']}",
+        f"iout = {OUTPUT_RATIO * MIRROR['ref']}", f"vptat = {VPTAT_RATIO * MIRROR['ref']}", f"rows = {MIRROR['rows']}",
+        "",
+        "# rppd units of one size: the core resistor and the vptat resistor",
+        "[resistor]",
+        f"w = {resistor.w}", f"l = {resistor.l}", f"core_units = {resistor.units}",
+        f"vptat_units = {sizing.vptat_units}",
+        "",
+        "# predicted at typical",
+        "[predicted]",
+        f"iout_ua = {sizing.iout_ua:.4g}",
+        f"vptat_v = {sizing.vptat[NOMINAL_TEMP]:.4g}",
+        f"slope_ppm = {sizing.slope_ppm:.4g}",
+        f"linearity_pct = {sizing.linearity_pct:.3g}",
+        f"mismatch_pct = {100 * sizing.mismatch:.3g}",
+        f"supply_ua = {sizing.worst('supply_ua', least=False).supply_ua:.4g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m luzprim.sizing.ptat",
+                                     description="size the PTAT core and write its parameter set")
+    parser.add_argument("--limits", default="signoff/ptat.limits.toml")
+    parser.add_argument("--tables", default="tables")
+    parser.add_argument("--params", default="blocks/ptat/params.toml", help="the parameter set to write")
+    arguments = parser.parse_args(argv)
+    try:
+        sized = size(read_spec(arguments.limits), table_source(arguments.tables))
+        Path(arguments.params).write_text(parameter_set(sized))
+    except (SizingError, gmid.TableError, OSError) as error:
+        print(f"luzprim.sizing.ptat: {error}", file=sys.stderr)
+        return 1
+    print(arguments.params)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

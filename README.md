@@ -18,6 +18,7 @@ On a fresh machine `make` sets everything up: it creates `.venv`, draws every ce
 | `make views` | copies the built views into `views/`, where they are committed | no |
 | `make tables` | sweeps the gm/ID tables again, about half a minute on 8 cores | no |
 | `make sizing` | writes the sizing result into `doc/sizing_result.rst` | no |
+| `make ptat-sizing` | writes the PTAT core's parameter set, `blocks/ptat/params.toml` | no |
 | `make picture` | draws the built LNA into `doc/lna_layout.png` | no |
 | `make datasheet` | writes the LNA's CACE datasheet (below) | no |
 | `make crossings` | the LNA's `dc`, `ac`, `noise` and `cmloop` benches at all 81 crossings, into `doc/crossings.rst` | no |
@@ -46,7 +47,8 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 |---|---|
 | `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares, and `device_rows.py`, which draws a block's list of devices on them), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
 | `blocks/lna/` | the LNA assembly and layout (`lna.py`), its bias stack (`bias.py`), its parameter set (`params.toml`, written by the sizing) and the rings its layout must close (`rings.toml`, written by no generator) |
-| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`), netlisted by `make` into `build/benches/` |
+| `blocks/ptat/` | the PTAT core's assembly (`ptat.py`, with its loose bias and start-up devices) and its parameter set (`params.toml`, written by its sizing) |
+| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`, `ptat/`), netlisted by `make` into `build/benches/`, a block other than the LNA into a folder of its own (`build/benches/ptat/`) |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `rings/` | the guard rings each block requires, listed apart from the ring generator |
@@ -213,6 +215,10 @@ The planted faults of the LNA are patches under `tests/faults/`, each touching o
 | `cascode_gate_open` | no via from `pcasc` onto the gate bar of the cascodes' side A | `lvs` |
 
 signoff does not extract the layout with the load short, because `outn` then lies on the substrate net, so the gain entry has no figure and stays on the pending list as a `tool:` row. `tests/test_lna.py` stands in for it. It runs the `ac` bench on the schematic with `outn` tied to `vss`, and the gain at 1 MHz falls from 23.05 to 17.32 dB at `slow`, below the 20 dB limit. At `tt` it falls only from 23.40 to 22.38 dB, because the CMFB saturates (`gl` near 0.07 V) and `outp` alone keeps the swing, so the gain row catches the short at `slow` alone. These figures are from `make test` on 2026-12-21.
+
+## PTAT core
+
+`blocks/ptat/ptat.py` (run as `python -m blocks.ptat.ptat`) assembles the monitor's PTAT core from the catalog cells `mir_ptat_pair`, `mir_ptat_mirror` and `res_ptat` and two cells of loose devices drawn by `device_rows`, and writes `views/ptat.spice`, `ptat.sym` and `ptat.sch` in the LNA's form. The catalog draws its three cells from `blocks/ptat/params.toml`, which `make ptat-sizing` writes (`luzprim/sizing/ptat.py`). `signoff/ptat.toml` holds it to its specification on the schematic until its layout exists. The design, the sizing and the figures are in `doc/ptat.rst`.
 
 ## Datasheet
 
