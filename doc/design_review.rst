@@ -172,17 +172,17 @@ The plan of the monitor release was reviewed once before any of its parts were b
      - serious
      - With the LNA biased from the PTAT core, every branch scales with ``iout``, which is about 1.31 times its typical value at 85 C with ``rppd`` at its low corner. A 1.0 mA nominal tail then draws about 1.87 mA at the highest code with the core, against the 1.5 mA supply row.
      - The tail at the highest code is at most about 0.91 mA at a 20 µA reference and 27 C, and the nominal code gives about 0.8 mA. The LNA's own benches tie the code pins to the highest code.
-     - Not built yet. The bias trim (``block:bias_trim``) will bring the rows ``supply_current`` and ``supply_current_highest_code`` of ``frontend`` at every corner, and the LNA's supply row at its highest code.
+     - In part. The PTAT core gives 26.5 to 26.8 µA at ``iout`` at 85 C with ``rppd`` at its low corner (``fast_hot_low``, ``slow_mos_fast_passives``), as the finding estimated, and draws at most 31.9 µA of its own at 3.6 V, on the schematic in ``signoff run signoff/ptat.toml`` of 2026-12-21. The bias trim (``block:bias_trim``) will bring the rows ``supply_current`` and ``supply_current_highest_code`` of ``frontend`` at every corner, and the LNA's supply row at its highest code.
    * - 18
      - serious
      - A planted fault that removes the PTAT core's start-up branch cannot fail the ``startup`` row, because the kit's models show no stable zero state for such a core.
      - The start-up branch stays for silicon. The planted faults short one unit of the core resistor, in layout and netlist for ``spec:output_current`` and in layout alone for ``lvs``.
-     - Part of the PTAT core (``block:ptat``): ``core_resistor_short`` and ``core_resistor_short_layout`` in ``signoff/ptat.toml``.
+     - The start-up switches carry at most 4e-3 nA once the core runs, at every corner (``tests/test_ptat.py::test_startup_branch_is_off_once_the_core_runs``). Our core is not the reviewer's probe. Its cascode biases come from its own current, and with its two start-up switches removed the ``startup`` bench left ``iout`` below 0.5 nA at ``tt`` and ``slow`` (a scratch run of 2026-12-21, not kept), so this core does have a stable zero state in the models. ``core_resistor_short`` and ``core_resistor_short_layout`` come with the PTAT layout.
    * - 19
      - serious
      - A probe transient of a few microseconds in each of 13 front-end runs, with about 450 PSP instances in the matrix, costs at least 15 minutes on 2 cores, where the CI had about 19 minutes left.
      - The probe is read from interpolated crossings over its start and four periods, one front-end run is timed on 2 cores before the layout, and the CI table keeps measured figures.
-     - Part of the probe and the front end (``block:ring_oscillator``, ``block:bias_trim``). Each closing note gives a timed 2-core clean-clone ``.ci/run`` with a line per configuration.
+     - A clean-clone 2-core ``.ci/run`` with the PTAT core signed off on its schematic took 2296 s on 2026-12-21, of which the ``ptat`` configuration took about 178 s. The probe and the front end (``block:ring_oscillator``, ``block:bias_trim``) owe their own timed runs.
    * - 20
      - serious
      - A ring runs 18.7 % faster at 3.6 V than at 3.0 V, while the MOS corner moves it by only about 7 %, so frequency and ``vptat`` alone cannot sort the 81 crossings.
