@@ -7,12 +7,11 @@ before the monitor trims it, and check the supply row at the highest trim code.
 """
 
 import math
-import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
 from ..primitives.resistor_array import ResistorArrayParams
 from . import gmid
+from .limits import Limits, SizingError
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -62,10 +61,6 @@ GAIN_FREQUENCY = 1e6
 NOISE_FREQUENCY = 1e6
 
 
-class SizingError(ValueError):
-    pass
-
-
 @dataclass(frozen=True)
 class Spec:
     noise_1m: float         # nV/rtHz, at most
@@ -79,28 +74,11 @@ class Spec:
 
 def read_spec(path):
     """The rows and corners the sizing needs, from the locked limits file."""
-    path = Path(path)
-    try:
-        limits = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: cannot read the limits ({error})") from error
-    rows = {row.get("name"): row for row in limits.get("spec", [])}
-
-    def bound(name, key):
-        try:
-            return float(rows[name][key])
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: row {name} has no {key}") from error
-
-    corners = []
-    for corner in limits.get("corner", []):
-        try:
-            corners.append((corner["name"], corner["process"], float(corner["vdd"]), int(corner["temp"]),
-                            corner.get("res", "typ")))
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: corner {corner!r} is incomplete") from error
+    limits = Limits(path)
+    bound = limits.bound
+    corners = limits.corners()
     if not corners:
-        raise SizingError(f"{path}: no corners")
+        raise SizingError(f"{limits.path}: no corners")
     return Spec(bound("noise_1m", "max"), bound("gain", "min"), bound("bandwidth", "min"),
                 bound("supply_current", "max"), bound("flatness", "max"), bound("area", "max"), tuple(corners))
 

@@ -11,12 +11,12 @@ of the same table. Deep in weak inversion this is UT·ln K.
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..primitives.resistor_array import ResistorArrayParams
 from . import gmid
+from .limits import Limits, SizingError
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -47,10 +47,6 @@ TEMPS = (-20, 27, 85)
 NOMINAL_TEMP = 27
 
 
-class SizingError(ValueError):
-    pass
-
-
 @dataclass(frozen=True)
 class Spec:
     current: tuple          # iout in uA at 27 C, (min, max)
@@ -64,32 +60,15 @@ class Spec:
 
 def read_spec(path):
     """The rows and corners the sizing needs, from the locked limits file."""
-    path = Path(path)
+    limits = Limits(path)
+    bound = limits.bound
     try:
-        limits = tomllib.loads(path.read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise SizingError(f"{path}: cannot read the limits ({error})") from error
-    rows = {row.get("name"): row for row in limits.get("spec", [])}
-
-    def bound(name, key):
-        try:
-            return float(rows[name][key])
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: row {name} has no {key}") from error
-
-    try:
-        supply_vdd = float(rows["supply_current"]["at"]["vdd"])
+        supply_vdd = float(limits.rows["supply_current"]["at"]["vdd"])
     except (KeyError, TypeError, ValueError) as error:
-        raise SizingError(f"{path}: row supply_current has no supply in its at") from error
-    corners = []
-    for corner in limits.get("corner", []):
-        try:
-            corners.append((corner["name"], corner["process"], float(corner["vdd"]), int(corner["temp"]),
-                            corner.get("res", "typ")))
-        except (KeyError, TypeError, ValueError) as error:
-            raise SizingError(f"{path}: corner {corner!r} is incomplete") from error
+        raise SizingError(f"{limits.path}: row supply_current has no supply in its at") from error
+    corners = limits.corners()
     if not any(corner[1] == "tt" for corner in corners):
-        raise SizingError(f"{path}: no typical corner")
+        raise SizingError(f"{limits.path}: no typical corner")
     return Spec((bound("output_current", "min"), bound("output_current", "max")),
                 (bound("slope", "min"), bound("slope", "max")), bound("linearity", "max"),
                 bound("supply_current", "max"), supply_vdd, bound("mismatch", "max"), tuple(corners))
