@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from blocks.lna import lna as block
-from luzprim import catalog, kit, views
+from luzprim import assembly, catalog, kit, views
 from luzprim.ngspice import SimulationError, run
 from luzprim.primitives.resistor_array import ResistorArrayParams
 from luzprim.sizing import lna as sizing
@@ -114,7 +114,7 @@ def test_schematic_netlists_to_the_subcircuit(tmp_path):
         cell = words[-1]
         ports, devices = views.parse_subcircuit((ROOT / "views" / f"{cell}.spice").read_text())
         nets = dict(zip(ports, words[1:-1]))
-        drawn += block.flatten(words[0].lower(), cell, nets, devices)
+        drawn += assembly.flatten(words[0].lower(), cell, nets, devices)
     _ports, instances = subcircuits(NETLIST.read_text())["lna"]
 
     def key(instance):

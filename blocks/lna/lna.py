@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from blocks.lna import bias
-from luzprim import catalog, kit, views
+from luzprim import assembly, catalog, kit, views
 from luzprim.floorplan import WIRE, Floorplan
 from luzprim.primitives import guard_ring
 
@@ -47,72 +47,19 @@ def cells():
     return {cell: table[cell]() for cell in dict.fromkeys(cell for _name, cell, _nets in INSTANCES)}
 
 
-def flatten(name, cell, nets, devices):
-    """The devices of one placed cell, named and wired as the extracted netlist names them.
-
-    The cell's ports take the LNA's nets, and every other net takes the instance's name
-    before its own (the tail mirror's xo becomes xtail_xo), so one probe or nodeset of an
-    inner net reads the same on the schematic and after extraction.
-    """
-    wired = []
-    for device in devices:
-        nodes = tuple(nets[net] if net in nets else f"{name}_{net}" for net in device.nets)
-        wired.append(views.Instance(f"{name[1:]}_{device.name}", device.model, nodes, device.params))
-    return wired
-
-
-def subcircuit(built):
-    """The LNA's own subcircuit, flat: every device of every placed cell."""
-    instances = []
-    for name, cell, nets in INSTANCES:
-        ports = built[cell].port_names()
-        missing = sorted(set(ports) - set(nets))
-        extra = sorted(set(nets) - set(ports))
-        if missing or extra:
-            raise ValueError(f"{name}: ports of {cell} not wired {missing}, unknown {extra}")
-        instances += flatten(name, cell, nets, built[cell].devices)
-    generator = f"{GENERATOR} from the catalog and blocks/lna/params.toml"
-    return views.subcircuit(NAME, PORTS, instances, generator)
-
-
 def netlist(built):
-    return subcircuit(built)
+    """The LNA's own subcircuit, flat: every device of every placed cell."""
+    generator = f"{GENERATOR} from the catalog and blocks/lna/params.toml"
+    return assembly.subcircuit(NAME, PORTS, INSTANCES, built, generator)
 
 
 def symbol():
     return views.symbol(NAME, PINS, GENERATOR)
 
 
-HEADER = "v {xschem version=3.4.7 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
-
-
-def _pin_ends(symbol_text):
-    ends = {}
-    for line in symbol_text.splitlines():
-        if line.startswith("B 5 "):
-            x0, y0, x1, y1 = (float(word) for word in line.split()[2:6])
-            ends[views.symbol_pins(line)[0]] = (round((x0 + x1) / 2), round((y0 + y1) / 2))
-    return ends
-
-
 def schematic(built):
     """An xschem schematic that places the cells' symbols with net labels."""
-    lines = [HEADER, f"T {{{NAME}: written by {GENERATOR}; do not edit}} 0 -400 0 0 0.4 0.4 {{}}"]
-    labels = 0
-
-    def label(x, y, net):
-        nonlocal labels
-        labels += 1
-        lines.append(f"C {{lab_pin.sym}} {x} {y} 0 0 {{name=l{labels} sig_type=std_logic lab={net}}}")
-
-    for index, port in enumerate(PORTS):
-        lines.append(f"C {{iopin.sym}} {index * 120} -300 0 0 {{name=p{index + 1} lab={port}}}")
-    for index, (name, cell, nets) in enumerate(INSTANCES):
-        x, y = index % 5 * 500, index // 5 * 500
-        lines.append(f"C {{{cell}.sym}} {x} {y} 0 0 {{name={name}}}")
-        for pin, (pin_x, pin_y) in _pin_ends(built[cell].symbol).items():
-            label(x + pin_x, y + pin_y, nets[pin])
-    return "\n".join(lines) + "\n"
+    return assembly.schematic(NAME, PORTS, INSTANCES, built, GENERATOR)
 
 
 # layout
