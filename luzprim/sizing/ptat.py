@@ -23,10 +23,13 @@ CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
 K = 8
-PAIR = dict(device="sg13_hv_nmos", l=2.0, vds=0.6, gm_id=21.5, ref=4, rows=2)
-# The PMOS mirror runs in strong inversion at a long L, which keeps its share of the mismatch
-# small. Its reference feeds the wide device, and its groups the narrow diode, iout and vptat.
-MIRROR = dict(device="sg13_hv_pmos", unit_w=6.0, l=4.0, l_cascode=1.0, vds=1.2, ref=2, core=2, rows=2)
+# One row each for the pair and the mirror, and a mirror L of 2 um, fit the laid-out block
+# into its 10 000 um2. With two rows each and L = 4 um the five cells alone take 10 326 um2.
+PAIR = dict(device="sg13_hv_nmos", l=2.0, vds=0.6, gm_id=21.5, ref=4, rows=1)
+# The PMOS mirror runs in strong inversion. Its reference feeds the wide device, and its groups
+# feed the narrow diode, iout and vptat. At L = 2 um rather than 4 um the predicted mismatch
+# rises from 1.01 % to 1.26 %. W is the 5.6 um that three groups' tracks need, rounded up.
+MIRROR = dict(device="sg13_hv_pmos", unit_w=6.0, l=2.0, l_cascode=1.0, vds=1.2, ref=2, core=2, rows=1)
 OUTPUT_RATIO = 4                # iout over the core current
 VPTAT_RATIO = 2                 # vptat branch over the core current
 RESISTOR = dict(w=1.0, core_units=2)
