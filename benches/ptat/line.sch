@@ -20,22 +20,31 @@ C {devices/code_shown.sym} -720 400 0 0 {name=CONTROL only_toplevel=true
 value="
 .control
 set num_threads=1
-run
-meas dc low find i(vload) at=3.0
-meas dc high find i(vload) at=3.6
-* Below a nanoampere the ratio means nothing, so the figure is left out and the row fails.
-if abs(low) > 1e-9
-  let iout_change_pct = 100 * abs(high / low - 1)
-  print iout_change_pct
-else
-  echo no current into the load at 3.0 V
-end
+* each operating point as the clamps let go, as in the dc bench
+alter vsupply dc = 3.0
+dc vrelease -3 -15 -0.5
+let low = i(vload)[length(i(vload)) - 1]
+alter vsupply dc = 3.6
+dc vrelease -3 -15 -0.5
+let high = i(vload)[length(i(vload)) - 1]
+let iout_change_pct = 100 * abs(high / dc1.low - 1)
+print iout_change_pct
 .endc
 "}
-C {devices/code_shown.sym} -720 760 0 0 {name=SWEEP only_toplevel=true
+C {devices/code_shown.sym} -720 760 0 0 {name=CLAMPS only_toplevel=true
 value="
-* The operating point is the end of a sweep of the supply up from 0 V, each step starting
-* from the last. A plain op from nothing often defeats gmin and source stepping on this
-* self-biased loop, and ngspice's transient fallback can stop short of the operating point.
-.dc vsupply 0 3.65 0.05
+* Clamps toward a first guess of the operating point, one on each net of the loop. A nodeset
+* reaches only one piece of each net of the extracted layout, and a plain op then falls back
+* to a transient op that stops short of the point. A clamp conducts 10^v(release) S, so a
+* sweep of vrelease from -3 to -15 lets go a decade a step. At its resting -15 a clamp is a
+* thousandth of the 1e-12 S that rshunt puts on every node.
+Vrelease release GND -15
+Bclamp_gn GND xdut.gn I=pwr(10, v(release)) * (0.6 - v(xdut.gn))
+Bclamp_gp GND xdut.gp I=pwr(10, v(release)) * (v(vdd) - 1.1 - v(xdut.gp))
+Bclamp_pcas GND xdut.pcas I=pwr(10, v(release)) * (v(vdd) - 1.6 - v(xdut.pcas))
+Bclamp_ncas GND xdut.ncas I=pwr(10, v(release)) * (1.1 - v(xdut.ncas))
+Bclamp_wide GND xdut.wide I=pwr(10, v(release)) * (0.3 - v(xdut.wide))
+Bclamp_rs GND xdut.rs I=pwr(10, v(release)) * (0.065 - v(xdut.rs))
+Bclamp_su GND xdut.su I=pwr(10, v(release)) * (0.01 - v(xdut.su))
+Bclamp_vptat GND vptat I=pwr(10, v(release)) * (1.0 - v(vptat))
 "}

@@ -20,29 +20,42 @@ C {devices/code_shown.sym} -720 400 0 0 {name=CONTROL only_toplevel=true
 value="
 .control
 set num_threads=1
-run
-* The outer sweep sets the temperature itself, whatever the corner's. Each inner sweep ends
-* at the operating point, and only those ends are read.
-let volts = v(vptat)
-let index = vector(length(volts))
-let count = length(volts) / 22
-let outer = floor(index / count)
-let ends = (index - count * outer) eq (count - 1)
-let temps = -20 + 5 * outer
-let mean_t = mean(ends * temps) / mean(ends)
-let mean_v = mean(ends * volts) / mean(ends)
-* least-squares line through the 22 ends, read at 27 C
-let slope = mean(ends * (temps - mean_t) * (volts - mean_v)) / mean(ends * (temps - mean_t) * (temps - mean_t))
+* The sweep sets the temperature itself, whatever the corner's. At each temperature the
+* clamps let go in 25 steps, as in the dc bench, and the last step is the free circuit.
+dc vrelease -3 -15 -0.5 temp -20 85 5
+let steps = 25
+let count = length(v(vptat)) / steps
+let volts = vector(count)
+let index = 0
+while index < count
+  let volts[index] = v(vptat)[steps * index + steps - 1]
+  let index = index + 1
+end
+let temps = -20 + 5 * vector(count)
+let mean_t = mean(temps)
+let mean_v = mean(volts)
+* least-squares line through every point, read at 27 C
+let slope = mean((temps - mean_t) * (volts - mean_v)) / mean((temps - mean_t) * (temps - mean_t))
 let nominal = mean_v + slope * (27 - mean_t)
 let slope_ppm = 1e6 * slope / nominal
-let linearity_pct = 100 * vecmax(ends * abs(volts - nominal - slope * (temps - 27))) / nominal
+let linearity_pct = 100 * vecmax(abs(volts - nominal - slope * (temps - 27))) / nominal
 print slope_ppm linearity_pct
 .endc
 "}
-C {devices/code_shown.sym} -720 900 0 0 {name=SWEEP only_toplevel=true
+C {devices/code_shown.sym} -720 760 0 0 {name=CLAMPS only_toplevel=true
 value="
-* The operating point is the end of a sweep of the supply up from 0 V, each step starting
-* from the last. A plain op from nothing often defeats gmin and source stepping on this
-* self-biased loop, and ngspice's transient fallback can stop short of the operating point.
-.dc vsupply 0 \{vdd\} 0.1 temp -20 85 5
+* Clamps toward a first guess of the operating point, one on each net of the loop. A nodeset
+* reaches only one piece of each net of the extracted layout, and a plain op then falls back
+* to a transient op that stops short of the point. A clamp conducts 10^v(release) S, so a
+* sweep of vrelease from -3 to -15 lets go a decade a step. At its resting -15 a clamp is a
+* thousandth of the 1e-12 S that rshunt puts on every node.
+Vrelease release GND -15
+Bclamp_gn GND xdut.gn I=pwr(10, v(release)) * (0.6 - v(xdut.gn))
+Bclamp_gp GND xdut.gp I=pwr(10, v(release)) * (v(vdd) - 1.1 - v(xdut.gp))
+Bclamp_pcas GND xdut.pcas I=pwr(10, v(release)) * (v(vdd) - 1.6 - v(xdut.pcas))
+Bclamp_ncas GND xdut.ncas I=pwr(10, v(release)) * (1.1 - v(xdut.ncas))
+Bclamp_wide GND xdut.wide I=pwr(10, v(release)) * (0.3 - v(xdut.wide))
+Bclamp_rs GND xdut.rs I=pwr(10, v(release)) * (0.065 - v(xdut.rs))
+Bclamp_su GND xdut.su I=pwr(10, v(release)) * (0.01 - v(xdut.su))
+Bclamp_vptat GND vptat I=pwr(10, v(release)) * (1.0 - v(vptat))
 "}
