@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2 * mir_ptat_pair: written by luzprim.primitives.mirror from MirrorParams(name='mir_ptat_pair', device='sg13_hv_nmos', w=24.0, l=2.0, l_cascode=None, ref=4, out=32, rows=2, dummies=1, cascode=False, sources='separate'); do not edit}
+v {xschem version=3.4.7 file_version=1.2 * mir_ptat_pair: written by luzprim.primitives.mirror from MirrorParams(name='mir_ptat_pair', device='sg13_hv_nmos', w=24.0, l=2.0, l_cascode=None, ref=4, out=32, rows=1, dummies=1, cascode=False, sources='separate'); do not edit}
 G {}
 K {type=subcircuit
 format="@spiceprefix@name @pinlist @symname"

@@ -10,7 +10,6 @@ Xpair_MO6 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO7 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO8 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MR1 gn gn vss vss sg13_hv_nmos w=24u l=2u ng=1 m=1
-Xpair_MR2 gn gn vss vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO9 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO10 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO11 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
@@ -19,8 +18,8 @@ Xpair_MO13 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO14 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO15 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO16 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
-Xpair_MD2 vss vss vss vss sg13_hv_nmos w=24u l=2u ng=1 m=1
-Xpair_MD3 vss vss vss vss sg13_hv_nmos w=24u l=2u ng=1 m=1
+Xpair_MR2 gn gn vss vss sg13_hv_nmos w=24u l=2u ng=1 m=1
+Xpair_MR3 gn gn vss vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO17 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO18 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO19 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
@@ -29,7 +28,6 @@ Xpair_MO21 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO22 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO23 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO24 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
-Xpair_MR3 gn gn vss vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MR4 gn gn vss vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO25 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO26 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
@@ -39,47 +37,43 @@ Xpair_MO29 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO30 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO31 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO32 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
-Xpair_MD4 vss vss vss vss sg13_hv_nmos w=24u l=2u ng=1 m=1
-Xmirror_MD1 vdd vdd vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO3_1 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO2_1 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO2_2 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO1_1 xmirror_xo1 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MR1 xmirror_xr gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO2_3 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO2_4 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO3_2 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MD2 vdd vdd vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
+Xpair_MD2 vss vss vss vss sg13_hv_nmos w=24u l=2u ng=1 m=1
+Xmirror_MD1 vdd vdd vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO3_1 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO2_1 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO2_2 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO3_2 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO2_3 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO2_4 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO1_1 xmirror_xo1 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MR1 xmirror_xr gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MR2 xmirror_xr gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO1_2 xmirror_xo1 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO2_5 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO2_6 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO3_3 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO2_7 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO2_8 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MO3_4 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MD2 vdd vdd vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
 Xmirror_MD3 vdd vdd vdd vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xmirror_MCO3_1 vptat pcas xmirror_xo3 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xmirror_MCO2_1 iout pcas xmirror_xo2 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xmirror_MCO2_2 iout pcas xmirror_xo2 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
-Xmirror_MCO1_1 gn pcas xmirror_xo1 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
-Xmirror_MCR1 gp pcas xmirror_xr vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
+Xmirror_MCO3_2 vptat pcas xmirror_xo3 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xmirror_MCO2_3 iout pcas xmirror_xo2 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xmirror_MCO2_4 iout pcas xmirror_xo2 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
-Xmirror_MCO3_2 vptat pcas xmirror_xo3 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
-Xmirror_MD4 vdd vdd vdd vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
-Xmirror_MD5 vdd vdd vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO3_3 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO2_5 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO2_6 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MR2 xmirror_xr gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO1_2 xmirror_xo1 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO2_7 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO2_8 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MO3_4 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MD6 vdd vdd vdd vdd sg13_hv_pmos w=6u l=4u ng=1 m=1
-Xmirror_MD7 vdd vdd vdd vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
-Xmirror_MCO3_3 vptat pcas xmirror_xo3 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
-Xmirror_MCO2_5 iout pcas xmirror_xo2 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
-Xmirror_MCO2_6 iout pcas xmirror_xo2 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
+Xmirror_MCO1_1 gn pcas xmirror_xo1 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
+Xmirror_MCR1 gp pcas xmirror_xr vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xmirror_MCR2 gp pcas xmirror_xr vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xmirror_MCO1_2 gn pcas xmirror_xo1 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
+Xmirror_MCO2_5 iout pcas xmirror_xo2 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
+Xmirror_MCO2_6 iout pcas xmirror_xo2 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
+Xmirror_MCO3_3 vptat pcas xmirror_xo3 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xmirror_MCO2_7 iout pcas xmirror_xo2 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xmirror_MCO2_8 iout pcas xmirror_xo2 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xmirror_MCO3_4 vptat pcas xmirror_xo3 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
-Xmirror_MD8 vdd vdd vdd vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
+Xmirror_MD4 vdd vdd vdd vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xres_RA1 rs xres_a_1 vss rppd w=1u l=23.9u m=1 b=0
 Xres_RA2 vss xres_a_1 vss rppd w=1u l=23.9u m=1 b=0
 Xres_RB1 vptat xres_b_1 vss rppd w=1u l=23.9u m=1 b=0
@@ -125,6 +119,9 @@ Xbias_n_mn_start_sense_3 su gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
 Xbias_n_mn_start_sense_4 su gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
 Xbias_n_mn_start_sense_5 su gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
 Xbias_n_mn_start_sense_6 su gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
+Xbias_n_mn_start_sense_7 su gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
+Xbias_n_mn_start_sense_8 su gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
+Xbias_n_mn_start_sense_9 su gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
 Xbias_n_mn_ncas_diode_upper_1 ncas ncas xbias_n_ncas_m vss sg13_hv_nmos w=2u l=2u ng=1 m=1
 Xbias_n_mn_ncas_diode_lower_1 xbias_n_ncas_m xbias_n_ncas_m vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1
 Xbias_n_dummy_2 vss vss vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1

@@ -27,8 +27,13 @@ let low = i(vload)[length(i(vload)) - 1]
 alter vsupply dc = 3.6
 dc vrelease -3 -15 -0.5
 let high = i(vload)[length(i(vload)) - 1]
-let iout_change_pct = 100 * abs(high / dc1.low - 1)
-print iout_change_pct
+* Below a nanoampere the ratio means nothing, so the figure is left out and the row fails.
+if abs(dc1.low) > 1e-9
+  let iout_change_pct = 100 * abs(high / dc1.low - 1)
+  print iout_change_pct
+else
+  echo no current into the load at 3.0 V
+end
 .endc
 "}
 C {devices/code_shown.sym} -720 760 0 0 {name=CLAMPS only_toplevel=true

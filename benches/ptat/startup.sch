@@ -30,8 +30,13 @@ alter @vsupply[pwl] = [ 0 $&top 1 $&top ]
 dc vrelease -3 -15 -0.5
 let current = i(vload)
 let settled = current[length(current) - 1]
-let iout_error_pct = 100 * abs(tran1.late / settled - 1)
-print iout_error_pct
+* Below a nanoampere the ratio means nothing, so the figure is left out and the row fails.
+if abs(settled) > 1e-9
+  let iout_error_pct = 100 * abs(tran1.late / settled - 1)
+  print iout_error_pct
+else
+  echo no current into the load at the operating point
+end
 .endc
 "}
 C {devices/code_shown.sym} -720 760 0 0 {name=CLAMPS only_toplevel=true

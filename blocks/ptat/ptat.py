@@ -35,7 +35,7 @@ BIAS_STACK = (
     ("mp_pullup_1", "sg13_hv_pmos", "su_1", "vss", "vdd", "vdd", 0.3, 10.0),
     ("mp_pullup_2", "sg13_hv_pmos", "su_2", "vss", "su_1", "vdd", 0.3, 10.0),
     ("mp_pullup_3", "sg13_hv_pmos", "su", "vss", "su_2", "vdd", 0.3, 10.0),
-    ("mn_start_sense", "sg13_hv_nmos", "su", "gn", "vss", "vss", 2 * PAIR_UNIT, PAIR_L),
+    ("mn_start_sense", "sg13_hv_nmos", "su", "gn", "vss", "vss", 3 * PAIR_UNIT, PAIR_L),
     ("mn_start_gate", "sg13_hv_nmos", "gp", "su", "vss", "vss", 2.0, 1.0),
     ("mn_start_cascode", "sg13_hv_nmos", "pcas", "su", "vss", "vss", 2.0, 1.0),
 )
