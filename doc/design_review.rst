@@ -177,12 +177,12 @@ The plan of the monitor release was reviewed once before any of its parts were b
      - serious
      - A planted fault that removes the PTAT core's start-up branch cannot fail the ``startup`` row, because the kit's models show no stable zero state for such a core.
      - The start-up branch stays for silicon. The planted faults short one unit of the core resistor, in layout and netlist for ``spec:output_current`` and in layout alone for ``lvs``.
-     - The start-up switches carry at most 4e-3 nA once the core runs, at every corner (``tests/test_ptat.py::test_startup_branch_is_off_once_the_core_runs``). Our core is not the reviewer's probe. Its cascode biases come from its own current, and with its two start-up switches removed the ``startup`` bench left ``iout`` below 0.5 nA at ``tt`` and ``slow`` (a scratch run of 2026-12-21, not kept), so this core does have a stable zero state in the models. ``core_resistor_short`` and ``core_resistor_short_layout`` come with the PTAT layout.
+     - The start-up switches carry at most 4e-3 nA once the core runs, at every corner (``tests/test_ptat.py::test_startup_branch_is_off_once_the_core_runs``). Our core is not the reviewer's probe. Its cascode biases come from its own current, and with its two start-up switches removed the ``startup`` bench left ``iout`` below 0.5 nA at ``tt`` and ``slow`` (a scratch run of 2026-12-21, not kept), so this core does have a stable zero state in the models. ``core_resistor_short`` (a Metal1 strap over one unit of the core resistor in layout and netlist) fails ``spec:output_current`` at every corner with 38.9 to 50.1 µA, and ``core_resistor_short_layout`` (the strap alone) fails ``lvs``, in ``signoff run signoff/ptat.toml`` on the extracted layout of 2026-12-21 (``doc/ptat_layout.rst``).
    * - 19
      - serious
      - A probe transient of a few microseconds in each of 13 front-end runs, with about 450 PSP instances in the matrix, costs at least 15 minutes on 2 cores, where the CI had about 19 minutes left.
      - The probe is read from interpolated crossings over its start and four periods, one front-end run is timed on 2 cores before the layout, and the CI table keeps measured figures.
-     - A clean-clone 2-core ``.ci/run`` with the PTAT core signed off on its schematic took 2296 s on 2026-12-21, of which the ``ptat`` configuration took about 178 s. The probe and the front end (``block:ring_oscillator``, ``block:bias_trim``) owe their own timed runs.
+     - A clean-clone 2-core ``.ci/run`` with the PTAT core signed off on its schematic took 2296 s on 2026-12-21, and ``taskset -c 4,5 signoff run signoff/ptat.toml`` on the extracted layout took 3 min 41 s the same day. The probe and the front end (``block:ring_oscillator``, ``block:bias_trim``) owe their own timed runs.
    * - 20
      - serious
      - A ring runs 18.7 % faster at 3.6 V than at 3.0 V, while the MOS corner moves it by only about 7 %, so frequency and ``vptat`` alone cannot sort the 81 crossings.

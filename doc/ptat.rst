@@ -5,7 +5,7 @@ The PTAT core is the monitor's current reference. It is a self-biased beta multi
 
 The same PMOS mirror sources two copies. ``iout`` is four times the core current and feeds the LNA's ``ibias`` diode near 0.9 V. It scales with T/R, which is what the LNA's gain wants. ``vptat`` is twice the core current into an ``rppd`` resistor of eight times R, built from the core resistor's own unit, so R and its temperature coefficient drop out and ``vptat`` is 16 times the drop, about 1.0 V at 27 C.
 
-``blocks/ptat/ptat.py`` builds the block from three catalog cells and two cells of loose devices (``device_rows``), and writes ``views/ptat.spice`` (one flat subcircuit with a device for every drawn unit, inner nets named as the extraction names them), ``views/ptat.sym`` and ``views/ptat.sch``. The layout is not drawn yet.
+``blocks/ptat/ptat.py`` builds the block from three catalog cells and two cells of loose devices (``device_rows``), and writes ``views/ptat.spice`` (one flat subcircuit with a device for every drawn unit, inner nets named as the extraction names them), ``views/ptat.sym`` and ``views/ptat.sch``. ``blocks/ptat/layout.py`` draws the layout, described with its sign-off after extraction in ``doc/ptat_layout.rst``.
 
 Ports
 -----
@@ -40,10 +40,10 @@ Circuit
      - Role
    * - ``xpair``
      - ``mir_ptat_pair``
-     - the core pair, 4 narrow and 32 wide units of 24 µm at L = 2 µm in two rows, each side on its own source: the narrow diode on ``gn`` to ``vss``, the wide device from ``wide`` to ``rs``
+     - the core pair, 4 narrow and 32 wide units of 24 µm at L = 2 µm in one row, each side on its own source: the narrow diode on ``gn`` to ``vss``, the wide device from ``wide`` to ``rs``
    * - ``xmirror``
      - ``mir_ptat_mirror``
-     - PMOS mirror, units of 6 µm at L = 4 µm with cascodes at L = 1 µm: 2 reference units on ``gp`` (the wide device's branch), and groups of 2 (into ``gn``), 8 (``iout``) and 4 (``vptat``) units
+     - PMOS mirror, units of 6 µm at L = 2 µm with cascodes at L = 1 µm: 2 reference units on ``gp`` (the wide device's branch), and groups of 2 (into ``gn``), 8 (``iout``) and 4 (``vptat``) units
    * - ``xres``
      - ``res_ptat``
      - nine resistors of two ``rppd`` units of 1 × 23.9 µm, interleaved with a dummy at each end: A is R from ``rs`` to ``vss``, B to I in series are the ``vptat`` resistor
@@ -161,12 +161,12 @@ Each bench in ``benches/ptat`` feeds the block from ``{vdd}`` and holds ``iout``
    * - ``startup``
      - ``iout_error_pct``, ``iout`` 20 µs after a 10 µs ramp of ``vdd`` and the load from 0 V, against the operating point
 
-Newton often fails on this loop from a plain operating point, in gmin and source stepping alike, and ngspice's transient fallback can then stop short of the operating point (8.7 % above the operating point in one probe at ``tt`` with an earlier sizing). Every bench therefore reaches its operating point by sweeping the supply up from 0 V, each step starting from the last: ``dc`` and ``line`` sweep it alone, ``tempco`` nests that sweep inside the temperature sweep and reads the end of each, and ``startup`` sweeps it after the transient. ``startup`` uses no nodeset. ``signoff/ptat.toml`` also gives every node 1 TΩ to ground, since a node between two devices that are both off had no DC path at ``ss`` and −20 C and even the zero-supply point failed, and raises Newton's step limits for the first point of an op and a sweep to 500. ``line`` and ``startup`` leave their figure out when the load current is below 1 nA, so a dead output fails its row instead of reading as a ratio of two leakages. ``tests/test_ptat.py`` runs each bench on a stand-in (``tests/cases/ptat_standin.spice``) whose figures are known in closed form and holds the printed figures to them, with curvature, line sensitivity and start-up lag in both directions.
+Newton often fails on this loop from a plain operating point, in gmin and source stepping alike, and ngspice's transient fallback can then stop short of the operating point (8.7 % above the operating point in one probe at ``tt`` with an earlier sizing). Every bench therefore reaches its operating point through weak clamps on the loop's nets that a sweep lets go a decade a step, so the last point is the free circuit. A nodeset would reach only one piece of each net of the extracted layout (``doc/ptat_layout.rst``). ``startup`` uses no nodeset, and its clamps sit at 1e-15 S through the ramp. ``signoff/ptat.toml`` also gives every node 1 TΩ to ground, since a node between two devices that are both off had no DC path at ``ss`` and −20 C and even the zero-supply point failed, and raises Newton's step limits for the first point of an op and a sweep to 500. ``line`` and ``startup`` leave their figure out when the load current is below 1 nA, so a dead output fails its row instead of reading as a ratio of two leakages. ``tests/test_ptat.py`` runs each bench on a stand-in (``tests/cases/ptat_standin.spice``) whose figures are known in closed form and holds the printed figures to them, with curvature, line sensitivity and start-up lag in both directions.
 
-Sign-off on the schematic
--------------------------
+Sign-off on the schematic, before the layout
+--------------------------------------------
 
-``signoff run signoff/ptat.toml`` on 2026-12-21 took 142 s on 2 cores and ended ``SIGNOFF OPEN``. With no layout, every row fails as not measured and is on the pending list, and its schematic item holds the row on ``views/ptat.spice``. All seven are met there.
+This run held the first sizes (the pair and the mirror in two rows, the mirror at L = 4 µm) on the schematic, before the layout existed. ``signoff run signoff/ptat.toml`` on 2026-12-21 took 142 s on 2 cores and ended ``SIGNOFF OPEN``, because every row waited for the layout. The layout then took the pair and the mirror into one row each at a mirror L of 2 µm, which raised the mismatch on the schematic to 1.356 %, and the sign-off after extraction is in ``doc/ptat_layout.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -213,4 +213,4 @@ Without ``iout`` the block draws at most 31.9 µA, at ``slow_mos_fast_passives``
 Open work
 ---------
 
-The layout, the core's guard ring and its ring file, and the planted faults on the core resistor come with the layout. The cells as the catalog draws them today add up to about 10 300 µm² before any ring, spacing or routing (the pair 3482, the mirror 2613, the loose PMOS and NMOS cells 1480 and 1686, the resistors 1065), against the 10 000 µm² row, so the layout will need a tighter arrangement of these cells or smaller loose-device cells.
+The block's crossing study (``make crossings BLOCK=ptat``) and its CACE datasheet with ``vptat`` and ``iout`` against temperature are not built yet. The datasheet also needs two changes to ``luzprim/datasheet.py`` first, listed in the README's Datasheet section.

@@ -56,7 +56,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 |---|---|
 | `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares, and `device_rows.py`, which draws a block's list of devices on them), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
 | `blocks/lna/` | the LNA assembly and layout (`lna.py`), its bias stack (`bias.py`), its parameter set (`params.toml`, written by the sizing) and the rings its layout must close (`rings.toml`, written by no generator) |
-| `blocks/ptat/` | the PTAT core's assembly (`ptat.py`, with its loose bias and start-up devices) and its parameter set (`params.toml`, written by its sizing) |
+| `blocks/ptat/` | the PTAT core's assembly (`ptat.py`, with its loose bias and start-up devices), its layout (`layout.py`), its parameter set (`params.toml`, written by its sizing) and the ring its layout must close (`rings.toml`, written by no generator) |
 | `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`, `ptat/`), netlisted by `make` into `build/benches/`, a block other than the LNA into a folder of its own (`build/benches/ptat/`) |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
@@ -172,7 +172,7 @@ The ring's net depends on what it shares with the cell. An n-well ring around a 
 | `gr_res_match8_nwell` | `nwell` around `res_match8`, 0.42 µm wide at the least spacing of 0.30 µm | `vdd` |
 | `gr_res_match8_psub` | `psub` around `res_match8`, 0.42 µm wide at the least spacing of 0.49 µm | `b` |
 
-Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml` and in `blocks/lna/rings.toml`. A list names each ring's cell, the cell it protects, its kind and its net, and it is written apart from the generator. `.ci/run` runs the check on the clean build. It reports a ring that is not found, open, crossed, not tied or short of contacts, and it fails on an empty, missing or garbled list or GDS.
+Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml`, `blocks/lna/rings.toml` and `blocks/ptat/rings.toml`. A list names each ring's cell, the cell it protects, its kind and its net, and it is written apart from the generator. `.ci/run` runs the check on the clean build. It reports a ring that is not found, open, crossed, not tied or short of contacts, and it fails on an empty, missing or garbled list or GDS.
 
 For each ring, the check selects Activ of the ring's own implant outside the protected instance and not under GatPoly, because a gate across the ring cuts its diffusion. It wants one merged loop with exactly one hole that holds the whole instance and no other device. Activ of any implant in the hole is another device, and so are poly resistors (the PolyRes body of an rppd, rhigh or rsil with its GatPoly heads) and MIM. Activ is split by implant, well and gate before it is merged, so an NMOS butted to a p+ ring stays a device of its own rather than widening the ring around the instance. Activ that spans the instance's box is another ring around it and is left alone. A loop whose hole holds other devices, such as the p+ ring around the whole LNA, does not count as the instance's ring.
 
@@ -227,7 +227,12 @@ signoff does not extract the layout with the load short, because `outn` then lie
 
 ## PTAT core
 
-`blocks/ptat/ptat.py` (run as `python -m blocks.ptat.ptat`) assembles the monitor's PTAT core from the catalog cells `mir_ptat_pair`, `mir_ptat_mirror` and `res_ptat` and two cells of loose devices drawn by `device_rows`, and writes `views/ptat.spice`, `ptat.sym` and `ptat.sch` in the LNA's form. The catalog draws its three cells from `blocks/ptat/params.toml`, which `make ptat-sizing` writes (`luzprim/sizing/ptat.py`). `signoff/ptat.toml` holds it to its specification on the schematic until its layout exists. The design, the sizing and the figures are in `doc/ptat.rst`.
+`blocks/ptat/ptat.py` (run as `python -m blocks.ptat.ptat`) assembles the monitor's PTAT core from the catalog cells `mir_ptat_pair`, `mir_ptat_mirror` and `res_ptat` and two cells of loose devices drawn by `device_rows`, and writes `views/ptat.spice`, `ptat.sym` and `ptat.sch` in the LNA's form. The catalog draws its three cells from `blocks/ptat/params.toml`, which `make ptat-sizing` writes (`luzprim/sizing/ptat.py`). `blocks/ptat/layout.py` (`python -m blocks.ptat.layout`) draws `build/gds/ptat.gds`: the five cells in one core cell inside a p+ ring on `vss`, listed in `blocks/ptat/rings.toml`. `signoff/ptat.toml` signs it off on its R/C-extracted netlist at every corner. The design, the sizing and the figures are in `doc/ptat.rst`, and the floorplan and the sign-off figures after extraction in `doc/ptat_layout.rst`.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| `core_resistor_short` | a Metal1 strap over one unit of the core resistor, in layout and netlist (built with `make views`) | `spec:output_current` |
+| `core_resistor_short_layout` | the same strap in the layout alone | `lvs` |
 
 ## Datasheet
 
