@@ -213,4 +213,4 @@ Without ``iout`` the block draws at most 31.9 µA, at ``slow_mos_fast_passives``
 Open work
 ---------
 
-The block's crossing study (``make crossings BLOCK=ptat``) and its CACE datasheet with ``vptat`` and ``iout`` against temperature are not built yet. The datasheet also needs two changes to ``luzprim/datasheet.py`` first, listed in the README's Datasheet section.
+The crossing study (``make crossings BLOCK=ptat``, ``doc/ptat_crossings.rst``) ran the four benches on the extracted layout at all 81 crossings on 2026-12-21 in 14.5 minutes on 4 cores, and every row held at every crossing. The closest is the output current, 22.32 µA at ``ss_m20_3v6_bcs`` against 24 µA. The CACE datasheet with ``vptat`` and ``iout`` against temperature is not built yet. It needs two changes to ``luzprim/datasheet.py`` first, listed in the README's Datasheet section.
