@@ -233,3 +233,15 @@ def _bracket(path, axis, values, x):
 
 def _blend(parts):
     return {name: sum(share * part[name] for part, share in parts) for name in parts[0][0]}
+
+
+def table_source(folder):
+    """A cached lookup of the tables in a folder by device, process and temperature."""
+    loaded = {}
+
+    def tables(device, process, temp):
+        key = (device, process, temp)
+        if key not in loaded:
+            loaded[key] = load_set(folder, device, process, temp)
+        return loaded[key]
+    return tables

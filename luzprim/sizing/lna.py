@@ -11,6 +11,7 @@ from dataclasses import dataclass, field
 
 from ..primitives.resistor_array import ResistorArrayParams
 from . import gmid
+from .gmid import table_source
 from .limits import Limits, SizingError
 
 BOLTZMANN = 1.380649e-23
@@ -358,18 +359,6 @@ def flatness_attempts(spec, tables, units_tried=INPUT_UNITS, count=3):
         sizing = evaluate(tables, spec, units, ohms)
         attempts.append((sizing, needed))
     return attempts
-
-
-def table_source(folder):
-    """A cached lookup of the tables in a folder by device, process and temperature."""
-    loaded = {}
-
-    def tables(device, process, temp):
-        key = (device, process, temp)
-        if key not in loaded:
-            loaded[key] = gmid.load_set(folder, device, process, temp)
-        return loaded[key]
-    return tables
 
 
 def parameter_set(sizing):

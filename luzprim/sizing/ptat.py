@@ -16,6 +16,7 @@ from pathlib import Path
 
 from ..primitives.resistor_array import ResistorArrayParams
 from . import gmid
+from .gmid import table_source
 from .limits import Limits, SizingError
 
 BOLTZMANN = 1.380649e-23
@@ -274,18 +275,6 @@ def check(spec, sizing):
                       f"of the {lowest:g} V supply")
     if misses:
         raise SizingError("; ".join(misses))
-
-
-def table_source(folder):
-    """A cached lookup of the tables in a folder by device, process and temperature."""
-    loaded = {}
-
-    def tables(device, process, temp):
-        key = (device, process, temp)
-        if key not in loaded:
-            loaded[key] = gmid.load_set(folder, device, process, temp)
-        return loaded[key]
-    return tables
 
 
 def parameter_set(sizing):
