@@ -298,7 +298,14 @@ def _closure(selected, box, near, material, devices):
 
 # tie
 
+def _listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
+
+
 class _Label(NamedTuple):
+    name: str
+    cell: str
     metal: str
     x: float
     y: float
@@ -308,12 +315,44 @@ class _Label(NamedTuple):
         return f"({self.x:.2f}, {self.y:.2f}) µm on {self.metal}"
 
 
+def _labels(layout, top, extractor, regions, net):
+    """The top cell's own labels of every net, and the labels of the net in the whole hierarchy.
+
+    Both lists run from the lowest metal up and, on one metal, by position.
+    """
+    own = []
+    named = []
+    for metal in LABELLED:
+        index = layout.find_layer(*kit.LAYERS[f"{metal}.text"])
+        if index is None:
+            continue
+        found = []
+        shapes = top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            shape = shapes.shape()
+            if shape.is_text():
+                point = shapes.trans() * shape.text.trans.disp.to_p()
+                found.append(_Label(shape.text.string, shapes.cell().name, metal, point.x * layout.dbu,
+                                    point.y * layout.dbu, extractor.probe_net(regions[metal], point)))
+            shapes.next()
+        found.sort(key=lambda label: (label.y, label.x, label.name, label.cell))
+        for label in found:
+            if label.cell == top.name:
+                if not label.name.strip() or label.name != label.name.strip():
+                    raise RingError(f"{top.name} holds a label {label.name!r} at {label}, which names no net")
+                own.append(label)
+            if label.name == net:
+                named.append(label)
+    return own, named
+
+
 def _tie(layout, top, loops, net, material):
     """The loops tied to the net, or none and the words for why.
 
-    A loop is tied when its net reaches every label of the net in the cell. A label of the
-    net on metal that the loop does not reach splits the net, even where another label of
-    the net sits on the ring itself.
+    A loop is tied when its net reaches every label of the net in the cell, and one of
+    them must be drawn in the top cell itself. A label of the net on metal that the loop
+    does not reach splits the net, even where another label of the net sits on the ring
+    itself. A label of another net in the top cell on metal that any loop reaches is a short.
     """
     extractor = db.LayoutToNetlist(top.name, layout.dbu)
     ring = db.Region()
@@ -334,47 +373,61 @@ def _tie(layout, top, loops, net, material):
         extractor.connect(regions[lower], regions[upper])
     extractor.extract_netlist()
 
-    labels = []
-    for metal in LABELLED:
-        index = layout.find_layer(*kit.LAYERS[f"{metal}.text"])
-        if index is None:
-            continue
-        found = []
-        for text in db.Texts(top.begin_shapes_rec(index)).each():
-            if text.string == net:
-                point = text.trans.disp.to_p()
-                found.append(_Label(metal, point.x * layout.dbu, point.y * layout.dbu,
-                                    extractor.probe_net(regions[metal], point)))
-        labels += sorted(found, key=lambda label: (label.y, label.x))
+    # labels
+    own, labels = _labels(layout, top, extractor, regions, net)
     if not labels:
-        return [], f"{top.name} holds no label {net} on {', '.join(LABELLED[:-1])} or {LABELLED[-1]}"
+        return [], f"is not tied: {top.name} holds no label {net} on {', '.join(LABELLED[:-1])} or {LABELLED[-1]}"
     if all(label.net is None for label in labels):
-        return [], f"no label {net} sits on a shape of its metal"
+        return [], f"is not tied: no label {net} sits on a shape of its metal"
+    # A label inside a placed cell names that cell's own port, which the top cell may wire
+    # to any net, so only a label of the top cell itself is the net's pin.
+    pins = [label for label in own if label.name == net]
+    if not pins or all(label.net is None for label in pins):
+        cells = _listed(sorted({label.cell for label in labels if label.cell != top.name}))
+        if not pins:
+            return [], (f"is not tied: {top.name} holds no label {net} of its own, only labels {net} inside "
+                        f"{cells}, which name ports of their cells")
+        return [], (f"is not tied: no label {net} of {top.name} itself sits on a shape of its metal, "
+                    f"only the labels {net} inside {cells}")
 
-    reaches = {}
-    for number, label in enumerate(labels):
-        if label.net is not None:
-            reaches[number] = extractor.shapes_of_net(label.net, ring, True)
+    # what each loop reaches
+    def reached(candidates, loop):
+        shape = db.Region(loop)
+        return [label for label in candidates
+                if label.net is not None and not (extractor.shapes_of_net(label.net, ring, True) & shape).is_empty()]
+
+    for loop in loops:
+        others = {}
+        for label in reached(own, loop):
+            if label.name != net:
+                others.setdefault(label.name, label)
+        if others:
+            names = sorted(others)
+            where = _listed(f"the label {name} at {others[name]}" for name in names)
+            ties = reached(pins, loop)
+            also = f", as well as the label {net} at {ties[0]}" if ties else ""
+            return [], (f"shorts {net} to {_listed(names)}: its closed loop of {material} "
+                        f"reaches {where}{also}")
+
     tied = []
     split = None
     for loop in loops:
-        shape = db.Region(loop)
-        reached = [number for number, shapes in reaches.items() if not (shapes & shape).is_empty()]
-        if not reached:
+        found = reached(labels, loop)
+        if not found:
             continue
-        missed = [label for number, label in enumerate(labels) if number not in reached]
+        missed = [label for label in labels if label not in found]
         if not missed:
             tied.append(loop)
         elif split is None:
-            split = labels[reached[0]], missed[0]
+            split = found[0], missed[0]
     if tied:
         return tied, None
     if split:
         on, off = split
         where = f", which sits on no {off.metal} shape" if off.net is None else ", on metal the ring does not reach"
-        return [], (f"{net} is split: its closed loop of {material} reaches the label {net} at {on} "
+        return [], (f"is not tied: {net} is split: its closed loop of {material} reaches the label {net} at {on} "
                     f"but not the one at {off}{where}")
-    return [], f"its closed loop of {material} reaches no label {net} through Cont and metal"
+    return [], f"is not tied: its closed loop of {material} reaches no label {net} through Cont and metal"
 
 
 # contacts
@@ -413,7 +466,7 @@ def judge(ring, gds_dir):
 
     tied, failure = _tie(layout, top, loops, ring.net, material)
     if failure:
-        return Verdict(ring, False, f"{ring} is not tied: {failure}")
+        return Verdict(ring, False, f"{ring} {failure}")
 
     # Any one tied loop with contacts along its whole length is the ring.
     rule = TIE_RULES[ring.kind]

@@ -318,6 +318,106 @@ def test_label_off_metal_beside_a_tied_label_splits_the_net(tmp_path, kind):
     assert verdict.text.endswith("but not the one at (-20.00, -20.00) µm on Metal1, which sits on no Metal1 shape")
 
 
+# labels of other nets on the ring's metal
+
+@pytest.mark.parametrize("metal", ["Metal1", "Metal5"])
+@pytest.mark.parametrize("kind", KINDS)
+def test_label_of_another_net_on_the_ring_is_a_short(tmp_path, kind, metal):
+    verdict = only(tmp_path, ring_cases.foreign(tmp_path, kind, metal=metal))
+    assert not verdict.passed
+    net = ring_cases.NETS[kind]
+    assert verdict.text == (f"ring gr_foreign_{kind} ({kind} around {ring_cases.PROTECTS[kind]}, net {net}) shorts "
+                            f"{net} to vdd: its closed loop of {rings.KINDS[kind]} reaches the label vdd at "
+                            f"(1.00, 4.25) µm on {metal}, as well as the label {net} at (2.00, -1.25) µm on Metal1")
+
+
+@pytest.mark.parametrize("missing", ["Via1", "Via4"])
+@pytest.mark.parametrize("kind", KINDS)
+def test_label_of_another_net_above_a_missing_cut_passes(tmp_path, kind, missing):
+    verdict = only(tmp_path, ring_cases.foreign(tmp_path, kind, missing=missing))
+    assert verdict.passed, verdict.text
+
+
+@pytest.mark.parametrize("distance, passed", [(0, False), (5, True)])
+@pytest.mark.parametrize("kind", KINDS)
+def test_pad_of_another_net_touching_the_strap_is_a_short(tmp_path, kind, distance, passed):
+    verdict = only(tmp_path, ring_cases.beside(tmp_path, kind, distance))
+    assert verdict.passed is passed, verdict.text
+    if not passed:
+        assert f" shorts {ring_cases.NETS[kind]} to vdd: " in verdict.text
+
+
+@pytest.mark.parametrize("names", [("vdd", "iout"), ("iout", "vdd")])
+@pytest.mark.parametrize("kind", KINDS)
+def test_two_other_nets_are_named_alike_in_either_drawing_order(tmp_path, kind, names):
+    verdict = only(tmp_path, ring_cases.foreign(tmp_path, kind, names=names))
+    assert not verdict.passed
+    net = ring_cases.NETS[kind]
+    assert verdict.text.endswith(f" shorts {net} to iout and vdd: its closed loop of {rings.KINDS[kind]} reaches the "
+                                 "label iout at (3.00, 4.25) µm on Metal5 and the label vdd at (1.00, 4.25) µm on "
+                                 f"Metal5, as well as the label {net} at (2.00, -1.25) µm on Metal1")
+
+
+@pytest.mark.parametrize("order", ["inner", "outer"])
+@pytest.mark.parametrize("inner_short, words", [
+    (True, "vdd: its closed loop of {material} reaches the label vdd at (2.00, 4.25) µm on Metal5, "
+           "as well as the label {net} at (2.00, -1.25) µm on Metal1"),
+    (False, "iout: its closed loop of {material} reaches the label iout at (2.00, -2.75) µm on Metal1"),
+])
+@pytest.mark.parametrize("kind", KINDS)
+def test_shorted_inner_loop_is_named_before_the_outer_one(tmp_path, kind, order, inner_short, words):
+    verdict = only(tmp_path, ring_cases.shorted_loops(tmp_path, kind, order, inner_short))
+    assert not verdict.passed
+    net = ring_cases.NETS[kind]
+    assert verdict.text.endswith(f" shorts {net} to " + words.format(material=rings.KINDS[kind], net=net))
+
+
+@pytest.mark.parametrize("text", ["", " vdd", "vdd "])
+def test_label_that_names_no_net_cannot_be_judged(tmp_path, text):
+    [item] = ring_cases.blank_label(tmp_path, "psub", text)
+    with pytest.raises(RingError, match="which names no net") as caught:
+        rings.judge(Ring(**item), tmp_path)
+    assert f"gr_blank_psub holds a label {text!r} at (2.00, 4.25) µm on Metal1" in str(caught.value)
+
+
+# labels inside placed cells
+
+@pytest.mark.parametrize("where, passed", [("cell", False), ("top", True), ("beside", True)])
+@pytest.mark.parametrize("kind", KINDS)
+def test_tie_must_reach_a_label_of_the_top_cell(tmp_path, kind, where, passed):
+    net = ring_cases.NETS[kind]
+    verdict = only(tmp_path, ring_cases.pinned(tmp_path, kind, net, where))
+    assert verdict.passed is passed, verdict.text
+    if not passed:
+        assert verdict.text.endswith(f" is not tied: gr_pinned_{kind} holds no label {net} of its own, only labels "
+                                     f"{net} inside pin_{net}, which name ports of their cells")
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_top_label_off_metal_does_not_tie_through_a_cell_label(tmp_path, kind):
+    net = ring_cases.NETS[kind]
+    verdict = only(tmp_path, ring_cases.pinned_stray(tmp_path, kind))
+    assert not verdict.passed
+    assert verdict.text.endswith(f" is not tied: no label {net} of gr_pinned_{kind} itself sits on a shape of its "
+                                 f"metal, only the labels {net} inside pin_{net}")
+
+
+@pytest.mark.parametrize("kind", KINDS)
+def test_port_of_a_placed_cell_under_another_name_on_the_ring_passes(tmp_path, kind):
+    # as in the LNA, where the input pair's body b is wired to vdd with the ring
+    verdict = only(tmp_path, ring_cases.pinned(tmp_path, kind, "body", "beside"))
+    assert verdict.passed, verdict.text
+
+
+@pytest.mark.xfail(strict=True, reason="a label inside a placed cell names that cell's own port, so a ring wired to a "
+                   "net that the top cell does not label (here the cell's gate g) looks like a ring wired to a body "
+                   "port under another name, and only LVS can tell the two apart")
+@pytest.mark.parametrize("kind", KINDS)
+def test_ring_joined_to_a_gate_port_of_a_placed_cell_fails(tmp_path, kind):
+    verdict = only(tmp_path, ring_cases.pinned(tmp_path, kind, "g", "beside"))
+    assert not verdict.passed
+
+
 # contacts along the ring
 
 @pytest.mark.parametrize("gap, passed", [(12000, True), (12010, False)])
@@ -580,6 +680,14 @@ def test_command_fails_an_open_ring(tmp_path, capsys, order):
     assert code == 1
     assert len(out.splitlines()) == 2
     assert "ring gr_gap_nwell (nwell around dp_pmos_input, net b) is open: " in out
+
+
+def test_command_fails_a_label_that_names_no_net(tmp_path, capsys):
+    entries = ring_cases.blank_label(tmp_path, "nwell", "")
+    code, out, err = run(capsys, ring_cases.write_list(tmp_path / "rings.toml", entries), "--gds", tmp_path)
+    assert code == 1
+    assert out == ""
+    assert "gr_blank_nwell holds a label '' at " in err
 
 
 def test_command_fails_a_bad_list(tmp_path, capsys):

@@ -131,16 +131,21 @@ def ring(layout, top, kind, inner, net, *, gap=0, tap=False, bare=False, welled=
                 _draw(layout, top, "Cont", contact)
     _draw(layout, top, "Metal1", _frame(inner, RING))
 
-    # label, lifted through a via stack at the middle of the bottom strap, less the cut named by missing
-    centre = db.Box(outer.left, outer.bottom, outer.right, inner.bottom).center()
+    # label at the middle of the bottom strap
+    if label:
+        centre = db.Box(outer.left, outer.bottom, outer.right, inner.bottom).center()
+        stack(layout, top, centre, label, net, missing)
+    return outer
+
+
+def stack(layout, top, centre, metal, text, missing=None):
+    """A label on metal at centre, lifted from Metal1 through a via stack less the cut named by missing."""
     via = db.Box(centre.x - VIA // 2, centre.y - VIA // 2, centre.x + VIA // 2, centre.y + VIA // 2)
     pad = db.Box(centre.x - PAD // 2, centre.y - PAD // 2, centre.x + PAD // 2, centre.y + PAD // 2)
-    if label:
-        for name in STACK[1:STACK.index(label) + 1]:
-            if name != missing:
-                _draw(layout, top, name, pad if name in METALS else via)
-        _draw(layout, top, f"{label}.text", db.Text(net, db.Trans(centre.x, centre.y)))
-    return outer
+    for name in STACK[1:STACK.index(metal) + 1]:
+        if name != missing:
+            _draw(layout, top, name, pad if name in METALS else via)
+    _draw(layout, top, f"{metal}.text", db.Text(text, db.Trans(centre.x, centre.y)))
 
 
 def contact_row(inner, left_gap=0, right_gap=0):
@@ -520,3 +525,98 @@ def gated(folder, kind, reach):
     _draw(layout, top, "GatPoly", db.Box(inner.left - RING - 180, y - 250, inner.left + reach, y + 250))
     _write(layout, folder, top)
     return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+# labels of other nets, and labels inside placed cells
+
+OTHERS = ("vdd", "iout")
+
+
+def foreign(folder, kind, names=OTHERS[:1], metal="Metal5", missing=None):
+    """A closed ring with a stack up to metal on its top strap for each of names, labelled with that name.
+
+    The stacks are drawn in the order of names, vdd left of the middle and iout right of it.
+    """
+    layout, top, box = _setup(f"gr_foreign_{kind}", kind)
+    inner = box.enlarged(SPACE, SPACE)
+    ring(layout, top, kind, inner, NETS[kind])
+    y = inner.top + RING // 2
+    for name in names:
+        x = inner.center().x + (1000 if OTHERS.index(name) else -1000)
+        stack(layout, top, db.Point(x, y), metal, name, missing)
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def beside(folder, kind, distance):
+    """A closed ring with a Metal1 pad labelled vdd above its top strap, distance nm from the strap's outer edge."""
+    layout, top, box = _setup(f"gr_beside_{kind}", kind)
+    outer = ring(layout, top, kind, box.enlarged(SPACE, SPACE), NETS[kind])
+    middle = outer.center().x
+    pad = db.Box(middle - PAD // 2, outer.top + distance, middle + PAD // 2, outer.top + distance + PAD)
+    _draw(layout, top, "Metal1", pad)
+    _draw(layout, top, "Metal1.text", db.Text("vdd", db.Trans(pad.center().x, pad.center().y)))
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def shorted_loops(folder, kind, order, inner_short=True):
+    """Two closed rings around the instance, each with contacts, the outer one labelled iout on its strap.
+
+    The inner ring carries the net's label and, with inner_short, a stack up to a Metal5
+    label vdd on its top strap. order names the ring drawn first.
+    """
+    layout, top, box = _setup(f"gr_shorted_{kind}", kind)
+    inner = box.enlarged(SPACE, SPACE)
+    for name in (order, "outer" if order == "inner" else "inner"):
+        if name == "outer":
+            ring(layout, top, kind, inner.enlarged(RING + SPACE, RING + SPACE), "iout")
+            continue
+        ring(layout, top, kind, inner, NETS[kind])
+        if inner_short:
+            stack(layout, top, db.Point(inner.center().x, inner.top + RING // 2), "Metal5", "vdd")
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def pinned(folder, kind, text, where):
+    """A closed ring with a Metal1 pad labelled text in a placed cell of its own, over the middle of its top strap.
+
+    where is "cell" for the label in the placed cell alone, where the ring's own label
+    is left out, "top" for the same label drawn in the top cell over the same pad
+    instead, or "beside" for the placed cell's label together with the ring's own label.
+    """
+    layout, top, box = _setup(f"gr_pinned_{kind}", kind)
+    inner = box.enlarged(SPACE, SPACE)
+    ring(layout, top, kind, inner, NETS[kind], label="Metal1" if where == "beside" else None)
+    pin = layout.create_cell(f"pin_{text}")
+    _draw(layout, pin, "Metal1", db.Box(-PAD // 2, -PAD // 2, PAD // 2, PAD // 2))
+    at = db.Trans(inner.center().x, inner.top + RING // 2)
+    label = db.Text(text, db.Trans())
+    if where == "top":
+        _draw(layout, top, "Metal1.text", label.transformed(at))
+    else:
+        _draw(layout, pin, "Metal1.text", label)
+    top.insert(db.CellInstArray(pin.cell_index(), at))
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def blank_label(folder, kind, text):
+    """A closed ring with a Metal1 label of the given text, which names no net, beside the net's own label."""
+    layout, top, box = _setup(f"gr_blank_{kind}", kind)
+    outer = ring(layout, top, kind, box.enlarged(SPACE, SPACE), NETS[kind])
+    _draw(layout, top, "Metal1.text", db.Text(text, db.Trans(outer.center().x, outer.top - RING // 2)))
+    _write(layout, folder, top)
+    return [entry(top.name, PROTECTS[kind], kind, NETS[kind])]
+
+
+def pinned_stray(folder, kind):
+    """The net's label inside a placed cell on the ring, and the top cell's own label of the net where no metal is."""
+    entries = pinned(folder, kind, NETS[kind], "cell")
+    layout = db.Layout()
+    layout.read(str(folder / f"gr_pinned_{kind}.gds"))
+    top = layout.cell(f"gr_pinned_{kind}")
+    _draw(layout, top, "Metal1.text", db.Text(NETS[kind], db.Trans(-20000, -20000)))
+    _write(layout, folder, top)
+    return entries
