@@ -532,6 +532,45 @@ def test_review_lna_ring_cut_from_vdd_is_not_tied(lna, tmp_path):
     assert verdict.text.endswith(", on metal the ring does not reach")
 
 
+@pytest.fixture(scope="module")
+def ptat_core(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ptat")
+    entries = ring_review.clean_ptat(folder)
+    return folder / "ptat.gds", entries
+
+
+def test_review_ptat_passes_as_drawn(ptat_core):
+    source, entries = ptat_core
+    verdict = only(source.parent, entries)
+    assert verdict.passed, verdict.text
+
+
+def test_review_ptat_ring_stacked_onto_vdd_shorts_vss_to_vdd(ptat_core, tmp_path):
+    source, _entries = ptat_core
+    verdict = only(tmp_path, ring_review.ptat_ring_to_vdd(source, tmp_path))
+    assert not verdict.passed
+    assert verdict.text == ("ring ptat (psub around ptat_core, net vss) shorts vss to vdd: its closed loop of p+ Activ "
+                            "on the substrate reaches the label vdd at (102.63, 68.94) µm on Metal5, as well as the "
+                            "label vss at (128.92, -0.74) µm on Metal5")
+
+
+@pytest.mark.parametrize("missing", ["Via1", "Via4"])
+def test_review_ptat_stack_less_one_cut_passes(ptat_core, tmp_path, missing):
+    source, _entries = ptat_core
+    verdict = only(tmp_path, ring_review.ptat_ring_to_vdd(source, tmp_path, missing))
+    assert verdict.passed, verdict.text
+
+
+def test_review_ptat_vss_pin_renamed_is_not_tied(ptat_core, tmp_path):
+    source, _entries = ptat_core
+    entries = ring_review.ptat_vss_pin_renamed(source, tmp_path)
+    assert ring_review.top_labels(tmp_path / source.name, "ptat", "Metal5") == ["iout", "vdd", "vdd", "vptat"]
+    verdict = only(tmp_path, entries)
+    assert not verdict.passed
+    assert verdict.text.endswith(" is not tied: ptat holds no label vss of its own, only labels vss inside "
+                                 "ptat_bias_n and ptat_bias_p, which name ports of their cells")
+
+
 # bad lists
 
 @pytest.mark.parametrize("name, words", [

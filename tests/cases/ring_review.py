@@ -1,10 +1,12 @@
-"""Broken rings from the review, drawn on the built ring cell gr_dp_nmos_load and on the LNA."""
+"""Broken rings from the reviews, drawn on the built ring cell gr_dp_nmos_load, the LNA and the PTAT core."""
 
 from pathlib import Path
 
 import klayout.db as db
 
 from blocks.lna import lna
+from blocks.ptat import layout as ptat_layout
+from blocks.ptat import ptat
 from luzprim import catalog, kit
 from luzprim.primitives import guard_ring
 from luzprim.primitives.resistor_array import rppd_pcell
@@ -139,3 +141,52 @@ def lna_ring_cut_from_vdd(source, folder):
     top.shapes(_layer(layout, "Metal1.text")).insert(db.Text("vdd", db.Trans(right.center().x, right.top - 2000)))
     _write(layout, folder, top)
     return [entry("lna", "dp_pmos_input", "nwell", "vdd")], len(removed)
+
+
+# the PTAT core
+
+def clean_ptat(folder):
+    """The PTAT core as blocks/ptat/layout.py draws it, with the entry of blocks/ptat/rings.toml."""
+    drawn, top, _ports = ptat_layout.layout(ptat.cells())
+    _write(drawn, folder, top)
+    return [entry("ptat", "ptat_core", "psub", "vss")]
+
+
+def _pin(layout, top, net):
+    """The top cell's Metal5 label of a net."""
+    [shape] = [shape for shape in top.shapes(_layer(layout, "Metal5.text")).each() if shape.text.string == net]
+    return shape
+
+
+def ptat_ring_to_vdd(source, folder, missing=None):
+    """A Metal1 to Metal5 stack from the ring's top strap up to the vdd pin, less the cut named by missing.
+
+    The vdd pin sits over the ring's top strap, so the stack needs no wire. The ring's
+    tie to vss is kept.
+    """
+    layout, top = _open(source, "ptat")
+    centre = _pin(layout, top, "vdd").text.trans.disp
+    for name, half in (("Via1", 95), ("Metal2", 200), ("Via2", 95), ("Metal3", 200), ("Via3", 95),
+                       ("Metal4", 200), ("Via4", 95)):
+        if name != missing:
+            top.shapes(_layer(layout, name)).insert(db.Box(centre.x - half, centre.y - half,
+                                                           centre.x + half, centre.y + half))
+    _write(layout, folder, top)
+    return [entry("ptat", "ptat_core", "psub", "vss")]
+
+
+def ptat_vss_pin_renamed(source, folder):
+    """The top cell's Metal5 label vss renamed vdd, the wiring unchanged."""
+    layout, top = _open(source, "ptat")
+    pin = _pin(layout, top, "vss")
+    text = pin.text
+    text.string = "vdd"
+    pin.text = text
+    _write(layout, folder, top)
+    return [entry("ptat", "ptat_core", "psub", "vss")]
+
+
+def top_labels(source, name, metal):
+    """The texts of the top cell's labels on one metal, sorted."""
+    layout, top = _open(source, name)
+    return sorted(shape.text.string for shape in top.shapes(_layer(layout, f"{metal}.text")).each())
