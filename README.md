@@ -172,11 +172,15 @@ The ring's net depends on what it shares with the cell. An n-well ring around a 
 | `gr_res_match8_nwell` | `nwell` around `res_match8`, 0.42 µm wide at the least spacing of 0.30 µm | `vdd` |
 | `gr_res_match8_psub` | `psub` around `res_match8`, 0.42 µm wide at the least spacing of 0.49 µm | `b` |
 
-Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml`, `blocks/lna/rings.toml` and `blocks/ptat/rings.toml`. A list names each ring's cell, the cell it protects, its kind and its net, and it is written apart from the generator. `.ci/run` runs the check on the clean build. It reports a ring that is not found, open, crossed, not tied or short of contacts, and it fails on an empty, missing or garbled list or GDS.
+Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml`, `blocks/lna/rings.toml` and `blocks/ptat/rings.toml`. A list names each ring's cell, the cell it protects, its kind and its net, and it is written apart from the generator. `.ci/run` runs the check on the clean build. It reports a ring that is not found, open, crossed, not tied, shorted to another net or short of contacts, and it fails on an empty, missing or garbled list or GDS.
 
 For each ring, the check selects Activ of the ring's own implant outside the protected instance and not under GatPoly, because a gate across the ring cuts its diffusion. It wants one merged loop with exactly one hole that holds the whole instance and no other device. Activ of any implant in the hole is another device, and so are poly resistors (the PolyRes body of an rppd, rhigh or rsil with its GatPoly heads) and MIM. Activ is split by implant, well and gate before it is merged, so an NMOS butted to a p+ ring stays a device of its own rather than widening the ring around the instance. Activ that spans the instance's box is another ring around it and is left alone. A loop whose hole holds other devices, such as the p+ ring around the whole LNA, does not count as the instance's ring.
 
-The loop is then traced through Cont, vias and metal up to TopMetal1. It is tied only when it reaches every label of its net in the cell, in any cell of the hierarchy and on any metal. A label of the net on metal that the ring does not reach means the net is split, so a text placed on a ring that has lost its via to the rail does not tie it. In the LNA the real `vdd` and `vss` ports are the Metal5 labels on the rails. Last, every stretch of the loop must lie within 6 µm of a Cont on it (LU.d for an n-well ring, LU.d1 for a substrate ring). We measure this as the kit's deck does, by growing the contacts through the loop's own Activ, so a side without contacts fails even when the rest of the ring is tied. When several tied loops hold the instance, any one of them with contacts along its whole length is the ring. A Cont with no metal over it still counts toward the 6 µm, as it does in the kit's deck, and `tests/test_rings.py` lists that case as a known miss.
+The loop is then traced through Cont, vias and metal up to TopMetal1. It is tied only when it reaches a label of its net drawn in the top cell itself, and every other label of the net in the cell, in any cell of the hierarchy and on any metal. The top cell's label is the pin that the next level or the package connects to. A label inside a placed cell names a port of that cell, which the top cell may wire to any net, so it never ties the ring alone. If the PTAT core's `vss` pin were renamed `vdd`, the ring would still reach the `vss` labels of the two bias cells, and the check fails it because `ptat` holds no `vss` of its own. A label of the net on metal that the ring does not reach means the net is split, so a text placed on a ring that has lost its via to the rail does not tie it. In the LNA the real `vdd` and `vss` ports are the Metal5 labels on the rails, and in the PTAT core the Metal5 `vss` pin sits on a via stack over the ring's bottom side.
+
+A label of another net in the top cell on metal that the ring reaches is a short between the two nets, and the check names both (`shorts vss to vdd`, for a stack from the PTAT core's ring up to its `vdd` pin). Labels of other names inside placed cells are left alone, because a ring is often wired to a cell's body port, which the cell names on its own (the input pair's `b` is `vdd` in the LNA). The check therefore cannot tell a ring wired to a net that the top cell does not label, such as a gate net inside a block, from a ring on a body port, and `tests/test_rings.py` lists that case as a known miss. A top-cell label that is empty or has blanks at its ends names no net, and the ring is then not judged but reported as an error.
+
+Last, every stretch of the loop must lie within 6 µm of a Cont on it (LU.d for an n-well ring, LU.d1 for a substrate ring). We measure this as the kit's deck does, by growing the contacts through the loop's own Activ, so a side without contacts fails even when the rest of the ring is tied. When several tied loops hold the instance, any one of them with contacts along its whole length is the ring. A Cont with no metal over it still counts toward the 6 µm, as it does in the kit's deck, and `tests/test_rings.py` lists that case as a known miss.
 
 The planted fault `ring_gap` in `signoff/lna.toml` leaves the left strip out of the n-well ring around the LNA's input pair, and the check must then print that the ring is open.
 
