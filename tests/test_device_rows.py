@@ -71,7 +71,7 @@ def test_every_device_of_the_model_is_drawn_with_its_size_and_nets(model, ports)
 
 def test_one_row_per_length_the_longest_at_the_bottom():
     chosen, _supply = rows_module.devices(STACK, "sg13_hv_pmos", P_PORTS)
-    _fingers, rows, names = rows_module.plan("rows", chosen)
+    _fingers, rows, names = rows_module.plan("rows", "sg13_hv_pmos", chosen)
     assert [row.length for row in rows] == [4000, 1000]
     # the wider units first, so units of one width share diffusion
     assert [names[key] for key in rows[1].pattern] == ["mp_mirror"] * 3 + ["mp_copy"]
@@ -177,3 +177,58 @@ def test_a_narrow_finger_reaches_tracks_beyond_its_diffusion():
     for cut in region("Via1").each():
         landing = metal.interacting(db.Region(cut))
         assert not landing.interacting(contacts).is_empty(), f"Via1 at {cut.bbox()} reaches no contact"
+
+
+def one_row(model, width, gate_tracks):
+    """Three devices of one size at l = 10 um on as many gates as asked, and their ports."""
+    supply = "vdd" if kit.device(model).well == "nwell" else "vss"
+    stack = tuple((f"m{index}", model, f"d{index}", f"g{min(index, gate_tracks)}", supply, supply, width, 10.0)
+                  for index in (1, 2, 3))
+    ports = (supply,) + tuple(f"g{index}" for index in range(1, gate_tracks + 1)) + ("d1", "d2", "d3", "b")
+    return stack, ports
+
+
+def tie_gaps(cell):
+    """Gaps between the tie rows, bottom to top, in nm."""
+    ties = [box for box in (shape.bbox() for shape in cell.top.shapes(kit.layer(cell.layout, "Activ")).each())
+            if box.width() > box.height()]
+    ties.sort(key=lambda box: box.bottom)
+    return [upper.bottom - lower.top for lower, upper in zip(ties, ties[1:])]
+
+
+@pytest.mark.parametrize("model, rule", [("sg13_hv_pmos", "LU.a"), ("sg13_hv_nmos", "LU.b")])
+@pytest.mark.parametrize("gate_tracks, widest", [(1, 37.7), (2, 37.0), (3, 36.3)])
+def test_the_widest_unit_of_a_row_depends_on_its_gate_tracks(model, rule, gate_tracks, widest):
+    stack, ports = one_row(model, widest, gate_tracks)
+    cell = device_rows("rows", model, ports, stack, widest)
+    # the middle of a finger lies exactly 20 um from both tie rows
+    assert tie_gaps(cell) == [40000]
+
+    past = round(widest + 0.01, 2)
+    stack, ports = one_row(model, past, gate_tracks)
+    tracks = "1 gate track" if gate_tracks == 1 else f"{gate_tracks} gate tracks"
+    with pytest.raises(ValueError) as error:
+        device_rows("rows", model, ports, stack, past)
+    assert str(error.value) == (
+        f"rows: units of {past:g} um (m1) are above {widest:g} um, the widest that the row at l = 10 um allows "
+        f"with {tracks}, beyond which the middle of a finger lies more than 20 um from both tie rows "
+        f"(latch-up rule {rule})")
+
+
+@pytest.mark.parametrize("narrow_l", [2.0, 0.5])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_a_row_of_narrow_units_bounds_the_widest_unit_of_another_row(narrow_l, reverse):
+    # Every row is as tall as the widest unit, so the row with three gate tracks sets the
+    # limit, whether it lies below (l = 2 um) or above (l = 0.5 um) the row of the wide unit.
+    def stack(wide):
+        entries = (("mp_wide", "sg13_hv_pmos", "dw", "g1", "vdd", "vdd", wide, 1.0),
+                   *((f"mp_narrow{index}", "sg13_hv_pmos", f"d{index}", f"g{index}", "vdd", "vdd", 2.0, narrow_l)
+                     for index in (1, 2, 3)))
+        return entries[::-1] if reverse else entries
+
+    ports = ("vdd", "g1", "g2", "g3", "dw", "d1", "d2", "d3", "b")
+    cell = device_rows("mixed", "sg13_hv_pmos", ports, stack(36.3), 40.0)
+    assert max(tie_gaps(cell)) == 40000
+    with pytest.raises(ValueError, match=f"^mixed: units of 36.31 um \\(mp_wide\\) are above 36.3 um, the widest "
+                                         f"that the row at l = {narrow_l:g} um allows with 3 gate tracks"):
+        device_rows("mixed", "sg13_hv_pmos", ports, stack(36.31), 40.0)

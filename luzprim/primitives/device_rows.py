@@ -89,16 +89,19 @@ def track_order(nets, narrowest):
     return tuple(order)
 
 
-def plan(name, chosen):
+def plan(name, model, chosen):
     """Fingers, rows and the device name of each key.
 
     There is one row a length, the longest at the bottom, and the wider units come first
-    in a row so that units of one width share diffusion.
+    in a row so that units of one width share diffusion. Every row is as tall as the widest
+    unit of the cell, because its dummies are, so that unit must keep the latch-up distance
+    in the row with the most gate tracks.
     """
     if len(chosen) > len(KEYS):
         raise ValueError(f"{name}: {len(chosen)} devices, more than the {len(KEYS)} a cell can draw")
     keys = dict(zip((device.name for device in chosen), KEYS))
     tallest = max(device.width for device in chosen)
+    widest_device = next(device.name for device in chosen if device.width == tallest)
     fingers = {DUMMY: Finger(BODY, BODY, BODY, tallest)}
     for device in chosen:
         fingers[keys[device.name]] = Finger(device.drain, device.gate, device.source, device.width)
@@ -118,6 +121,13 @@ def plan(name, chosen):
                              f"tracks, {len(sd_nets) * TRACK_PITCH / 1000:g} um, over units of "
                              f"{tallest / 1000:g} um")
         gate_nets = tuple(dict.fromkeys(device.gate for device in members))
+        limit = mos_array.width_limit(model, len(gate_nets))
+        if tallest > limit:
+            rule = mos_array.latchup_rule(model)
+            raise ValueError(f"{name}: units of {tallest / 1000:g} um ({widest_device}) are above {limit / 1000:g} um, "
+                             f"the widest that the row at l = {length / 1000:g} um allows with {len(gate_nets)} "
+                             f"gate track{'s' if len(gate_nets) > 1 else ''}, beyond which the middle of a finger lies more than "
+                             f"{kit.RULES[rule] / 1000:g} um from both tie rows (latch-up rule {rule})")
         rows.append(Row(pattern, length, sd_nets, gate_nets))
     return fingers, rows, {key: device_name for device_name, key in keys.items()}
 
@@ -160,7 +170,7 @@ def device_rows(name, model, ports, stack, widest_unit=WIDEST_UNIT, generator=GE
     the nets that leave the cell, the body b last.
     """
     chosen, supply = devices(stack, model, ports, widest_unit)
-    fingers, rows, names = plan(name, chosen)
+    fingers, rows, names = plan(name, model, chosen)
     inner = sorted({net for row in rows for net in row.sd_tracks + row.gate_tracks} - set(ports))
     bars = tuple(inner) + tuple(port for port in ports if port != BODY)
     layout, top, drawn = mos_array.draw_array(name, model, fingers, rows, DUMMIES, bars, ports,
