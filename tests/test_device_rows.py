@@ -232,3 +232,25 @@ def test_a_row_of_narrow_units_bounds_the_widest_unit_of_another_row(narrow_l, r
     with pytest.raises(ValueError, match=f"^mixed: units of 36.31 um \\(mp_wide\\) are above 36.3 um, the widest "
                                          f"that the row at l = {narrow_l:g} um allows with 3 gate tracks"):
         device_rows("mixed", "sg13_hv_pmos", ports, stack(36.31), 40.0)
+
+
+def metal1_islands(cell):
+    """Areas of the merged Metal1 shapes of a built cell, in um2."""
+    metal = db.Region(cell.top.begin_shapes_rec(kit.layer(cell.layout, "Metal1"))).merged()
+    assert not metal.is_empty()
+    return sorted(polygon.area() * cell.layout.dbu ** 2 for polygon in metal.each())
+
+
+@pytest.mark.parametrize("model", ["sg13_hv_nmos", "sg13_hv_pmos"])
+@pytest.mark.parametrize("w", [0.3, 0.31, 0.32, 0.33, 0.56, 0.57])
+def test_a_narrow_unit_on_the_middle_track_keeps_the_least_metal1_area(model, w):
+    supply = "vdd" if model == "sg13_hv_pmos" else "vss"
+    stack = (("m_narrow", model, "d1", "g1", supply, supply, w, 0.45),
+             ("m_wide", model, "d3", "g1", supply, supply, 5.0, 0.45))
+    chosen, _supply = rows_module.devices(stack, model, (supply, "g1", "d1", "d3", "b"))
+    _fingers, rows, _names = rows_module.plan("narrow", model, chosen)
+    # the supply's track runs through the middle of the narrow finger
+    assert rows[0].sd_tracks == ("d1", supply, "d3")
+
+    cell = device_rows("narrow", model, (supply, "g1", "d1", "d3", "b"), stack)
+    assert metal1_islands(cell)[0] >= 0.09

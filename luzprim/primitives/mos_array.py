@@ -16,6 +16,7 @@ GATE_TRACK_START = 1100     # first gate track centre above the tallest finger
 GATE_TRACK_CLEARANCE = 500  # last gate track centre to the tie row above
 TIE_HEIGHT = 500
 TIE_BELOW = 700             # tie diffusion below the next row (pSD.d plus the PCell's pSD)
+STRIPE_LEAST = 570          # Metal1 of a 0.16 um stripe for 0.09 um2 (M1.d)
 
 # Horizontal plan
 ISLAND_GAP = kit.RULES["Act.b"]
@@ -281,6 +282,11 @@ def draw_array(name, model, fingers, rows, dummies, bars, ports, full_bars=False
                     if track_y[net] - riser < low or track_y[net] + riser > high:
                         draw.box(top, "Metal1", stripe_x - stripe_metal, min(low, track_y[net]),
                                  stripe_x + stripe_metal, max(high, track_y[net]))
+                    elif high - low < STRIPE_LEAST:
+                        # Below 0.33 um the stripe and the Via1 pad inside it stay under M1.d, and
+                        # nothing else joins them on Metal1, so the stripe runs on past the finger.
+                        draw.box(top, "Metal1", stripe_x - stripe_metal, track_y[net] - STRIPE_LEAST // 2,
+                                 stripe_x + stripe_metal, track_y[net] + STRIPE_LEAST // 2)
             for index, key in enumerate(keys):
                 gate_x = x + index * pitch + pitch // 2
                 head_bottom = y + lift(key) + fingers[key].width
