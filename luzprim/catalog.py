@@ -2,8 +2,11 @@
 
 import tomllib
 from pathlib import Path
+from typing import NamedTuple
 
 from .primitives.capacitor_array import CapacitorArrayParams, capacitor_array
+from .primitives.device_rows import GENERATOR as ROWS_GENERATOR
+from .primitives.device_rows import device_rows
 from .primitives.diff_pair import DiffPairParams, diff_pair
 from .primitives.guard_ring import GuardRingParams, guard_ring
 from .primitives.mirror import MirrorParams, mirror
@@ -90,6 +93,32 @@ CAPACITORS = (
     CapacitorArrayParams("cap_8x8", w=5.0, rows=8, columns=8, dummies=False),
 )
 
+
+class DeviceRows(NamedTuple):
+    name: str
+    model: str
+    ports: tuple
+    stack: tuple
+    widest_unit: float
+
+
+# Loose devices at the limits of device_rows, so that the kit's deck checks them on every run
+DEVICE_ROWS = (
+    # the widest unit of a row with three gate tracks (LU.a)
+    DeviceRows("rows_pmos_widest", "sg13_hv_pmos", ("vdd", "g1", "g2", "g3", "d1", "d2", "d3", "b"), (
+        ("mp_first", "sg13_hv_pmos", "d1", "g1", "vdd", "vdd", 36.3, 10.0),
+        ("mp_second", "sg13_hv_pmos", "d2", "g2", "vdd", "vdd", 36.3, 10.0),
+        ("mp_third", "sg13_hv_pmos", "d3", "g3", "vdd", "vdd", 36.3, 10.0),
+    ), 36.3),
+    # The narrowest unit, alone in one row and on the middle track of the other, where its
+    # stripe needs Metal1 beyond the finger (M1.d).
+    DeviceRows("rows_nmos_narrow", "sg13_hv_nmos", ("vss", "g1", "g2", "d1", "d2", "d3", "b"), (
+        ("mn_narrow", "sg13_hv_nmos", "d1", "g1", "vss", "vss", 0.3, 0.45),
+        ("mn_narrow_long", "sg13_hv_nmos", "d2", "g2", "vss", "vss", 0.3, 10.0),
+        ("mn_wide", "sg13_hv_nmos", "d3", "g1", "vss", "vss", 5.0, 0.45),
+    ), 5.0),
+)
+
 # rings around catalog cells: the cell, then the ring
 RINGS = (
     ("dp_pmos_input", GuardRingParams("gr_dp_pmos_input", "nwell", "b")),
@@ -122,6 +151,9 @@ def builders():
         table[params.name] = (lambda p=params: resistor_array(p))
     for params in CAPACITORS:
         table[params.name] = (lambda p=params: capacitor_array(p))
+    for params in DEVICE_ROWS:
+        table[params.name] = (lambda p=params: device_rows(p.name, p.model, p.ports, p.stack, p.widest_unit,
+                                                           f"{ROWS_GENERATOR} from luzprim.catalog.DEVICE_ROWS"))
     for inner, params in RINGS:
         table[params.name] = (lambda inner=inner, p=params: guard_ring(table[inner](), p))
     return table

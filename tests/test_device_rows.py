@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from luzprim import kit, views
+from luzprim import catalog, kit, views
 from luzprim.cell import Cell
 from luzprim.primitives import device_rows as rows_module
 from luzprim.primitives import mos_array
@@ -234,6 +234,15 @@ def test_a_row_of_narrow_units_bounds_the_widest_unit_of_another_row(narrow_l, r
         device_rows("mixed", "sg13_hv_pmos", ports, stack(36.31), 40.0)
 
 
+def test_the_catalog_keeps_a_row_at_its_widest_unit():
+    params = next(params for params in catalog.DEVICE_ROWS if params.name == "rows_pmos_widest")
+    assert {entry[6] for entry in params.stack} == {36.3}
+    assert len({entry[3] for entry in params.stack}) == 3
+    wider = tuple(entry[:6] + (36.31, entry[7]) for entry in params.stack)
+    with pytest.raises(ValueError, match="latch-up rule LU.a"):
+        device_rows(params.name, params.model, params.ports, wider, 36.31)
+
+
 def metal1_islands(cell):
     """Areas of the merged Metal1 shapes of a built cell, in um2."""
     metal = db.Region(cell.top.begin_shapes_rec(kit.layer(cell.layout, "Metal1"))).merged()
@@ -254,3 +263,14 @@ def test_a_narrow_unit_on_the_middle_track_keeps_the_least_metal1_area(model, w)
 
     cell = device_rows("narrow", model, (supply, "g1", "d1", "d3", "b"), stack)
     assert metal1_islands(cell)[0] >= 0.09
+
+
+def test_the_catalog_keeps_a_narrow_unit_on_the_middle_track():
+    params = next(params for params in catalog.DEVICE_ROWS if params.name == "rows_nmos_narrow")
+    chosen, _supply = rows_module.devices(params.stack, params.model, params.ports, params.widest_unit)
+    _fingers, rows, _names = rows_module.plan(params.name, params.model, chosen)
+    narrowest = min(entry[6] for entry in params.stack)
+    assert narrowest == kit.device(params.model).w_min / 1000
+    short = next(row for row in rows if len(row.pattern) > 1)
+    assert len(short.sd_tracks) % 2 == 1
+    assert metal1_islands(catalog.builders()[params.name]())[0] >= 0.09
