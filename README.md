@@ -148,6 +148,17 @@ Every net of a row needs a track of its own over the diffusion, 0.7 µm a track,
 
 The ports are the nets that leave the cell, with the body `b` last. The list is refused when a device's body differs from the others, when a net that a device of the other type uses is not a port, when a port touches no device, and when a row holds more source and drain nets than its units have room for. The netlist names every unit after its device (`mp_pcas_diode_1`), and the dummies have every terminal on `b`. The LNA's bias cells `lna_bias_p` and `lna_bias_n` are drawn this way from the list in `blocks/lna/bias.py`.
 
+Every row is as tall as the widest unit of the cell, because its dummies are, and its gate tracks lie above it. The latch-up bound of the differential pair therefore holds for each row with its own gate tracks: the widest unit is 37.7 µm under a row with one gate track, 37.0 µm with two and 36.3 µm with three, and 0.7 µm less for each further track. A wider unit is refused with the rule's name (LU.a for PMOS, LU.b for NMOS) and the row that limits it. On 2026-12-21 we drew rows of three units at L = 10 µm with one, two and three gate tracks, at each limit and one grid step wider, with the generator before it had the refusal, and ran `signoff run --only drc,lvs` on them with a configuration written for that run and not kept in the project. The kit's deck reported LU.a on every wider PMOS row and passed every PMOS row at its limit. It reported nothing on the NMOS rows, so for NMOS the generator's bound is the only guard.
+
+A unit whose own track runs through its finger, which happens to the narrowest nets on the middle of an odd number of tracks, has only its stripe and the Via1 pad on that Metal1. Below 0.33 µm the two stay under the 0.09 µm² of M1.d (0.0857 µm² at 0.30 µm), and the kit's deck reported M1.d on such a unit of 0.30 µm on 2026-12-21, so a stripe shorter than 0.57 µm is drawn 0.57 µm long around its pad. A stripe that runs out to a track beyond its finger is long enough already.
+
+The catalog keeps a cell at each of these limits, so the kit's deck checks them in every run of `signoff run signoff/primitives.toml`.
+
+| Cell | Devices (W/L, µm) | Limit |
+|---|---|---|
+| `rows_pmos_widest` | three PMOS of 36.3/10 on gates `g1`, `g2` and `g3`, in one row | the widest unit under three gate tracks (LU.a) |
+| `rows_nmos_narrow` | NMOS of 0.3/0.45 and 5/0.45 on `g1`, and of 0.3/10 on `g2` | the narrowest unit, on the middle track of its row (M1.d) |
+
 ## Guard ring
 
 `guard_ring` takes any cell and returns a new cell that holds it inside a closed ring, at a given spacing from the cell's bounding box. A `psub` ring is p+ Activ with `pSD` on the substrate, and an `nwell` ring is n+ Activ in an NWell. Both have a contact row and a Metal1 strap all round. The kit allows drawn `nSD` only inside Rhigh resistors (rule Rhi.b), so the n+ of the ring is Activ without `pSD`, as in the ties of the MOS arrays. The ring's Activ is at least 0.42 µm wide so the contacts keep their inset.
