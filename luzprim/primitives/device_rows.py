@@ -124,10 +124,11 @@ def plan(name, model, chosen):
         limit = mos_array.width_limit(model, len(gate_nets))
         if tallest > limit:
             rule = mos_array.latchup_rule(model)
+            tracks = f"{len(gate_nets)} gate track" + ("s" if len(gate_nets) > 1 else "")
             raise ValueError(f"{name}: units of {tallest / 1000:g} um ({widest_device}) are above {limit / 1000:g} um, "
-                             f"the widest that the row at l = {length / 1000:g} um allows with {len(gate_nets)} "
-                             f"gate track{'s' if len(gate_nets) > 1 else ''}, beyond which the middle of a finger lies more than "
-                             f"{kit.RULES[rule] / 1000:g} um from both tie rows (latch-up rule {rule})")
+                             f"the widest that the row at l = {length / 1000:g} um allows with {tracks}, beyond "
+                             f"which the middle of a finger lies more than {kit.RULES[rule] / 1000:g} um from both "
+                             f"tie rows (latch-up rule {rule})")
         rows.append(Row(pattern, length, sd_nets, gate_nets))
     return fingers, rows, {key: device_name for device_name, key in keys.items()}
 
