@@ -18,10 +18,15 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = ("typ", "wcs", "bcs")
 CORNER_KEYS = {"name", "process", "vdd", "temp", "res", "cap"}
 LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
+# the kinds of run: one at each corner, or one for each mismatch sample when a parameter collates iterations
+PER_CORNER = "corner"
+OVER_SAMPLES = "samples"
+MISMATCH = "_mismatch"
 # CACE exits 2 when a row misses its limit, which the page reports; any other failure stops the command
 CACE_PASSED = (0, 2)
 CONDITION = re.compile(r"^(?P<key>[A-Za-z_]\w*): *(?P<value>.*)$")
 REPORTED_HEADING = "## Reported figures"
+SPECIFICATION_HEADING = "## Specification"
 
 
 class DatasheetError(ValueError):
@@ -87,7 +92,14 @@ BLOCKS = {block.name: block for block in (
           notes="An offset is |mean| + 3 sigma of its mismatch samples at each corner. " + ROW_NOTES),
     Block("ptat", "PTAT core", "The PTAT core of the process and temperature monitor sources the LNA's bias "
                                "reference current from `iout` and gives a voltage `vptat` proportional to absolute "
-                               "temperature"),
+                               "temperature",
+          (Plot("ptat_vptat", "temperature_sweep", "vptat against temperature",
+                "vptat from -20 to 85 C at the corners tt, slow (ss MOS) and fast (ff MOS)"),
+           Plot("ptat_iout", "temperature_sweep", "Output current against temperature",
+                "iout into 0.9 V from -20 to 85 C at the corners tt, slow (ss MOS) and fast (ff MOS)")),
+          notes="The output current is taken at 27 C and the corner's supply, and the supply current at 3.6 V "
+                "and the corner's temperature. The mismatch row is the sample standard deviation of the output "
+                "current over its 40 samples at tt, divided by the magnitude of their mean."),
     Block("ring_oscillator", "Ring oscillator", "The ring oscillator is the monitor's process probe, which runs while "
                                                 "`en` is high and stays off while the LNA receives"),
     Block("frontend", "Front end", "The front end is the LNA biased from the PTAT core, with its tail trimmed at the "
@@ -193,8 +205,46 @@ def read_sheet(path, name):
 
 
 def corner_include(folder):
-    """The include of a corner file from folder in a template, plain or its mismatch twin."""
-    return re.compile(re.escape(f"CACE{{root}}/{folder}/CACE{{corner}}") + r"(_mismatch)?\.spice")
+    """The include of a corner file from folder in a template: plain, its mismatch twin, or either of
+    them as the condition mismatch picks."""
+    return re.compile(re.escape(f"CACE{{root}}/{folder}/CACE{{corner}}")
+                      + r"(?P<suffix>_mismatch|CACE\{mismatch\})?\.spice")
+
+
+def run_kind(name, parameter):
+    """PER_CORNER for a parameter that runs once at each corner, OVER_SAMPLES for one that collates its
+    runs over mismatch samples."""
+    config = parameter.get("tool", {}).get("ngspice")
+    collate = config.get("collate") if isinstance(config, dict) else None
+    if collate is None:
+        return PER_CORNER
+    if collate == "iterations":
+        return OVER_SAMPLES
+    raise DatasheetError(f"parameter {name}: collates {collate!r}, and only iterations are mismatch samples")
+
+
+def condition_value(sheet, parameter, condition):
+    """The one value that a parameter, or else the sheet's defaults, give a condition."""
+    for source in (parameter.get("conditions"), sheet.get("default_conditions")):
+        entry = source.get(condition) if isinstance(source, dict) else None
+        if entry is not None:
+            values = entry.get("enumerate") if isinstance(entry, dict) else None
+            if not isinstance(values, list) or len(values) != 1:
+                raise DatasheetError(f"the condition {condition} enumerates {values!r}, not one value")
+            return values[0]
+    raise DatasheetError(f"the condition {condition} has no value")
+
+
+def uses_mismatch(sheet, name, suffix):
+    """Whether a template's include of the corner files, with its suffix, reads the mismatch twin."""
+    if suffix is None:
+        return False
+    if suffix == MISMATCH:
+        return True
+    value = condition_value(sheet, sheet["parameters"][name], "mismatch")
+    if value not in ("", MISMATCH):
+        raise DatasheetError(f"parameter {name}: the condition mismatch is {value!r}, neither '' nor {MISMATCH!r}")
+    return value == MISMATCH
 
 
 def check_sheet(block, sheet, sheet_path, root="."):
@@ -209,8 +259,16 @@ def check_sheet(block, sheet, sheet_path, root="."):
         except (OSError, UnicodeDecodeError) as error:
             raise DatasheetError(f"parameter {name}: cannot read its template {path} ({error})") from error
         # xschem escapes the braces of CACE's fields in a schematic's text.
-        if not include.search(text.replace("\\{", "{").replace("\\}", "}")):
+        found = include.search(text.replace("\\{", "{").replace("\\}", "}"))
+        if not found:
             raise DatasheetError(f"{path} does not include the corner files of {block.name} from {block.corners}")
+
+        # A run over samples on the plain models would give every sample the same figure.
+        sampled = run_kind(name, sheet["parameters"][name]) == OVER_SAMPLES
+        if uses_mismatch(sheet, name, found["suffix"]) != sampled:
+            raise DatasheetError(f"parameter {name}: " + ("runs over mismatch samples on the plain corner files"
+                                                          if sampled else "runs at each corner on the mismatch twins "
+                                                          "of the corner files"))
     for plot in block.plots:
         drawn = sheet["parameters"].get(plot.parameter, {}).get("plot") or {}
         if plot.name not in drawn:
@@ -339,24 +397,32 @@ def simulated(sheet, stems=True):
 
 
 def collect(run, sheet):
-    """Every figure of every ngspice parameter: {(bench, variable): {corner: [values]}}.
+    """Every figure of every ngspice parameter: {(bench, variable, kind): {corner: [values]}}, with kind
+    PER_CORNER or OVER_SAMPLES, so one template can serve both kinds of run.
 
     A scalar figure has one value a run, so a corner with mismatch samples gets one value a sample,
     and a swept figure has one value a point.
     """
     figures = {}
     for name, (bench, variables) in simulated(sheet).items():
+        kind = run_kind(name, sheet["parameters"][name])
         folder = Path(run) / "parameters" / name
         found = sorted(folder.rglob("conditions.yaml"))
         if not found:
             raise DatasheetError(f"{folder}: no runs of parameter {name}")
+        samples = set()
         for conditions_path in found:
             conditions = read_conditions(conditions_path)
             if "corner" not in conditions or "N" not in conditions:
                 raise DatasheetError(f"{conditions_path}: no corner or run number")
+            if kind == OVER_SAMPLES:
+                sample = (conditions["corner"], conditions.get("iterations"))
+                if sample[1] is None or sample in samples:
+                    raise DatasheetError(f"{conditions_path}: no sample number, or one that another run has")
+                samples.add(sample)
             rows = read_data(conditions_path.parent / f"{bench}_{conditions['N']}.data", variables)
             for index, variable in enumerate(variables):
-                values = figures.setdefault((bench, variable), {}).setdefault(conditions["corner"], [])
+                values = figures.setdefault((bench, variable, kind), {}).setdefault(conditions["corner"], [])
                 values += [row[index] for row in rows]
     return figures
 
@@ -374,6 +440,20 @@ def holds(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
+def statistic(row, values):
+    """The figure of a row's statistic over its samples, as signoff computes it: sigma is the sample
+    standard deviation (n - 1), and sigma/mean divides it by the magnitude of the mean."""
+    name = row.get("statistic")
+    if name == "3sigma":
+        return abs(statistics.mean(values)) + 3 * statistics.stdev(values)
+    if name == "sigma/mean":
+        mean = statistics.mean(values)
+        if mean == 0:
+            raise DatasheetError(f"row {row['name']}: sigma/mean of samples whose mean is zero")
+        return statistics.stdev(values) / abs(mean)
+    raise DatasheetError(f"row {row['name']}: statistic {name!r} is not supported")
+
+
 def judge(rows, corners, figures):
     """Each row's text at each corner and whether it holds there.
 
@@ -384,27 +464,27 @@ def judge(rows, corners, figures):
     judged, layout = [], []
     for row in rows:
         bench, _, variable = row["figure"].partition(".")
-        if (bench, variable) not in figures:
+        samples = row.get("samples")
+        key = (bench, variable, OVER_SAMPLES if samples else PER_CORNER)
+        if key not in figures:
             if variable in LAYOUT_FIGURES:
                 layout.append(row)
                 continue
-            raise DatasheetError(f"row {row['name']}: no bench of the sheet makes {row['figure']}")
-        samples = row.get("samples")
+            raise DatasheetError(f"row {row['name']}: no bench of the sheet makes {row['figure']}"
+                                 + (" over mismatch samples" if samples else " at each corner"))
         wanted = row.get("corners") or (["tt"] if samples else names)
         cells, met = {}, True
         for corner in wanted:
-            values = figures[(bench, variable)].get(corner)
+            values = figures[key].get(corner)
             if not values:
                 raise DatasheetError(f"row {row['name']}: no {row['figure']} at {corner}")
             if samples:
                 if len(values) != samples:
                     raise DatasheetError(f"row {row['name']} at {corner}: {len(values)} samples, not {samples}")
-                if row.get("statistic") == "3sigma":
-                    value = abs(statistics.mean(values)) + 3 * statistics.stdev(values)
+                if "statistic" in row:
+                    value = statistic(row, values)
                     cells[corner] = f"{value:.4g}"
                     met &= holds(row, value)
-                elif "statistic" in row:
-                    raise DatasheetError(f"row {row['name']}: statistic {row['statistic']!r} is not supported")
                 else:
                     cells[corner] = f"{min(values):.4g} to {max(values):.4g}"
                     met &= all(holds(row, value) for value in values)
@@ -425,7 +505,7 @@ def reported(sheet, rows, corners, figures):
 
     Returns dicts with the figure (bench.variable), its display text, unit and cells by corner.
     """
-    judged = {row["figure"] for row in rows}
+    judged = {(row["figure"], OVER_SAMPLES if row.get("samples") else PER_CORNER) for row in rows}
     benches = simulated(sheet)
     names = [corner["name"] for corner in corners]
     found = []
@@ -433,14 +513,15 @@ def reported(sheet, rows, corners, figures):
         if name not in benches:
             continue
         bench, variables = benches[name]
+        kind = run_kind(name, parameter)
         wanted = parameter.get("conditions", {}).get("corner", {}).get("enumerate") or names
         for variable, entry in (parameter.get("spec") or {}).items():
             figure = f"{bench}.{variable}"
-            if figure in judged or variable not in variables:
+            if (figure, kind) in judged or variable not in variables:
                 continue
             cells = {}
             for corner in wanted:
-                values = figures.get((bench, variable), {}).get(corner)
+                values = figures.get((bench, variable, kind), {}).get(corner)
                 if not values:
                     raise DatasheetError(f"reported figure {figure}: no value at {corner}")
                 if len(values) != 1:
@@ -459,36 +540,47 @@ def cells_of(line):
     return [part.strip() for part in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
 
 
-def read_reported(text, figure, corner):
-    """One reported figure at one corner, read back from a written page."""
+def read_table(text, heading, what, label, corner):
+    """The cell at corner in the row whose first cell is label, from the table under heading of a
+    written page."""
     lines = text.splitlines()
-    if REPORTED_HEADING not in lines:
-        raise DatasheetError(f"the page has no section {REPORTED_HEADING!r}")
+    if heading not in lines:
+        raise DatasheetError(f"the page has no section {heading!r}")
     table = []
-    for line in lines[lines.index(REPORTED_HEADING) + 1:]:
+    for line in lines[lines.index(heading) + 1:]:
         if line.startswith("## "):
             break
         if line.startswith("|"):
             table.append(cells_of(line))
     if len(table) < 2:
-        raise DatasheetError("the reported figures have no table")
+        raise DatasheetError(f"the {what} have no table")
     header = table[0]
     if corner not in header:
-        raise DatasheetError(f"the reported figures have no column {corner}")
-    matches = [row for row in table[2:] if row[0].strip("`") == figure]
+        raise DatasheetError(f"the {what} have no column {corner}")
+    matches = [row for row in table[2:] if row[0].strip("`") == label]
     if len(matches) != 1:
-        raise DatasheetError(f"{figure}: {len(matches)} rows among the reported figures, not one")
+        raise DatasheetError(f"{label}: {len(matches)} rows among the {what}, not one")
     row = matches[0]
     if len(row) != len(header):
-        raise DatasheetError(f"{figure}: {len(row)} cells under {len(header)} headings")
+        raise DatasheetError(f"{label}: {len(row)} cells under {len(header)} headings")
     text_value = row[header.index(corner)]
     try:
         value = float(text_value)
     except ValueError as error:
-        raise DatasheetError(f"{figure} at {corner}: {text_value!r} is not a number") from error
+        raise DatasheetError(f"{label} at {corner}: {text_value!r} is not a number") from error
     if not math.isfinite(value):
-        raise DatasheetError(f"{figure} at {corner}: {text_value!r} is not finite")
+        raise DatasheetError(f"{label} at {corner}: {text_value!r} is not finite")
     return value
+
+
+def read_reported(text, figure, corner):
+    """One reported figure at one corner, read back from a written page."""
+    return read_table(text, REPORTED_HEADING, "reported figures", figure, corner)
+
+
+def read_row(text, row, corner):
+    """One row's figure at one corner, read back from the specification table of a written page."""
+    return read_table(text, SPECIFICATION_HEADING, "specification rows", cell(row["about"]), corner)
 
 
 def render(block, judged, layout, corners, config, templates, run_text, cace_run, reports=()):
@@ -507,7 +599,7 @@ def render(block, judged, layout, corners, config, templates, run_text, cace_run
     for corner in corners:
         lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:.1f} | {corner['temp']:g} "
                      f"| {corner.get('res', 'typ')} | {corner.get('cap', 'typ')} |")
-    lines += ["", "## Specification", "", block.notes, "",
+    lines += ["", SPECIFICATION_HEADING, "", block.notes, "",
               "| Row | Limit | Unit | " + " | ".join(names) + " | Status |",
               "|---|---|---|" + "---:|" * len(names) + "---|"]
     for entry in judged:

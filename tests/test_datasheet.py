@@ -1,3 +1,4 @@
+import math
 import shutil
 import statistics
 import subprocess
@@ -188,10 +189,14 @@ PTAT_LIMITS = ROOT / "signoff" / "ptat.limits.toml"
 
 @pytest.fixture
 def ptat_root(tmp_path):
-    """A project root with the PTAT case's sheet, templates, views and configuration, and the PTAT core's own limits."""
+    """A project root with the PTAT core's own sheet, templates and limits, and the case's stand-in views and
+    configuration."""
     root = tmp_path / "project"
     shutil.copytree(PTAT_CASE, root)
     shutil.copyfile(PTAT_LIMITS, root / "signoff" / "ptat.limits.toml")
+    (root / "datasheets").mkdir()
+    shutil.copyfile(ROOT / "datasheets" / "ptat.yaml", root / "datasheets" / "ptat.yaml")
+    shutil.copytree(ROOT / "datasheets" / "templates" / "ptat", root / "datasheets" / "templates" / "ptat")
     return root
 
 
@@ -200,8 +205,10 @@ def test_every_block_has_limits_and_plots_named_for_it():
     for name, block in datasheet.BLOCKS.items():
         assert (ROOT / block.limits).is_file()
         assert all(plot.name.startswith(f"{name}_") for plot in block.plots)
-    assert datasheet.BLOCKS["ptat"].plots == ()
-    assert datasheet.BLOCKS["ptat"].corners == "datasheets/corners/ptat"
+    ptat = datasheet.BLOCKS["ptat"]
+    assert [(plot.name, plot.parameter) for plot in ptat.plots] == [("ptat_vptat", "temperature_sweep"),
+                                                                    ("ptat_iout", "temperature_sweep")]
+    assert ptat.corners == "datasheets/corners/ptat"
 
 
 def test_the_lna_sheet_templates_and_corner_files_agree():
@@ -258,6 +265,17 @@ def test_garbled_sheet_fails(ptat_root, text, words):
     ("variables: [iout_change_pct]", "variables: iout_change_pct", "parameter line: .* no list of variables"),
     ("    tool:\n      ngspice:\n        template: line.sch", "    tool:\n      ngspice: line.sch\n      other:\n"
      "        template: line.sch", "parameter line: its ngspice tool names no template"),
+    ("        enumerate: [_mismatch]\n", "        enumerate: [\"\"]\n",
+     "parameter mismatch: runs over mismatch samples on the plain corner files"),
+    ("    enumerate: [\"\"]\n", "    enumerate: [_mismatch]\n",
+     "parameter operating_point: runs at each corner on the mismatch twins of the corner files"),
+    ("        enumerate: [_mismatch]\n", "        enumerate: [_mismatch, \"\"]\n",
+     "the condition mismatch enumerates \\['_mismatch', ''\\], not one value"),
+    ("        enumerate: [_mismatch]\n", "        enumerate: [_typical]\n",
+     "parameter mismatch: the condition mismatch is '_typical'"),
+    ("  mismatch:\n    description: Suffix of the corner file, _mismatch for a run over mismatch samples\n"
+     "    display: Mismatch\n    enumerate: [\"\"]\n", "", "the condition mismatch has no value"),
+    ("collate: iterations", "collate: corner", "parameter mismatch: collates 'corner'"),
 ])
 def test_sheet_that_does_not_fit_its_block_fails(ptat_root, old, new, words):
     sheet = ptat_root / "datasheets" / "ptat.yaml"
@@ -323,17 +341,40 @@ def test_second_block_corner_files_follow_a_change_in_its_limits(ptat_root):
     assert ".temp 85\n" in (ptat_root / "datasheets" / "corners" / "ptat" / "slow_mos_fast_passives.spice").read_text()
 
 
+def test_the_ptat_sheet_templates_and_corner_files_agree():
+    block, sheet, corners, rows, templates = datasheet.load(ROOT, "ptat")
+    assert templates == "datasheets/templates/ptat"
+    assert [row["name"] for row in rows if row.get("statistic") == "sigma/mean"] == ["mismatch"]
+    for corner in corners:
+        for mismatch, suffix in ((False, ""), (True, "_mismatch")):
+            committed = ROOT / "datasheets" / "corners" / "ptat" / f"{corner['name']}{suffix}.spice"
+            assert committed.read_text() == datasheet.corner_deck(corner, mismatch)
+
+
 PTAT_FIGURES = {
     "operating_point": ("dc", {"iout_ua": 20.1, "supply_ua": 61.5}),
-    "temperature": ("tempco", {"slope_ppm": 3330.0, "linearity_pct": 0.4}),
+    "temperature": ("tempco", {"slope_ppm": 3330.0, "linearity_pct": 0.4, "vptat_v": 1.0, "slope_mv_per_k": 3.33}),
     "line": ("line", {"iout_change_pct": 0.3}),
     "startup": ("startup", {"iout_error_pct": 0.05}),
 }
+PTAT_CORNERS = [corner["name"] for corner in tomllib.loads(PTAT_LIMITS.read_text())["corner"]]
+MISMATCH_ROW = next(row for row in tomllib.loads(PTAT_LIMITS.read_text())["spec"] if row["name"] == "mismatch")
 
 
-def fake_run(folder, corners, figures=PTAT_FIGURES, samples=()):
-    """A CACE run folder with one run of each parameter at each corner, and samples as (parameter, bench,
-    corner, [{variable: value}]) for runs over mismatch samples."""
+def spread(mean, ratio, count=40):
+    """count values about mean, half above and half below by one step, whose sample standard deviation
+    over the mean is ratio."""
+    step = ratio * abs(mean) / math.sqrt(count / (count - 1))
+    return [mean + step * (1 if index % 2 else -1) for index in range(count)]
+
+
+def sampled(values):
+    return [("mismatch", "dc", "tt", [{"iout_ua": value, "supply_ua": 61.5} for value in values])]
+
+
+def fake_run(folder, corners=PTAT_CORNERS, figures=PTAT_FIGURES, samples=sampled(spread(20.1, 0.01)), sweep=True):
+    """A CACE run folder with one run of each parameter at each corner, samples as (parameter, bench,
+    corner, [{variable: value}]) for runs over mismatch samples, and the temperature sweep with its plots."""
     for parameter, (bench, values) in figures.items():
         for number, corner in enumerate(corners):
             run = folder / "parameters" / parameter / f"run_{number}"
@@ -345,53 +386,178 @@ def fake_run(folder, corners, figures=PTAT_FIGURES, samples=()):
             run = folder / "parameters" / parameter / "run_0" / f"run_{index}"
             run.mkdir(parents=True)
             (run / "conditions.yaml").write_text(f"N: 0\ncorner: {corner}\nfilename: {bench}\n"
-                                                 f"iterations: {index + 1}.0\n")
-            (run / f"{bench}_0.data").write_text(" ".join(f"{value:g}" for value in row.values()) + "\n")
+                                                 f"iterations: {index + 1}.0\nmismatch: _mismatch\n")
+            (run / f"{bench}_0.data").write_text(" ".join(f"{value:.12g}" for value in row.values()) + "\n")
+    if sweep:
+        parameter = folder / "parameters" / "temperature_sweep"
+        for number, corner in enumerate(["tt", "slow", "fast"]):
+            run = parameter / f"run_{number}"
+            run.mkdir(parents=True)
+            (run / "conditions.yaml").write_text(f"N: {number}\ncorner: {corner}\nfilename: temperature_sweep\n")
+            (run / f"temperature_sweep_{number}.data").write_text(
+                "".join(f"{temp} {0.9 + 0.003 * temp:g} {20 + 0.06 * temp:g}\n" for temp in range(-20, 90, 5)))
+        for plot in ("ptat_vptat", "ptat_iout"):
+            (parameter / f"{plot}.png").write_bytes(b"\x89PNG " + plot.encode())
     (folder / "error.log").write_text("")
     return folder
 
 
-def test_second_block_page_without_plots(ptat_root, monkeypatch):
-    # the PTAT core's limits less the row over mismatch samples, which the next test covers
-    limits = ptat_root / "signoff" / "ptat.limits.toml"
-    text = limits.read_text()
-    start = text.index('[[spec]]\nname = "mismatch"')
-    limits.write_text(text[:start] + text[text.index("[[spec]]", start + 1):])
-    corners = [corner["name"] for corner in tomllib.loads(text)["corner"]]
-    run = fake_run(ptat_root / "build" / "datasheet" / "ptat" / "runs" / "RUN_2026-12-21_00-00-00", corners)
-    monkeypatch.setattr(datasheet, "run_cace", lambda *arguments: run)
+@pytest.fixture
+def ptat_run(ptat_root):
+    return ptat_root / "build" / "datasheet" / "ptat" / "runs" / "RUN_2026-12-21_00-00-00"
 
-    judged, page = datasheet.write(ptat_root, "ptat", "a test run", 1)
+
+def ptat_page(ptat_root, monkeypatch, run):
+    monkeypatch.setattr(datasheet, "run_cace", lambda *arguments: run)
+    return datasheet.write(ptat_root, "ptat", "a test run", 1)
+
+
+def test_second_block_page_with_its_plots(ptat_root, ptat_run, monkeypatch):
+    judged, page = ptat_page(ptat_root, monkeypatch, fake_run(ptat_run))
     assert page == ptat_root / "datasheets" / "ptat.md"
     assert {entry["row"]["name"]: entry["status"] for entry in judged} == {
         "output_current": "met", "slope": "met", "linearity": "met", "line_regulation": "met", "startup": "met",
-        "supply_current": "met"}
+        "supply_current": "met", "mismatch": "met"}
     text = page.read_text()
     assert "\n# PTAT core datasheet\n" in text
     assert "its schematic netlist, `views/ptat.spice`. CACE runs the testbenches of `benches/ptat`, adapted as CACE " \
            "templates in `datasheets/templates/ptat`," in text
     assert "judged against the rows of `signoff/ptat.toml`" in text
     assert "judges it on `build/gds/ptat.gds`" in text
-    assert "![" not in text and "## Reported figures" not in text
-    assert text.endswith("and this page does not.\n")
-    assert not list(page.parent.glob("*.png"))
+    assert datasheet.read_reported(text, "tempco.slope_mv_per_k", "fast") == 3.33
+    assert "\n## vptat against temperature\n\n![vptat from -20 to 85 C" in text
+    assert text.endswith("](ptat_iout.png)\n")
+    for plot in ("ptat_vptat", "ptat_iout"):
+        assert (page.parent / f"{plot}.png").read_bytes() == b"\x89PNG " + plot.encode()
 
 
-@pytest.mark.xfail(strict=True, reason="the datasheet keys a figure by its template alone, so dc.iout_ua at each "
-                                       "corner and over 40 samples at tt land in one list, and it judges no "
-                                       "sigma/mean statistic, which the PTAT core's mismatch row uses")
-def test_second_block_page_with_its_mismatch_row(ptat_root, monkeypatch):
-    corners = [corner["name"] for corner in tomllib.loads(PTAT_LIMITS.read_text())["corner"]]
-    samples = [{"iout_ua": 20 + 0.1 * (index % 5 - 2)} for index in range(40)]
-    run = fake_run(ptat_root / "build" / "datasheet" / "ptat" / "runs" / "RUN_2026-12-21_00-00-00", corners,
-                   samples=[("mismatch", "dc", "tt", samples)])
-    monkeypatch.setattr(datasheet, "run_cace", lambda *arguments: run)
+def test_second_block_page_with_its_mismatch_row(ptat_root, ptat_run, monkeypatch):
+    samples = [20 + 0.1 * (index % 5 - 2) for index in range(40)]
+    judged, page = ptat_page(ptat_root, monkeypatch, fake_run(ptat_run, samples=sampled(samples)))
+    rows = {entry["row"]["name"]: entry for entry in judged}
+    assert rows["mismatch"]["status"] == "met"
+    assert rows["mismatch"]["cells"] == {"tt": f"{statistics.stdev(samples) / statistics.mean(samples):.4g}"}
+
+    # the output current at each corner keeps its own single value beside the samples at tt
+    assert rows["output_current"]["cells"]["tt"] == "20.1"
+    text = page.read_text()
+    assert datasheet.read_row(text, MISMATCH_ROW, "tt") == pytest.approx(0.007161, rel=1e-4)
+
+
+def test_mismatch_row_without_a_run_over_samples_fails(ptat_root, ptat_run, monkeypatch):
     sheet = ptat_root / "datasheets" / "ptat.yaml"
-    sheet.write_text(sheet.read_text() + "\n  mismatch:\n    tool:\n      ngspice:\n        template: dc.sch\n"
-                                         "        collate: iterations\n        variables: [iout_ua]\n"
-                                         "    conditions:\n      corner:\n        enumerate: [tt]\n")
-    judged, _ = datasheet.write(ptat_root, "ptat", "a test run", 1)
-    assert {entry["row"]["name"]: entry["status"] for entry in judged}["mismatch"] == "met"
+    text = sheet.read_text()
+    start = text.index("  mismatch:\n    display: Mismatch")
+    sheet.write_text(text[:start] + text[text.index("  temperature:\n", start):])
+    with pytest.raises(datasheet.DatasheetError, match="row mismatch: no bench of the sheet makes dc.iout_ua over "
+                                                       "mismatch samples"):
+        ptat_page(ptat_root, monkeypatch, fake_run(ptat_run, samples=()))
+
+
+def test_output_current_from_samples_alone_fails(ptat_root, ptat_run, monkeypatch):
+    sheet = ptat_root / "datasheets" / "ptat.yaml"
+    text = sheet.read_text()
+    start = text.index("  operating_point:\n")
+    sheet.write_text(text[:start] + text[text.index("  mismatch:\n    display: Mismatch", start):])
+    figures = {name: entry for name, entry in PTAT_FIGURES.items() if name != "operating_point"}
+    with pytest.raises(datasheet.DatasheetError, match="row output_current: no bench of the sheet makes dc.iout_ua at "
+                                                       "each corner"):
+        ptat_page(ptat_root, monkeypatch, fake_run(ptat_run, figures=figures))
+
+
+# sigma over the mean, judged as signoff judges it
+def judge_mismatch(values, row=MISMATCH_ROW):
+    figures = {("dc", "iout_ua", datasheet.OVER_SAMPLES): values}
+    judged, _ = datasheet.judge([row], [{"name": name} for name in PTAT_CORNERS], figures)
+    return judged[0]
+
+
+@pytest.mark.parametrize("factor, status", [(0.999, "met"), (1.001, "missed")])
+@pytest.mark.parametrize("mean", [20.1, -20.1])
+def test_sigma_over_mean_just_either_side_of_its_limit(factor, status, mean):
+    # signoff divides by the magnitude of the mean, so a current of either sign is judged alike
+    values = spread(mean, factor * MISMATCH_ROW["max"])
+    entry = judge_mismatch({"tt": values})
+    assert entry["status"] == status
+    assert entry["cells"] == {"tt": f"{factor * MISMATCH_ROW['max']:.4g}"}
+
+
+def test_sigma_over_mean_is_the_sample_standard_deviation():
+    # 0.5 % past the limit with n - 1, and 0.8 % inside it with n
+    values = spread(20.1, 1.005 * MISMATCH_ROW["max"])
+    assert statistics.pstdev(values) / statistics.mean(values) < MISMATCH_ROW["max"]
+    assert judge_mismatch({"tt": values})["status"] == "missed"
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_sigma_over_mean_whatever_the_order_of_its_samples(order):
+    values = sorted(spread(20.1, 0.012) + [20.1 + 0.5, 20.1 - 0.5])[:40]
+    if order == "falling":
+        values = values[::-1]
+    expected = statistics.stdev(values) / statistics.mean(values)
+    assert judge_mismatch({"tt": values})["cells"]["tt"] == f"{expected:.4g}"
+
+
+@pytest.mark.parametrize("first, second", [(0.010, 0.020), (0.020, 0.010)])
+def test_sigma_over_mean_missed_at_either_of_two_corners(first, second):
+    row = dict(MISMATCH_ROW, corners=["tt", "slow"])
+    entry = judge_mismatch({"tt": spread(20.1, first), "slow": spread(18.2, second)}, row)
+    assert entry["status"] == "missed"
+    assert entry["cells"] == {"tt": f"{first:.4g}", "slow": f"{second:.4g}"}
+
+
+@pytest.mark.parametrize("values, words", [
+    ([0.1, -0.1] * 20, "sigma/mean of samples whose mean is zero"),
+    (spread(20.1, 0.01, count=39), "39 samples, not 40"),
+    ([], "no dc.iout_ua at tt"),
+])
+def test_sigma_over_mean_of_unusable_samples_fails(values, words):
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        judge_mismatch({"tt": values})
+
+
+def test_unknown_statistic_fails():
+    with pytest.raises(datasheet.DatasheetError, match="statistic 'sigma/median' is not supported"):
+        judge_mismatch({"tt": spread(20.1, 0.01)}, dict(MISMATCH_ROW, statistic="sigma/median"))
+
+
+@pytest.mark.parametrize("change, words", [
+    ("garbled", "not all numbers"),
+    ("missing file", "cannot read the figures"),
+    ("missing sample", "39 samples, not 40"),
+    ("no sample number", "no sample number, or one that another run has"),
+    ("repeated sample number", "no sample number, or one that another run has"),
+])
+def test_missing_or_garbled_sample_fails(ptat_root, ptat_run, monkeypatch, change, words):
+    run = fake_run(ptat_run)
+    sample = run / "parameters" / "mismatch" / "run_0" / "run_7"
+    if change == "garbled":
+        (sample / "dc_0.data").write_text("20.1x 61.5\n")
+    elif change == "missing file":
+        (sample / "dc_0.data").unlink()
+    elif change == "missing sample":
+        shutil.rmtree(sample)
+    else:
+        conditions = sample / "conditions.yaml"
+        number = "" if change == "no sample number" else "iterations: 3.0\n"
+        conditions.write_text(conditions.read_text().replace("iterations: 8.0\n", number))
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        ptat_page(ptat_root, monkeypatch, run)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("| 0.01 |", "| 0.0l |", "'0.0l' is not a number"),
+    ("| 0.01 |", "|  |", "'' is not a number"),
+    ("## Specification", "## Rows", "no section '## Specification'"),
+    ("| tt | slow |", "| typ | slow |", "no column tt"),
+])
+def test_missing_or_garbled_row_on_the_page_fails(ptat_root, ptat_run, monkeypatch, old, new, words):
+    _, page = ptat_page(ptat_root, monkeypatch, fake_run(ptat_run))
+    text = page.read_text()
+    assert datasheet.read_row(text, MISMATCH_ROW, "tt") == 0.01
+    assert old in text
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.read_row(text.replace(old, new), MISMATCH_ROW, "tt")
 
 
 # figures that no row judges
@@ -639,3 +805,4 @@ def test_vicm_comparison_refuses_a_wrong_range(range_from_dc_gain, change):
     else:
         low, high = high, low
     assert not range_agrees((low, high), range_from_dc_gain)
+

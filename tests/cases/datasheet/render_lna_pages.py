@@ -36,7 +36,7 @@ def fixture_page(reports=True, changes=None):
     corners, rows = datasheet.read_limits(HERE / "config.toml", HERE)
     figures = datasheet.collect(HERE / "run", SHEET)
     for (bench, variable, corner), values in (changes or {}).items():
-        figures[bench, variable][corner] = values
+        figures[bench, variable, datasheet.PER_CORNER][corner] = values
     judged, layout = datasheet.judge(rows, corners, figures)
     found = datasheet.reported(SHEET, rows, corners, figures) if reports else ()
     return datasheet.render(LNA, judged, layout, corners, "signoff/lna.toml", "datasheets/templates", RUN,
@@ -49,24 +49,26 @@ def every_row_page():
     block, sheet, corners, rows, templates = datasheet.load(ROOT, "lna")
     sampled = {row["figure"] for row in rows if "samples" in row}
     figures = {}
-    for number, (bench, variables) in enumerate(datasheet.simulated(sheet).values()):
+    for number, (parameter, (bench, variables)) in enumerate(datasheet.simulated(sheet).items()):
+        kind = datasheet.run_kind(parameter, sheet["parameters"][parameter])
         for variable in variables:
             for index, corner in enumerate(corners):
                 base = 1 + number + 0.37 * index + 0.011 * len(variable)
                 count = 40 if f"{bench}.{variable}" in sampled else 1
-                figures.setdefault((bench, variable), {})[corner["name"]] = [
+                figures.setdefault((bench, variable, kind), {})[corner["name"]] = [
                     base + 0.05 * (sample - 20) for sample in range(count)]
     names = [corner["name"] for corner in corners]
+    each, over = datasheet.PER_CORNER, datasheet.OVER_SAMPLES
     for index, name in enumerate(names):
-        figures["dc", "supply_ma"][name] = [1.1 + 0.05 * index]
-        figures["ac", "gain_db"][name] = [24 - 0.7 * index]
-        figures["ac", "bw_mhz"][name] = [18 + 0.25 * index]
-        figures["noise", "vn_1m"][name] = [2.2 + 0.1 * index]
-        figures["cmloop", "cm_pm_deg"][name] = [80 - index]
-    figures["ac", "gain_db"]["fast"] = [19.99996]
-    figures["noise", "vn_1m"]["slow_cold"] = [5.2]
-    figures["cmrr", "cmrr_db"]["tt"] = [70 + 0.5 * sample for sample in range(40)]
-    figures["psrr", "psrr_db"]["tt"] = [39.5 + sample for sample in range(40)]
+        figures["dc", "supply_ma", each][name] = [1.1 + 0.05 * index]
+        figures["ac", "gain_db", each][name] = [24 - 0.7 * index]
+        figures["ac", "bw_mhz", each][name] = [18 + 0.25 * index]
+        figures["noise", "vn_1m", each][name] = [2.2 + 0.1 * index]
+        figures["cmloop", "cm_pm_deg", each][name] = [80 - index]
+    figures["ac", "gain_db", each]["fast"] = [19.99996]
+    figures["noise", "vn_1m", each]["slow_cold"] = [5.2]
+    figures["cmrr", "cmrr_db", over]["tt"] = [70 + 0.5 * sample for sample in range(40)]
+    figures["psrr", "psrr_db", over]["tt"] = [39.5 + sample for sample in range(40)]
     judged, layout = datasheet.judge(rows, corners, figures)
     found = datasheet.reported(sheet, rows, corners, figures)
     return datasheet.render(block, judged, layout, corners, block.config, templates, RUN, "RUN_2026-12-21_00-00-00",

@@ -1,0 +1,66 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PTAT start-up, vdd and the 0.9 V load ramp up together in 10 us} -720 -420 0 0 0.3 0.3 {}
+C {ptat.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} 100 -30 0 1 {name=p1 sig_type=std_logic lab=iout}
+C {lab_pin.sym} 100 30 0 1 {name=p2 sig_type=std_logic lab=vptat}
+C {lab_pin.sym} 0 -100 3 0 {name=p3 sig_type=std_logic lab=vdd}
+C {gnd.sym} 0 100 0 0 {name=l1 lab=GND}
+C {vsource.sym} -600 -240 0 0 {name=Vsupply value="pwl(0 0 10u \{vdd\})" savecurrent=false}
+C {lab_pin.sym} -600 -270 3 0 {name=p4 sig_type=std_logic lab=vdd}
+C {gnd.sym} -600 -210 0 0 {name=l2 lab=GND}
+C {vsource.sym} -360 -240 0 0 {name=Vload value="pwl(0 0 10u 0.9)" savecurrent=false}
+C {lab_pin.sym} -360 -270 3 0 {name=p5 sig_type=std_logic lab=iout}
+C {gnd.sym} -360 -210 0 0 {name=l3 lab=GND}
+C {devices/code_shown.sym} -720 -1000 0 0 {name=SETUP only_toplevel=true
+value="
+.include CACE\{DUT_path\}
+.include CACE\{root\}/datasheets/corners/ptat/CACE\{corner\}.spice
+.param vdd=corner_vdd
+* the options that the sign-off gives every run of this block
+.options rshunt=1e12 itl1=500 itl2=500
+"}
+C {devices/code_shown.sym} -720 400 0 0 {name=CONTROL only_toplevel=true
+value="
+.control
+set num_threads=1
+tran 20n 30u
+meas tran late find i(vload) at=30u
+* The operating point at the full supply, as the clamps let go as in the dc bench. They
+* sit at 1e-15 S through the ramp, so the way up that this bench judges is free.
+let top = v(vdd)[length(v(vdd)) - 1]
+alter @vload[pwl] = [ 0 0.9 1 0.9 ]
+alter @vsupply[pwl] = [ 0 $&top 1 $&top ]
+dc vrelease -3 -15 -0.5
+let current = i(vload)
+let settled = current[length(current) - 1]
+* Below a nanoampere the ratio means nothing, so the figure is left out and the row fails.
+if abs(settled) > 1e-9
+  let iout_error_pct = 100 * abs(tran1.late / settled - 1)
+  echo $&iout_error_pct > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
+else
+  echo no current into the load at the operating point
+end
+.endc
+"}
+C {devices/code_shown.sym} -720 760 0 0 {name=CLAMPS only_toplevel=true
+value="
+* Clamps toward a first guess of the operating point, one on each net of the loop. A nodeset
+* reaches only one piece of each net of the extracted layout, and a plain op then falls back
+* to a transient op that stops short of the point. A clamp conducts 10^v(release) S, so a
+* sweep of vrelease from -3 to -15 lets go a decade a step. At its resting -15 a clamp is a
+* thousandth of the 1e-12 S that rshunt puts on every node.
+Vrelease release GND -15
+Bclamp_gn GND xdut.gn I=pwr(10, v(release)) * (0.6 - v(xdut.gn))
+Bclamp_gp GND xdut.gp I=pwr(10, v(release)) * (v(vdd) - 1.1 - v(xdut.gp))
+Bclamp_pcas GND xdut.pcas I=pwr(10, v(release)) * (v(vdd) - 1.6 - v(xdut.pcas))
+Bclamp_ncas GND xdut.ncas I=pwr(10, v(release)) * (1.1 - v(xdut.ncas))
+Bclamp_wide GND xdut.wide I=pwr(10, v(release)) * (0.3 - v(xdut.wide))
+Bclamp_rs GND xdut.rs I=pwr(10, v(release)) * (0.065 - v(xdut.rs))
+Bclamp_su GND xdut.su I=pwr(10, v(release)) * (0.01 - v(xdut.su))
+Bclamp_vptat GND vptat I=pwr(10, v(release)) * (1.0 - v(vptat))
+"}
