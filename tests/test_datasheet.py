@@ -351,6 +351,34 @@ def test_the_ptat_sheet_templates_and_corner_files_agree():
             assert committed.read_text() == datasheet.corner_deck(corner, mismatch)
 
 
+def schematic_body(text):
+    """A schematic's lines less its title and its SETUP and CONTROL code blocks, with symbols named as from
+    the bench's own folder."""
+    lines, skipping = [], False
+    for line in text.splitlines():
+        if line.startswith("C {devices/code_shown.sym}") and ("{name=SETUP" in line or "{name=CONTROL" in line):
+            skipping = True
+        if not skipping and not line.startswith("T {"):
+            lines.append(line.replace("CACE\\{root\\}/benches/ptat/", ""))
+        if skipping and line == '"}':
+            skipping = False
+    return lines
+
+
+@pytest.mark.parametrize("template, bench", [("dc", "dc"), ("tempco", "tempco"), ("line", "line"),
+                                             ("startup", "startup"), ("temperature_sweep", "tempco")])
+def test_ptat_templates_keep_in_step_with_their_benches(template, bench):
+    ours = (ROOT / "datasheets" / "templates" / "ptat" / f"{template}.sch").read_text()
+    theirs = (ROOT / "benches" / "ptat" / f"{bench}.sch").read_text()
+    assert "{name=SETUP" in ours and "{name=CONTROL" in ours and "{name=CONTROL" in theirs
+    assert schematic_body(ours) == schematic_body(theirs)
+
+
+def test_template_out_of_step_with_its_bench_is_found():
+    bench = (ROOT / "benches" / "ptat" / "dc.sch").read_text()
+    assert schematic_body(bench.replace('lab=iout}', 'lab=vptat}', 1)) != schematic_body(bench)
+
+
 PTAT_FIGURES = {
     "operating_point": ("dc", {"iout_ua": 20.1, "supply_ua": 61.5}),
     "temperature": ("tempco", {"slope_ppm": 3330.0, "linearity_pct": 0.4, "vptat_v": 1.0, "slope_mv_per_k": 3.33}),
