@@ -374,6 +374,36 @@ def test_ptat_templates_keep_in_step_with_their_benches(template, bench):
     assert schematic_body(ours) == schematic_body(theirs)
 
 
+def control_block(text):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if "{name=CONTROL" in line)
+    end = lines.index('"}', start)
+    return lines[start + 1:end]
+
+
+def is_subsequence(wanted, lines):
+    remaining = iter(lines)
+    return all(any(line == candidate for candidate in remaining) for line in wanted)
+
+
+# dc.sch runs both at-conditions of its rows in one run, so its control block is its own
+@pytest.mark.parametrize("name", ["tempco", "line", "startup"])
+def test_ptat_templates_run_their_benches_control_block(name):
+    ours = control_block((ROOT / "datasheets" / "templates" / "ptat" / f"{name}.sch").read_text())
+    theirs = control_block((ROOT / "benches" / "ptat" / f"{name}.sch").read_text())
+    printed = [line for line in theirs if line.strip().startswith("print ")]
+    assert len(printed) == 1
+    assert is_subsequence([line for line in theirs if line not in printed], ours)
+    words = printed[0].split()[1:]
+    assert any(line.strip().startswith("echo " + " ".join(f"$&{word}" for word in words)) for line in ours)
+
+
+def test_subsequence_refuses_a_line_out_of_order():
+    assert is_subsequence(["a", "c"], ["a", "b", "c"])
+    assert not is_subsequence(["c", "a"], ["a", "b", "c"])
+    assert not is_subsequence(["a", "d"], ["a", "b", "c"])
+
+
 def test_template_out_of_step_with_its_bench_is_found():
     bench = (ROOT / "benches" / "ptat" / "dc.sch").read_text()
     assert schematic_body(bench.replace('lab=iout}', 'lab=vptat}', 1)) != schematic_body(bench)
