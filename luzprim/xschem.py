@@ -15,7 +15,8 @@ class NetlistError(Exception):
 def netlist(schematic, library, scratch):
     """SPICE netlist of a schematic, with the symbols in library ahead of the kit's.
 
-    The netlist is written into scratch/netlist/ and its text returned.
+    Symbols beside the schematic are found after those in library. The netlist is written
+    into scratch/netlist/ and its text returned.
     """
     schematic, library, scratch = Path(schematic).resolve(), Path(library).resolve(), Path(scratch).resolve()
     if not schematic.is_file():
@@ -43,7 +44,7 @@ def netlist(schematic, library, scratch):
     target = output / f"{schematic.stem}.spice"
     target.unlink(missing_ok=True)
     # undo_type memory keeps many xschem runs started in the same second from failing
-    tcl = f"set undo_type memory; append XSCHEM_LIBRARY_PATH {{:{library}}}"
+    tcl = f"set undo_type memory; append XSCHEM_LIBRARY_PATH {{:{library}:{schematic.parent}}}"
     command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
                "-o", str(output), "-N", target.name, "-l", str(log),
                "--tcl", tcl, str(schematic)]
