@@ -1,0 +1,143 @@
+import math
+from pathlib import Path
+
+import pytest
+
+from luzprim.ngspice import SimulationError, run
+from luzprim.xschem import netlist as xschem_netlist
+from test_ptat import CORNERS, bench_deck, header, subcircuits
+
+ROOT = Path(__file__).parent.parent
+NETLIST = ROOT / "views" / "ptat.spice"
+PIECE = ROOT / "benches" / "ptat" / "ptat_clamps.sym"
+LOAD_CASE = ROOT / "tests" / "cases" / "ptat_clamps_load.sch"
+
+TOLERANCE = 1e-3        # iout of a deck against the dc bench at the same load voltage
+SWEEP = "dc vrelease -3 -15 -0.5"
+
+
+class OffPoint(Exception):
+    pass
+
+
+def within(figure, reference, tolerance=TOLERANCE):
+    """True when figure is within tolerance of reference, as a fraction of reference."""
+    if not (math.isfinite(figure) and math.isfinite(reference)) or reference == 0:
+        raise OffPoint(f"no comparison of {figure} with {reference}")
+    return abs(figure / reference - 1) <= tolerance
+
+
+@pytest.fixture(scope="module")
+def load_netlist(tmp_path_factory):
+    return xschem_netlist(LOAD_CASE, PIECE.parent, tmp_path_factory.mktemp("load_case"))
+
+
+def load_deck(text, corner):
+    return f"* ptat core with the clamps and an NMOS diode load at {corner}\n{header(corner)}.include {NETLIST}\n{text}"
+
+
+def operating_point(deck, corner, folder):
+    """iout of a load deck and of the dc bench at the voltage that the load settles to.
+
+    A failed run raises SimulationError, and iout off the dc bench's by more than
+    TOLERANCE raises OffPoint.
+    """
+    load = run(deck, folder / "load", "load", ("iout_ua", "load_v"))
+    bench = bench_deck("dc", ROOT / "views", folder / "dc", corner)
+    fixed = "Vload iout GND 0.9"
+    if fixed not in bench:
+        raise OffPoint(f"the dc bench has no line '{fixed}'")
+    bench = bench.replace(fixed, f"Vload iout GND {load['load_v']:.9f}")
+    reference = run(bench, folder / "dc", "dc", ("iout_ua",))["iout_ua"]
+    if not within(load["iout_ua"], reference):
+        raise OffPoint(f"iout {load['iout_ua']:.6g} uA against {reference:.6g} uA from the dc bench "
+                       f"at {load['load_v']:.4f} V")
+    return load["iout_ua"], reference
+
+
+# the comparison
+@pytest.mark.parametrize("reference, figure", [(20.0, 20.0199), (20.0199, 20.0), (20.0, 19.9801), (19.9801, 20.0)])
+def test_just_inside_the_tolerance_either_way(reference, figure):
+    assert within(figure, reference)
+
+
+@pytest.mark.parametrize("reference, figure", [(20.0, 20.0201), (20.0201, 20.0), (20.0, 19.9799), (19.9799, 20.0)])
+def test_just_past_the_tolerance_either_way(reference, figure):
+    assert not within(figure, reference)
+
+
+@pytest.mark.parametrize("reference, figure", [(20.0, math.nan), (math.nan, 20.0), (0.0, 20.0), (20.0, math.inf)])
+def test_missing_figure_fails(reference, figure):
+    with pytest.raises(OffPoint):
+        within(figure, reference)
+
+
+def test_garbled_load_deck_fails(load_netlist, tmp_path):
+    deck = load_deck(load_netlist.replace("print iout_ua load_v", "print iout_ua"), "tt")
+    with pytest.raises(SimulationError, match="printed no load_v"):
+        operating_point(deck, "tt", tmp_path)
+
+
+# the piece as xschem writes it
+def clamp_lines(text):
+    return [line.split() for line in text.splitlines() if line.startswith("Bclamp_")]
+
+
+def test_piece_clamps_inner_nets_of_the_core_at_its_path(load_netlist):
+    _ports, instances = subcircuits(NETLIST.read_text())["ptat"]
+    nets = {net for instance in instances for net in instance.nets}
+    lines = clamp_lines(load_netlist)
+    assert len(lines) == 8, load_netlist
+    inner = [words[2] for words in lines if words[2].startswith("xdut.xptat.")]
+    assert len(inner) == 7
+    assert {node.removeprefix("xdut.xptat.") for node in inner} <= nets
+    assert [words[2] for words in lines if "." not in words[2]] == ["vptat"]
+    assert "v(vdd) - 1.1 - v(xdut.xptat.gp)" in load_netlist
+    assert "Vrelease release 0 -15" in load_netlist
+
+
+def test_piece_writes_nothing_at_a_lower_level():
+    # only_toplevel keeps the lines out of a subcircuit, where the paths would be wrong
+    assert "only_toplevel=true" in PIECE.read_text()
+
+
+def test_benches_clamp_through_the_piece():
+    for bench in sorted((ROOT / "benches" / "ptat").glob("*.sch")):
+        text = bench.read_text()
+        assert "C {ptat_clamps.sym}" in text and "dut=xdut " in text, bench.name
+        assert "Bclamp" not in text, bench.name
+        assert SWEEP in text, bench.name
+
+
+# the core with a load, at every corner
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_load_deck_reaches_the_dc_bench(load_netlist, corner, tmp_path):
+    iout, reference = operating_point(load_deck(load_netlist, corner), corner, tmp_path)
+    print(f"{corner}: iout {iout:.5f} uA, dc bench {reference:.5f} uA")
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_release_cut_short_fails(load_netlist, corner, tmp_path):
+    # stopped at -6 the clamps still conduct 1 uS
+    assert SWEEP in load_netlist
+    deck = load_deck(load_netlist.replace(SWEEP, "dc vrelease -3 -6 -0.5"), corner)
+    with pytest.raises((SimulationError, OffPoint)):
+        operating_point(deck, corner, tmp_path)
+
+
+CONVERGE_WITHOUT_CLAMPS = ("slow", "fast_hot_low", "slow_mos_fast_passives")
+
+
+@pytest.mark.parametrize("corner", [
+    pytest.param(corner, marks=pytest.mark.xfail(
+        strict=True, reason="on the schematic Newton reaches the operating point at this corner without the "
+                            "clamps; the extracted netlist is where a plain op stops short"))
+    if corner in CONVERGE_WITHOUT_CLAMPS else corner
+    for corner in CORNERS])
+def test_clamps_left_out_fail(load_netlist, corner, tmp_path):
+    # Both gmin steppings fail here, and ngspice goes on to source stepping. The run counts
+    # the failed stepping as a failure.
+    text = "\n".join(line for line in load_netlist.splitlines() if not line.startswith("Bclamp_"))
+    assert len(text.splitlines()) == len(load_netlist.splitlines()) - 8
+    with pytest.raises((SimulationError, OffPoint)):
+        operating_point(load_deck(text, corner), corner, tmp_path)
