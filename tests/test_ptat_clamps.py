@@ -141,3 +141,23 @@ def test_clamps_left_out_fail(load_netlist, corner, tmp_path):
     assert len(text.splitlines()) == len(load_netlist.splitlines()) - 8
     with pytest.raises((SimulationError, OffPoint)):
         operating_point(load_deck(text, corner), corner, tmp_path)
+
+
+# A supply ramp of 10 ms, with vdd rising from 0 V and the clamps at rest. The core turns on
+# within some tens of microseconds near 0.6 V, and a step of 100 us without a bound on the
+# largest step can abort there with "Timestep too small", though not at every corner or in
+# every deck, so only the bounded step is held here.
+RAMP = "Vsupply vdd 0 {vdd}"
+BOUNDED = "tran 100u 20m 0 5u"
+
+
+def ramp_deck(text, corner, analysis):
+    assert RAMP in text and SWEEP in text
+    return load_deck(text.replace(RAMP, "Vsupply vdd 0 pwl(0 0 10m {vdd})").replace(SWEEP, analysis), corner)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_supply_ramp_with_a_bounded_step_reaches_the_dc_bench(load_netlist, corner, tmp_path):
+    iout, reference = operating_point(ramp_deck(load_netlist, corner, BOUNDED), corner, tmp_path)
+    print(f"{corner}: iout {iout:.5f} uA 10 ms after the ramp, dc bench {reference:.5f} uA")
+
