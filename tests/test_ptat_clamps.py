@@ -32,18 +32,28 @@ def load_netlist(tmp_path_factory):
     return xschem_netlist(LOAD_CASE, PIECE.parent, tmp_path_factory.mktemp("load_case"))
 
 
-def load_deck(text, corner):
-    return f"* ptat core with the clamps and an NMOS diode load at {corner}\n{header(corner)}.include {NETLIST}\n{text}"
+def at_temperature(deck, corner, temp):
+    line = f".temp {CORNERS[corner]['temp']}\n"
+    assert line in deck
+    return deck.replace(line, f".temp {temp}\n")
 
 
-def operating_point(deck, corner, folder):
+def load_deck(text, corner, temp=None):
+    deck = f"* ptat core with the clamps and an NMOS diode load at {corner}\n{header(corner)}.include {NETLIST}\n{text}"
+    return deck if temp is None else at_temperature(deck, corner, temp)
+
+
+def operating_point(deck, corner, folder, temp=None):
     """iout of a load deck and of the dc bench at the voltage that the load settles to.
 
+    With temp, the dc bench runs at that temperature in place of the corner's.
     A failed run raises SimulationError, and iout off the dc bench's by more than
     TOLERANCE raises OffPoint.
     """
     load = run(deck, folder / "load", "load", ("iout_ua", "load_v"))
     bench = bench_deck("dc", ROOT / "views", folder / "dc", corner)
+    if temp is not None:
+        bench = at_temperature(bench, corner, temp)
     fixed = "Vload iout GND 0.9"
     if fixed not in bench:
         raise OffPoint(f"the dc bench has no line '{fixed}'")
@@ -160,4 +170,24 @@ def ramp_deck(text, corner, analysis):
 def test_supply_ramp_with_a_bounded_step_reaches_the_dc_bench(load_netlist, corner, tmp_path):
     iout, reference = operating_point(ramp_deck(load_netlist, corner, BOUNDED), corner, tmp_path)
     print(f"{corner}: iout {iout:.5f} uA 10 ms after the ramp, dc bench {reference:.5f} uA")
+
+
+
+# A sweep of vdd up from 0 V at tt and two cold temperatures. Every point must converge
+# without a failed gmin or source stepping.
+SUPPLY_SWEEP = "dc vsupply 0 3.3 0.1"
+RSHUNT = "rshunt=1e12"
+
+
+def supply_sweep_deck(text, temp):
+    assert SWEEP in text
+    deck = load_deck(text.replace(SWEEP, SUPPLY_SWEEP), "tt", temp)
+    assert RSHUNT in deck
+    return deck
+
+
+@pytest.mark.parametrize("temp", [0, -20])
+def test_supply_sweep_from_zero_reaches_the_dc_bench(load_netlist, temp, tmp_path):
+    iout, reference = operating_point(supply_sweep_deck(load_netlist, temp), "tt", tmp_path, temp)
+    print(f"tt at {temp} C: iout {iout:.5f} uA at the top of the sweep, dc bench {reference:.5f} uA")
 
