@@ -161,7 +161,165 @@ Each bench in ``benches/ptat`` feeds the block from ``{vdd}`` and holds ``iout``
    * - ``startup``
      - ``iout_error_pct``, ``iout`` 20 µs after a 10 µs ramp of ``vdd`` and the load from 0 V, against the operating point
 
-Newton often fails on this loop from a plain operating point, in gmin and source stepping alike, and ngspice's transient fallback can then stop short of the operating point (8.7 % above the operating point in one probe at ``tt`` with an earlier sizing). Every bench therefore reaches its operating point through weak clamps on the loop's nets that a sweep lets go a decade a step, so the last point is the free circuit. A nodeset would reach only one piece of each net of the extracted layout (``doc/ptat_layout.rst``). ``startup`` uses no nodeset, and its clamps sit at 1e-15 S through the ramp. ``signoff/ptat.toml`` also gives every node 1 TΩ to ground, since a node between two devices that are both off had no DC path at ``ss`` and −20 C and even the zero-supply point failed, and raises Newton's step limits for the first point of an op and a sweep to 500. ``line`` and ``startup`` leave their figure out when the load current is below 1 nA, so a dead output fails its row instead of reading as a ratio of two leakages. ``tests/test_ptat.py`` runs each bench on a stand-in (``tests/cases/ptat_standin.spice``) whose figures are known in closed form and holds the printed figures to them, with curvature, line sensitivity and start-up lag in both directions.
+Every bench reaches its operating point through the core's clamps, and ``signoff/ptat.toml`` sets the options that the core needs, both described under Simulator settings below. ``line`` and ``startup`` leave their figure out when the load current is below 1 nA, so a dead output fails its row instead of reading as a ratio of two leakages. ``tests/test_ptat.py`` runs each bench on a stand-in (``tests/cases/ptat_standin.spice``) whose figures are known in closed form and holds the printed figures to them, with curvature, line sensitivity and start-up lag in both directions.
+
+Simulator settings
+------------------
+
+The core has a stable state at zero current, and until its start-up branch turns it on, several of its nodes sit between devices that are both off. ngspice therefore needs help to find its operating point, and a transient that passes the turn-on needs a bounded step. These are the settings, each found necessary in the runs below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Where
+     - What it avoids
+   * - ``rshunt=1e12``
+     - ``[spice]`` options of the sign-off configuration
+     - nodes with no DC path, and failed points in a supply sweep from 0 V
+   * - ``itl1=500 itl2=500``
+     - the same
+     - Newton running out of steps on the first point of an op or a sweep
+   * - the clamps, let go by ``dc vrelease -3 -15 -0.5``
+     - every deck that holds the core
+     - a plain op that falls back to ngspice's transient op and stops short
+   * - a largest step of 5 µs on a 10 ms supply ramp
+     - the ``tran`` line, as ``tran 100u 20m 0 5u``
+     - "Timestep too small" where the core turns on
+
+``gmin`` stays at the default. A gmin of 1e-10 S left the ramp failure as it was.
+
+Clamps
+~~~~~~
+
+``benches/ptat/ptat_clamps.sym`` is an xschem symbol of type ``netlist_commands``. Placed in a testbench, it writes a source ``Vrelease`` on node ``release`` and one B source on each net of the core's loop (``gn``, ``gp``, ``pcas``, ``ncas``, ``wide``, ``rs`` and ``su`` inside the core, and ``vptat``). Each pulls its net toward a first guess of the operating point with a conductance of 10^v(release) S. The deck's control block sweeps ``dc vrelease -3 -15 -0.5`` and reads the last point, where every clamp is 1e-15 S, a thousandth of the conductance that ``rshunt`` puts on every node, so the last point is the free circuit. The sweep lets the clamps go half a decade a step. A nodeset would not serve, because it reaches only one piece of each net of the extracted layout, as described in PTAT core layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attribute
+     - Default
+     - Description
+   * - ``dut``
+     - ``xdut``
+     - the core's instance path, with dots between levels
+   * - ``vdd``
+     - ``vdd``
+     - the net on the core's ``vdd``
+   * - ``vptat``
+     - ``vptat``
+     - the net on the core's ``vptat``
+
+In the PTAT benches the core is ``xdut``, and the symbol is placed with its defaults. In a deck of the front end, where the core is the instance ``xptat`` of the block ``xdut``, it is placed as
+
+.. code-block:: text
+
+   C {ptat_clamps.sym} -720 760 0 0 {name=clamps dut=xdut.xptat vdd=vdd vptat=vptat}
+
+and writes lines such as ``Bclamp_gn 0 xdut.xptat.gn I=pwr(10, v(release)) * (0.6 - v(xdut.xptat.gn))``. ``vptat`` names the net at the top of the deck that the core's ``vptat`` port is on, because ngspice has no name for a port's net inside the subcircuit. The symbol writes only at the top level, and a deck holds one of it, because the source names are fixed. The netlister finds a symbol beside the schematic, so a bench in another folder names it by its path from there (``../ptat/ptat_clamps.sym``). In the symbol file each path is written as ``@dut\\\\.gn``, because xschem ends an attribute's name only at a space or an escaped character, and two levels of escaping are taken off before the format is read. signoff keeps the clamp lines of a deck when it drops the deck's own copies of the cells (the decks of the PTAT sign-off hold all eight). An ``op`` after the sweep in the same control block needed source stepping at ``tt`` on the extracted netlist, as a plain op does, so it did not start from the released point. Whether an AC or noise analysis in a larger deck can rest on the clamps was not tried.
+
+``tests/test_ptat_clamps.py`` runs a deck of the core one level down (``xdut.xptat``), with ``iout`` into an NMOS diode of two of the LNA's bias units (5 µm at L = 2 µm), on ``views/ptat.spice`` at every corner. It netlists ``tests/cases/ptat_clamps_load.sch`` with the symbol, and runs the ``dc`` bench at the voltage that the diode settles to. The two must agree within 0.1 %, and neither run may print a failed gmin or source stepping. The same test holds a 10 ms supply ramp with the bounded step and a supply sweep from 0 V at 0 and −20 C to the ``dc`` bench in the same way (``make test``, 2026-12-21).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``iout`` into the diode
+     - Diode voltage
+     - ``dc`` bench at that voltage
+   * - ``tt``
+     - 20.15627 µA
+     - 0.885 V
+     - 20.15627 µA
+   * - ``slow``
+     - 21.31388 µA
+     - 0.922 V
+     - 21.31388 µA
+   * - ``fast``
+     - 19.49015 µA
+     - 0.845 V
+     - 19.49015 µA
+   * - ``slow_cold``
+     - 15.65247 µA
+     - 0.920 V
+     - 15.65247 µA
+   * - ``fast_hot_low``
+     - 26.44596 µA
+     - 0.855 V
+     - 26.44596 µA
+   * - ``slow_mos_fast_passives``
+     - 26.71044 µA
+     - 0.964 V
+     - 26.71044 µA
+   * - ``fast_mos_slow_passives``
+     - 15.51963 µA
+     - 0.816 V
+     - 15.51963 µA
+
+Two cases must fail. With the sweep stopped at −6, where every clamp still conducts 1 µS, ``iout`` reads 7 to 16 % high and the test fails at every corner. With the clamps left out, the same sweep is a repeated plain op, and at ``tt``, ``fast``, ``slow_cold`` and ``fast_mos_slow_passives`` both gmin steppings fail before source stepping lands on the operating point, which the test counts as a failure. At ``slow``, ``fast_hot_low`` and ``slow_mos_fast_passives`` Newton converges without help on the schematic, so these three stand as listed misses (strict xfail). A sweep stopped at −9 still came within 0.1 % at every corner in a scratch run of the same deck (7e-5 below the free circuit at ``tt``), so the test catches a release stopped at −6 but not one stopped at −9.
+
+The extracted netlist is where the clamps matter. We ran a plain ``op`` of the core with ``iout`` into 0.9 V on the netlist that ``signoff extract signoff/ptat.toml ptat --to DIR`` wrote, with the sign-off's model header and no options (plain ngspice decks on one core, 2026-12-21, not kept). Gmin and source stepping both failed and the transient op gave 18.41 µA and 26.64 µA of supply at ``tt``, against 19.753 µA and 43.395 µA from the ``dc`` bench on the extracted layout, and 20.04 µA and 63.03 µA at ``fast``, where the operating point is 19.05 µA and 42.53 µA. With the sign-off's options the plain op reached the operating point at both corners through source stepping, at ``fast`` after 66 s.
+
+Supply ramps
+~~~~~~~~~~~~
+
+A deck that ramps ``vdd`` and the 0.9 V load together from 0 V over 10 ms, with the clamps at rest and ``tran 100u 20m``, aborted with "Timestep too small" on the extracted netlist at five of the seven corners (the same decks as above). Each failure came where the start-up branch turns the core on, with ``vdd`` at 0.57 to 0.71 V, and named a joint of the ``vptat`` resistor as the trouble node. ``gn`` rises there from 8 mV to 0.38 V within about 50 µs, which a 100 µs step cannot follow. The same deck on the schematic aborted at ``tt`` as well.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting on the 10 ms ramp
+     - Corners run
+     - Result
+   * - ``tran 100u 20m``
+     - all seven
+     - aborted at ``tt``, ``fast``, ``slow_cold``, ``fast_hot_low`` and ``fast_mos_slow_passives``
+   * - ``tran 100u 20m 0 10u``
+     - ``tt``, ``fast``
+     - aborted at ``tt``
+   * - ``method=gear``, with or without a largest step of 10 µs
+     - ``tt``, ``fast``
+     - aborted at ``fast``
+   * - ``trtol=1``
+     - ``tt``, ``fast``
+     - aborted at ``tt``
+   * - ``gmin=1e-10``, ``rshunt=1e9``, ``itl4=100`` or ``chgtol=1e-16``, one at a time
+     - ``tt``, ``fast``
+     - aborted at both
+   * - ``tran 100u 20m 0 5u``
+     - all seven
+     - ran, 32 to 36 s a run, and ``iout`` at 20 ms was 19.75268 µA at ``tt``, the ``dc`` bench's figure
+   * - ``tran 100u 20m 0 2u`` and ``0 1u``
+     - ``tt``, ``fast``
+     - ran, in 70 to 167 s
+
+A coarse step can also pass by the luck of where its steps fall, as the ramp into the NMOS diode did at ``tt`` on the schematic, so a step that passes once proves little. The largest step was tried on the 10 ms ramp only. It is a 2000th of the ramp, and the ``startup`` bench's 20 ns on its 10 µs ramp is a 500th.
+
+Supply sweeps from 0 V
+~~~~~~~~~~~~~~~~~~~~~~
+
+A DC sweep of ``vdd`` from 0 to 3.6 V in 0.1 V steps, with ``iout`` into 0.9 V and no clamps, ran at ``tt`` on the extracted netlist at 0 and −20 C (the same decks). Without options, gmin and source stepping failed at several points, and ngspice went on from the failed points, so at 0 C the core read as off (``gn`` near 10 mV) from 0.4 to 0.7 V and only came on at 0.8 V. Note that such a sweep ends without an error, and only the warnings in its log show the failed points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - 0 C
+     - −20 C
+   * - none
+     - source stepping failed at 4 points
+     - source stepping failed at 2 points
+   * - ``itl1=500 itl2=500``
+     - source stepping failed at 2 points
+     - source stepping failed at 1 point
+   * - ``rshunt=1e12``
+     - every point converged, one through true gmin stepping
+     - every point converged
+   * - both, as signed off
+     - every point converged, one through true gmin stepping
+     - every point converged
+
+``rshunt`` is the option that the sweep needs. It moved ``iout`` at the top of the sweep by 0.6 nA (3e-5) at 0 C. With both options and the clamps at rest, a sweep in 10 mV steps to 3.6 V ran to its end at 0 and −20 C with the MOS and passive corners of ``tt``, ``slow``, ``fast``, ``slow_mos_fast_passives`` and ``fast_mos_slow_passives``, and every point converged, some through source stepping. The sweeps of ``tests/test_ptat_clamps.py`` on the schematic end within 0.1 % of the ``dc`` bench at the same temperature (18.54737 µA at 0 C and 17.36172 µA at −20 C into the diode, ``make test``, 2026-12-21).
 
 Sign-off on the schematic, before the layout
 --------------------------------------------

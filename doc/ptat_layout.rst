@@ -38,7 +38,7 @@ With the sizes of the schematic work, the pair and the mirror in two rows each a
 Benches on the extracted layout
 -------------------------------
 
-The extracted netlist splits every net into pieces joined by wiring resistance, and a ``.nodeset`` reaches only the piece that keeps the net's name. In the first run after extraction many operating points fell back to ngspice's transient op, which stopped short of the point, and the mismatch row read 5.9 % and the line regulation 22 % at ``fast``. The ``dc``, ``line``, ``tempco`` and ``startup`` benches therefore hold the loop's nets with weak clamps toward the old nodeset values and let go of them in a DC sweep, a decade a step from 1e-3 S down to 1e-15 S. The last point is the free circuit, since each clamp is then a thousandth of the conductance that ``rshunt`` puts on every node. We reran six saved ``dc`` decks of the extracted netlist with the clamps, in scratch runs that are not kept. At ``tt`` they gave 19.7253 µA, as did a plain operating point with a nodeset on every piece of the extracted nets, and on the other five they agreed with a sweep of the supply up from 0 V within 1 nA. They took 1.4 to 6.6 s a run, where the plain operating point with its transient fallback had taken up to 85 s.
+The extracted netlist splits every net into pieces joined by wiring resistance, and a ``.nodeset`` reaches only the piece that keeps the net's name. In the first run after extraction many operating points fell back to ngspice's transient op, which stopped short of the point, and the mismatch row read 5.9 % and the line regulation 22 % at ``fast``. The ``dc``, ``line``, ``tempco`` and ``startup`` benches therefore hold the loop's nets with weak clamps toward the old nodeset values and let go of them in a DC sweep, half a decade a step from 1e-3 S down to 1e-15 S. The last point is the free circuit, since each clamp is then a thousandth of the conductance that ``rshunt`` puts on every node. We reran six saved ``dc`` decks of the extracted netlist with the clamps, in scratch runs that are not kept. At ``tt`` they gave 19.7253 µA, as did a plain operating point with a nodeset on every piece of the extracted nets, and on the other five they agreed with a sweep of the supply up from 0 V within 1 nA. They took 1.4 to 6.6 s a run, where the plain operating point with its transient fallback had taken up to 85 s.
 
 Results after extraction
 ------------------------

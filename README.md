@@ -57,7 +57,7 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 | `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares, and `device_rows.py`, which draws a block's list of devices on them), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
 | `blocks/lna/` | the LNA assembly and layout (`lna.py`), its bias stack (`bias.py`), its parameter set (`params.toml`, written by the sizing) and the rings its layout must close (`rings.toml`, written by no generator) |
 | `blocks/ptat/` | the PTAT core's assembly (`ptat.py`, with its loose bias and start-up devices), its layout (`layout.py`), its parameter set (`params.toml`, written by its sizing) and the ring its layout must close (`rings.toml`, written by no generator) |
-| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`, `ptat/`), netlisted by `make` into `build/benches/`, a block other than the LNA into a folder of its own (`build/benches/ptat/`) |
+| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`, `ptat/`), netlisted by `make` into `build/benches/`, a block other than the LNA into a folder of its own (`build/benches/ptat/`), and `ptat/ptat_clamps.sym`, the clamps that bring any deck holding the PTAT core to its operating point |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `rings/` | the guard rings each block requires, listed apart from the ring generator |
