@@ -166,7 +166,7 @@ Every bench reaches its operating point through the core's clamps, and ``signoff
 Simulator settings
 ------------------
 
-The core has a stable state at zero current, and until its start-up branch turns it on, several of its nodes sit between devices that are both off. ngspice therefore needs help to find its operating point, and a transient that passes the turn-on needs a bounded step. These are the settings, each found necessary in the runs below.
+The core has a stable state at zero current, and until its start-up branch turns it on, several of its nodes sit between devices that are both off. ngspice therefore needs help to find its operating point, and a transient that passes the turn-on needs a bounded step. These are the settings. The runs below show what ``rshunt``, the clamps and the bounded step avoid. The raised step limits come from the runs that set up the sign-off after extraction, and were not tried again here.
 
 .. list-table::
    :header-rows: 1
@@ -192,7 +192,7 @@ The core has a stable state at zero current, and until its start-up branch turns
 Clamps
 ~~~~~~
 
-``benches/ptat/ptat_clamps.sym`` is an xschem symbol of type ``netlist_commands``. Placed in a testbench, it writes a source ``Vrelease`` on node ``release`` and one B source on each net of the core's loop (``gn``, ``gp``, ``pcas``, ``ncas``, ``wide``, ``rs`` and ``su`` inside the core, and ``vptat``). Each pulls its net toward a first guess of the operating point with a conductance of 10^v(release) S. The deck's control block sweeps ``dc vrelease -3 -15 -0.5`` and reads the last point, where every clamp is 1e-15 S, a thousandth of the conductance that ``rshunt`` puts on every node, so the last point is the free circuit. The sweep lets the clamps go half a decade a step. A nodeset would not serve, because it reaches only one piece of each net of the extracted layout, as described in PTAT core layout.
+``benches/ptat/ptat_clamps.sym`` is an xschem symbol of type ``netlist_commands``. Placed in a testbench, it writes a source ``Vrelease`` on node ``release`` and one B source on each net of the core's loop (``gn``, ``gp``, ``pcas``, ``ncas``, ``wide``, ``rs`` and ``su`` inside the core, and ``vptat``). Each pulls its net toward a first guess of the operating point with a conductance of 10^v(release) S. The deck's control block sweeps ``dc vrelease -3 -15 -0.5`` and reads the last point, where every clamp is 1e-15 S, a thousandth of the conductance that ``rshunt`` puts on every node, so the last point is the free circuit. The sweep lets the clamps go half a decade a step. The guesses are the operating point at typical, rounded (``gn`` at 0.6 V, ``gp`` 1.1 V below ``vdd``). With every guess moved by +0.2 V, and again by −0.2 V, the load deck of the test below still gave the ``dc`` bench's ``iout`` to seven digits at ``tt``, ``fast`` and ``slow_cold`` on the schematic (a scratch run of the test's functions, 2026-12-21), so a resized core can keep them. The extracted netlist was not tried with moved guesses. A nodeset would not serve, because it reaches only one piece of each net of the extracted layout, as PTAT core layout describes under Benches on the extracted layout.
 
 .. list-table::
    :header-rows: 1
