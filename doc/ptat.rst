@@ -216,7 +216,7 @@ In the PTAT benches the core is ``xdut``, and the symbol is placed with its defa
 
    C {ptat_clamps.sym} -720 760 0 0 {name=clamps dut=xdut.xptat vdd=vdd vptat=vptat}
 
-and writes lines such as ``Bclamp_gn 0 xdut.xptat.gn I=pwr(10, v(release)) * (0.6 - v(xdut.xptat.gn))``. ``vptat`` names the net at the top of the deck that the core's ``vptat`` port is on, because ngspice has no name for a port's net inside the subcircuit. The symbol writes only at the top level, and a deck holds one of it, because the source names are fixed. The netlister finds a symbol beside the schematic, so a bench in another folder names it by its path from there (``../ptat/ptat_clamps.sym``). In the symbol file each path is written as ``@dut\\\\.gn``, because xschem ends an attribute's name only at a space or an escaped character, and two levels of escaping are taken off before the format is read. signoff keeps the clamp lines of a deck when it drops the deck's own copies of the cells (the decks of the PTAT sign-off hold all eight). An ``op`` after the sweep in the same control block needed source stepping at ``tt`` on the extracted netlist, as a plain op does, so it did not start from the released point. Whether an AC or noise analysis in a larger deck can rest on the clamps was not tried.
+and writes lines such as ``Bclamp_gn GND xdut.xptat.gn I=pwr(10, v(release)) * (0.6 - v(xdut.xptat.gn))``. ``vptat`` names the net at the top of the deck that the core's ``vptat`` port is on, because ngspice has no name for a port's net inside the subcircuit. The symbol writes only at the top level, and a deck holds one of it, because the source names are fixed. The netlister finds a symbol beside the schematic, so a bench in another folder names it by its path from there (``../ptat/ptat_clamps.sym``). In the symbol file each path is written as ``@dut\\\\.gn``, because xschem ends an attribute's name only at a space or an escaped character, and two levels of escaping are taken off before the format is read. signoff keeps the clamp lines of a deck when it drops the deck's own copies of the cells (the decks of the PTAT sign-off hold all eight). An ``op`` after the sweep in the same control block needed source stepping at ``tt`` on the extracted netlist, as a plain op does, so it did not start from the released point. Whether an AC or noise analysis in a larger deck can rest on the clamps was not tried.
 
 ``tests/test_ptat_clamps.py`` runs a deck of the core one level down (``xdut.xptat``), with ``iout`` into an NMOS diode of two of the LNA's bias units (5 µm at L = 2 µm), on ``views/ptat.spice`` at every corner. It netlists ``tests/cases/ptat_clamps_load.sch`` with the symbol, and runs the ``dc`` bench at the voltage that the diode settles to. The two must agree within 0.1 %, and neither run may print a failed gmin or source stepping. The same test holds a 10 ms supply ramp with the bounded step and a supply sweep from 0 V at 0 and −20 C to the ``dc`` bench in the same way (``make test``, 2026-12-21).
 

@@ -103,7 +103,7 @@ def test_piece_clamps_inner_nets_of_the_core_at_its_path(load_netlist):
     assert {node.removeprefix("xdut.xptat.") for node in inner} <= nets
     assert [words[2] for words in lines if "." not in words[2]] == ["vptat"]
     assert "v(vdd) - 1.1 - v(xdut.xptat.gp)" in load_netlist
-    assert "Vrelease release 0 -15" in load_netlist
+    assert "Vrelease release GND -15" in load_netlist
 
 
 def test_piece_writes_nothing_at_a_lower_level():

@@ -7,15 +7,15 @@ format="
 * its loop. A clamp conducts 10^v(release) S, and a sweep of vrelease from -3 to -15 in steps of
 * -0.5 lets the clamps go, so its last point is the free circuit. Resting at -15, a clamp is a
 * thousandth of the 1e-12 S that rshunt puts on every node.
-Vrelease release 0 -15
-Bclamp_gn 0 @dut\\\\.gn I=pwr(10, v(release)) * (0.6 - v(@dut\\\\.gn))
-Bclamp_gp 0 @dut\\\\.gp I=pwr(10, v(release)) * (v(@vdd\\\\) - 1.1 - v(@dut\\\\.gp))
-Bclamp_pcas 0 @dut\\\\.pcas I=pwr(10, v(release)) * (v(@vdd\\\\) - 1.6 - v(@dut\\\\.pcas))
-Bclamp_ncas 0 @dut\\\\.ncas I=pwr(10, v(release)) * (1.1 - v(@dut\\\\.ncas))
-Bclamp_wide 0 @dut\\\\.wide I=pwr(10, v(release)) * (0.3 - v(@dut\\\\.wide))
-Bclamp_rs 0 @dut\\\\.rs I=pwr(10, v(release)) * (0.065 - v(@dut\\\\.rs))
-Bclamp_su 0 @dut\\\\.su I=pwr(10, v(release)) * (0.01 - v(@dut\\\\.su))
-Bclamp_vptat 0 @vptat I=pwr(10, v(release)) * (1.0 - v(@vptat\\\\))
+Vrelease release GND -15
+Bclamp_gn GND @dut\\\\.gn I=pwr(10, v(release)) * (0.6 - v(@dut\\\\.gn))
+Bclamp_gp GND @dut\\\\.gp I=pwr(10, v(release)) * (v(@vdd\\\\) - 1.1 - v(@dut\\\\.gp))
+Bclamp_pcas GND @dut\\\\.pcas I=pwr(10, v(release)) * (v(@vdd\\\\) - 1.6 - v(@dut\\\\.pcas))
+Bclamp_ncas GND @dut\\\\.ncas I=pwr(10, v(release)) * (1.1 - v(@dut\\\\.ncas))
+Bclamp_wide GND @dut\\\\.wide I=pwr(10, v(release)) * (0.3 - v(@dut\\\\.wide))
+Bclamp_rs GND @dut\\\\.rs I=pwr(10, v(release)) * (0.065 - v(@dut\\\\.rs))
+Bclamp_su GND @dut\\\\.su I=pwr(10, v(release)) * (0.01 - v(@dut\\\\.su))
+Bclamp_vptat GND @vptat I=pwr(10, v(release)) * (1.0 - v(@vptat\\\\))
 "}
 V {}
 S {}
