@@ -9,6 +9,15 @@ WIRE = 500
 # Mn.e: wires wider than 0.39 um need 0.24 um beside a long parallel run
 SPACE = {"Metal1": kit.RULES["M1.b"], "TopMetal1": kit.RULES["TM1.b"]}
 WIDE_SPACE = 240
+# cut size, space and metal enclosure of each via in an array; Vn.b1 sets the space of any array
+# larger than 3 by 3, and the enclosure is the end enclosure on every side
+ARRAY_CUTS = {
+    "Via1": (kit.RULES["V1.a"], 290, kit.RULES["V1.c1"]),
+    "Via2": (kit.RULES["Vn.a"], 290, kit.RULES["Vn.c1"]),
+    "Via3": (kit.RULES["Vn.a"], 290, kit.RULES["Vn.c1"]),
+    "Via4": (kit.RULES["Vn.a"], 290, kit.RULES["Vn.c1"]),
+    "TopVia1": (kit.RULES["TV1.a"], kit.RULES["TV1.b"], kit.RULES["TV1.d"]),
+}
 
 
 def _point(point):
@@ -65,6 +74,17 @@ class Floorplan:
             raise ValueError(f"end: {end!r} is neither 'left' nor 'right'")
         return box.transformed(trans)
 
+    def tracks(self, name, port):
+        """The Metal2 tracks of a placed cell that run from a port's left bar to its right bar, in the top cell."""
+        cell, trans = self.placed[name]
+        left, right = self.port(name, port), self.port(name, port, "right")
+        metal2 = db.Region(cell.top.begin_shapes_rec(kit.layer(cell.layout, "Metal2"))).merged()
+        found = [shape.bbox().transformed(trans) for shape in metal2.each()]
+        found = [box for box in found if box.touches(left) and box.touches(right)]
+        if not found:
+            raise ValueError(f"{name}: {cell.name} has no Metal2 track from bar to bar on {port}")
+        return sorted(found, key=lambda box: (box.left, box.bottom))
+
     # wires
 
     def add(self, net, layer, box):
@@ -88,6 +108,21 @@ class Floorplan:
         draw.stack(self.top, lower, upper, x, y)
         for metal, box in draw.stack_pads(lower, upper, x, y):
             self.wires.setdefault(metal, []).append((net, box))
+
+    def via_array(self, net, lower, upper, box):
+        """Every metal from lower to upper over one box, joined by as many cuts of each via as fit in it."""
+        first, last = draw.METALS.index(lower), draw.METALS.index(upper)
+        if first >= last:
+            raise ValueError(f"{net}: {lower} is not below {upper}")
+        for level in range(first, last + 1):
+            self.add(net, draw.METALS[level], box)
+        for cut, (below, _above, _size, _enclosure) in draw.VIAS.items():
+            if first <= draw.METALS.index(below) < last:
+                size, space, enclosure = ARRAY_CUTS[cut]
+                inner = box.enlarged(-enclosure, -enclosure)
+                if inner.width() < size or inner.height() < size:
+                    raise ValueError(f"{net}: {box} on {below} holds no {cut} cut")
+                draw.cut_row(self.top, cut, inner.left, inner.bottom, inner.right, inner.top, size, space)
 
     def label(self, net, layer, box):
         centre = box.center()

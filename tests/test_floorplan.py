@@ -75,3 +75,51 @@ def test_one_net_may_touch_itself_and_other_layers():
     assert plan.clashes() == []
     plan.via("c", "Metal3", "Metal4", (5000, 3000))
     assert plan.clashes() == ["Metal4: a and c"]
+
+
+def cuts(plan, layer):
+    return [shape.bbox() for shape in plan.top.shapes(kit.layer(plan.layout, layer)).each()]
+
+
+def test_via_array_fills_every_level_inside_its_enclosure():
+    plan = Floorplan("t")
+    box = db.Box(0, 0, 2000, 1000)
+    plan.via_array("a", "Metal3", "Metal5", box)
+    for layer in ("Via3", "Via4"):
+        found = cuts(plan, layer)
+        # 0.19 um cuts at a 0.48 um pitch in 1.9 by 0.9 um: four across and two up
+        assert len(found) == 8
+        assert all(cut.width() == cut.height() == 190 for cut in found)
+        assert all(box.enlarged(-50, -50).contains(cut.p1) and box.enlarged(-50, -50).contains(cut.p2)
+                   for cut in found)
+    assert cuts(plan, "Via2") == []
+    assert [net for net, _box in plan.wires["Metal4"]] == ["a"]
+
+
+def test_via_array_refuses_a_box_that_holds_no_cut():
+    plan = Floorplan("t")
+    with pytest.raises(ValueError, match="holds no TopVia1 cut"):
+        plan.via_array("a", "Metal5", "TopMetal1", db.Box(0, 0, 1200, 1200))
+    with pytest.raises(ValueError, match="is not below"):
+        plan.via_array("a", "Metal4", "Metal3", db.Box(0, 0, 1000, 1000))
+
+
+def test_tracks_run_from_bar_to_bar(cells):
+    plan = Floorplan("t")
+    plan.place("x", cells[MIRROR], 0, 0, 0)
+    left, right = plan.port("x", "s"), plan.port("x", "s", "right")
+    found = plan.tracks("x", "s")
+    assert len(found) == 1
+    assert found[0].touches(left) and found[0].touches(right)
+    assert found[0].left <= left.left and found[0].right >= right.right
+
+
+def test_tracks_of_a_cell_without_metal2_fail():
+    cell = catalog.builders()[MIRROR]()
+    metal2 = kit.layer(cell.layout, "Metal2")
+    for each in cell.layout.each_cell():
+        each.clear(metal2)
+    plan = Floorplan("t")
+    plan.place("x", cell, 0, 0, 0)
+    with pytest.raises(ValueError, match="no Metal2 track from bar to bar on s"):
+        plan.tracks("x", "s")
