@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from blocks.lna import bias
-from luzprim import assembly, catalog, kit, views
+from luzprim import assembly, catalog, draw, kit, views
 from luzprim.floorplan import WIRE, Floorplan
 from luzprim.primitives import guard_ring
 
@@ -69,9 +69,10 @@ RING_WIDTH = 500
 RING_SPACE = 1000
 GAP = 1500
 LEFT, RIGHT = -72000, 76000
-TRUNKS = {"pcasc": 70500, "ncas": 71500, "ctail": 72500, "vdd": 73750, "vss": 75250}
-RAIL_WIDTH = 1000
-VOCM_Y, GL_Y, RAIL_VSS = -3500, -2000, -5500
+TRUNKS = {"pcasc": 70500, "ncas": 71500, "ctail": 72500, "vdd": 73750, "vss": 76000}
+TRUNK_WIDTH = {"vdd": 1000, "vss": 2600}
+RAIL_WIDTH, PIN_WIDTH = 4000, 1000
+VOCM_Y, GL_Y, RAIL_VSS = -3500, -2000, -7000
 M1, M2, M3, M4, M5, TM1 = "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"
 # strap positions across the pairs
 XA_XB = ((-42000, "xa"), (-30000, "xb"), (-18000, "xb"), (-6000, "xa"),
@@ -132,7 +133,7 @@ def layout(built):
     mirror = plan.place("xbias", built["mir_nmos_bias"], 0, 8000, band)
     stack_n = plan.place("xbias_n", built["lna_bias_n"], 0, 8000, mirror.top + 2500)
     stack_p = plan.place("xbias_p", built["lna_bias_p"], 0, 8000, stack_n.top + 2500)
-    rail_vdd = stack_p.top + 2000
+    rail_vdd = stack_p.top + 1500 + RAIL_WIDTH // 2
 
     # band below: capacitor left, CMFB amplifier and sense resistors right
     capacitor = plan.place("xcc", built["cap_lna_cc"], 0, -55000, 3000)
@@ -257,15 +258,23 @@ def layout(built):
     for end, lower in ((port("xcmfb_load", "s", "right"), M3), (port("xcmfb_load", "b"), M1)):
         plan.wire("vss", M4, end.center(), (_x(end), RAIL_VSS))
         plan.via("vss", lower, M4, end.center())
-        plan.via("vss", M4, M5, (_x(end), RAIL_VSS))
-    source = _y(port("xload", "s", "right"))
-    plan.wire("vss", M4, (2000, source), (2000, RAIL_VSS))
-    plan.via("vss", M3, M4, (2000, source))
-    plan.via("vss", M4, M5, (2000, RAIL_VSS))
+    # The loads' source bar is tapped along its length by four Metal4 drops to the rail, between the
+    # gl straps.
+    bar = port("xload", "s", "right")
+    rail_top = RAIL_VSS + RAIL_WIDTH // 2
+    for left, right in ((-8200, -6800), (-5000, 4000), (5000, 9200), (10800, 12700)):
+        plan.via_array("vss", M3, M4, db.Box(left, bar.bottom, right, bar.top))
+        plan.add("vss", M4, db.Box(left, rail_top - 2000, right, bar.top))
+
+    # Each source track of the loads runs the length of the pair, so it is doubled on Metal3 and Metal4
+    # between the bar stacks.
+    low, high = port("xload", "gb", "right").top + 500, port("xload", "ga").bottom - 500
+    for track in plan.tracks("xload", "s"):
+        plan.via_array("vss", M2, M4, db.Box(track.left, low, track.right, high))
+        plan.add("vss", M4, db.Box(_x(track) - 1000, bar.bottom, _x(track) + 1000, high))
     ring = straps["dp_nmos_load"]
     plan.wire("vss", M4, (-12000, _y(ring["bottom"])), (-12000, RAIL_VSS))
     plan.via("vss", M1, M4, (-12000, _y(ring["bottom"])))
-    plan.via("vss", M4, M5, (-12000, RAIL_VSS))
     body = port("xload", "b")
     plan.add("vss", M1, db.Box(_x(ring["left"]), _y(body) - 500, _x(body), _y(body) + 500))
     body = port("xsense", "b")
@@ -291,6 +300,22 @@ def layout(built):
         plan.via("pref", M4, M5, point)
         plan.via("pref", M3, M4, (_x(end), point[1]))
 
+    # vdd over the tail mirror's source track
+    # The track is one Metal2 line across the whole row, so it is strapped on Metal3 to Metal5 along
+    # its length and fed from the rail by two wide Metal5 drops. Fed through its end pads alone, the
+    # sources sat 53 mV below the pin.
+    track = port("xtail", "s")
+    level = _y(track)
+    start, end = track.left, _x(port("xtail", "do", "right")) - 1000
+    plan.add("vdd", M3, db.Box(start, level - 1000, _x(port("xtail", "dr", "right")) + 1000, level + 1000))
+    plan.via_array("vdd", M3, M5, db.Box(start, level - 1000, end, level + 1000))
+    cut = kit.RULES["Vn.a"] // 2
+    draw.cut_row(plan.top, "Via2", start + 800, level - cut, _x(port("xtail", "dr", "right")) + 500, level + cut,
+                 kit.RULES["Vn.a"], 290)
+    rail_bottom = rail_vdd - RAIL_WIDTH // 2
+    for x in (-40000, -22000):
+        plan.add("vdd", M5, db.Box(x - 4000, level - 1000, x + 4000, rail_bottom + 1000))
+
     # vdd: tail mirror source, stack, wells and the ring around the pair
     source = port("xtail", "s", "right")
     plan.wire("vdd", M4, source.center(), (vdd_x, _y(source)))
@@ -298,6 +323,10 @@ def layout(built):
     plan.via("vdd", M4, M5, (vdd_x, _y(source)))
     plan.wire("vdd", M5, (vdd_x, _y(source)), (vdd_x, rail_vdd))
     supply = port("xbias_p", "vdd")
+    for end in ("left", "right"):
+        feed = port("xbias_p", "vdd", end)
+        plan.via_array("vdd", M3, M4, db.Box(feed.left, feed.top - 2000, feed.right, feed.top))
+        plan.add("vdd", M4, db.Box(feed.left, feed.top - 2000, feed.right, rail_bottom + 2000))
     level = _y(gate_cascode) + 6000
     plan.wire("vdd", M4, (vdd_x, level), (_x(supply), level))
     plan.via("vdd", M4, M5, (vdd_x, level))
@@ -328,9 +357,12 @@ def layout(built):
 
     # bias mirror source and body, and its cascode gate
     source, body = port("xbias", "s"), port("xbias", "b")
-    plan.wire("vss", M4, source.center(), (TRUNKS["vss"], _y(source)))
+    plan.wire("vss", M4, source.center(), (TRUNKS["vss"], _y(source)), width=1000)
     plan.via("vss", M3, M4, source.center())
-    plan.via("vss", M4, M5, (TRUNKS["vss"], _y(source)))
+    plan.via_array("vss", M4, M5, db.Box(TRUNKS["vss"] - 500, _y(source) - 500, TRUNKS["vss"] + 500, _y(source) + 500))
+    for track in plan.tracks("xbias", "s"):
+        plan.via_array("vss", M2, M4, db.Box(track.left + 800, track.bottom, _x(port("xbias", "gc", "right")) - 500,
+                                             track.top))
     plan.wire("vss", M4, (body.right - 1000, _y(body)), (body.right - 1000, _y(source)))
     plan.via("vss", M1, M4, (body.right - 1000, _y(body)))
     gate_n = port("xbias", "gc", "right")
@@ -359,9 +391,18 @@ def layout(built):
                              ("xbias_p", stack_p.bottom, (("pcasc", 6000), ("ncas", 9000), ("ctail", 12000)))):
         for net, rise in nets:
             end = port(name, net, "right")
+            if net == "vss":
+                plan.wire(net, M4, (_x(end), base + rise), (TRUNKS[net], base + rise), width=1000)
+                plan.via_array(net, M3, M4, db.Box(end.left, base + rise - 500, end.right, base + rise + 500))
+                plan.via_array(net, M4, M5, db.Box(TRUNKS[net] - 500, base + rise - 500, TRUNKS[net] + 500,
+                                                   base + rise + 500))
+                continue
             plan.wire(net, M4, (_x(end), base + rise), (TRUNKS[net], base + rise))
             plan.via(net, M3, M4, (_x(end), base + rise))
             plan.via(net, M4, M5, (TRUNKS[net], base + rise))
+    inner = (port("xbias_n", "b").left, port("xbias_n", "pcas", "right").left - 500)
+    for track in plan.tracks("xbias_n", "vss"):
+        plan.via_array("vss", M2, M4, db.Box(inner[0], track.bottom, inner[1], track.top))
     for name, base, net in (("xbias_n", stack_n.bottom, "vss"), ("xbias_p", stack_p.bottom, "vdd")):
         body = port(name, "b")
         corner = (body.right - 1000, base + 2500)
@@ -374,13 +415,17 @@ def layout(built):
         ends = [box.center().y for name, box in plan.wires[M5] if name == net and abs(box.center().x - x) < 10]
         low = RAIL_VSS if net == "vss" else min(ends)
         high = rail_vdd if net == "vdd" else max(ends)
-        plan.wire(net, M5, (x, low), (x, high), width=RAIL_WIDTH if net in ("vdd", "vss") else WIRE)
+        plan.wire(net, M5, (x, low), (x, high), width=TRUNK_WIDTH.get(net, WIRE))
+    # Each rail is drawn on Metal3 to Metal5, joined all along. The extraction counts no TopMetal1
+    # over a rail, so a rail on Metal5 alone left 2 mV between the vss pin and the loads.
     for net, level in (("vss", RAIL_VSS), ("vdd", rail_vdd)):
-        plan.wire(net, M5, (LEFT, level), (RIGHT, level), width=RAIL_WIDTH)
-        ports.append(plan.label(net, M5, db.Box(LEFT, level - RAIL_WIDTH // 2, LEFT + RAIL_WIDTH, level + RAIL_WIDTH // 2)))
+        plan.via_array(net, M3, M5, db.Box(LEFT - PIN_WIDTH // 2, level - RAIL_WIDTH // 2, RIGHT + PIN_WIDTH // 2,
+                                            level + RAIL_WIDTH // 2))
+        ports.append(plan.label(net, M5, db.Box(LEFT, level - PIN_WIDTH // 2, LEFT + PIN_WIDTH, level + PIN_WIDTH // 2)))
 
     # p+ ring around the block, tied down to the vss rail
-    outline = db.Box(LEFT - GAP, RAIL_VSS - RAIL_WIDTH, RIGHT + GAP, rail_vdd + RAIL_WIDTH)
+    edge = RAIL_WIDTH // 2 + RING_WIDTH
+    outline = db.Box(LEFT - GAP, RAIL_VSS - edge, RIGHT + GAP, rail_vdd + edge)
     ring = dict(zip(SIDES, guard_ring.draw_strips(plan.top, "psub", guard_ring.ring_strips(outline, RING_WIDTH))))
     for x in range(LEFT, RIGHT, 10000):
         plan.via("vss", M1, M5, (x, _y(ring["bottom"])))
