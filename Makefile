@@ -5,7 +5,7 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build views test check-rings check-offset signoff couplings results tables sizing ptat-sizing picture datasheet crossings clean
+.PHONY: all build views test check-rings check-offset signoff couplings results tables sizing ptat-sizing picture datasheet datasheet-extracted crossings clean
 
 all: build
 
@@ -97,7 +97,20 @@ $(VENV)/datasheet: $(VENV)/done pyproject.toml
 	touch $@
 
 datasheet: $(VENV)/datasheet
-	$(PY) -m luzprim datasheet --block $(BLOCK) --run "make datasheet BLOCK=$(BLOCK) on $$(date -u +%Y-%m-%d)"
+	$(PY) -m luzprim datasheet --block $(BLOCK) --run "make datasheet BLOCK=$(BLOCK) on $$(date -u +%Y-%m-%d)" \
+	  $(if $(wildcard benches/$(BLOCK)_extracted/$(BLOCK).toml),--extracted build/datasheet/$(BLOCK)-extracted.txt)
+
+# The LNA's reported figures (swing, input common-mode range) on the extracted layout at every corner, with
+# signoff sim on copies of their templates, saved for make datasheet. CI does not run it.
+datasheet-extracted: build
+	@mkdir -p build/datasheet
+	@echo "run: make datasheet-extracted BLOCK=$(BLOCK) with $$(signoff --version) on $$(date -u +%Y-%m-%d)" \
+	  > build/datasheet/$(BLOCK)-extracted.txt
+	for bench in $(basename $(notdir $(wildcard benches/$(BLOCK)_extracted/*.sch))); do \
+	  signoff sim benches/$(BLOCK)_extracted/$(BLOCK).toml $$bench >> build/datasheet/$(BLOCK)-extracted.txt 2>&1 \
+	    || { cat build/datasheet/$(BLOCK)-extracted.txt; exit 1; }; \
+	done
+	cat build/datasheet/$(BLOCK)-extracted.txt
 
 # one block's study benches at all 81 crossings of its corners on the extracted layout, BLOCK=lna unless set; CI does not run it
 BLOCK ?= lna

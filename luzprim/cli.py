@@ -174,7 +174,7 @@ def crossing_study(arguments):
 def datasheet_page(arguments):
     from . import datasheet
     try:
-        judged, page = datasheet.write(".", arguments.block, arguments.run_text, arguments.jobs)
+        judged, page = datasheet.write(".", arguments.block, arguments.run_text, arguments.jobs, arguments.extracted)
     except (datasheet.DatasheetError, OSError) as error:
         print(f"luzprim datasheet: {error}", file=sys.stderr)
         return 1
@@ -264,6 +264,9 @@ def main(argv=None):
                          help="ngspice runs at once (default: the cores this process may use)")
     command.add_argument("--run", dest="run_text", metavar="TEXT", required=True,
                          help="the run that makes the figures, named in the page")
+    command.add_argument("--extracted", metavar="FILE",
+                         help="the saved output of `signoff sim` for the reported figures on the extracted layout, "
+                              "for a block that has them (make datasheet-extracted)")
     command.set_defaults(run=datasheet_page)
     command = commands.add_parser("picture", help="draw a GDS into a PNG with the kit's layer colours")
     command.add_argument("gds")

@@ -22,6 +22,10 @@ LAYOUT_FIGURES = ("area_um2", "width_um", "height_um")
 CACE_PASSED = (0, 2)
 CONDITION = re.compile(r"^(?P<key>[A-Za-z_]\w*): *(?P<value>.*)$")
 REPORTED_HEADING = "## Reported figures"
+EXTRACTED_HEADING = "## Reported figures after extraction"
+# a line of `signoff sim` that gives one bench's figures at one corner: "swing tt: a=1, swing_vpk=1.421"
+SIM_LINE = re.compile(r"^(?P<bench>\w+) (?P<corner>\w+): (?P<figures>.*)$")
+RUN_LINE = "run: "
 
 
 class DatasheetError(ValueError):
@@ -48,6 +52,8 @@ class Block:
     plots: tuple = ()
     corners: str = ""   # the folder of its corner files, which its templates include
     notes: str = ROW_NOTES  # above the specification table
+    layout_benches: tuple = ()  # benches of the sign-off that run on the extracted layout alone
+    extracted: str = ""     # a configuration that runs the reported figures' benches on the extracted layout
 
     def __post_init__(self):
         if not self.corners:
@@ -84,7 +90,8 @@ BLOCKS = {block.name: block for block in (
           (Plot("lna_bode", "bode", "Differential gain", "Differential gain at every corner"),
            Plot("lna_noise", "noise_density", "Input-referred noise", "Input-referred noise density at every corner")),
           corners="datasheets/corners",
-          notes="An offset is |mean| + 3 sigma of its mismatch samples at each corner. " + ROW_NOTES),
+          notes="An offset is |mean| + 3 sigma of its mismatch samples at each corner. " + ROW_NOTES,
+          layout_benches=("supply",), extracted="benches/lna_extracted/lna.toml"),
     Block("ptat", "PTAT core", "The PTAT core of the process and temperature monitor sources the LNA's bias "
                                "reference current from `iout` and gives a voltage `vptat` proportional to absolute "
                                "temperature"),
@@ -374,18 +381,19 @@ def holds(row, value):
     return ("min" not in row or value >= row["min"]) and ("max" not in row or value <= row["max"])
 
 
-def judge(rows, corners, figures):
+def judge(rows, corners, figures, layout_benches=()):
     """Each row's text at each corner and whether it holds there.
 
     Returns (judged, layout): judged rows as dicts with the row, its cells by corner and its
-    status, and the rows of layout figures, which no bench makes.
+    status, and the rows of layout figures, which no bench of the sheet makes, with those of
+    layout_benches, which run on the extracted layout alone.
     """
     names = [corner["name"] for corner in corners]
     judged, layout = [], []
     for row in rows:
         bench, _, variable = row["figure"].partition(".")
         if (bench, variable) not in figures:
-            if variable in LAYOUT_FIGURES:
+            if variable in LAYOUT_FIGURES or bench in layout_benches:
                 layout.append(row)
                 continue
             raise DatasheetError(f"row {row['name']}: no bench of the sheet makes {row['figure']}")
@@ -420,10 +428,11 @@ def judge(rows, corners, figures):
     return judged, layout
 
 
-def reported(sheet, rows, corners, figures):
+def reported(sheet, rows, corners, figures, require=True):
     """The sheet's spec entries that its benches write and no row judges, with one value at each corner.
 
     Returns dicts with the figure (bench.variable), its display text, unit and cells by corner.
+    Without require, the entries come with no cells.
     """
     judged = {row["figure"] for row in rows}
     benches = simulated(sheet)
@@ -439,7 +448,7 @@ def reported(sheet, rows, corners, figures):
             if figure in judged or variable not in variables:
                 continue
             cells = {}
-            for corner in wanted:
+            for corner in wanted if require else ():
                 values = figures.get((bench, variable), {}).get(corner)
                 if not values:
                     raise DatasheetError(f"reported figure {figure}: no value at {corner}")
@@ -459,13 +468,14 @@ def cells_of(line):
     return [part.strip() for part in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
 
 
-def read_reported(text, figure, corner):
-    """One reported figure at one corner, read back from a written page."""
+def read_reported(text, figure, corner, heading=REPORTED_HEADING):
+    """One reported figure at one corner, read back from a written page, from the schematic's table or,
+    with EXTRACTED_HEADING, from the extracted layout's."""
     lines = text.splitlines()
-    if REPORTED_HEADING not in lines:
-        raise DatasheetError(f"the page has no section {REPORTED_HEADING!r}")
+    if heading not in lines:
+        raise DatasheetError(f"the page has no section {heading!r}")
     table = []
-    for line in lines[lines.index(REPORTED_HEADING) + 1:]:
+    for line in lines[lines.index(heading) + 1:]:
         if line.startswith("## "):
             break
         if line.startswith("|"):
@@ -491,7 +501,7 @@ def read_reported(text, figure, corner):
     return value
 
 
-def render(block, judged, layout, corners, config, templates, run_text, cace_run, reports=()):
+def render(block, judged, layout, corners, config, templates, run_text, cace_run, reports=(), extracted=None):
     run_text = " ".join(str(run_text).split())
     if not run_text:
         raise DatasheetError("the run that made the figures must be named")
@@ -516,9 +526,14 @@ def render(block, judged, layout, corners, config, templates, run_text, cace_run
         lines.append(f"| {cell(row['about'])} | {limit_text(row)} | {cell(row.get('unit', ''))} | "
                      + " | ".join(figures) + f" | {entry['status']} |")
     for row in layout:
-        layout_cell = row["figure"].partition(".")[0]
-        lines += ["", f"The row \"{row['about']}\" ({limit_text(row)} {row.get('unit', '')}) is a layout figure, "
-                  f"so the sign-off judges it on `build/gds/{layout_cell}.gds` and this page does not."]
+        bench, _, variable = row["figure"].partition(".")
+        if variable in LAYOUT_FIGURES:
+            lines += ["", f"The row \"{row['about']}\" ({limit_text(row)} {row.get('unit', '')}) is a layout "
+                      f"figure, so the sign-off judges it on `build/gds/{bench}.gds` and this page does not."]
+        else:
+            lines += ["", f"The row \"{row['about']}\" ({limit_text(row)} {row.get('unit', '')}) is a figure of "
+                      f"the extracted layout, so the sign-off judges it on the netlist extracted from "
+                      f"`build/gds/{row.get('cell', block.name)}.gds` and this page does not."]
     if reports:
         lines += ["", REPORTED_HEADING, "",
                   "These figures have no row in the specification, so the page gives them at every corner "
@@ -532,10 +547,64 @@ def render(block, judged, layout, corners, config, templates, run_text, cace_run
         methods = dict.fromkeys(entry["method"] for entry in reports if entry["method"])
         for method in methods:
             lines += ["", " ".join(method.split())]
+    if extracted:
+        lines += ["", EXTRACTED_HEADING, "",
+                  f"The same figures on the R/C-extracted layout come from {extracted['run']}. It runs copies of "
+                  f"their templates as benches of `{block.extracted}` with `signoff sim` on the netlist that "
+                  f"signoff extracts from `build/gds/{block.name}.gds`, at the same corners.", "",
+                  "| Figure | About | Unit | " + " | ".join(names) + " |",
+                  "|---|---|---|" + "---:|" * len(names)]
+        for entry in extracted["reports"]:
+            values = [entry["cells"].get(name, "") for name in names]
+            lines.append(f"| `{entry['figure']}` | {cell(entry['about'])} | {cell(entry['unit'])} | "
+                         + " | ".join(values) + " |")
     for plot in block.plots:
         lines += ["", f"## {plot.heading}", "", f"![{plot.caption}]({plot.name}.png)"]
     lines.append("")
     return "\n".join(lines)
+
+
+def read_extracted(path, reports, corners):
+    """The reported figures at every corner from the saved output of `signoff sim` on the extracted layout.
+
+    The file opens with a line "run: TEXT" that names the run. Returns {"run": TEXT, "reports": entries
+    in the form of reported()}.
+    """
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise DatasheetError(f"{path}: cannot read the figures after extraction ({error})") from error
+    if not lines or not lines[0].startswith(RUN_LINE) or not lines[0][len(RUN_LINE):].strip():
+        raise DatasheetError(f"{path}: the first line does not name the run as '{RUN_LINE}TEXT'")
+    values = {}
+    for line in lines[1:]:
+        match = SIM_LINE.match(line.strip())
+        if not match:
+            continue
+        for pair in match["figures"].split(", "):
+            name, _, text = pair.partition("=")
+            if "=" not in pair or ".." in text:
+                continue
+            try:
+                value = float(text)
+            except ValueError as error:
+                raise DatasheetError(f"{path}: {line.strip()!r}: {pair!r} is not a number") from error
+            if not math.isfinite(value):
+                raise DatasheetError(f"{path}: {line.strip()!r}: {pair!r} is not finite")
+            key = (f"{match['bench']}.{name}", match["corner"])
+            if key in values:
+                raise DatasheetError(f"{path}: {key[0]} at {key[1]} is given twice")
+            values[key] = value
+    found = []
+    for entry in reports:
+        cells = {}
+        for corner in (corner["name"] for corner in corners):
+            if (entry["figure"], corner) not in values:
+                raise DatasheetError(f"{path}: no {entry['figure']} at {corner}")
+            cells[corner] = f"{values[entry['figure'], corner]:.4g}"
+        found.append({**entry, "cells": cells})
+    return {"run": " ".join(lines[0][len(RUN_LINE):].split()), "reports": found}
 
 
 def prepare(root, name):
@@ -546,15 +615,26 @@ def prepare(root, name):
     return block, sheet, corners, rows, templates, paths
 
 
-def write(root, name, run_text, jobs):
+def write(root, name, run_text, jobs, extracted=None):
     """The whole run for one block: stage, CACE, judge, and the page with its plots. Returns the judged rows
-    and the page."""
+    and the page.
+
+    A block with a configuration for its reported figures on the extracted layout needs extracted, the
+    saved output of those runs, which is read before CACE starts.
+    """
     root = Path(root)
+    if name in BLOCKS and BLOCKS[name].extracted and extracted is None:
+        raise DatasheetError(f"{name}: its reported figures after extraction are missing; make datasheet-extracted "
+                             f"runs {BLOCKS[name].extracted}")
     block, sheet, corners, rows, templates, paths = prepare(root, name)
+    if block.extracted:
+        expected = reported(sheet, rows, corners, {}, require=False)
+        read_extracted(extracted, expected, corners)
     run = run_cace(root / block.sheet, paths["runs"], jobs)
     figures = collect(run, sheet)
-    judged, layout = judge(rows, corners, figures)
+    judged, layout = judge(rows, corners, figures, block.layout_benches)
     reports = reported(sheet, rows, corners, figures)
+    after = read_extracted(extracted, reports, corners) if block.extracted else None
 
     page = root / block.page
     page.parent.mkdir(parents=True, exist_ok=True)
@@ -563,5 +643,6 @@ def write(root, name, run_text, jobs):
         if not source.is_file():
             raise DatasheetError(f"CACE drew no {source}")
         shutil.copyfile(source, page.parent / f"{plot.name}.png")
-    page.write_text(render(block, judged, layout, corners, block.config, templates, run_text, run.name, reports))
+    page.write_text(render(block, judged, layout, corners, block.config, templates, run_text, run.name, reports,
+                           after))
     return judged, page

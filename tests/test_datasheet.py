@@ -639,3 +639,97 @@ def test_vicm_comparison_refuses_a_wrong_range(range_from_dc_gain, change):
     else:
         low, high = high, low
     assert not range_agrees((low, high), range_from_dc_gain)
+
+
+# the reported figures after extraction
+SIM_OUTPUT = """run: make datasheet-extracted BLOCK=lna on 2026-12-21
+vicm tt: gain=1.2..24.1, vicm_low_v=0.5803, vicm_high_v=2.2
+vicm slow: vicm_low_v=0.7012, vicm_high_v=1.901
+Not a sign-off. Extracted netlists; runs in build/signoff/lna.sim.vicm/spec
+"""
+
+
+@pytest.fixture
+def reports(limits, run):
+    corners, rows = limits
+    return corners, datasheet.reported(SHEET, rows, corners, datasheet.collect(run, SHEET))
+
+
+def test_figures_after_extraction_from_the_sim_output(reports, tmp_path):
+    corners, found = reports
+    path = tmp_path / "extracted.txt"
+    path.write_text(SIM_OUTPUT)
+    after = datasheet.read_extracted(path, found, corners)
+    assert after["run"] == "make datasheet-extracted BLOCK=lna on 2026-12-21"
+    assert [entry["figure"] for entry in after["reports"]] == ["vicm.vicm_low_v", "vicm.vicm_high_v"]
+    assert after["reports"][0]["cells"] == {"tt": "0.5803", "slow": "0.7012"}
+    assert after["reports"][1]["cells"] == {"tt": "2.2", "slow": "1.901"}
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("run: make datasheet-extracted BLOCK=lna on 2026-12-21\n", "", "does not name the run"),
+    ("run: make datasheet-extracted BLOCK=lna on 2026-12-21", "run: ", "does not name the run"),
+    ("vicm slow: vicm_low_v=0.7012, vicm_high_v=1.901\n", "", "no vicm.vicm_low_v at slow"),
+    ("vicm slow: vicm_low_v=0.7012, vicm_high_v=1.901\n", "vicm slow: error: the run stopped\n",
+     "no vicm.vicm_low_v at slow"),
+    ("vicm_high_v=1.901", "vicm_top_v=1.901", "no vicm.vicm_high_v at slow"),
+    ("vicm_low_v=0.7012", "vicm_low_v=0.70l2", "is not a number"),
+    ("vicm_low_v=0.7012", "vicm_low_v=nan", "is not finite"),
+    ("vicm slow:", "vicm tt:", "given twice"),
+])
+def test_missing_or_garbled_figures_after_extraction_fail(reports, tmp_path, old, new, words):
+    corners, found = reports
+    assert old in SIM_OUTPUT
+    path = tmp_path / "extracted.txt"
+    path.write_text(SIM_OUTPUT.replace(old, new))
+    with pytest.raises(datasheet.DatasheetError, match=words):
+        datasheet.read_extracted(path, found, corners)
+    with pytest.raises(datasheet.DatasheetError, match="cannot read"):
+        datasheet.read_extracted(tmp_path / "missing.txt", found, corners)
+
+
+def test_figures_after_extraction_sit_beside_the_schematics(limits, run, reports, tmp_path):
+    corners, rows = limits
+    _corners, found = reports
+    path = tmp_path / "extracted.txt"
+    path.write_text(SIM_OUTPUT)
+    figures = datasheet.collect(run, SHEET)
+    judged, layout = datasheet.judge(rows, corners, figures)
+    page = datasheet.render(LNA, judged, layout, corners, "config.toml", "datasheets/templates", "a test run",
+                            "RUN_1", found, datasheet.read_extracted(path, found, corners))
+    assert page.index(datasheet.REPORTED_HEADING) < page.index(datasheet.EXTRACTED_HEADING)
+    assert "from make datasheet-extracted BLOCK=lna on 2026-12-21" in page
+    assert datasheet.read_reported(page, "vicm.vicm_low_v", "tt") == 0.5105
+    assert datasheet.read_reported(page, "vicm.vicm_low_v", "tt", datasheet.EXTRACTED_HEADING) == 0.5803
+    assert datasheet.read_reported(page, "vicm.vicm_high_v", "slow", datasheet.EXTRACTED_HEADING) == 1.901
+
+
+def test_the_lna_page_needs_its_figures_after_extraction():
+    with pytest.raises(datasheet.DatasheetError, match="make datasheet-extracted"):
+        datasheet.write(ROOT, "lna", "a test run", 1)
+
+
+def test_rows_of_the_extracted_layout_are_left_to_the_sign_off(limits, run):
+    corners, rows = limits
+    row = {"name": "supply_drop_vdd", "figure": "supply.vdd_drop_mv", "max": 5, "unit": "mV", "cell": "lna",
+           "about": "drop from the vdd pin to any MOS source"}
+    figures = datasheet.collect(run, SHEET)
+    with pytest.raises(datasheet.DatasheetError, match="no bench of the sheet makes supply.vdd_drop_mv"):
+        datasheet.judge(rows + [row], corners, figures)
+    judged, layout = datasheet.judge(rows + [row], corners, figures, ("supply",))
+    assert [entry["name"] for entry in layout] == ["area", "supply_drop_vdd"]
+    page = datasheet.render(LNA, judged, layout, corners, "config.toml", "datasheets/templates", "a test run",
+                            "RUN_1")
+    assert ("The row \"drop from the vdd pin to any MOS source\" (at most 5 mV) is a figure of the extracted "
+            "layout, so the sign-off judges it on the netlist extracted from `build/gds/lna.gds`") in page
+
+
+@pytest.mark.parametrize("name", ["swing", "vicm"])
+def test_benches_after_extraction_are_their_templates_without_cace(name):
+    template = (ROOT / "datasheets" / "templates" / f"{name}.sch").read_text().splitlines()
+    bench = (ROOT / "benches" / "lna_extracted" / f"{name}.sch").read_text().splitlines()
+    start = next(number for number, line in enumerate(template) if "{name=SETUP" in line)
+    end = template.index('"}', start)
+    kept = [line for line in template[:start] + template[end + 1:] if "CACE" not in line]
+    assert bench == kept
+    assert len(template) - len(kept) == end - start + 2

@@ -67,7 +67,7 @@ def every_row_page():
     figures["noise", "vn_1m"]["slow_cold"] = [5.2]
     figures["cmrr", "cmrr_db"]["tt"] = [70 + 0.5 * sample for sample in range(40)]
     figures["psrr", "psrr_db"]["tt"] = [39.5 + sample for sample in range(40)]
-    judged, layout = datasheet.judge(rows, corners, figures)
+    judged, layout = datasheet.judge(rows, corners, figures, block.layout_benches)
     found = datasheet.reported(sheet, rows, corners, figures)
     return datasheet.render(block, judged, layout, corners, block.config, templates, RUN, "RUN_2026-12-21_00-00-00",
                             found)

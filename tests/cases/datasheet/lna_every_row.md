@@ -37,6 +37,10 @@ An offset is |mean| + 3 sigma of its mismatch samples at each corner. A row judg
 
 The row "layout bounding box, 0.04 mm2" (at most 40000 um2) is a layout figure, so the sign-off judges it on `build/gds/lna.gds` and this page does not.
 
+The row "drop from the vdd pin to any MOS source" (at most 5 mV) is a figure of the extracted layout, so the sign-off judges it on the netlist extracted from `build/gds/lna.gds` and this page does not.
+
+The row "drop from the vss pin to any MOS source" (at most 5 mV) is a figure of the extracted layout, so the sign-off judges it on the netlist extracted from `build/gds/lna.gds` and this page does not.
+
 ## Reported figures
 
 These figures have no row in the specification, so the page gives them at every corner without a verdict.
