@@ -86,7 +86,7 @@ Layout
 
 The input pair, its cascodes and the loads sit on one vertical axis, and each of the three pair cells is centred on it. The pair cells are placed a quarter turn round, so their Metal3 bars run across the block in two stacks, one at each long edge of the cell. The input pair's lower stack faces the cascodes' upper stack across the pair's n-well ring, and eight Metal4 straps join them, ``xa`` and ``xb`` alternating in pairs (a b b a a b b a) so that both nets see the same straps and the same neighbours. Four more straps, ``outn`` outside and ``outp`` inside, join the cascodes' lower stack to the loads, which sit in their own p+ ring. The cells are the primitive cells as they pass on their own, placed unchanged.
 
-The band above the input pair holds the tail mirror on the left and the NMOS bias mirror with the two bias-stack cells on the right. Both output stubs of the tail mirror feed the input pair's common source, and a Metal4 path from its lower ``s`` bar ties the cascodes' well to the tail. The band below holds the Miller capacitor on the left of the loads and the CMFB amplifier, its mirror load and the sense resistors on the right. ``gl`` and ``vocm`` run along the bottom on Metal5, ``sense`` on Metal5 just above the loads, and the capacitor's top plate comes down to ``gl`` on TopMetal1. Metal5 trunks on the right edge carry ``pcasc``, ``ncas``, ``ctail``, ``vdd`` and ``vss`` between the bands, and Metal5 rails along the top and bottom carry ``vdd`` and ``vss``. A p+ ring around the whole block is strapped to the ``vss`` rail.
+The band above the input pair holds the tail mirror on the left and the NMOS bias mirror with the two bias-stack cells on the right. Both output stubs of the tail mirror feed the input pair's common source, and a Metal4 path from its lower ``s`` bar ties the cascodes' well to the tail. The band below holds the Miller capacitor on the left of the loads and the CMFB amplifier, its mirror load and the sense resistors on the right. ``gl`` and ``vocm`` run along the bottom on Metal5, ``sense`` on Metal5 just above the loads, and the capacitor's top plate comes down to ``gl`` on TopMetal1. Metal5 trunks on the right edge carry ``pcasc``, ``ncas``, ``ctail``, ``vdd`` and ``vss`` between the bands, and rails along the top and bottom carry ``vdd`` and ``vss`` (below). A p+ ring around the whole block is strapped to the ``vss`` rail.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,41 @@ The band above the input pair holds the tail mirror on the left and the NMOS bia
 
 The floorplan code (``luzprim/floorplan.py``) draws every wire on a named net and refuses a layout in which two nets' wires on one metal come closer than its spacing, so a routing slip shows when the layout is built, before LVS. The layout code draws two guard rings (the input pair in an n-well ring on ``vdd``, the loads in a p+ ring on ``vss``). The rings the LNA must have are listed apart in ``blocks/lna/rings.toml``, which no generator writes, and ``make check-rings`` judges them in the built LNA.
 
-The block measures 152.4 µm by 200.9 µm, or 30 606 µm² against the limit of 40 000 µm² (the figure ``lna.area_um2`` of the sign-off run below).
+The block measures 152.4 µm by 206.9 µm, or 31 520 µm² against the limit of 40 000 µm² (the figure ``lna.area_um2`` of the sign-off run below).
+
+Supply routes
+~~~~~~~~~~~~~
+
+Every MOS source sits within 5 mV of its supply pin at every corner on the extracted netlist. The pins are the Metal5 labels at the left ends of the two rails. Each rail is 4 µm wide and drawn on Metal3, Metal4 and Metal5, joined by via arrays over its whole length. A TopMetal1 strip over the rails changed no extracted figure, so the rails stay on the lower metals.
+
+The tail mirror's sources hang on one Metal2 track, 0.4 µm wide, that runs the 45 µm of its row. The track is strapped on Metal3 to Metal5 along its length, with a Via2 every 0.48 µm, and two Metal5 drops, 8 µm wide, bring ``vdd`` down to it from the rail. The bias stack's ``vdd`` bars are fed from the rail at their top ends. On ``vss``, four Metal4 drops tap the loads' source bar along its length, and each of the loads' two source tracks is doubled on Metal3 and Metal4 between the bar stacks. The ``vss`` trunk on the right edge is 2.6 µm wide, and the wires from the bias mirror and the bias stack to it are 1 µm wide with via arrays at both ends and the cells' own ``vss`` tracks strapped.
+
+In the first layout the tail mirror's sources sat 53 mV below the ``vdd`` pin at tt. The 1.05 mA of the tail came through the 1 µm Metal5 rail (71 µm from the pin, about 6 Ω at the 88 mΩ/sq that the extraction uses for Metal2 to Metal5), a 0.5 µm Metal5 drop (50 µm, about 9 Ω), single Via4, Via3 and Via2 cuts (9 Ω each) and the source track, which was fed at its right end alone (10 Ω end to end). The loads' sources sat 34 mV above the ``vss`` pin, behind a single via stack and the same 1 µm rail.
+
+``luzprim/supply.py`` measures the drop. It lists every MOS device of the extracted netlist that has its drain or its source on a piece of ``vdd`` or ``vss`` (``vdd__N``, ``vss__N``), runs the operating point of the ``dc`` bench on that netlist and prints the largest difference between each pin and such a piece, ``vdd_drop_mv`` and ``vss_drop_mv``. Extraction keeps no order of drain and source, so either end may be the one on the net. A device with both ends on the one net, such as a dummy, carries no current and is left out. ``signoff/lna.toml`` runs the command as the bench ``supply`` at every corner, and the rows ``supply_drop_vdd`` and ``supply_drop_vss`` hold each figure to 5 mV. In the sign-off run of 2026-12-21 below the figures were these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Sources
+     - tt (mV)
+     - Worst (mV)
+     - Worst at
+   * - ``vdd``
+     - 29
+     - 1.884
+     - 1.889
+     - ``fast``, a unit of the tail mirror
+   * - ``vss``
+     - 33
+     - 2.603
+     - 2.618
+     - ``fast``, a unit of the bias stack's mirror from ``ibias``
+
+At tt the worst ``vss`` source is a unit of the loads, at 2.603 mV as well. The figures move by less than 1 % over the corners, because the extracted wiring has the same resistance at every corner and every current on the routes is mirrored from the 20 µA of ``ibias``.
+
+``tests/test_supply.py`` checks the command on a small netlist in ``tests/cases/supply``, where ideal sources send 1 mA through 5.05 Ω on ``vdd`` and 0.5 mA through 4 Ω on ``vss``. It reads 5.05 and 2.00 mV and fails the limit of 5 mV, and it reads 4.95 mV and passes with 4.9 Ω. On the LNA the test extracts the layout with ``signoff extract`` and compares the figures at tt with a second method. A second run of the bench puts a 0 V source in series with every source on the supply nets, and a DC solve of each net's extracted resistors, fed with those currents alone, gives the drop at every piece. Both methods gave 1.884 mV on ``vdd`` and 2.603 mV on ``vss`` (``pytest tests/test_supply.py`` on 2026-12-21, 25 s on 2 cores), and the test allows 2 %.
 
 Benches
 -------
@@ -145,9 +179,9 @@ The ``cmloop`` bench reads the loop gain from the closed loop because the sense 
 Results after extraction
 ------------------------
 
-Every binding row holds at all seven corners on the netlist that Magic extracts with wiring resistance and capacitance. The tightest margins are the gain at ``slow_mos_fast_passives`` (21.86 dB, 1.86 dB above the limit) and the bandwidth at ``slow`` (17.09 MHz, 2.09 MHz above). On the schematic the same rows gave 17.61 MHz and 21.45 dB at the same corners. The offset sigma at typical is 0.359 mV after extraction against 0.320 mV on the schematic, a factor of 1.12, in the ``make check-offset`` run of 2026-12-20 (the limit is a factor of 1.5). The stretch row for flatness stays unmet at 0.83 to 1.17 dB, as the sizing predicted (``doc/sizing.rst``).
+Every binding row holds at all seven corners on the netlist that Magic extracts with wiring resistance and capacitance. The tightest margins are the gain at ``slow_mos_fast_passives`` (21.87 dB, 1.87 dB above the limit) and the bandwidth at ``slow`` (17.06 MHz, 2.06 MHz above). On the schematic the same rows gave 17.61 MHz and 21.45 dB at the same corners. The offset sigma at typical is 0.359 mV after extraction against 0.320 mV on the schematic, a factor of 1.12, in the ``make check-offset`` run of 2026-12-20 (the limit is a factor of 1.5). The stretch row for flatness stays unmet at 0.83 to 1.17 dB, as the sizing predicted (``doc/sizing.rst``).
 
-The crossing study (``doc/crossings.rst``) runs the ``dc``, ``ac``, ``noise`` and ``cmloop`` benches at all 81 crossings of the specification's ranges on the extracted LNA, and no crossing misses a binding row. The datasheet (``datasheets/lna.md``, from ``make datasheet`` with CACE) gives the same rows on the schematic with a Bode plot and a noise plot.
+The crossing study (``doc/crossings.rst``) runs the ``dc``, ``ac``, ``noise`` and ``cmloop`` benches at all 81 crossings of the specification's ranges on the extracted LNA, and no crossing missed a binding row in its run of 2026-12-20, on the layout before the supply routes were widened. It has not been run on the present layout. The datasheet (``datasheets/lna.md``, from ``make datasheet`` with CACE) gives the same rows on the schematic with a Bode plot and a noise plot.
 
 The datasheet also reports two figures that the specification does not bound, the output swing and the input common-mode range. The swing is the peak differential output amplitude at 1 MHz where the gain has fallen by 1 dB, found on transients of rising input amplitude. The range runs between the lowest and highest VICM at which the 1 MHz gain stays within 1 dB of its value at 1.2 V. The figures below come from ``make datasheet`` on 2026-12-21 (CACE run ``RUN_2026-12-21_04-55-59``), on the schematic.
 
@@ -180,4 +214,4 @@ Because the first device to leave saturation misplaces the high limit by nearly 
 Planted faults
 --------------
 
-Each planted fault is a patch under ``tests/faults/`` that touches one instance in ``blocks/lna/lna.py``, and ``signoff run signoff/lna.toml`` applies it to a copy of the project. Side A of the input pair at half its W fails the offset row, with |mean| + 3σ of 56.9 mV at ``slow``. The opened gate of the cascodes' side A and a Metal1 box from one load unit's drain to its source both fail LVS. The input pair's ring without its left strip makes ``make check-rings`` report the ring as open. The load short does not fail the gain row. signoff cannot extract that layout, since ``outn`` then lies on the substrate net, and on the schematic the short leaves 22.38 dB of gain at typical, because the CMFB saturates with ``gl`` near 0.07 V and ``outp`` alone keeps the swing. That entry stays on the pending list.
+Each planted fault is a patch under ``tests/faults/`` that touches one instance in ``blocks/lna/lna.py``, and ``signoff run signoff/lna.toml`` applies it to a copy of the project. Side A of the input pair at half its W fails the offset row, with |mean| + 3σ of 56.9 mV at ``slow``. The opened gate of the cascodes' side A and a Metal1 box from one load unit's drain to its source both fail LVS. The input pair's ring without its left strip makes ``make check-rings`` report the ring as open. With the straps and drops over the tail mirror's source track left out (``tail_strap_removed``), the tail's sources sit 45.9 mV below the ``vdd`` pin at tt and the row ``supply_drop_vdd`` fails (``signoff sim signoff/lna.toml supply --corner tt`` on a patched copy of the project on 2026-12-21). The load short does not fail the gain row. signoff cannot extract that layout, since ``outn`` then lies on the substrate net, and on the schematic the short leaves 22.38 dB of gain at typical, because the CMFB saturates with ``gl`` near 0.07 V and ``outp`` alone keeps the swing. That entry stays on the pending list.

@@ -1,6 +1,6 @@
 .. written by luzprim.results (python -m luzprim results); do not edit
 
-The figures come from signoff run signoff/lna.toml (signoff 1.6c) on 2026-12-20 on the R/C-extracted layout, 7 corners and 40 mismatch samples a corner, with verdict SIGNOFF PASS.
+The figures come from signoff run signoff/lna.toml --only drc,lvs,pex,spec (signoff 1.6c) on 2026-12-21 on the R/C-extracted layout, 7 corners and 40 mismatch samples a corner, on two cores in 14 minutes, with verdict SIGNOFF PARTIAL, since the faults, the lock and the rebuilt views were left out.
 
 .. list-table::
    :header-rows: 1
@@ -15,99 +15,115 @@ The figures come from signoff run signoff/lna.toml (signoff 1.6c) on 2026-12-20 
      - Status
    * - current from vdd plus the ibias reference, at 3.3 V
      - at most 1.5
-     - 1.2033
+     - 1.1829
      - mA
-     - fast vdd=3.3
-     - 1.1962
-     - 1.2033
+     - fast_hot_low vdd=3.3
+     - 1.18
+     - 1.1829
      - met
    * - differential gain at 1 MHz into 2 pF between the outputs
      - at least 20
-     - 21.855
+     - 21.872
      - dB
      - slow_mos_fast_passives
-     - 21.855
-     - 25.431
+     - 21.872
+     - 25.423
      - met
    * - -3 dB bandwidth into 2 pF between the outputs
      - at least 15
-     - 17.085
+     - 17.061
      - MHz
      - slow
-     - 17.085
-     - 20.651
+     - 17.061
+     - 20.626
      - met
    * - input-referred noise density at 1 MHz
      - at most 5
-     - 2.8535
+     - 2.8504
      - nV/rtHz
      - slow_mos_fast_passives
-     - 2.098
-     - 2.8535
+     - 2.0996
+     - 2.8504
      - met
    * - input-referred offset, |mean| + 3 sigma over 40 mismatch samples
      - at least -6, at most 6
-     - 1.2093
+     - 1.2112
      - mV
      - fast_mos_slow_passives, 3sigma of 40 samples
-     - -1.0831
-     - 1.2093
+     - -1.0846
+     - 1.2112
      - met
    * - phase margin of the common-mode feedback loop
      - at least 45
-     - 80.111
+     - 81.993
      - deg
-     - fast
-     - 80.111
-     - 82.113
+     - fast_hot_low
+     - 81.993
+     - 83.399
      - met
    * - layout bounding box, 0.04 mm2
      - at most 40000
-     - 30606
+     - 31520
      - um2
      - the bounding box of lna
-     - 30606
-     - 30606
+     - 31520
+     - 31520
      - met
    * - input-referred noise density at 100 kHz
      - at most 15
-     - 4.0777
+     - 4.0735
      - nV/rtHz
      - slow_mos_fast_passives
-     - 3.0414
-     - 4.0777
+     - 3.0432
+     - 4.0735
      - met (stretch)
    * - CMRR at 1 MHz, every one of 40 mismatch samples
      - at least 60
-     - 83.171
+     - 82.976
      - dB
      - tt sample 36
-     - 83.171
-     - 123.72
+     - 82.976
+     - 120.98
      - met (stretch)
    * - PSRR from vdd at 1 MHz, every one of 40 mismatch samples
      - at least 40
-     - 78.965
+     - 78.984
      - dB
      - tt sample 36
-     - 78.965
-     - 123.06
+     - 78.984
+     - 120.65
      - met (stretch)
    * - largest gain deviation from the 1 MHz gain, 100 kHz to 10 MHz
      - at most 0.5
-     - 1.1676
+     - 1.1706
      - dB
      - slow
-     - 0.8311
-     - 1.1676
+     - 0.83292
+     - 1.1706
      - missed (stretch)
    * - output common mode within 10 mV of VOCM after a 10 us supply ramp
      - at most 10
-     - 1.3185
+     - 1.1243
      - mV
      - slow
-     - 0.96947
-     - 1.3185
+     - 0.8299
+     - 1.1243
+     - met
+   * - drop from the vdd pin to any MOS source
+     - at most 5
+     - 1.8892
+     - mV
+     - fast
+     - 1.8771
+     - 1.8892
+     - met
+   * - drop from the vss pin to any MOS source
+     - at most 5
+     - 2.6179
+     - mV
+     - fast
+     - 2.5937
+     - 2.6179
      - met
 
 Each row at each corner. An offset is |mean| + 3 sigma of its samples, and a row run on
@@ -127,70 +143,70 @@ mismatch samples at one corner gives their least and greatest.
      - fast_mos_slow_passives
    * - supply_current
      - mA
-     - 1.2
-     - 1.196
-     - 1.203
-     - 1.199
-     - 1.2
-     - 1.196
-     - 1.203
+     - 1.181
+     - 1.18
+     - 1.183
+     - 1.18
+     - 1.183
+     - 1.18
+     - 1.183
    * - gain
      - dB
      - 23.77
-     - 23.36
+     - 23.38
      - 23.94
-     - 25.01
-     - 22.21
-     - 21.86
-     - 25.43
+     - 25.03
+     - 22.22
+     - 21.87
+     - 25.42
    * - bandwidth
      - MHz
-     - 18.75
-     - 17.09
-     - 20.65
-     - 17.34
-     - 20.33
-     - 20.28
-     - 17.43
+     - 18.73
+     - 17.06
+     - 20.63
+     - 17.32
+     - 20.29
+     - 20.26
+     - 17.4
    * - noise_1m
      - nV/rtHz
-     - 2.427
-     - 2.84
-     - 2.106
-     - 2.188
-     - 2.761
-     - 2.853
-     - 2.098
+     - 2.426
+     - 2.837
+     - 2.107
+     - 2.186
+     - 2.76
+     - 2.85
+     - 2.1
    * - offset
      - mV
      - 1.133
+     - 1.06
+     - 1.211
      - 1.059
-     - 1.209
-     - 1.058
-     - 1.154
-     - 1.059
-     - 1.209
+     - 1.155
+     - 1.06
+     - 1.211
    * - cm_phase_margin
      - deg
-     - 80.96
-     - 82.11
-     - 80.11
-     - 81.9
-     - 80.14
-     - 80.87
-     - 81.39
+     - 82.8
+     - 83.4
+     - 82.22
+     - 83.38
+     - 81.99
+     - 82.38
+     - 83.25
    * - noise_100k
      - nV/rtHz
-     - 3.506
-     - 4.068
-     - 3.047
-     - 3.22
-     - 3.874
-     - 4.078
-     - 3.041
+     - 3.504
+     - 4.064
+     - 3.048
+     - 3.218
+     - 3.872
+     - 4.073
+     - 3.043
    * - cmrr
      - dB
-     - 83.17 to 123.7
+     - 82.98 to 121
      -
      -
      -
@@ -199,7 +215,7 @@ mismatch samples at one corner gives their least and greatest.
      -
    * - psrr
      - dB
-     - 78.96 to 123.1
+     - 78.98 to 120.6
      -
      -
      -
@@ -208,22 +224,40 @@ mismatch samples at one corner gives their least and greatest.
      -
    * - flatness
      - dB
-     - 0.9898
-     - 1.168
-     - 0.8311
-     - 1.137
-     - 0.8553
-     - 0.8585
-     - 1.128
+     - 0.9921
+     - 1.171
+     - 0.8329
+     - 1.14
+     - 0.858
+     - 0.8606
+     - 1.13
    * - startup_cm
      - mV
-     - 1.078
-     - 1.318
-     - 0.9695
-     - 0.9995
-     - 1.252
-     - 1.318
-     - 0.9695
+     - 0.9413
+     - 1.124
+     - 0.8299
+     - 0.8305
+     - 1.101
+     - 1.124
+     - 0.8299
+   * - supply_drop_vdd
+     - mV
+     - 1.884
+     - 1.878
+     - 1.889
+     - 1.877
+     - 1.883
+     - 1.878
+     - 1.889
+   * - supply_drop_vss
+     - mV
+     - 2.603
+     - 2.595
+     - 2.618
+     - 2.594
+     - 2.602
+     - 2.595
+     - 2.618
 
 Margins of the worst figure to each limit.
 
@@ -237,61 +271,71 @@ Margins of the worst figure to each limit.
      - Margin
    * - current from vdd plus the ibias reference, at 3.3 V
      - at most 1.5
-     - 1.2033
+     - 1.1829
      - mA
-     - 0.2967 (19.8 %)
+     - 0.3171 (21.1 %)
    * - differential gain at 1 MHz into 2 pF between the outputs
      - at least 20
-     - 21.855
+     - 21.872
      - dB
-     - 1.855 (9.3 %)
+     - 1.872 (9.4 %)
    * - -3 dB bandwidth into 2 pF between the outputs
      - at least 15
-     - 17.085
+     - 17.061
      - MHz
-     - 2.085 (13.9 %)
+     - 2.061 (13.7 %)
    * - input-referred noise density at 1 MHz
      - at most 5
-     - 2.8535
+     - 2.8504
      - nV/rtHz
-     - 2.147 (42.9 %)
+     - 2.15 (43.0 %)
    * - input-referred offset, |mean| + 3 sigma over 40 mismatch samples
      - at least -6, at most 6
-     - 1.2093
+     - 1.2112
      - mV
-     - 4.791 (79.8 %)
+     - 4.789 (79.8 %)
    * - phase margin of the common-mode feedback loop
      - at least 45
-     - 80.111
+     - 81.993
      - deg
-     - 35.11 (78.0 %)
+     - 36.99 (82.2 %)
    * - layout bounding box, 0.04 mm2
      - at most 40000
-     - 30606
+     - 31520
      - um2
-     - 9394 (23.5 %)
+     - 8480 (21.2 %)
    * - input-referred noise density at 100 kHz
      - at most 15
-     - 4.0777
+     - 4.0735
      - nV/rtHz
-     - 10.92 (72.8 %)
+     - 10.93 (72.8 %)
    * - CMRR at 1 MHz, every one of 40 mismatch samples
      - at least 60
-     - 83.171
+     - 82.976
      - dB
-     - 23.17 (38.6 %)
+     - 22.98 (38.3 %)
    * - PSRR from vdd at 1 MHz, every one of 40 mismatch samples
      - at least 40
-     - 78.965
+     - 78.984
      - dB
-     - 38.97 (97.4 %)
+     - 38.98 (97.5 %)
    * - largest gain deviation from the 1 MHz gain, 100 kHz to 10 MHz
      - at most 0.5
-     - 1.1676
+     - 1.1706
      - dB
-     - -0.6676 (-133.5 %)
+     - -0.6706 (-134.1 %)
    * - output common mode within 10 mV of VOCM after a 10 us supply ramp
      - at most 10
-     - 1.3185
+     - 1.1243
      - mV
-     - 8.681 (86.8 %)
+     - 8.876 (88.8 %)
+   * - drop from the vdd pin to any MOS source
+     - at most 5
+     - 1.8892
+     - mV
+     - 3.111 (62.2 %)
+   * - drop from the vss pin to any MOS source
+     - at most 5
+     - 2.6179
+     - mV
+     - 2.382 (47.6 %)

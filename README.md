@@ -21,6 +21,7 @@ On a fresh machine `make` sets everything up: it creates `.venv`, draws every ce
 | `make ptat-sizing` | writes the PTAT core's parameter set, `blocks/ptat/params.toml` | no |
 | `make picture` | draws the built LNA into `doc/lna_layout.png` | no |
 | `make datasheet BLOCK=lna` | writes one block's CACE datasheet (below) | no |
+| `make datasheet-extracted` | the LNA's swing and input common-mode range on the extracted layout at every corner, which `make datasheet` then puts on the LNA's page | no |
 | `make crossings BLOCK=lna` | one block's study benches at all 81 crossings, into its report (below) | no |
 | `make couplings RUN="..."` | the table of extracted couplings of the pairs, from the last primitives run | no |
 | `make results RUN="..."` | the LNA's specification table in `doc/lna_results.rst`, from the last LNA run | no |
@@ -54,10 +55,10 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Path | Contents |
 |---|---|
-| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares, and `device_rows.py`, which draws a block's list of devices on them), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
+| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `supply.py`, which measures the drop from each supply pin to every MOS source on an extracted netlist, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares, and `device_rows.py`, which draws a block's list of devices on them), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
 | `blocks/lna/` | the LNA assembly and layout (`lna.py`), its bias stack (`bias.py`), its parameter set (`params.toml`, written by the sizing) and the rings its layout must close (`rings.toml`, written by no generator) |
 | `blocks/ptat/` | the PTAT core's assembly (`ptat.py`, with its loose bias and start-up devices), its layout (`layout.py`), its parameter set (`params.toml`, written by its sizing) and the ring its layout must close (`rings.toml`, written by no generator) |
-| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`, `ptat/`), netlisted by `make` into `build/benches/`, a block other than the LNA into a folder of its own (`build/benches/ptat/`) |
+| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`, `ptat/`), netlisted by `make` into `build/benches/`, a block other than the LNA into a folder of its own (`build/benches/ptat/`), and `lna_extracted/`, the datasheet's swing and range benches with their own configuration, which CI does not run |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `rings/` | the guard rings each block requires, listed apart from the ring generator |
@@ -212,7 +213,7 @@ For `cap_lna_cc` the hand calculation gives 16 × (62.41 µm² × 1.5 fF/µm² +
 
 `blocks/lna/lna.py` (run as `python -m blocks.lna.lna`) assembles the LNA from the catalog cells and the two cells of its bias stack (`blocks/lna/bias.py`, drawn by `device_rows`). It writes `views/lna.spice`, one flat subcircuit with a device for every drawn unit, where a cell's inner nets take the instance's name first (`xtail_xo`) as the extracted netlist names them, and `build/gds/lna.gds`. The floorplan is in `doc/lna.rst`. `luzprim/floorplan.py` places the cells, reads the Metal3 bars at either end of a placed cell and draws every wire on a named net, and the layout is refused when two nets' wires on one metal come closer than the metal's space.
 
-`signoff/lna.toml` signs the LNA off on its R/C-extracted netlist at every corner of the specification. `make check-offset` then runs the offset bench on the schematic at typical with `signoff sim` and compares its sigma with the sigma after extraction from the sign-off's values, which must agree within a factor of 1.5 (`luzprim/offset.py`). The sigma is read from the pair mean ± 3σ that signoff writes, which for 40 samples at typical on the schematic gave 0.32019 mV, equal to the sample standard deviation computed from the 40 values in the runs' own logs on 2026-12-20.
+`signoff/lna.toml` signs the LNA off on its R/C-extracted netlist at every corner of the specification. Its own bench `supply` runs `python -m luzprim.supply` on the operating point of the `dc` bench, and the rows `supply_drop_vdd` and `supply_drop_vss` hold the drop from each supply pin to every MOS source to 5 mV. In the run of 2026-12-21 the worst drops were 1.889 mV on `vdd` and 2.618 mV on `vss`, and `doc/lna.rst` describes the routes and the measurement. `make check-offset` then runs the offset bench on the schematic at typical with `signoff sim` and compares its sigma with the sigma after extraction from the sign-off's values, which must agree within a factor of 1.5 (`luzprim/offset.py`). The sigma is read from the pair mean ± 3σ that signoff writes, which for 40 samples at typical on the schematic gave 0.32019 mV, equal to the sample standard deviation computed from the 40 values in the runs' own logs on 2026-12-20.
 
 The planted faults of the LNA are patches under `tests/faults/`, each touching one instance in `blocks/lna/lna.py`, which `signoff run signoff/lna.toml` applies to a copy of the project in its faults check.
 
@@ -222,6 +223,7 @@ The planted faults of the LNA are patches under `tests/faults/`, each touching o
 | `load_drain_short`, `load_drain_short_gain` | a Metal1 box from one stripe to the other of the first unit of the load pair's bottom row, drain to source, after placement, drawn so that DRC stays clean | `lvs`, and `spec:gain` |
 | `ring_gap` | the input pair's n-well ring without its left strip | `make check-rings`, which must print `is open` |
 | `cascode_gate_open` | no via from `pcasc` onto the gate bar of the cascodes' side A | `lvs` |
+| `tail_strap_removed` | no straps or drops over the tail mirror's source track, which is then fed through its end pad alone | `spec:supply_drop_vdd` |
 
 signoff does not extract the layout with the load short, because `outn` then lies on the substrate net, so the gain entry has no figure and stays on the pending list as a `tool:` row. `tests/test_lna.py` stands in for it. It runs the `ac` bench on the schematic with `outn` tied to `vss`, and the gain at 1 MHz falls from 23.05 to 17.32 dB at `slow`, below the 20 dB limit. At `tt` it falls only from 23.40 to 22.38 dB, because the CMFB saturates (`gl` near 0.07 V) and `outp` alone keeps the swing, so the gain row catches the short at `slow` alone. These figures are from `make test` on 2026-12-21.
 
