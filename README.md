@@ -213,7 +213,7 @@ For `cap_lna_cc` the hand calculation gives 16 × (62.41 µm² × 1.5 fF/µm² +
 
 `blocks/lna/lna.py` (run as `python -m blocks.lna.lna`) assembles the LNA from the catalog cells and the two cells of its bias stack (`blocks/lna/bias.py`, drawn by `device_rows`). It writes `views/lna.spice`, one flat subcircuit with a device for every drawn unit, where a cell's inner nets take the instance's name first (`xtail_xo`) as the extracted netlist names them, and `build/gds/lna.gds`. The floorplan is in `doc/lna.rst`. `luzprim/floorplan.py` places the cells, reads the Metal3 bars at either end of a placed cell and draws every wire on a named net, and the layout is refused when two nets' wires on one metal come closer than the metal's space.
 
-`signoff/lna.toml` signs the LNA off on its R/C-extracted netlist at every corner of the specification. Its own bench `supply` runs `python -m luzprim.supply` on the operating point of the `dc` bench, and the rows `supply_drop_vdd` and `supply_drop_vss` hold the drop from each supply pin to every MOS source to 5 mV. In the run of 2026-12-21 the worst drops were 1.889 mV on `vdd` and 2.618 mV on `vss`, and `doc/lna.rst` describes the routes and the measurement. `make check-offset` then runs the offset bench on the schematic at typical with `signoff sim` and compares its sigma with the sigma after extraction from the sign-off's values, which must agree within a factor of 1.5 (`luzprim/offset.py`). The sigma is read from the pair mean ± 3σ that signoff writes, which for 40 samples at typical on the schematic gave 0.32019 mV, equal to the sample standard deviation computed from the 40 values in the runs' own logs on 2026-12-20.
+`signoff/lna.toml` signs the LNA off on its R/C-extracted netlist at every corner of the specification. Its own bench `supply` runs `python -m luzprim.supply` on the operating point of the `dc` bench, and the rows `supply_drop_vdd` and `supply_drop_vss` hold the drop from each supply pin to every MOS source to 5 mV. In `signoff run signoff/lna.toml --only drc,lvs,pex,spec` on 2026-12-21 the worst drops were 1.889 mV on `vdd` and 2.618 mV on `vss`, and `doc/lna.rst` describes the routes and the measurement. `make check-offset` then runs the offset bench on the schematic at typical with `signoff sim` and compares its sigma with the sigma after extraction from the sign-off's values, which must agree within a factor of 1.5 (`luzprim/offset.py`). The sigma is read from the pair mean ± 3σ that signoff writes, which for 40 samples at typical on the schematic gave 0.32019 mV, equal to the sample standard deviation computed from the 40 values in the runs' own logs on 2026-12-20.
 
 The planted faults of the LNA are patches under `tests/faults/`, each touching one instance in `blocks/lna/lna.py`, which `signoff run signoff/lna.toml` applies to a copy of the project in its faults check.
 
