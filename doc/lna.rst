@@ -179,35 +179,56 @@ The ``cmloop`` bench reads the loop gain from the closed loop because the sense 
 Results after extraction
 ------------------------
 
-Every binding row holds at all seven corners on the netlist that Magic extracts with wiring resistance and capacitance. The tightest margins are the gain at ``slow_mos_fast_passives`` (21.87 dB, 1.87 dB above the limit) and the bandwidth at ``slow`` (17.06 MHz, 2.06 MHz above). On the schematic the same rows gave 17.61 MHz and 21.45 dB at the same corners. The offset sigma at typical is 0.359 mV after extraction against 0.320 mV on the schematic, a factor of 1.12, in the ``make check-offset`` run of 2026-12-20 (the limit is a factor of 1.5). The stretch row for flatness stays unmet at 0.83 to 1.17 dB, as the sizing predicted (``doc/sizing.rst``).
+Every binding row holds at all seven corners on the netlist that Magic extracts with wiring resistance and capacitance. The tightest margins are the gain at ``slow_mos_fast_passives`` (21.87 dB, 1.87 dB above the limit) and the bandwidth at ``slow`` (17.06 MHz, 2.06 MHz above). On the schematic the same rows gave 17.61 MHz and 21.45 dB at the same corners. The offset sigma at typical is 0.359 mV after extraction against 0.320 mV on the schematic, a factor of 1.12, in the ``make check-offset`` run of 2026-12-21 on that sign-off's values (the limit is a factor of 1.5). The stretch row for flatness stays unmet at 0.83 to 1.17 dB, as the sizing predicted (``doc/sizing.rst``).
 
 The crossing study (``doc/crossings.rst``) runs the ``dc``, ``ac``, ``noise`` and ``cmloop`` benches at all 81 crossings of the specification's ranges on the extracted LNA, and no crossing missed a binding row in its run of 2026-12-20, on the layout before the supply routes were widened. It has not been run on the present layout. The datasheet (``datasheets/lna.md``, from ``make datasheet`` with CACE) gives the same rows on the schematic with a Bode plot and a noise plot.
 
-The datasheet also reports two figures that the specification does not bound, the output swing and the input common-mode range. The swing is the peak differential output amplitude at 1 MHz where the gain has fallen by 1 dB, found on transients of rising input amplitude. The range runs between the lowest and highest VICM at which the 1 MHz gain stays within 1 dB of its value at 1.2 V. The figures below come from ``make datasheet`` on 2026-12-21 (CACE run ``RUN_2026-12-21_04-55-59``), on the schematic.
+The datasheet also reports two figures that the specification does not bound, the output swing and the input common-mode range. The swing is the peak differential output amplitude at 1 MHz where the gain has fallen by 1 dB, found on transients of rising input amplitude. The range runs between the lowest and highest VICM at which the 1 MHz gain stays within 1 dB of its value at 1.2 V. The schematic's figures below come from ``make datasheet`` on 2026-12-21 (CACE run ``RUN_2026-12-21_12-11-48``, 12.5 minutes on 2 cores), which gave every figure of the page as its run of that morning did. The figures after extraction come from ``make datasheet-extracted`` on 2026-12-21, which ran copies of the two templates (``benches/lna_extracted``) with ``signoff sim`` on the R/C-extracted layout at every corner and took 24 minutes on 2 cores. ``make datasheet`` puts both on the datasheet.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
+     - Netlist
      - tt
      - Least, at its corner
      - Greatest, at its corner
    * - output swing (V, peak differential)
+     - schematic
      - 1.379
      - 1.194 (``fast_hot_low``)
      - 1.528 (``slow_cold``)
+   * - 
+     - extracted
+     - 1.422
+     - 1.228 (``fast_hot_low``)
+     - 1.565 (``slow_cold``)
    * - lowest VICM (V)
+     - schematic
      - 0.5105
      - 0.3825 (``fast``)
      - 0.6946 (``slow_cold``)
+   * - 
+     - extracted
+     - 0.5290
+     - 0.3997 (``fast``)
+     - 0.7138 (``slow_cold``)
    * - highest VICM (V)
+     - schematic
      - 2.308
      - 1.932 (``slow_cold``)
      - 2.67 (``fast_mos_slow_passives``)
+   * - 
+     - extracted
+     - 2.259
+     - 1.883 (``slow_cold``)
+     - 2.621 (``fast_mos_slow_passives``)
+
+On the first layout, whose supply routes dropped 53 mV, the range after extraction at tt was reported as 0.581 to 2.196 V, and we did not rerun that layout. The high end of the present layout still sits 49 mV below the schematic's. About half of that lies on the ``tail`` route, not on a supply route. At the operating point at tt on the extracted netlist, the tail mirror's output sits 24 to 26 mV above the input pair's sources, so the mirror runs out of headroom that much lower in VICM (a scratch deck on 2026-12-21, not kept).
 
 The swing is set by the input pair. At tt the DC transfer curve levels off at ±1.81 V of differential output once the tail current is steered to one side, and a sine of about 105 mV at the input is 1 dB down in its fundamental. The slope of that curve is already 1 dB down at about half that input, so a compression point read from the slope would come out at half the input. The low end of the range is where the input pair leaves saturation, since at tt its drain-source voltage reaches its saturation voltage at a VICM of 0.507 V. The high end is where the tail mirror runs out of headroom. The tail's cascode leaves saturation first, at a VICM of 1.77 V, but costs no gain, because the mirror device below it still sets the current. That device reaches its saturation voltage at 2.12 V, and at the 1 dB point its current is 14 % below its value at 1.2 V. These figures come from DC sweeps at tt of the differential input and of VICM, the latter with each device's saturation voltage, run as scratch decks on 2026-12-21 and not kept.
 
-Because the first device to leave saturation misplaces the high limit by nearly a factor of 2, ``tests/test_datasheet.py`` checks the range against the DC gain instead. It reads the tt figures back from ``datasheets/lna.md`` and reruns each in ngspice on the schematic at tt by a second method. The swing is compared with the fundamental of a sine through the DC transfer curve, which gave 1.385 V against 1.379 V on the page, within 10 %. The range is compared with the VICM at which the DC gain, from two DC sweeps of VICM with the inputs 1 mV apart in either sense, is 1 dB down from its value at 1.2 V. That gave 0.5102 and 2.308 V against 0.5105 and 2.308 V, within 50 mV. Both tests together took about 20 s on 2 cores on 2026-12-21 (``pytest tests/test_datasheet.py``). The tolerances keep out a figure off by a factor of 2, a swapped pair of limits, and a swing read as rms or peak to peak.
+Because the first device to leave saturation misplaces the high limit by nearly a factor of 2, ``tests/test_datasheet.py`` checks the range against the DC gain instead. It reads the tt figures back from ``datasheets/lna.md`` and reruns each in ngspice on the schematic at tt by a second method. The swing is compared with the fundamental of a sine through the DC transfer curve, which gave 1.385 V against 1.379 V on the page, within 10 %. The range is compared with the VICM at which the DC gain, from two DC sweeps of VICM with the inputs 1 mV apart in either sense, is 1 dB down from its value at 1.2 V. That gave 0.5102 and 2.308 V against 0.5105 and 2.308 V, within 50 mV. Both tests together took about 20 s on 2 cores on 2026-12-21 (``pytest tests/test_datasheet.py``). The tolerances keep out a figure off by a factor of 2, a swapped pair of limits, and a swing read as rms or peak to peak. The same test compares the range after extraction with the DC gain on the netlist that ``signoff extract`` writes, which gave 0.5291 and 2.260 V against 0.529 and 2.259 V on the page (about 30 s on 2 cores on 2026-12-21). The swing after extraction has no second method.
 
 .. include:: lna_results.rst
 

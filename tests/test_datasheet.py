@@ -582,6 +582,33 @@ wrdata plus vd"""), folder, "vicm", ())
     return gain_limits(levels, 20 * np.log10((plus - minus) / 2e-3))
 
 
+@pytest.fixture(scope="module")
+def extracted_netlist(tmp_path_factory):
+    assert shutil.which("signoff"), "signoff is not on the PATH"
+    assert (ROOT / "build" / "gds" / "lna.gds").is_file(), "build/gds/lna.gds is missing; run make first"
+    folder = tmp_path_factory.mktemp("extracted")
+    run = subprocess.run(["signoff", "extract", "signoff/lna.toml", "lna", "--to", str(folder)], cwd=ROOT,
+                         capture_output=True, text=True, timeout=300)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder / "lna.spice"
+
+
+@pytest.fixture(scope="module")
+def range_after_extraction(extracted_netlist, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("vicm_extracted")
+    simulate(deck("LNA DC gain against VICM, extracted", INPUTS, """alter vdiff dc = -1m
+dc vicm 0.2 2.8 20m
+let vd = v(outp) - v(outn)
+wrdata minus vd
+alter vdiff dc = 1m
+dc vicm 0.2 2.8 20m
+let vd = v(outp) - v(outn)
+wrdata plus vd""", netlist=extracted_netlist), folder, "vicm", ())
+    levels, minus = columns(folder / "minus")
+    _levels, plus = columns(folder / "plus")
+    return gain_limits(levels, 20 * np.log10((plus - minus) / 2e-3))
+
+
 def swing_agrees(sheet, predicted):
     # 10 % keeps out a factor of 2 either way, an rms or peak-to-peak reading, and the amplitude
     # at which the slope rather than the fundamental is 1 dB down (about half the input here)
@@ -733,3 +760,13 @@ def test_benches_after_extraction_are_their_templates_without_cace(name):
     kept = [line for line in template[:start] + template[end + 1:] if "CACE" not in line]
     assert bench == kept
     assert len(template) - len(kept) == end - start + 2
+
+
+def test_vicm_range_after_extraction_against_the_dc_gain(range_after_extraction):
+    text = (ROOT / "datasheets" / "lna.md").read_text()
+    sheet = tuple(datasheet.read_reported(text, figure, "tt", datasheet.EXTRACTED_HEADING)
+                  for figure in ("vicm.vicm_low_v", "vicm.vicm_high_v"))
+    low, high = range_after_extraction
+    print(f"VICM range at tt after extraction: {sheet[0]:.4g} to {sheet[1]:.4g} V on the datasheet, {low:.4g} to "
+          f"{high:.4g} V from the DC gain")
+    assert range_agrees(sheet, range_after_extraction)

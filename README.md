@@ -255,9 +255,11 @@ A block's datasheet is made from these files:
 
 The LNA's page is `datasheets/lna.md`, with the differential gain at every corner (`datasheets/lna_bode.png`) and the input-referred noise density (`datasheets/lna_noise.png`). The sheet `datasheets/lna.yaml` runs the benches of `benches/lna`, copied into `datasheets/templates` in CACE's template form, on `views/lna.spice` at the seven corners of `signoff/lna.limits.toml`, with 40 mismatch samples for the offset, CMRR and PSRR. CACE knows no stretch rows, so its own summary marks the unmet flatness row as failed. The area is a layout figure and stays with the sign-off.
 
-Two figures have no row in the specification, so the page reports them at every corner without a verdict: the output swing, which is the peak differential output amplitude at 1 MHz where the gain has fallen by 1 dB (template `swing.sch`), and the input common-mode range, which is the lowest and highest VICM with the 1 MHz gain within 1 dB of its value at 1.2 V (template `vicm.sch`). Any figure that a template writes and names under its parameter's `spec` in the sheet, and that no row names, is reported in the same way. The two templates have no bench in `benches/lna`, so neither CI nor the sign-off runs them. At tt the page gives a swing of 1.379 V and a range of 0.5105 to 2.308 V (`make datasheet` on 2026-12-21, CACE run `RUN_2026-12-21_04-55-59`). `tests/test_datasheet.py` reads these tt figures back from the page and compares them with a second method in ngspice on the schematic, which takes about 20 s (`doc/lna.rst`).
+Two figures have no row in the specification, so the page reports them at every corner without a verdict: the output swing, which is the peak differential output amplitude at 1 MHz where the gain has fallen by 1 dB (template `swing.sch`), and the input common-mode range, which is the lowest and highest VICM with the 1 MHz gain within 1 dB of its value at 1.2 V (template `vicm.sch`). Any figure that a template writes and names under its parameter's `spec` in the sheet, and that no row names, is reported in the same way. The two templates have no bench in `benches/lna`, so neither CI nor the sign-off runs them. At tt the page gives a swing of 1.379 V and a range of 0.5105 to 2.308 V (`make datasheet` on 2026-12-21, CACE run `RUN_2026-12-21_12-11-48`). `tests/test_datasheet.py` reads these tt figures back from the page and compares them with a second method in ngspice on the schematic, which takes about 20 s (`doc/lna.rst`).
 
-Before these two templates a run took 3 to 6 minutes on 6 cores. The run named above took 20.5 minutes on 2 cores (`taskset -c 6,7 make datasheet`), and a CACE run of the two templates alone took 9 minutes on 2 cores the same day. The datasheet is not part of CI.
+The same two figures after extraction come from `make datasheet-extracted`, which runs copies of the two templates in `benches/lna_extracted` with `signoff sim` on the extracted layout at every corner and saves the output in `build/datasheet/lna-extracted.txt`. The copies leave out CACE's setup block and the line that writes CACE's data file, and `tests/test_datasheet.py` holds them to the templates otherwise. Their configuration, `benches/lna_extracted/lna.toml`, lies outside `signoff/`, so CI does not run it. `make datasheet` then reads the saved output and gives the figures in a section of their own, and it fails for the LNA when the file is missing or lacks a figure at a corner. At tt the range after extraction is 0.529 to 2.259 V and the swing 1.422 V (`make datasheet-extracted` on 2026-12-21, 24 minutes on 2 cores). A row that runs on the extracted layout alone, such as the LNA's supply drops, is left to the sign-off, as the area is.
+
+Before these two templates a run took 3 to 6 minutes on 6 cores. The run named above took 12.5 minutes on 2 cores (`taskset -c 4,5 make datasheet`). The first run with the two templates took 20.5 minutes on 2 cores, and a CACE run of the two templates alone 9 minutes, the same day. The datasheet is not part of CI.
 
 ### Adding a block
 
