@@ -116,7 +116,7 @@ Supply routes
 
 Every MOS source sits within 5 mV of its supply pin at every corner on the extracted netlist. The pins are the Metal5 labels at the left ends of the two rails. Each rail is 4 µm wide and drawn on Metal3, Metal4 and Metal5, joined by via arrays over its whole length. A TopMetal1 strip over the rails changed no extracted figure, so the rails stay on the lower metals.
 
-The tail mirror's sources hang on one Metal2 track, 0.4 µm wide, that runs the 45 µm of its row. The track is strapped on Metal3 to Metal5 along its length, with a Via2 every 0.48 µm, and two Metal5 drops, 8 µm wide, bring ``vdd`` down to it from the rail. The bias stack's ``vdd`` bars are fed from the rail at their top ends. On ``vss``, four Metal4 drops tap the loads' source bar along its length, and each of the loads' two source tracks is doubled on Metal3 and Metal4 between the bar stacks. The ``vss`` trunk on the right edge is 2.6 µm wide, and the wires from the bias mirror and the bias stack to it are 1 µm wide with via arrays at both ends and the cells' own ``vss`` tracks strapped.
+The tail mirror's sources hang on one Metal2 track, 0.4 µm wide, that runs the 45 µm of its row. The track is strapped on Metal3 to Metal5 along its length, with a Via2 every 0.48 µm, and two Metal5 drops, 8 µm wide, bring ``vdd`` down to it from the rail. The bias stack's ``vdd`` bars are fed from the rail at their top ends. On ``vss``, four Metal4 drops tap the loads' source bar along its length, and each of the loads' two source tracks is doubled on Metal3 and Metal4 between the bar stacks. The ``vss`` trunk on the right edge is 2.6 µm wide, and the wires to it from the bias mirror and the bias stack are 1 µm wide, with via arrays onto the trunk and along the cells' own ``vss`` tracks.
 
 In the first layout the tail mirror's sources sat 53 mV below the ``vdd`` pin at tt. The 1.05 mA of the tail came through the 1 µm Metal5 rail (71 µm from the pin, about 6 Ω at the 88 mΩ/sq that the extraction uses for Metal2 to Metal5), a 0.5 µm Metal5 drop (50 µm, about 9 Ω), single Via4, Via3 and Via2 cuts (9 Ω each) and the source track, which was fed at its right end alone (10 Ω end to end). The loads' sources sat 34 mV above the ``vss`` pin, behind a single via stack and the same 1 µm rail.
 
