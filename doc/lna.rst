@@ -235,4 +235,4 @@ Because the first device to leave saturation misplaces the high limit by nearly 
 Planted faults
 --------------
 
-Each planted fault is a patch under ``tests/faults/`` that touches one instance in ``blocks/lna/lna.py``, and ``signoff run signoff/lna.toml`` applies it to a copy of the project. Side A of the input pair at half its W fails the offset row, with |mean| + 3σ of 56.9 mV at ``slow``. The opened gate of the cascodes' side A and a Metal1 box from one load unit's drain to its source both fail LVS. The input pair's ring without its left strip makes ``make check-rings`` report the ring as open. With the straps and drops over the tail mirror's source track left out (``tail_strap_removed``), the tail's sources sit 45.9 mV below the ``vdd`` pin at tt and the row ``supply_drop_vdd`` fails (``signoff sim signoff/lna.toml supply --corner tt`` on a patched copy of the project on 2026-12-21). The load short does not fail the gain row. signoff cannot extract that layout, since ``outn`` then lies on the substrate net, and on the schematic the short leaves 22.38 dB of gain at typical, because the CMFB saturates with ``gl`` near 0.07 V and ``outp`` alone keeps the swing. That entry stays on the pending list.
+Each planted fault is a patch under ``tests/faults/`` that touches one instance in ``blocks/lna/lna.py``, and ``signoff run signoff/lna.toml`` applies it to a copy of the project. Side A of the input pair at half its W fails the offset row, with |mean| + 3σ of 56.9 mV at ``slow``. The opened gate of the cascodes' side A and a Metal1 box from one load unit's drain to its source both fail LVS. The input pair's ring without its left strip makes ``make check-rings`` report the ring as open. With the straps and drops over the tail mirror's source track left out (``tail_strap_removed``), the row ``supply_drop_vdd`` fails with 45.7 to 46.0 mV over the corners. These figures come from ``signoff run signoff/lna.toml --only faults`` on 2026-12-21 (27 minutes on 2 cores), in which every fault but the load short's gain entry was caught. The load short does not fail the gain row. signoff cannot extract that layout, since ``outn`` then lies on the substrate net, and on the schematic the short leaves 22.38 dB of gain at typical, because the CMFB saturates with ``gl`` near 0.07 V and ``outp`` alone keeps the swing. That entry stays on the pending list.

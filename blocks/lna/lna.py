@@ -8,7 +8,7 @@ import klayout.db as db
 
 from blocks.lna import bias
 from luzprim import assembly, catalog, draw, kit, views
-from luzprim.floorplan import WIRE, Floorplan
+from luzprim.floorplan import ARRAY_CUTS, WIRE, Floorplan
 from luzprim.primitives import guard_ring
 
 NAME = "lna"
@@ -309,9 +309,9 @@ def layout(built):
     start, end = track.left, _x(port("xtail", "do", "right")) - 1000
     plan.add("vdd", M3, db.Box(start, level - 1000, _x(port("xtail", "dr", "right")) + 1000, level + 1000))
     plan.via_array("vdd", M3, M5, db.Box(start, level - 1000, end, level + 1000))
-    cut = kit.RULES["Vn.a"] // 2
-    draw.cut_row(plan.top, "Via2", start + 800, level - cut, _x(port("xtail", "dr", "right")) + 500, level + cut,
-                 kit.RULES["Vn.a"], 290)
+    size, space, _enclosure = ARRAY_CUTS["Via2"]
+    draw.cut_row(plan.top, "Via2", start + 800, level - size // 2, _x(port("xtail", "dr", "right")) + 500,
+                 level + size // 2, size, space)
     rail_bottom = rail_vdd - RAIL_WIDTH // 2
     for x in (-40000, -22000):
         plan.add("vdd", M5, db.Box(x - 4000, level - 1000, x + 4000, rail_bottom + 1000))
