@@ -21,6 +21,7 @@ On a fresh machine `make` sets everything up: it creates `.venv`, draws every ce
 | `make ptat-sizing` | writes the PTAT core's parameter set, `blocks/ptat/params.toml` | no |
 | `make picture` | draws the built LNA into `doc/lna_layout.png` | no |
 | `make datasheet BLOCK=lna` | writes one block's CACE datasheet (below) | no |
+| `make datasheet-extracted` | the LNA's swing and input common-mode range on the extracted layout at every corner, which `make datasheet` then puts on the LNA's page | no |
 | `make crossings BLOCK=lna` | one block's study benches at all 81 crossings, into its report (below) | no |
 | `make couplings RUN="..."` | the table of extracted couplings of the pairs, from the last primitives run | no |
 | `make results RUN="..."` | the LNA's specification table in `doc/lna_results.rst`, from the last LNA run | no |
@@ -54,10 +55,10 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Path | Contents |
 |---|---|
-| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares, and `device_rows.py`, which draws a block's list of devices on them), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
+| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `supply.py`, which measures the drop from each supply pin to every MOS source on an extracted netlist, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares, and `device_rows.py`, which draws a block's list of devices on them), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
 | `blocks/lna/` | the LNA assembly and layout (`lna.py`), its bias stack (`bias.py`), its parameter set (`params.toml`, written by the sizing) and the rings its layout must close (`rings.toml`, written by no generator) |
 | `blocks/ptat/` | the PTAT core's assembly (`ptat.py`, with its loose bias and start-up devices), its layout (`layout.py`), its parameter set (`params.toml`, written by its sizing) and the ring its layout must close (`rings.toml`, written by no generator) |
-| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`, `ptat/`), netlisted by `make` into `build/benches/`, a block other than the LNA into a folder of its own (`build/benches/ptat/`), and `ptat/ptat_clamps.sym`, the clamps that bring any deck holding the PTAT core to its operating point |
+| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`, `ptat/`), netlisted by `make` into `build/benches/`, a block other than the LNA into a folder of its own (`build/benches/ptat/`), with `ptat/ptat_clamps.sym`, the clamps that bring any deck holding the PTAT core to its operating point, and `lna_extracted/`, the datasheet's swing and range benches with their own configuration, which CI does not run |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `rings/` | the guard rings each block requires, listed apart from the ring generator |
@@ -227,7 +228,7 @@ For `cap_lna_cc` the hand calculation gives 16 × (62.41 µm² × 1.5 fF/µm² +
 
 `blocks/lna/lna.py` (run as `python -m blocks.lna.lna`) assembles the LNA from the catalog cells and the two cells of its bias stack (`blocks/lna/bias.py`, drawn by `device_rows`). It writes `views/lna.spice`, one flat subcircuit with a device for every drawn unit, where a cell's inner nets take the instance's name first (`xtail_xo`) as the extracted netlist names them, and `build/gds/lna.gds`. The floorplan is in `doc/lna.rst`. `luzprim/floorplan.py` places the cells, reads the Metal3 bars at either end of a placed cell and draws every wire on a named net, and the layout is refused when two nets' wires on one metal come closer than the metal's space.
 
-`signoff/lna.toml` signs the LNA off on its R/C-extracted netlist at every corner of the specification. `make check-offset` then runs the offset bench on the schematic at typical with `signoff sim` and compares its sigma with the sigma after extraction from the sign-off's values, which must agree within a factor of 1.5 (`luzprim/offset.py`). The sigma is read from the pair mean ± 3σ that signoff writes, which for 40 samples at typical on the schematic gave 0.32019 mV, equal to the sample standard deviation computed from the 40 values in the runs' own logs on 2026-12-20.
+`signoff/lna.toml` signs the LNA off on its R/C-extracted netlist at every corner of the specification. Its own bench `supply` runs `python -m luzprim.supply` on the operating point of the `dc` bench, and the rows `supply_drop_vdd` and `supply_drop_vss` hold the drop from each supply pin to every MOS source to 5 mV. In `signoff run signoff/lna.toml --only drc,lvs,pex,spec` on 2026-12-21 the worst drops were 1.889 mV on `vdd` and 2.618 mV on `vss`, and `doc/lna.rst` describes the routes and the measurement. `make check-offset` then runs the offset bench on the schematic at typical with `signoff sim` and compares its sigma with the sigma after extraction from the sign-off's values, which must agree within a factor of 1.5 (`luzprim/offset.py`). The sigma is read from the pair mean ± 3σ that signoff writes, which for 40 samples at typical on the schematic gave 0.32019 mV, equal to the sample standard deviation computed from the 40 values in the runs' own logs on 2026-12-20.
 
 The planted faults of the LNA are patches under `tests/faults/`, each touching one instance in `blocks/lna/lna.py`, which `signoff run signoff/lna.toml` applies to a copy of the project in its faults check.
 
@@ -237,6 +238,7 @@ The planted faults of the LNA are patches under `tests/faults/`, each touching o
 | `load_drain_short`, `load_drain_short_gain` | a Metal1 box from one stripe to the other of the first unit of the load pair's bottom row, drain to source, after placement, drawn so that DRC stays clean | `lvs`, and `spec:gain` |
 | `ring_gap` | the input pair's n-well ring without its left strip | `make check-rings`, which must print `is open` |
 | `cascode_gate_open` | no via from `pcasc` onto the gate bar of the cascodes' side A | `lvs` |
+| `tail_strap_removed` | no straps or drops over the tail mirror's source track, which is then fed through its end pad alone | `spec:supply_drop_vdd` |
 
 signoff does not extract the layout with the load short, because `outn` then lies on the substrate net, so the gain entry has no figure and stays on the pending list as a `tool:` row. `tests/test_lna.py` stands in for it. It runs the `ac` bench on the schematic with `outn` tied to `vss`, and the gain at 1 MHz falls from 23.05 to 17.32 dB at `slow`, below the 20 dB limit. At `tt` it falls only from 23.40 to 22.38 dB, because the CMFB saturates (`gl` near 0.07 V) and `outp` alone keeps the swing, so the gain row catches the short at `slow` alone. These figures are from `make test` on 2026-12-21.
 
@@ -268,9 +270,11 @@ A block's datasheet is made from these files:
 
 The LNA's page is `datasheets/lna.md`, with the differential gain at every corner (`datasheets/lna_bode.png`) and the input-referred noise density (`datasheets/lna_noise.png`). The sheet `datasheets/lna.yaml` runs the benches of `benches/lna`, copied into `datasheets/templates` in CACE's template form, on `views/lna.spice` at the seven corners of `signoff/lna.limits.toml`, with 40 mismatch samples for the offset, CMRR and PSRR. CACE knows no stretch rows, so its own summary marks the unmet flatness row as failed. The area is a layout figure and stays with the sign-off.
 
-Two figures have no row in the specification, so the page reports them at every corner without a verdict: the output swing, which is the peak differential output amplitude at 1 MHz where the gain has fallen by 1 dB (template `swing.sch`), and the input common-mode range, which is the lowest and highest VICM with the 1 MHz gain within 1 dB of its value at 1.2 V (template `vicm.sch`). Any figure that a template writes and names under its parameter's `spec` in the sheet, and that no row names, is reported in the same way. The two templates have no bench in `benches/lna`, so neither CI nor the sign-off runs them. At tt the page gives a swing of 1.379 V and a range of 0.5105 to 2.308 V (`make datasheet` on 2026-12-21, CACE run `RUN_2026-12-21_04-55-59`). `tests/test_datasheet.py` reads these tt figures back from the page and compares them with a second method in ngspice on the schematic, which takes about 20 s (`doc/lna.rst`).
+Two figures have no row in the specification, so the page reports them at every corner without a verdict: the output swing, which is the peak differential output amplitude at 1 MHz where the gain has fallen by 1 dB (template `swing.sch`), and the input common-mode range, which is the lowest and highest VICM with the 1 MHz gain within 1 dB of its value at 1.2 V (template `vicm.sch`). Any figure that a template writes and names under its parameter's `spec` in the sheet, and that no row names, is reported in the same way. The two templates have no bench in `benches/lna`, so neither CI nor the sign-off runs them. At tt the page gives a swing of 1.379 V and a range of 0.5105 to 2.308 V (`make datasheet` on 2026-12-21, CACE run `RUN_2026-12-21_12-11-48`). `tests/test_datasheet.py` reads these tt figures back from the page and compares them with a second method in ngspice on the schematic, which takes about 20 s (`doc/lna.rst`).
 
-Before these two templates a run took 3 to 6 minutes on 6 cores. The run named above took 20.5 minutes on 2 cores (`taskset -c 6,7 make datasheet`), and a CACE run of the two templates alone took 9 minutes on 2 cores the same day. The datasheet is not part of CI.
+The same two figures after extraction come from `make datasheet-extracted`, which runs copies of the two templates in `benches/lna_extracted` with `signoff sim` on the extracted layout at every corner and saves the output in `build/datasheet/lna-extracted.txt`. The copies leave out CACE's setup block and the line that writes CACE's data file, and `tests/test_datasheet.py` holds them to the templates otherwise. Their configuration, `benches/lna_extracted/lna.toml`, lies outside `signoff/`, so CI does not run it. `make datasheet` then reads the saved output and gives the figures in a section of their own, and it fails for the LNA when the file is missing or lacks a figure at a corner. At tt the range after extraction is 0.529 to 2.259 V and the swing 1.422 V (`make datasheet-extracted` on 2026-12-21, 24 minutes on 2 cores). A row that runs on the extracted layout alone, such as the LNA's supply drops, is left to the sign-off, as the area is.
+
+Before these two templates a run took 3 to 6 minutes on 6 cores. The run named above took 12.5 minutes on 2 cores (`taskset -c 4,5 make datasheet`). The first run with the two templates took 20.5 minutes on 2 cores, and a CACE run of the two templates alone 9 minutes, the same day. The datasheet is not part of CI.
 
 ### Adding a block
 
