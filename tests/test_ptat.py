@@ -177,6 +177,70 @@ def test_line_fit_of_a_known_line():
     assert sizing.line_fit(temps, [1 + 0.003 * (t - 27) for t in temps]) == pytest.approx((3000, 0), abs=1e-6)
 
 
+# the mismatch estimate
+def test_loop_gain_in_deep_weak_inversion():
+    # With both devices at gm/ID = 1/(n UT), the divisor is n I R and a ratio error of the core
+    # group moves the core current by UT over the drop, the textbook weak-inversion result.
+    n, drop, ut = 1.36, 0.06, sizing.thermal_voltage(27)
+    divisor = sizing.loop_gain(drop, n, 1 / (n * ut), 1 / (n * ut))
+    assert divisor == pytest.approx(n * drop)
+    assert n * ut / divisor == pytest.approx(ut / drop)
+
+
+def test_shares_add_up_to_the_estimate(sized):
+    assert set(sized.shares) == {"pair", "mirror_reference", "mirror_core", "mirror_iout", "core_resistor"}
+    assert sized.mismatch == pytest.approx(math.sqrt(sum(share ** 2 for share in sized.shares.values())))
+    predicted = tomllib.loads(PARAMS.read_text())["predicted"]
+    assert predicted["mismatch_shares_pct"]["pair"] == pytest.approx(100 * sized.shares["pair"], rel=1e-2)
+
+
+def test_reference_counts_in_both_ratios(sized):
+    # the reference's weight is the iout group's plus the core group's, per unit
+    per_unit = {group: sized.shares[f"mirror_{group}"] * math.sqrt(sizing.MIRROR[key])
+                for group, key in (("reference", "ref"), ("core", "core"))}
+    iout = sized.shares["mirror_iout"] * math.sqrt(sizing.OUTPUT_RATIO * sizing.MIRROR["ref"])
+    assert per_unit["reference"] == pytest.approx(iout + per_unit["core"])
+
+
+def spread(lines, nodes, folder, name):
+    """sigma over mean of the node voltages of a deck of many mismatched copies, with a fixed seed."""
+    names = [f"copy{index}" for index in range(len(nodes))]
+    control = "\n".join(f"let {name} = {node}\nprint {name}" for name, node in zip(names, nodes))
+    deck = (f"* {name}\n.lib cornerMOShv.lib mos_tt_mismatch\n.lib cornerRES.lib res_typ_mismatch\n"
+            f".option seed=7\n.temp 27\n" + "\n".join(lines) + f"\n.control\nop\n{control}\n.endc\n.end\n")
+    values = np.array(list(run(deck, folder, name, names).values()))
+    return values.std(ddof=1) / abs(values.mean())
+
+
+COPIES = 300
+
+
+def test_rppd_unit_against_ngspice(sized, tmp_path):
+    resistor = sized.resistor
+    lines = []
+    for index in range(COPIES):
+        lines += [f"Xr{index} n{index} 0 0 rppd w={resistor.w}u l={resistor.l}u", f"I{index} 0 n{index} 1u"]
+    measured = spread(lines, [f"v(n{index})" for index in range(COPIES)], tmp_path, "rppd_units")
+    print(f"rppd unit: {100 * measured:.3f} % in ngspice, {100 * sizing.unit_mismatch(resistor):.3f} % estimated")
+    assert measured == pytest.approx(sizing.unit_mismatch(resistor), rel=0.10)
+
+
+def test_mirror_unit_against_ngspice(sized, tables, tmp_path):
+    # every unit at the reference's gate voltage, its current read across a 1 ohm sense resistor
+    w, l = sizing.MIRROR["unit_w"], sizing.MIRROR["l"]
+    pmos = tables(sizing.MIRROR["device"], "tt", 27)
+    point = pmos.at(l, sizing.MIRROR["vds"], id_w=sized.current / sizing.MIRROR["ref"] / (w * 1e-6))
+    lines = ["Vdd vdd 0 3.3", f"Vg g 0 {3.3 - abs(point.vgs):.4f}", "Vd d 0 2.7"]
+    for index in range(COPIES):
+        lines += [f"Xm{index} d{index} g s{index} vdd sg13_hv_pmos w={w}u l={l}u",
+                  f"Rs{index} vdd s{index} 1", f"Rd{index} d{index} d 1"]
+    measured = spread(lines, [f"v(vdd)-v(s{index})" for index in range(COPIES)], tmp_path, "mirror_units")
+    estimated = math.hypot(point.gm_id * sizing.MISMATCH_VT[sizing.MIRROR["device"]] / math.sqrt(w * l),
+                           sizing.unit_current_factor(sizing.MIRROR["device"], w, l))
+    print(f"mirror unit: {100 * measured:.3f} % in ngspice, {100 * estimated:.3f} % estimated")
+    assert measured == pytest.approx(estimated, rel=0.10)
+
+
 # the netlist
 def test_netlist_ports_and_devices():
     params = tomllib.loads(PARAMS.read_text())
@@ -289,8 +353,8 @@ def test_vptat_slope_in_volts_against_the_hand_calculation(schematic_tt):
 
 
 def test_supply_against_the_branch_currents(schematic_tt):
-    # the core's two branches, iout, vptat's copy, half a core current for pcas, a twelfth for
-    # ncas and the start-up pull-up near 1 uA
+    # the core's two branches, iout, vptat's copy, half a core current for pcas, a sixteenth
+    # for ncas and the start-up pull-up near 1 uA
     core = schematic_tt["iout_ua"] / sizing.OUTPUT_RATIO
     branches = core * (2 + sizing.OUTPUT_RATIO + sizing.VPTAT_RATIO + sizing.BIAS_SHARE) + 1.0
     assert schematic_tt["supply_ua"] == pytest.approx(branches, rel=0.05)

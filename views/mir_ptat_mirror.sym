@@ -1,4 +1,4 @@
-v {xschem version=3.4.7 file_version=1.2 * mir_ptat_mirror: written by luzprim.primitives.mirror from MirrorParams(name='mir_ptat_mirror', device='sg13_hv_pmos', w=6.0, l=2.0, l_cascode=1.0, ref=2, out=(2, 8, 4), rows=1, dummies=1); do not edit}
+v {xschem version=3.4.7 file_version=1.2 * mir_ptat_mirror: written by luzprim.primitives.mirror from MirrorParams(name='mir_ptat_mirror', device='sg13_hv_pmos', w=6.0, l=3.0, l_cascode=1.0, ref=2, out=(2, 8, 4), rows=1, dummies=1); do not edit}
 G {}
 K {type=subcircuit
 format="@spiceprefix@name @pinlist @symname"

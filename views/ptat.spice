@@ -38,24 +38,24 @@ Xpair_MO30 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO31 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MO32 wide gn rs vss sg13_hv_nmos w=24u l=2u ng=1 m=1
 Xpair_MD2 vss vss vss vss sg13_hv_nmos w=24u l=2u ng=1 m=1
-Xmirror_MD1 vdd vdd vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO3_1 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO2_1 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO2_2 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO3_2 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO2_3 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO2_4 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO1_1 xmirror_xo1 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MR1 xmirror_xr gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MR2 xmirror_xr gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO1_2 xmirror_xo1 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO2_5 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO2_6 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO3_3 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO2_7 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO2_8 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MO3_4 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
-Xmirror_MD2 vdd vdd vdd vdd sg13_hv_pmos w=6u l=2u ng=1 m=1
+Xmirror_MD1 vdd vdd vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO3_1 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO2_1 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO2_2 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO3_2 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO2_3 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO2_4 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO1_1 xmirror_xo1 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MR1 xmirror_xr gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MR2 xmirror_xr gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO1_2 xmirror_xo1 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO2_5 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO2_6 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO3_3 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO2_7 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO2_8 xmirror_xo2 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MO3_4 xmirror_xo3 gp vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
+Xmirror_MD2 vdd vdd vdd vdd sg13_hv_pmos w=6u l=3u ng=1 m=1
 Xmirror_MD3 vdd vdd vdd vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xmirror_MCO3_1 vptat pcas xmirror_xo3 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
 Xmirror_MCO2_1 iout pcas xmirror_xo2 vdd sg13_hv_pmos w=6u l=1u ng=1 m=1
@@ -94,18 +94,16 @@ Xres_RI1 vptat_7 xres_i_1 vss rppd w=1u l=23.9u m=1 b=0
 Xres_RI2 vss xres_i_1 vss rppd w=1u l=23.9u m=1 b=0
 Xres_dummy1 vss vss vss rppd w=1u l=23.9u m=1 b=0
 Xres_dummy2 vss vss vss rppd w=1u l=23.9u m=1 b=0
-Xbias_p_dummy_1 vdd vdd vdd vdd sg13_hv_pmos w=3u l=12u ng=1 m=1
-Xbias_p_mp_pcas_diode_1 pcas pcas vdd vdd sg13_hv_pmos w=3u l=12u ng=1 m=1
-Xbias_p_mp_ncas_source_1 xbias_p_ncas_x gp vdd vdd sg13_hv_pmos w=3u l=12u ng=1 m=1
-Xbias_p_dummy_2 vdd vdd vdd vdd sg13_hv_pmos w=3u l=12u ng=1 m=1
-Xbias_p_dummy_3 vdd vdd vdd vdd sg13_hv_pmos w=3u l=10u ng=1 m=1
+Xbias_p_dummy_1 vdd vdd vdd vdd sg13_hv_pmos w=3u l=10u ng=1 m=1
 Xbias_p_mp_pullup_1_1 xbias_p_su_1 vss vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 m=1
 Xbias_p_mp_pullup_2_1 xbias_p_su_2 vss xbias_p_su_1 vdd sg13_hv_pmos w=0.3u l=10u ng=1 m=1
 Xbias_p_mp_pullup_3_1 su vss xbias_p_su_2 vdd sg13_hv_pmos w=0.3u l=10u ng=1 m=1
-Xbias_p_dummy_4 vdd vdd vdd vdd sg13_hv_pmos w=3u l=10u ng=1 m=1
-Xbias_p_dummy_5 vdd vdd vdd vdd sg13_hv_pmos w=3u l=3u ng=1 m=1
+Xbias_p_dummy_2 vdd vdd vdd vdd sg13_hv_pmos w=3u l=10u ng=1 m=1
+Xbias_p_dummy_3 vdd vdd vdd vdd sg13_hv_pmos w=3u l=3u ng=1 m=1
 Xbias_p_mp_ncas_source_cascode_1 ncas pcas xbias_p_ncas_x vdd sg13_hv_pmos w=3u l=3u ng=1 m=1
-Xbias_p_dummy_6 vdd vdd vdd vdd sg13_hv_pmos w=3u l=3u ng=1 m=1
+Xbias_p_mp_pcas_diode_1 pcas pcas vdd vdd sg13_hv_pmos w=0.75u l=3u ng=1 m=1
+Xbias_p_mp_ncas_source_1 xbias_p_ncas_x gp vdd vdd sg13_hv_pmos w=0.75u l=3u ng=1 m=1
+Xbias_p_dummy_4 vdd vdd vdd vdd sg13_hv_pmos w=3u l=3u ng=1 m=1
 Xbias_n_dummy_1 vss vss vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
 Xbias_n_mn_pcas_sink_1 pcas gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
 Xbias_n_mn_pcas_sink_2 pcas gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
@@ -122,12 +120,12 @@ Xbias_n_mn_start_sense_6 su gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
 Xbias_n_mn_start_sense_7 su gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
 Xbias_n_mn_start_sense_8 su gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
 Xbias_n_mn_start_sense_9 su gn vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
-Xbias_n_mn_ncas_diode_upper_1 ncas ncas xbias_n_ncas_m vss sg13_hv_nmos w=2u l=2u ng=1 m=1
-Xbias_n_mn_ncas_diode_lower_1 xbias_n_ncas_m xbias_n_ncas_m vss vss sg13_hv_nmos w=2u l=2u ng=1 m=1
 Xbias_n_dummy_2 vss vss vss vss sg13_hv_nmos w=8u l=2u ng=1 m=1
 Xbias_n_dummy_3 vss vss vss vss sg13_hv_nmos w=8u l=1u ng=1 m=1
 Xbias_n_mn_cascode_1 gp ncas wide vss sg13_hv_nmos w=8u l=1u ng=1 m=1
 Xbias_n_mn_start_gate_1 gp su vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
 Xbias_n_mn_start_cascode_1 pcas su vss vss sg13_hv_nmos w=2u l=1u ng=1 m=1
+Xbias_n_mn_ncas_diode_upper_1 ncas ncas xbias_n_ncas_m vss sg13_hv_nmos w=1u l=1u ng=1 m=1
+Xbias_n_mn_ncas_diode_lower_1 xbias_n_ncas_m xbias_n_ncas_m vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1
 Xbias_n_dummy_4 vss vss vss vss sg13_hv_nmos w=8u l=1u ng=1 m=1
 .ends ptat

@@ -37,8 +37,22 @@ def _y(box):
     return box.center().y
 
 
+def bar_offset(cell):
+    """How far right of the mirror the PMOS bias cell goes for its right vdd bar to meet the mirror's source bar.
+
+    The vdd trunk on Metal4 runs up the mirror's source bar into that vdd bar.
+    """
+    scratch = Floorplan("scratch")
+    scratch.place("xmirror", cell("xmirror"), 0, 0, 0)
+    scratch.place("xbias_p", cell("xbias_p"), 0, 0, 0)
+    return _x(scratch.port("xmirror", "s", "right")) - _x(scratch.port("xbias_p", "vdd", "right"))
+
+
 def place(plan, built):
-    """The pair along the bottom, the resistor, mirror and PMOS bias above it, the NMOS bias turned on the right."""
+    """The pair along the bottom, the resistor, mirror and PMOS bias above it, the NMOS bias turned on the right.
+
+    The PMOS bias cell sits over the mirror's right end, its vdd bar over the mirror's source bar.
+    """
     def cell(name):
         return built[next(cell for instance, cell, _nets in ptat.INSTANCES if instance == name)]
 
@@ -48,8 +62,9 @@ def place(plan, built):
     # The MOS cells above the pair abut it and each other, so their ThickGateOx and NWell
     # merge; a gap narrower than TGO.e (0.86 um) or NW.b (0.62 um) is a DRC error.
     boxes["xmirror"] = mirror = plan.place("xmirror", cell("xmirror"), 0, resistor.right + GAP, pair.top)
-    boxes["xbias_p"] = stack_p = plan.place("xbias_p", cell("xbias_p"), 0, resistor.right + GAP, mirror.top)
-    boxes["xbias_n"] = plan.place("xbias_n", cell("xbias_n"), 1, max(pair.right, stack_p.right) + GAP, 0)
+    boxes["xbias_p"] = stack_p = plan.place("xbias_p", cell("xbias_p"), 0, mirror.left + bar_offset(cell),
+                                            mirror.top)
+    boxes["xbias_n"] = plan.place("xbias_n", cell("xbias_n"), 1, max(pair.right, mirror.right, stack_p.right) + GAP, 0)
     return boxes
 
 

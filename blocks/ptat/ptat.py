@@ -9,6 +9,7 @@ from luzprim.primitives.device_rows import device_rows
 
 PAIR_UNIT = catalog.PTAT["pair"]["unit_w"]
 PAIR_L = catalog.PTAT["pair"]["l"]
+MIRROR_L = catalog.PTAT["mirror"]["l"]
 
 NAME = "ptat"
 GENERATOR = "blocks/ptat/ptat.py"
@@ -17,15 +18,16 @@ PINS = [("iout", "right"), ("vptat", "right"), ("vdd", "top"), ("vss", "bottom")
 
 # one device a unit of the schematic: name, model, drain, gate, source, body, W and L (um)
 BIAS_STACK = (
-    # PMOS cascode gate: a diode of a sixth of the mirror unit's W/L at half the core current,
+    # PMOS cascode gate: a diode of an eighth of the mirror unit's W/L at half the core current,
     # which two units of the narrow device's size sink
-    ("mp_pcas_diode", "sg13_hv_pmos", "pcas", "pcas", "vdd", "vdd", 3.0, 12.0),
+    ("mp_pcas_diode", "sg13_hv_pmos", "pcas", "pcas", "vdd", "vdd", 0.75, MIRROR_L),
     ("mn_pcas_sink", "sg13_hv_nmos", "pcas", "gn", "vss", "vss", 2 * PAIR_UNIT, PAIR_L),
-    # NMOS cascode gate: a small copy of the mirror into two diodes in series
-    ("mp_ncas_source", "sg13_hv_pmos", "ncas_x", "gp", "vdd", "vdd", 3.0, 12.0),
+    # NMOS cascode gate: an eighth of a mirror unit, a sixteenth of the core current, into two
+    # diodes in series
+    ("mp_ncas_source", "sg13_hv_pmos", "ncas_x", "gp", "vdd", "vdd", 0.75, MIRROR_L),
     ("mp_ncas_source_cascode", "sg13_hv_pmos", "ncas", "pcas", "ncas_x", "vdd", 3.0, 3.0),
-    ("mn_ncas_diode_upper", "sg13_hv_nmos", "ncas", "ncas", "ncas_m", "vss", 2.0, 2.0),
-    ("mn_ncas_diode_lower", "sg13_hv_nmos", "ncas_m", "ncas_m", "vss", "vss", 2.0, 2.0),
+    ("mn_ncas_diode_upper", "sg13_hv_nmos", "ncas", "ncas", "ncas_m", "vss", 1.0, 1.0),
+    ("mn_ncas_diode_lower", "sg13_hv_nmos", "ncas_m", "ncas_m", "vss", "vss", 1.0, 1.0),
     # The wide device's cascode holds its drain still as vdd moves, so iout moves by 0.04 %
     # from 3.0 to 3.6 V. Without it the drain follows the PMOS diode and iout moves by 2 %.
     ("mn_cascode", "sg13_hv_nmos", "gp", "ncas", "wide", "vss", 8.0, 1.0),

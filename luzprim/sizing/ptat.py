@@ -28,24 +28,31 @@ K = 8
 # into its 10 000 um2. With two rows each and L = 4 um the five cells alone take 10 326 um2.
 PAIR = dict(device="sg13_hv_nmos", l=2.0, vds=0.6, gm_id=21.5, ref=4, rows=1)
 # The PMOS mirror runs in strong inversion. Its reference feeds the wide device, and its groups
-# feed the narrow diode, iout and vptat. At L = 2 um rather than 4 um the predicted mismatch
-# rises from 1.01 % to 1.26 %. W is the 5.6 um that three groups' tracks need, rounded up.
-MIRROR = dict(device="sg13_hv_pmos", unit_w=6.0, l=2.0, l_cascode=1.0, vds=1.2, ref=2, core=2, rows=1)
+# feed the narrow diode, iout and vptat. Its ratio errors set most of the mismatch, and in strong
+# inversion they fall as 1/L, so L is the longest that the area row leaves room for (2 um gave a
+# predicted 1.51 %). W is the 5.6 um that three groups' tracks need, rounded up.
+MIRROR = dict(device="sg13_hv_pmos", unit_w=6.0, l=3.0, l_cascode=1.0, vds=0.6, ref=2, core=2, rows=1)
 OUTPUT_RATIO = 4                # iout over the core current
 VPTAT_RATIO = 2                 # vptat branch over the core current
 RESISTOR = dict(w=1.0, core_units=2)
 VPTAT_TARGET = 1.0              # V at 27 C, a third of the lowest supply
 VPTAT_HEADROOM = 1.2            # V, the PMOS copy and its cascode above vptat
-# the bias branches in core currents, the pcas diode (1/2) and the ncas diodes (1/12), and
+# the bias branches in core currents, the pcas diode (1/2) and the ncas diodes (1/16), and
 # the start-up pull-up, which is a fixed current rather than a share
-BIAS_SHARE = 0.5 + 1 / 12
+BIAS_SHARE = 0.5 + 1 / 16
 PULLUP = 1.6e-6                 # A at 3.6 V and -20 C, fast MOS
 
-# Pelgrom coefficients of the kit's mismatch library (sg13g2_moshv_mismatch.lib), V um
+# The kit's mismatch library (sg13g2_moshv_mismatch.lib): threshold in V um, mobility factor in
+# um, and the length and width of each instance, 3 nm whatever its size
 MISMATCH_VT = {"sg13_hv_nmos": 7e-3, "sg13_hv_pmos": 4.5e-3}
-# relative sigma of the rppd sheet (resistors_mod_mismatch.lib), taken over the square root
-# of the body's area in um2
+MISMATCH_MOBILITY = {"sg13_hv_nmos": 5e-3, "sg13_hv_pmos": 4e-3}
+MISMATCH_EDGE = 3e-3
+# rppd (resistors_mod_mismatch.lib): the sheet's relative sigma over the square root of the
+# body's area, and the width's and the length's sigma in um. The width term falls with the square
+# root of the length and the length term with that of the width, which single units show in ngspice.
 MISMATCH_RSH = 0.015
+MISMATCH_RW = 0.01
+MISMATCH_RL = 0.01
 
 TEMPS = (-20, 27, 85)
 NOMINAL_TEMP = 27
@@ -132,6 +139,7 @@ class Sizing:
     linearity_pct: float
     hand_slope_ppm: float   # 1/T at 27 C
     mismatch: float         # sigma over mean, estimated
+    shares: dict = field(default_factory=dict)      # sigma over mean of each group alone
     corners: tuple = field(default_factory=tuple)
 
     @property
@@ -177,22 +185,66 @@ def line_fit(temps, values):
     return 1e6 * slope / nominal, 100 * deviation / nominal
 
 
-def mismatch_estimate(tables, current, drop, narrow_w):
-    """sigma/mean of iout from the pair's ΔVGS, both PMOS mirrors and the core resistor."""
-    nmos = MISMATCH_VT[PAIR["device"]] / math.sqrt(narrow_w * PAIR["l"]) * math.sqrt(1 + 1 / K)
-    pmos_table = tables(MIRROR["device"], "tt", NOMINAL_TEMP)
-    unit_current = current / MIRROR["ref"]
-    gm_id = pmos_table.at(MIRROR["l"], MIRROR["vds"], id_w=unit_current / (MIRROR["unit_w"] * 1e-6)).gm_id
-    unit_vt = MISMATCH_VT[MIRROR["device"]] / math.sqrt(MIRROR["unit_w"] * MIRROR["l"])
-    # the core mirror's error moves I·R by UT times its ratio error
-    core_ratio = gm_id * unit_vt * math.sqrt(1 / MIRROR["ref"] + 1 / MIRROR["core"])
-    output_ratio = gm_id * unit_vt * math.sqrt(1 / MIRROR["ref"] + 1 / (OUTPUT_RATIO * MIRROR["ref"]))
-    ut = thermal_voltage(NOMINAL_TEMP)
-    return math.sqrt((nmos / drop) ** 2 + (core_ratio * ut / drop) ** 2 + output_ratio ** 2)
+def unit_current_factor(device, w, l):
+    """Relative sigma of one unit's current factor: mobility, length and width."""
+    mobility = MISMATCH_MOBILITY[device] / math.sqrt(w * l)
+    return math.sqrt(mobility ** 2 + (MISMATCH_EDGE / l) ** 2 + (MISMATCH_EDGE / w) ** 2)
 
 
-def resistor_mismatch(resistor):
-    return MISMATCH_RSH / math.sqrt(resistor.w * resistor.l * resistor.units)
+def unit_mismatch(resistor):
+    """Relative sigma of one rppd unit of the resistor."""
+    w, l = resistor.w, resistor.l
+    return math.sqrt(MISMATCH_RSH ** 2 / (w * l) + (MISMATCH_RW / w) ** 2 / l + (MISMATCH_RL / l) ** 2 / w)
+
+
+def loop_gain(drop, n, gm_id_narrow, gm_id_wide):
+    """The loop's divisor in V, which turns a gate voltage error of the pair into a relative current error.
+
+    The narrow device's gate voltage equals n I R plus the wide device's gate-source voltage at
+    zero body bias, so a small change of the core current moves both sides, and the divisor is
+    n I R + 1/(gm/ID) of the wide device - 1/(gm/ID) of the narrow one.
+    """
+    return n * drop + 1 / gm_id_wide - 1 / gm_id_narrow
+
+
+def mismatch_shares(tables, current, drop, narrow_w, resistor):
+    """sigma/mean of iout from each group alone: the pair, the mirror's reference, core and iout
+    groups, and the core resistor.
+
+    The reference unit's error reaches iout twice, through the iout group's ratio and through the
+    core group's, which moves the loop, so it is counted with both weights at once.
+    """
+    nmos = tables(PAIR["device"], "tt", NOMINAL_TEMP)
+    narrow = nmos.at(PAIR["l"], PAIR["vds"], id_w=current / (narrow_w * 1e-6)).gm_id
+    wide = nmos.at(PAIR["l"], PAIR["vds"], id_w=current / (K * narrow_w * 1e-6)).gm_id
+    divisor = loop_gain(drop, slope_factor(nmos), narrow, wide)
+
+    unit_w = narrow_w / PAIR["ref"]
+    threshold = MISMATCH_VT[PAIR["device"]] / math.sqrt(unit_w * PAIR["l"])
+    factor = unit_current_factor(PAIR["device"], unit_w, PAIR["l"])
+    pair = math.sqrt((threshold ** 2 + (factor / narrow) ** 2) / PAIR["ref"]
+                     + (threshold ** 2 + (factor / wide) ** 2) / (K * PAIR["ref"]))
+
+    pmos = tables(MIRROR["device"], "tt", NOMINAL_TEMP)
+    w, l = MIRROR["unit_w"], MIRROR["l"]
+    gm_id = pmos.at(l, MIRROR["vds"], id_w=current / MIRROR["ref"] / (w * 1e-6)).gm_id
+    unit = math.hypot(gm_id * MISMATCH_VT[MIRROR["device"]] / math.sqrt(w * l),
+                      unit_current_factor(MIRROR["device"], w, l))
+    # the core group's ratio error moves the core current by this much
+    core = 1 / (narrow * divisor)
+
+    n = slope_factor(nmos)
+    return {
+        "pair": pair / divisor,
+        "mirror_reference": (1 + core) * unit / math.sqrt(MIRROR["ref"]),
+        "mirror_core": core * unit / math.sqrt(MIRROR["core"]),
+        "mirror_iout": unit / math.sqrt(OUTPUT_RATIO * MIRROR["ref"]),
+        "core_resistor": n * drop / divisor * unit_mismatch(resistor) / math.sqrt(resistor.units),
+    }
+
+
+def root_sum_square(shares):
+    return math.sqrt(sum(share ** 2 for share in shares.values()))
 
 
 def size(spec, tables):
@@ -244,12 +296,13 @@ def evaluate(spec, tables, iout_ua):
         supply = own * (2 + OUTPUT_RATIO + VPTAT_RATIO + BIAS_SHARE) + PULLUP
         corners.append(Corner(name, nominal, nominal * OUTPUT_RATIO * 1e6, supply * 1e6))
 
-    mismatch = math.hypot(mismatch_estimate(tables, current, drop, narrow_w), resistor_mismatch(resistor))
+    shares = mismatch_shares(tables, current, drop, narrow_w, resistor)
     return Sizing(current=current, drop=drop, slope_factor=n,
                   gm_id=typical.at(PAIR["l"], PAIR["vds"], id_w=current / (narrow_w * 1e-6)).gm_id,
                   pair_unit_w=unit_w, resistor=resistor, vptat_units=vptat_units,
                   iout_ua=current * OUTPUT_RATIO * 1e6, vptat=vptat, slope_ppm=slope, linearity_pct=linearity,
-                  hand_slope_ppm=1e6 / (NOMINAL_TEMP + KELVIN), mismatch=mismatch, corners=tuple(corners))
+                  hand_slope_ppm=1e6 / (NOMINAL_TEMP + KELVIN), mismatch=root_sum_square(shares),
+                  shares=shares, corners=tuple(corners))
 
 
 def check(spec, sizing):
@@ -311,6 +364,10 @@ def parameter_set(sizing):
         f"linearity_pct = {sizing.linearity_pct:.3g}",
         f"mismatch_pct = {100 * sizing.mismatch:.3g}",
         f"supply_ua = {sizing.worst('supply_ua', least=False).supply_ua:.4g}",
+        "",
+        "# sigma/mean of iout in % with the mismatch of one group alone",
+        "[predicted.mismatch_shares_pct]",
+        *(f"{group} = {100 * share:.3g}" for group, share in sizing.shares.items()),
     ]
     return "\n".join(lines) + "\n"
 
