@@ -14,7 +14,7 @@ ROOT = Path(__file__).parent.parent
 RINGS = ROOT / "blocks" / "ptat" / "rings.toml"
 LIMITS = ROOT / "signoff" / "ptat.limits.toml"
 FAULTS = ROOT / "tests" / "faults"
-PATCHES = ("core_resistor_short.patch", "core_resistor_short_layout.patch")
+PATCHES = ("core_resistor_short.patch", "core_resistor_short_layout.patch", "startup_removed.patch")
 
 
 @pytest.fixture(scope="module")

@@ -233,6 +233,7 @@ signoff does not extract the layout with the load short, because `outn` then lie
 |---|---|---|
 | `core_resistor_short` | a Metal1 strap over one unit of the core resistor, in layout and netlist (built with `make views`) | `spec:output_current` |
 | `core_resistor_short_layout` | the same strap in the layout alone | `lvs` |
+| `startup_removed` | both start-up switches left out of the bias stack, in layout and netlist (built with `make`) | `spec:startup` |
 
 ## Datasheet
 
