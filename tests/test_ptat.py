@@ -74,8 +74,8 @@ def bench_deck(bench, library, folder, corner="tt", params=""):
 
 # the specification and the tables
 def test_spec_rows_and_corners(spec):
-    assert (spec.current, spec.slope, spec.linearity, spec.supply, spec.supply_vdd, spec.mismatch) == \
-        ((16, 24), (3000, 3700), 1.0, 100, 3.6, 0.0167)
+    assert (spec.current, spec.slope, spec.linearity, spec.supply, spec.supply_vdd, spec.mismatch,
+            spec.mismatch_samples) == ((16, 24), (3000, 3700), 1.0, 100, 3.6, 0.0167, 40)
     assert spec.corners[4] == ("fast_hot_low", "ff", 3.0, 85, "bcs")
 
 
@@ -141,7 +141,7 @@ def test_check_refuses_just_past_each_limit(spec, sized, row, field, margin, mat
             return pick.iout_ua
         if row == "supply":
             return sized.worst("supply_ua", least=False).supply_ua
-        return sized.mismatch
+        return sizing.mismatch_with_margin(spec, sized)
 
     def limits(bound):
         if row == "current":
@@ -153,6 +153,25 @@ def test_check_refuses_just_past_each_limit(spec, sized, row, field, margin, mat
     sizing.check(limits(figure() - margin), sized)
     with pytest.raises(sizing.SizingError, match=match):
         sizing.check(limits(figure() + margin), sized)
+
+
+def test_mismatch_margin_of_forty_samples(spec, sized):
+    # 1 + 3/sqrt(78): three standard errors of a 40-sample sigma
+    assert sizing.mismatch_with_margin(spec, sized) == pytest.approx(1.3397 * sized.mismatch, rel=1e-4)
+
+
+def test_check_refuses_the_mirror_at_two_micrometres(spec, tables, monkeypatch):
+    # the first layout's mirror: 1.51 % estimated, 2.02 % with the margin
+    monkeypatch.setitem(sizing.MIRROR, "l", 2.0)
+    with pytest.raises(sizing.SizingError, match="three standard errors of a 40-sample sigma"):
+        sizing.size(spec, tables)
+
+
+def test_limits_without_samples_fail(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text(LIMITS.read_text().replace("samples = 40\n", ""))
+    with pytest.raises(sizing.SizingError, match="row mismatch has no samples"):
+        sizing.read_spec(path)
 
 
 def test_check_refuses_vptat_too_near_the_supply(spec, sized):
@@ -445,6 +464,7 @@ def test_startup_bench_reads_a_known_lag_either_way(standin_library, tmp_path, s
     assert figures["iout_error_pct"] == pytest.approx(100 * lag, rel=0.02)
 
 
-def test_startup_bench_fails_without_iout(standin_library, tmp_path):
-    with pytest.raises(SimulationError, match="not finite|printed no|failed"):
-        standin("startup", standin_library, tmp_path, ("iout_error_pct",), standin_i0=0.0)
+def test_startup_bench_reads_a_dead_output_as_the_whole_current(standin_library, tmp_path):
+    # with no current at the operating point the figure is 100 %, far past the 2 % row
+    figures = standin("startup", standin_library, tmp_path, ("iout_error_pct",), standin_i0=0.0)
+    assert figures["iout_error_pct"] == 100

@@ -22,21 +22,24 @@ value="
 set num_threads=1
 tran 20n 30u
 meas tran late find i(vload) at=30u
-* The operating point at the full supply, as the clamps let go as in the dc bench. They
-* sit at 1e-15 S through the ramp, so the way up that this bench judges is free.
+* The operating point at the full supply, from a second transient that starts at zero with the
+* clamps strong and lets go of them from 1 to 13 us, as the dc bench lets go in a sweep. A DC
+* operating point here failed to converge on the extracted netlist at the fast corners once the
+* start-up switches were left out, and a failed run voids the row instead of failing it.
 let top = v(vdd)[length(v(vdd)) - 1]
 alter @vload[pwl] = [ 0 0.9 1 0.9 ]
 alter @vsupply[pwl] = [ 0 $&top 1 $&top ]
-dc vrelease -3 -15 -0.5
-let current = i(vload)
-let settled = current[length(current) - 1]
-* Below a nanoampere the ratio means nothing, so the figure is left out and the row fails.
+alter @vrelease[pwl] = [ 0 -3 1u -3 13u -15 1 -15 ]
+tran 20n 60u uic
+meas tran settled find i(vload) at=60u
+* Below a nanoampere the core has no running state to start into, so the whole current is missing.
 if abs(settled) > 1e-9
   let iout_error_pct = 100 * abs(tran1.late / settled - 1)
-  print iout_error_pct
 else
   echo no current into the load at the operating point
+  let iout_error_pct = 100
 end
+print iout_error_pct
 .endc
 "}
 C {devices/code_shown.sym} -720 760 0 0 {name=CLAMPS only_toplevel=true

@@ -24,8 +24,8 @@ CHARGE = 1.602176634e-19
 KELVIN = 273.15
 
 K = 8
-# One row each for the pair and the mirror, and a mirror L of 2 um, fit the laid-out block
-# into its 10 000 um2. With two rows each and L = 4 um the five cells alone take 10 326 um2.
+# One row each for the pair and the mirror fit the laid-out block into its 10 000 um2. With
+# two rows each and L = 4 um the five cells alone take 10 326 um2.
 PAIR = dict(device="sg13_hv_nmos", l=2.0, vds=0.6, gm_id=21.5, ref=4, rows=1)
 # The PMOS mirror runs in strong inversion. Its reference feeds the wide device, and its groups
 # feed the narrow diode, iout and vptat. Its ratio errors set most of the mismatch, and in strong
@@ -49,7 +49,7 @@ MISMATCH_MOBILITY = {"sg13_hv_nmos": 5e-3, "sg13_hv_pmos": 4e-3}
 MISMATCH_EDGE = 3e-3
 # rppd (resistors_mod_mismatch.lib): the sheet's relative sigma over the square root of the
 # body's area, and the width's and the length's sigma in um. The width term falls with the square
-# root of the length and the length term with that of the width, which single units show in ngspice.
+# root of the length and the length term with that of the width, as single units show in ngspice.
 MISMATCH_RSH = 0.015
 MISMATCH_RW = 0.01
 MISMATCH_RL = 0.01
@@ -67,6 +67,7 @@ class Spec:
     supply_vdd: float       # V, where the supply row holds
     mismatch: float         # sigma over mean, at most
     corners: tuple          # (name, process, vdd, temp, res)
+    mismatch_samples: int = 40
 
 
 def read_spec(path):
@@ -82,7 +83,8 @@ def read_spec(path):
         raise SizingError(f"{limits.path}: no typical corner")
     return Spec((bound("output_current", "min"), bound("output_current", "max")),
                 (bound("slope", "min"), bound("slope", "max")), bound("linearity", "max"),
-                bound("supply_current", "max"), supply_vdd, bound("mismatch", "max"), tuple(corners))
+                bound("supply_current", "max"), supply_vdd, bound("mismatch", "max"), tuple(corners),
+                int(bound("mismatch", "samples")))
 
 
 def thermal_voltage(temp):
@@ -215,9 +217,10 @@ def mismatch_shares(tables, current, drop, narrow_w, resistor):
     core group's, which moves the loop, so it is counted with both weights at once.
     """
     nmos = tables(PAIR["device"], "tt", NOMINAL_TEMP)
+    n = slope_factor(nmos)
     narrow = nmos.at(PAIR["l"], PAIR["vds"], id_w=current / (narrow_w * 1e-6)).gm_id
     wide = nmos.at(PAIR["l"], PAIR["vds"], id_w=current / (K * narrow_w * 1e-6)).gm_id
-    divisor = loop_gain(drop, slope_factor(nmos), narrow, wide)
+    divisor = loop_gain(drop, n, narrow, wide)
 
     unit_w = narrow_w / PAIR["ref"]
     threshold = MISMATCH_VT[PAIR["device"]] / math.sqrt(unit_w * PAIR["l"])
@@ -233,7 +236,6 @@ def mismatch_shares(tables, current, drop, narrow_w, resistor):
     # the core group's ratio error moves the core current by this much
     core = 1 / (narrow * divisor)
 
-    n = slope_factor(nmos)
     return {
         "pair": pair / divisor,
         "mirror_reference": (1 + core) * unit / math.sqrt(MIRROR["ref"]),
@@ -305,8 +307,17 @@ def evaluate(spec, tables, iout_ua):
                   shares=shares, corners=tuple(corners))
 
 
+def mismatch_with_margin(spec, sizing):
+    """The estimate raised by three standard errors of a sigma taken over the row's samples.
+
+    A sigma from N samples is known to about 1/sqrt(2 (N - 1)) of itself, 11 % for 40, so an
+    estimate that meets the row only by that much would pass or fail by the luck of the draw.
+    """
+    return sizing.mismatch * (1 + 3 / math.sqrt(2 * (spec.mismatch_samples - 1)))
+
+
 def check(spec, sizing):
-    """Refuse a sizing whose predicted current, supply, mismatch or vptat misses its row.
+    """Refuse a sizing whose predicted current, supply, mismatch with its margin or vptat misses its row.
 
     The slope and the linearity are predicted too but not held here. The tables put the
     slope about 6 % below ngspice on the schematic (the drop across R at -20 C comes out
@@ -320,8 +331,10 @@ def check(spec, sizing):
     supply = sizing.worst("supply_ua", least=False)
     if supply.supply_ua > spec.supply:
         misses.append(f"supply {supply.supply_ua:.1f} uA ({supply.name}) above {spec.supply:g} uA")
-    if sizing.mismatch > spec.mismatch:
-        misses.append(f"mismatch {100 * sizing.mismatch:.2f} % above {100 * spec.mismatch:g} %")
+    if mismatch_with_margin(spec, sizing) > spec.mismatch:
+        misses.append(f"mismatch {100 * sizing.mismatch:.2f} %, {100 * mismatch_with_margin(spec, sizing):.2f} % "
+                      f"three standard errors of a {spec.mismatch_samples}-sample sigma higher, above "
+                      f"{100 * spec.mismatch:g} %")
     lowest = min(spec.corners, key=lambda corner: corner[2])[2]
     if max(sizing.vptat.values()) * 1.1 > lowest - VPTAT_HEADROOM:
         misses.append(f"vptat reaches {max(sizing.vptat.values()):.2f} V, within {VPTAT_HEADROOM:g} V and 10 % "
