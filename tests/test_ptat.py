@@ -464,7 +464,16 @@ def test_startup_bench_reads_a_known_lag_either_way(standin_library, tmp_path, s
     assert figures["iout_error_pct"] == pytest.approx(100 * lag, rel=0.02)
 
 
-def test_startup_bench_reads_a_dead_output_as_the_whole_current(standin_library, tmp_path):
-    # with no current at the operating point the figure is 100 %, far past the 2 % row
-    figures = standin("startup", standin_library, tmp_path, ("iout_error_pct",), standin_i0=0.0)
+@pytest.mark.parametrize("current", [0.0, 0.99e-6])
+def test_startup_bench_reads_a_dead_output_as_the_whole_current(standin_library, tmp_path, current):
+    # below a microampere at the operating point the figure is 100 %, far past the 2 % row
+    figures = standin("startup", standin_library, tmp_path, ("iout_error_pct",), standin_i0=current)
     assert figures["iout_error_pct"] == 100
+
+
+def test_startup_bench_reads_the_lag_just_above_a_microampere(standin_library, tmp_path):
+    tau, ramp = 5e-6, 10e-6
+    lag = tau / ramp * (1 - math.exp(-ramp / tau)) * math.exp(-20e-6 / tau)
+    figures = standin("startup", standin_library, tmp_path, ("iout_error_pct",), standin_i0=1.01e-6,
+                      standin_sense=1.0)
+    assert figures["iout_error_pct"] == pytest.approx(100 * lag, rel=0.02)

@@ -32,8 +32,9 @@ alter @vsupply[pwl] = [ 0 $&top 1 $&top ]
 alter @vrelease[pwl] = [ 0 -3 1u -3 13u -15 1 -15 ]
 tran 20n 60u uic
 meas tran settled find i(vload) at=60u
-* Below a nanoampere the core has no running state to start into, so the whole current is missing.
-if abs(settled) > 1e-9
+* The running state carries 15 to 27 uA at the corners. Below a microampere the operating point
+* is a leakage, as in a core that never starts, and the whole current counts as missing.
+if abs(settled) > 1e-6
   let iout_error_pct = 100 * abs(tran1.late / settled - 1)
 else
   echo no current into the load at the operating point
