@@ -176,8 +176,8 @@ The plan of the monitor release was reviewed once before any of its parts were b
    * - 18
      - serious
      - A planted fault that removes the PTAT core's start-up branch cannot fail the ``startup`` row, because the kit's models show no stable zero state for such a core.
-     - The start-up branch stays for silicon. The planted faults short one unit of the core resistor, in layout and netlist for ``spec:output_current`` and in layout alone for ``lvs``.
-     - The start-up switches carry at most 4e-3 nA once the core runs, at every corner (``tests/test_ptat.py::test_startup_branch_is_off_once_the_core_runs``). Our core is not the reviewer's probe. Its cascode biases come from its own current, and with its two start-up switches removed the ``startup`` bench left ``iout`` below 0.5 nA at ``tt`` and ``slow`` (a scratch run of 2026-12-21, not kept), so this core does have a stable zero state in the models. ``core_resistor_short`` (a Metal1 strap over one unit of the core resistor in layout and netlist) fails ``spec:output_current`` at every corner with 38.9 to 50.1 µA, and ``core_resistor_short_layout`` (the strap alone) fails ``lvs``, in ``signoff run signoff/ptat.toml`` on the extracted layout of 2026-12-21 (``doc/ptat_layout.rst``).
+     - The start-up branch stays for silicon. The built core does have a stable zero state, so the planted fault ``startup_removed`` leaves out its two start-up switches, in layout and netlist, and must fail ``spec:startup``. The planted faults that short one unit of the core resistor stay, in layout and netlist for ``spec:output_current`` and in layout alone for ``lvs``.
+     - The start-up switches carry at most 4e-3 nA once the core runs, at every corner (``tests/test_ptat.py::test_startup_branch_is_off_once_the_core_runs``). Our core is not the reviewer's probe. Its cascode biases come from its own current, so at zero current the wide device's cascode is off as well. ``startup_removed`` fails ``spec:startup`` at all seven corners with 99.93 to 100 % against 2 %, since ``iout`` stays below 20 nA at 30 µs. ``core_resistor_short`` fails ``spec:output_current`` at every corner with 39.1 to 50.3 µA, and ``core_resistor_short_layout`` fails ``lvs``. All three are from ``signoff run signoff/ptat.toml`` on the extracted layout of 2026-12-21 (PTAT core layout, section Planted faults).
    * - 19
      - serious
      - A probe transient of a few microseconds in each of 13 front-end runs, with about 450 PSP instances in the matrix, costs at least 15 minutes on 2 cores, where the CI had about 19 minutes left.

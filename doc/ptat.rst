@@ -43,7 +43,7 @@ Circuit
      - the core pair, 4 narrow and 32 wide units of 24 µm at L = 2 µm in one row, each side on its own source: the narrow diode on ``gn`` to ``vss``, the wide device from ``wide`` to ``rs``
    * - ``xmirror``
      - ``mir_ptat_mirror``
-     - PMOS mirror, units of 6 µm at L = 2 µm with cascodes at L = 1 µm: 2 reference units on ``gp`` (the wide device's branch), and groups of 2 (into ``gn``), 8 (``iout``) and 4 (``vptat``) units
+     - PMOS mirror, units of 6 µm at L = 3 µm with cascodes at L = 1 µm: 2 reference units on ``gp`` (the wide device's branch), and groups of 2 (into ``gn``), 8 (``iout``) and 4 (``vptat``) units
    * - ``xres``
      - ``res_ptat``
      - nine resistors of two ``rppd`` units of 1 × 23.9 µm, interleaved with a dummy at each end: A is R from ``rs`` to ``vss``, B to I in series are the ``vptat`` resistor
@@ -54,9 +54,9 @@ Circuit
      - ``ptat_bias_n``
      - the ``pcas`` sink, the two ``ncas`` diodes, the wide device's cascode and the start-up sense and switches
 
-The PMOS mirror is a low-voltage cascode. Its gate ``gp`` is tied to the reference cascode's drain, and ``pcas`` comes from a PMOS diode of a sixth of the unit's W/L that two units of the narrow device's size sink, half the core current. The mirror units then keep 0.45 to 0.7 V across them, at least 0.2 V above their saturation voltage at every corner. Without a cascode on the NMOS side, the wide device's drain is ``gp`` and follows ``vdd``, and the output current moved by 2 % from 3.0 to 3.6 V in a probe. The wide device therefore has one cascode of its own, whose gate ``ncas`` is two NMOS diodes in series fed by a small PMOS copy of the mirror. That holds its drain near 0.6 V, close to the narrow diode's own drain, and the line regulation falls to 0.04 %. Every bias comes from the block, and the benches add only the supply and the 0.9 V load.
+The PMOS mirror is a low-voltage cascode. Its gate ``gp`` is tied to the reference cascode's drain, and ``pcas`` comes from a PMOS diode of an eighth of the unit's W/L (0.75 µm by 3 µm) that two units of the narrow device's size sink, half the core current. The mirror units then keep 0.40 to 0.64 V across them, 0.22 V or more above their saturation voltage at every corner (the ``dc`` bench on the schematic at each corner's own supply and temperature, ngspice's ``vdss``, 2026-12-21). Without a cascode on the NMOS side, the wide device's drain is ``gp`` and follows ``vdd``, and the output current moved by 2 % from 3.0 to 3.6 V in a probe. The wide device therefore has one cascode of its own, whose gate ``ncas`` is two NMOS diodes in series fed by a PMOS copy of an eighth of a mirror unit, a sixteenth of the core current. That holds its drain near 0.6 V, close to the narrow diode's own drain, and the line regulation falls to 0.04 %. Every bias comes from the block, and the benches add only the supply and the 0.9 V load.
 
-At typical and 27 C the core current is 5.05 µA, the drop across R is 62.8 mV, ``vptat`` is 1.004 V and the block draws 44.6 µA at 3.3 V, ``iout`` included. The narrow device runs at a gm/ID of 21.6 and the wide one near 27.
+At typical and 27 C the core current is 5.05 µA, the drop across R is 62.7 mV, ``vptat`` is 1.003 V and the block draws 44.5 µA at 3.3 V, ``iout`` included. The narrow device runs at a gm/ID of 21.6 and the wide one near 27.
 
 Sizing
 ------
@@ -65,7 +65,7 @@ Sizing
 
 The gm/ID target sets the slope margin. At a gm/ID of 19.5 (16 µm units) the narrow device sits further into moderate inversion, and its drop grows more slowly with temperature, which brought the slope down to 3009 ppm/K at ``slow_mos_fast_passives`` in a probe of that sizing (plain ngspice decks in a scratch folder, not kept). At 24 µm the lowest corner is 3093 ppm/K in the sign-off below.
 
-The sizing refuses a result whose predicted current at 27 C, supply, mismatch or ``vptat`` headroom misses its row. It reports the slope and the linearity but does not hold them, because the tables put the slope about 5 % below ngspice, which is more than the slope row leaves. Their drop comes out 0.9 mV below the schematic's at −20 C and 2.3 mV below it at 85 C. ``tests/test_ptat.py`` compares the prediction with ngspice on ``views/ptat.spice`` at typical.
+The sizing refuses a result whose predicted current at 27 C, supply, mismatch (with the margin in section Mismatch) or ``vptat`` headroom misses its row. It reports the slope and the linearity but does not hold them, because the tables put the slope about 5 % below ngspice, which is more than the slope row leaves. Their drop comes out 0.9 mV below the schematic's at −20 C and 2.3 mV below it at 85 C. ``tests/test_ptat.py`` compares the prediction with ngspice on ``views/ptat.spice`` at typical.
 
 .. list-table::
    :header-rows: 1
@@ -76,33 +76,99 @@ The sizing refuses a result whose predicted current at 27 C, supply, mismatch or
      - Hand calculation
    * - ``iout`` at 27 C
      - 19.75 µA
-     - 20.21 µA
+     - 20.19 µA
      -
    * - drop across R
      - 61.3 mV
-     - 62.8 mV
+     - 62.7 mV
      - UT·ln K = 53.8 mV
    * - slope of ``vptat`` over its 27 C value
      - 2972 ppm/K
-     - 3120 ppm/K
+     - 3128 ppm/K
      - 1/T = 3332 ppm/K
    * - slope of ``vptat``
      -
-     - 3.13 mV/K
+     - 3.14 mV/K
      - 2 × 8 × k/q × ln 8 = 2.87 mV/K
    * - σ/mean of ``iout``
-     - 1.01 %
-     - 1.0145 % (the sign-off's 40 samples)
+     - 1.20 %
+     - 1.207 % (200 samples)
      -
 
-The hand values are the deep weak-inversion ones. The narrow device's moderate inversion adds to the drop, and the added part grows more slowly with temperature than UT, so the slope over the 27 C value sits 6 % below 1/T. The tests hold the schematic within 10 % of the sizing and of 1/T, which catches a factor of 2 or a slope of the wrong sense. The mismatch estimate adds the pair's ΔVGS over the drop, both PMOS ratios (the core's through UT over the drop) and the core resistor, with the Pelgrom coefficients of the kit's mismatch library.
+The hand values are the deep weak-inversion ones. The narrow device's moderate inversion adds to the drop, and the added part grows more slowly with temperature than UT, so the slope over the 27 C value sits 6 % below 1/T. The tests hold the schematic within 10 % of the sizing and of 1/T, which catches a factor of 2 or a slope of the wrong sense. The mismatch estimate and its check against ngspice follow below.
+
+Mismatch
+--------
+
+The spread of ``iout`` comes from the pair's gate voltages, the ratios of the PMOS mirror and the core resistor. The narrow device's gate voltage equals n·I·R plus the wide device's gate-source voltage at zero body bias. A small change of the core current therefore moves both sides, and a gate-voltage error δ between the two devices moves the current by δ/D, where
+
+    D = n·I·R + 1/(gm/ID)wide − 1/(gm/ID)narrow,
+
+74 mV here against a drop of 61 mV. A ratio error ε of the mirror's core group (the narrow diode's current against the reference) changes the narrow device's gate voltage by ε/(gm/ID)narrow and so moves the core current by 0.63 ε. In deep weak inversion both gm/ID are 1/(n·UT), and this becomes the familiar UT/(I·R), 0.42 here. The iout group's ratio error reaches ``iout`` directly. The reference units sit in both ratios with the same sign, so their error counts 1.63 times. The core resistor's relative error moves the current by n·I·R/D, 1.13 times.
+
+The sizing takes a unit's current error as gm/ID times its threshold sigma, with the kit's mobility term and its 3 nm of length and width per instance added. A unit of ``rppd`` has a sheet term over the square root of its area, a width term of 0.01 µm over the square root of its length, and a length term of 0.01 µm over the square root of its width. Our tests hold the single-unit figures of the estimate within 10 % of ngspice, with 300 mismatched copies in one deck at a fixed seed: 0.371 % against 0.396 % for one ``rppd`` unit and 0.709 % against 0.750 % for one mirror unit at its operating point (``make test``, 2026-12-21).
+
+The table gives each group's share, as the sizing writes it into ``blocks/ptat/params.toml`` and as ngspice gives it with the kit's mismatch on that group alone. The ngspice runs were scratch runs on 2026-12-21, not kept. Each took the ``dc`` bench's deck as ``signoff sim signoff/ptat.toml dc --corner tt --schematic`` writes it for one sample, set ``mm_ok=0`` on every device of the schematic outside the group, and ran it in plain ngspice with seeds 1 to 200 (``taskset -c 2,3``, two runs at a time).
+
+.. list-table:: σ/mean of ``iout`` at typical, in %
+   :header-rows: 1
+
+   * - Group
+     - Sizing, mirror L = 2 µm
+     - ngspice, mirror L = 2 µm
+     - Sizing, mirror L = 3 µm
+     - ngspice, mirror L = 3 µm
+   * - pair, 4 and 32 units
+     - 0.730
+     - 0.773
+     - 0.730
+     - 0.771
+   * - mirror reference, 2 units
+     - 1.155
+     - 1.109
+     - 0.816
+     - 0.749
+   * - mirror core group, 2 units
+     - 0.446
+     - 0.430
+     - 0.315
+     - 0.290
+   * - mirror iout group, 8 units
+     - 0.355
+     - 0.325
+     - 0.251
+     - 0.220
+   * - core resistor, 2 units
+     - 0.297
+     - 0.296
+     - 0.297
+     - 0.296
+   * - mirror cascodes
+     -
+     - 0.002
+     -
+     - 0.002
+   * - the rest (bias and start-up devices, the vptat group and resistor, dummies)
+     -
+     - 0.017
+     -
+     - 0.032
+   * - every device
+     - 1.51
+     - 1.531
+     - 1.20
+     - 1.207
+
+The mirror's reference was the largest share at L = 2 µm, and the mirror's three groups together outweighed the pair. In strong inversion a unit's error gm/ID·σVT falls as 1/L at a given current whatever its W, so the mirror went to L = 3 µm. Its W stays at 6 µm, since its eight cascode tracks need 5.6 µm and a narrower unit cannot be drawn in one row. A longer mirror does not fit the area row (PTAT core layout, section Sizing for the area). The earlier estimate, 1.26 % at L = 2 µm, took the reference's error as independent in the two ratios, moved the core current by UT/(I·R) per unit of core ratio error, and set the pair's error over I·R rather than D, so it came out 18 % below ngspice.
+
+On the extracted layout at typical, 200 samples give σ/mean = 1.134 %, 5.8 % below the sizing's 1.20 % (PTAT core layout, section Mismatch over 200 samples). A sigma from 40 samples is known only to about 1/√78, or ±11 %, so the sizing refuses a parameter set whose estimate, raised by three such standard errors (1.34 times), exceeds the row's 1.67 %. The mirror at L = 2 µm gives 2.02 % and is refused, and at L = 3 µm it is 1.61 %.
 
 Start-up
 --------
 
-A self-biased loop can rest at zero current. The start-up branch is a weak pull-up, three PMOS of 0.3 µm at L = 10 µm in series from ``vdd`` to ``su`` (0.6 to 1.5 µA over the corners), a sense device of two narrow units on ``gn`` that sinks ``su``, and two switches on ``su`` that pull ``gp`` and ``pcas`` to ``vss``. While the core is off, ``su`` is high, so both PMOS gates are pulled down and current flows into the narrow diode. Once the core runs, the sense device can sink about half the core current, more than the pull-up gives, and ``su`` falls to a few tens of mV.
+A self-biased loop can rest at zero current. The start-up branch is a weak pull-up, three PMOS of 0.3 µm at L = 10 µm in series from ``vdd`` to ``su`` (0.6 to 1.5 µA over the corners), a sense device on ``gn`` of three units of the narrow device's size that sinks ``su``, and two switches on ``su`` that pull ``gp`` and ``pcas`` to ``vss``. While the core is off, ``su`` is high, so both PMOS gates are pulled down and current flows into the narrow diode. Once the core runs, the sense device can sink about three quarters of the core current, more than the pull-up gives, and ``su`` falls to a few mV.
 
-``tests/test_ptat.py::test_startup_branch_is_off_once_the_core_runs`` reads the switches' currents at the operating point of every corner from the ``dc`` bench on the schematic (``make test``, 2026-12-21):
+``tests/test_ptat.py::test_startup_branch_is_off_once_the_core_runs`` reads the switches' currents at the operating point of every corner from the ``dc`` bench on the schematic (``pytest tests/test_ptat.py -s`` on 2026-12-21, the larger of the two switches):
 
 .. list-table::
    :header-rows: 1
@@ -110,37 +176,37 @@ A self-biased loop can rest at zero current. The start-up branch is a weak pull-
    * - Corner
      - ``iout``
      - ``su``
-     - Current of each switch
+     - Switch current
    * - ``tt``
-     - 20.21 µA
-     - 18.1 mV
-     - 2.7e-5 nA
+     - 20.19 µA
+     - 11.1 mV
+     - 2.2e-5 nA
    * - ``slow``
-     - 21.37 µA
-     - 11.0 mV
-     - 5.7e-4 nA
+     - 21.36 µA
+     - 7.0 mV
+     - 5.3e-4 nA
    * - ``fast``
-     - 19.54 µA
-     - 30.7 mV
-     - 1.9e-6 nA
+     - 19.51 µA
+     - 17.2 mV
+     - 1.2e-6 nA
    * - ``slow_cold``
-     - 15.70 µA
-     - 18.3 mV
-     - 6.4e-8 nA
+     - 15.68 µA
+     - 11.1 mV
+     - 5.1e-8 nA
    * - ``fast_hot_low``
-     - 26.52 µA
-     - 10.6 mV
-     - 4.0e-3 nA
+     - 26.50 µA
+     - 6.8 mV
+     - 3.7e-3 nA
    * - ``slow_mos_fast_passives``
-     - 26.79 µA
-     - 8.9 mV
-     - 5.5e-4 nA
+     - 26.77 µA
+     - 5.8 mV
+     - 5.1e-4 nA
    * - ``fast_mos_slow_passives``
-     - 15.56 µA
-     - 47.1 mV
-     - 3.3e-6 nA
+     - 15.54 µA
+     - 22.4 mV
+     - 1.5e-6 nA
 
-The review of the monitor plan found no stable zero state in the kit's models for a probe core without a start-up branch. This core has one. With the two switches taken out of ``views/ptat.spice``, the ``startup`` bench left ``iout`` below 0.5 nA at 12 µs and 30 µs at ``tt`` and ``slow``, an error of 100 %, while the supply sweep to the operating point found the running state (a scratch script around the bench on 2026-12-21, not kept). The ``ncas`` and ``pcas`` biases come from the core's own currents, so at zero current the wide device's cascode is off as well. A planted fault that removes the switches would therefore fail the ``startup`` row on this core.
+The review of the monitor plan found no stable zero state in the kit's models for a probe core without a start-up branch. This core has one. The ``ncas`` and ``pcas`` biases come from the core's own currents, so at zero current the wide device's cascode is off as well. The planted fault ``startup_removed`` leaves both switches out of the bias stack, in the netlist and in the layout, and the ``startup`` row catches it at all seven corners. ``iout`` stays below 20 nA at 30 µs, and the row reads 99.93 to 100 % against 2 % (``signoff run signoff/ptat.toml`` on 2026-12-21, PTAT core layout, section Planted faults).
 
 Benches
 -------
@@ -159,14 +225,14 @@ Each bench in ``benches/ptat`` feeds the block from ``{vdd}`` and holds ``iout``
    * - ``line``
      - ``iout_change_pct``, the change of ``iout`` from 3.0 to 3.6 V as a magnitude
    * - ``startup``
-     - ``iout_error_pct``, ``iout`` 20 µs after a 10 µs ramp of ``vdd`` and the load from 0 V, against the operating point
+     - ``iout_error_pct``, ``iout`` 20 µs after a 10 µs ramp of ``vdd`` and the load from 0 V, against the operating point, and ``late`` and ``settled``, the two currents
 
-Newton often fails on this loop from a plain operating point, in gmin and source stepping alike, and ngspice's transient fallback can then stop short of the operating point (8.7 % above the operating point in one probe at ``tt`` with an earlier sizing). Every bench therefore reaches its operating point through weak clamps on the loop's nets that a sweep lets go a decade a step, so the last point is the free circuit. A nodeset would reach only one piece of each net of the extracted layout (``doc/ptat_layout.rst``). ``startup`` uses no nodeset, and its clamps sit at 1e-15 S through the ramp. ``signoff/ptat.toml`` also gives every node 1 TΩ to ground, since a node between two devices that are both off had no DC path at ``ss`` and −20 C and even the zero-supply point failed, and raises Newton's step limits for the first point of an op and a sweep to 500. ``line`` and ``startup`` leave their figure out when the load current is below 1 nA, so a dead output fails its row instead of reading as a ratio of two leakages. ``tests/test_ptat.py`` runs each bench on a stand-in (``tests/cases/ptat_standin.spice``) whose figures are known in closed form and holds the printed figures to them, with curvature, line sensitivity and start-up lag in both directions.
+Newton often fails on this loop from a plain operating point, in gmin and source stepping alike, and ngspice's transient fallback can then stop short of the operating point (8.7 % above the operating point in one probe at ``tt`` with an earlier sizing). Every bench therefore reaches its operating point through weak clamps on the loop's nets that a sweep lets go a decade a step, so the last point is the free circuit. A nodeset would reach only one piece of each net of the extracted layout (PTAT core layout, section Benches on the extracted layout). In ``startup`` the clamps sit at 1e-15 S through the ramp. Its operating point comes from a second transient of 60 µs at the full supply, started from zero with ``uic``, in which the clamps are let go from 1e-3 S to 1e-15 S between 1 and 13 µs. A DC sweep of the clamps, as in the other benches, failed to converge on the extracted netlist at ``fast``, ``fast_hot_low`` and ``fast_mos_slow_passives`` once the start-up switches were left out, and a failed run voids a row instead of failing it. On the clean layout the two references agree, the worst figure moving from 4.42e-4 % to 4.55e-4 % at ``slow_cold``. ``signoff/ptat.toml`` also gives every node 1 TΩ to ground, since a node between two devices that are both off had no DC path at ``ss`` and −20 C and even the zero-supply point failed, and raises Newton's step limits for the first point of an op and a sweep to 500. ``line`` leaves its figure out when the load current is below 1 nA, so a dead output fails its row instead of reading as a ratio of two leakages. ``startup`` prints 100 % when its operating point carries less than 1 µA, because the running state carries 15 to 27 µA at the corners and anything below is a leakage, as in a core that never starts. The second transient of a core without its start-up switches can end in either state, and a ratio of two leakages (3.3 nA at 30 µs against 1.4 nA at the operating point, at ``fast`` in one run) would read as a number that means nothing. ``tests/test_ptat.py`` runs each bench on a stand-in (``tests/cases/ptat_standin.spice``) whose figures are known in closed form and holds the printed figures to them, with curvature, line sensitivity and start-up lag in both directions.
 
 Sign-off on the schematic, before the layout
 --------------------------------------------
 
-This run held the first sizes (the pair and the mirror in two rows, the mirror at L = 4 µm) on the schematic, before the layout existed. ``signoff run signoff/ptat.toml`` on 2026-12-21 took 142 s on 2 cores and ended ``SIGNOFF OPEN``, because every row waited for the layout. The layout then took the pair and the mirror into one row each at a mirror L of 2 µm, which raised the mismatch on the schematic to 1.356 %, and the sign-off after extraction is in ``doc/ptat_layout.rst``.
+This run held the first sizes (the pair and the mirror in two rows, the mirror at L = 4 µm) on the schematic, before the layout existed. ``signoff run signoff/ptat.toml`` on 2026-12-21 took 142 s on 2 cores and ended ``SIGNOFF OPEN``, because every row waited for the layout. The layout then took the pair and the mirror into one row each at a mirror L of 2 µm, which raised the mismatch on the schematic to 1.356 %. The mirror is now at L = 3 µm (section Mismatch above), and the sign-off after extraction is in PTAT core layout.
 
 .. list-table::
    :header-rows: 1
@@ -213,4 +279,4 @@ Without ``iout`` the block draws at most 31.9 µA, at ``slow_mos_fast_passives``
 Open work
 ---------
 
-The crossing study (``make crossings BLOCK=ptat``, ``doc/ptat_crossings.rst``) ran the four benches on the extracted layout at all 81 crossings on 2026-12-21 in 14.5 minutes on 4 cores, and every row held at every crossing. The closest is the output current, 22.32 µA at ``ss_m20_3v6_bcs`` against 24 µA. The CACE datasheet with ``vptat`` and ``iout`` against temperature is not built yet. It needs two changes to ``luzprim/datasheet.py`` first, listed in the README's Datasheet section.
+The crossing study (``make crossings BLOCK=ptat``, ``doc/ptat_crossings.rst``) ran the four benches on the extracted layout at all 81 crossings on 2026-12-21 in 14.5 minutes on 4 cores, and every row held at every crossing. It ran on the earlier sizes, with the mirror at L = 2 µm. The closest is the output current, 22.32 µA at ``ss_m20_3v6_bcs`` against 24 µA. The CACE datasheet with ``vptat`` and ``iout`` against temperature is not built yet. It needs two changes to ``luzprim/datasheet.py`` first, listed in the README's Datasheet section.
