@@ -9,6 +9,7 @@ from luzprim.primitives.device_rows import device_rows
 
 PAIR_UNIT = catalog.PTAT["pair"]["unit_w"]
 PAIR_L = catalog.PTAT["pair"]["l"]
+MIRROR_W = catalog.PTAT["mirror"]["unit_w"]
 MIRROR_L = catalog.PTAT["mirror"]["l"]
 
 NAME = "ptat"
@@ -20,11 +21,11 @@ PINS = [("iout", "right"), ("vptat", "right"), ("vdd", "top"), ("vss", "bottom")
 BIAS_STACK = (
     # PMOS cascode gate: a diode of an eighth of the mirror unit's W/L at half the core current,
     # which two units of the narrow device's size sink
-    ("mp_pcas_diode", "sg13_hv_pmos", "pcas", "pcas", "vdd", "vdd", 0.75, MIRROR_L),
+    ("mp_pcas_diode", "sg13_hv_pmos", "pcas", "pcas", "vdd", "vdd", MIRROR_W / 8, MIRROR_L),
     ("mn_pcas_sink", "sg13_hv_nmos", "pcas", "gn", "vss", "vss", 2 * PAIR_UNIT, PAIR_L),
     # NMOS cascode gate: an eighth of a mirror unit, a sixteenth of the core current, into two
     # diodes in series
-    ("mp_ncas_source", "sg13_hv_pmos", "ncas_x", "gp", "vdd", "vdd", 0.75, MIRROR_L),
+    ("mp_ncas_source", "sg13_hv_pmos", "ncas_x", "gp", "vdd", "vdd", MIRROR_W / 8, MIRROR_L),
     ("mp_ncas_source_cascode", "sg13_hv_pmos", "ncas", "pcas", "ncas_x", "vdd", 3.0, 3.0),
     ("mn_ncas_diode_upper", "sg13_hv_nmos", "ncas", "ncas", "ncas_m", "vss", 1.0, 1.0),
     ("mn_ncas_diode_lower", "sg13_hv_nmos", "ncas_m", "ncas_m", "vss", "vss", 1.0, 1.0),
