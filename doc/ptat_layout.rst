@@ -33,7 +33,7 @@ The block measures 151.60 µm by 65.46 µm, or 9923.7 µm² against the row's 10
 Sizing for the area
 -------------------
 
-With the sizes of the schematic work, the pair and the mirror in two rows each and the mirror at L = 4 µm, the five cells' own boxes add up to 10 326 µm², so no floorplan fits the row. The first layout drew the pair and the mirror in one row each and the mirror at L = 2 µm, which brought the cells to 8704 µm² and the block to 9597.7 µm². The mirror's ratio errors are the largest part of the output current's spread (PTAT core, section Mismatch), so the short mirror left the mismatch row little margin. Its 40 samples after extraction read 1.490 % with the CI's seeds and 1.652 % with another seed, against 1.67 %.
+With the sizes of the schematic work, the pair and the mirror in two rows each and the mirror at L = 4 µm, the five cells' own boxes add up to 10 326 µm², so no floorplan fits the row. The first layout drew the pair and the mirror in one row each and the mirror at L = 2 µm, which brought the cells to 8704 µm² and the block to 9597.7 µm². The mirror's ratio errors are the largest part of the output current's spread (PTAT core, section Mismatch), so the short mirror left the mismatch row little margin. Its 40 samples after extraction read 1.490 % with the CI's seeds and 1.652 % with ``--seed 20261222``, against 1.67 %.
 
 The mirror is now at L = 3 µm, which lowers the estimate from 1.51 % to 1.20 %. Its W stays at 6 µm, just above the 5.6 µm that the tracks of its three output groups need. The longer units make the mirror 89.0 µm long instead of 71.0 µm, and it now reaches past the pair's right end, so the NMOS bias cell moved right. To win the height back, the bias cells were redrawn. The ``pcas`` diode and the ``ncas`` source went from 3 µm by 12 µm to 0.75 µm by 3 µm, the same W/L at the mirror's L, which takes the PMOS bias cell from three rows to two (20.0 to 14.2 µm high). The two ``ncas`` diodes went from 2 µm by 2 µm to 1 µm by 1 µm, into the NMOS bias cell's row at L = 1 µm, which shortens that cell from 65.85 to 60.58 µm. The block is then 151.60 µm by 65.46 µm, where the resistor column above the pair sets the height. A mirror at L = 3.5 µm makes the block 160.6 µm wide, over 10 000 µm² at any height these cells allow (a layout probe on 2026-12-21).
 
