@@ -116,7 +116,11 @@ def test_benches_clamp_through_the_piece():
         text = bench.read_text()
         assert "C {ptat_clamps.sym}" in text and "dut=xdut " in text, bench.name
         assert "Bclamp" not in text, bench.name
-        assert SWEEP in text, bench.name
+        # startup lets go of the clamps in a second transient, the others in a sweep
+        if bench.stem == "startup":
+            assert "alter @vrelease[pwl] = [ 0 -3 1u -3 13u -15 1 -15 ]" in text, bench.name
+        else:
+            assert SWEEP in text, bench.name
 
 
 # the core with a load, at every corner

@@ -3,9 +3,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import klayout.db as kdb
 import pytest
 
-from luzprim import cli, rings
+from luzprim import cli, kit, rings
 from luzprim.rings import Ring, RingError
 
 ROOT = Path(__file__).parent.parent
@@ -539,6 +540,16 @@ def ptat_core(tmp_path_factory):
     return folder / "ptat.gds", entries
 
 
+def top_label(source, name):
+    layout = kdb.Layout()
+    layout.read(str(source))
+    top = layout.top_cell()
+    layer = layout.find_layer(*kit.LAYERS["Metal5.text"])
+    found = [shape.text.trans.disp for shape in top.shapes(layer).each() if shape.is_text() and shape.text.string == name]
+    assert len(found) == 1, (name, found)
+    return f"({found[0].x * layout.dbu:.2f}, {found[0].y * layout.dbu:.2f})"
+
+
 def test_review_ptat_passes_as_drawn(ptat_core):
     source, entries = ptat_core
     verdict = only(source.parent, entries)
@@ -549,9 +560,10 @@ def test_review_ptat_ring_stacked_onto_vdd_shorts_vss_to_vdd(ptat_core, tmp_path
     source, _entries = ptat_core
     verdict = only(tmp_path, ring_review.ptat_ring_to_vdd(source, tmp_path))
     assert not verdict.passed
+    vdd, vss = (top_label(source, name) for name in ("vdd", "vss"))
     assert verdict.text == ("ring ptat (psub around ptat_core, net vss) shorts vss to vdd: its closed loop of p+ Activ "
-                            "on the substrate reaches the label vdd at (102.63, 68.94) µm on Metal5, as well as the "
-                            "label vss at (128.92, -0.74) µm on Metal5")
+                            f"on the substrate reaches the label vdd at {vdd} µm on Metal5, as well as the "
+                            f"label vss at {vss} µm on Metal5")
 
 
 @pytest.mark.parametrize("missing", ["Via1", "Via4"])
