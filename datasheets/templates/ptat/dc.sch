@@ -43,20 +43,4 @@ let iout_ua = dc1.iout_ua
 echo $&iout_ua $&supply_ua > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
-C {devices/code_shown.sym} -720 760 0 0 {name=CLAMPS only_toplevel=true
-value="
-* Clamps toward a first guess of the operating point, one on each net of the loop. A nodeset
-* reaches only one piece of each net of the extracted layout, and a plain op then falls back
-* to a transient op that stops short of the point. A clamp conducts 10^v(release) S, so a
-* sweep of vrelease from -3 to -15 lets go a decade a step. At its resting -15 a clamp is a
-* thousandth of the 1e-12 S that rshunt puts on every node.
-Vrelease release GND -15
-Bclamp_gn GND xdut.gn I=pwr(10, v(release)) * (0.6 - v(xdut.gn))
-Bclamp_gp GND xdut.gp I=pwr(10, v(release)) * (v(vdd) - 1.1 - v(xdut.gp))
-Bclamp_pcas GND xdut.pcas I=pwr(10, v(release)) * (v(vdd) - 1.6 - v(xdut.pcas))
-Bclamp_ncas GND xdut.ncas I=pwr(10, v(release)) * (1.1 - v(xdut.ncas))
-Bclamp_wide GND xdut.wide I=pwr(10, v(release)) * (0.3 - v(xdut.wide))
-Bclamp_rs GND xdut.rs I=pwr(10, v(release)) * (0.065 - v(xdut.rs))
-Bclamp_su GND xdut.su I=pwr(10, v(release)) * (0.01 - v(xdut.su))
-Bclamp_vptat GND vptat I=pwr(10, v(release)) * (1.0 - v(vptat))
-"}
+C {CACE\{root\}/benches/ptat/ptat_clamps.sym} -720 760 0 0 {name=clamps dut=xdut vdd=vdd vptat=vptat}

@@ -30,37 +30,25 @@ value="
 set num_threads=1
 tran 20n 30u
 meas tran late find i(vload) at=30u
-* The operating point at the full supply, as the clamps let go as in the dc bench. They
-* sit at 1e-15 S through the ramp, so the way up that this bench judges is free.
+* The operating point at the full supply, from a second transient that starts at zero with the
+* clamps strong and lets go of them from 1 to 13 us, as the dc bench lets go in a sweep. A DC
+* operating point here failed to converge on the extracted netlist at the fast corners once the
+* start-up switches were left out, and a failed run voids the row instead of failing it.
 let top = v(vdd)[length(v(vdd)) - 1]
 alter @vload[pwl] = [ 0 0.9 1 0.9 ]
 alter @vsupply[pwl] = [ 0 $&top 1 $&top ]
-dc vrelease -3 -15 -0.5
-let current = i(vload)
-let settled = current[length(current) - 1]
-* Below a nanoampere the ratio means nothing, so the figure is left out and the row fails.
-if abs(settled) > 1e-9
+alter @vrelease[pwl] = [ 0 -3 1u -3 13u -15 1 -15 ]
+tran 20n 60u uic
+meas tran settled find i(vload) at=60u
+* The running state carries 15 to 27 uA at the corners. Below a microampere the operating point
+* is a leakage, as in a core that never starts, and the whole current counts as missing.
+if abs(settled) > 1e-6
   let iout_error_pct = 100 * abs(tran1.late / settled - 1)
-  echo $&iout_error_pct > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 else
   echo no current into the load at the operating point
+  let iout_error_pct = 100
 end
+echo $&iout_error_pct > CACE\{simpath\}/CACE\{filename\}_CACE\{N\}.data
 .endc
 "}
-C {devices/code_shown.sym} -720 760 0 0 {name=CLAMPS only_toplevel=true
-value="
-* Clamps toward a first guess of the operating point, one on each net of the loop. A nodeset
-* reaches only one piece of each net of the extracted layout, and a plain op then falls back
-* to a transient op that stops short of the point. A clamp conducts 10^v(release) S, so a
-* sweep of vrelease from -3 to -15 lets go a decade a step. At its resting -15 a clamp is a
-* thousandth of the 1e-12 S that rshunt puts on every node.
-Vrelease release GND -15
-Bclamp_gn GND xdut.gn I=pwr(10, v(release)) * (0.6 - v(xdut.gn))
-Bclamp_gp GND xdut.gp I=pwr(10, v(release)) * (v(vdd) - 1.1 - v(xdut.gp))
-Bclamp_pcas GND xdut.pcas I=pwr(10, v(release)) * (v(vdd) - 1.6 - v(xdut.pcas))
-Bclamp_ncas GND xdut.ncas I=pwr(10, v(release)) * (1.1 - v(xdut.ncas))
-Bclamp_wide GND xdut.wide I=pwr(10, v(release)) * (0.3 - v(xdut.wide))
-Bclamp_rs GND xdut.rs I=pwr(10, v(release)) * (0.065 - v(xdut.rs))
-Bclamp_su GND xdut.su I=pwr(10, v(release)) * (0.01 - v(xdut.su))
-Bclamp_vptat GND vptat I=pwr(10, v(release)) * (1.0 - v(vptat))
-"}
+C {CACE\{root\}/benches/ptat/ptat_clamps.sym} -720 760 0 0 {name=clamps dut=xdut vdd=vdd vptat=vptat}
