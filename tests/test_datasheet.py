@@ -1,3 +1,4 @@
+import csv
 import math
 import shutil
 import statistics
@@ -12,6 +13,7 @@ import pytest
 from luzprim import datasheet
 from luzprim.cli import main
 from luzprim.ngspice import run as simulate
+from luzprim.sizing.ptat import BOLTZMANN, CHARGE
 from test_lna import deck
 
 ROOT = Path(__file__).parent.parent
@@ -994,3 +996,78 @@ def test_vicm_range_after_extraction_against_the_dc_gain(range_after_extraction)
     print(f"VICM range at tt after extraction: {sheet[0]:.4g} to {sheet[1]:.4g} V on the datasheet, {low:.4g} to "
           f"{high:.4g} V from the DC gain")
     assert range_agrees(sheet, range_after_extraction)
+
+
+# the PTAT page's figures at tt against signoff on the schematic and the hand calculation
+PTAT_PAGE = ROOT / "datasheets" / "ptat.md"
+PTAT_ROWS = {row["name"]: row for row in tomllib.loads(PTAT_LIMITS.read_text())["spec"]}
+
+
+def agrees(page, second, tolerance):
+    return abs(page / second - 1) <= tolerance
+
+
+@pytest.mark.parametrize("ratio, agreed", [(1.00099, True), (1.00101, False), (0.99901, True), (0.99899, False)])
+def test_agreement_just_either_side_of_its_tolerance(ratio, agreed):
+    assert agrees(ratio * 20.0, 20.0, 1e-3) is agreed
+
+
+@pytest.fixture(scope="module")
+def signoff_dc(tmp_path_factory):
+    """The dc bench's rows on the schematic from signoff sim, at tt with its 40 mismatch samples and at slow:
+    {(row, where): value}."""
+    signoff = shutil.which("signoff")
+    assert signoff, "signoff is not on the PATH"
+    folder = tmp_path_factory.mktemp("signoff_dc")
+    found = {}
+    for corner, samples in (("tt", "40"), ("slow", "0")):
+        out = folder / corner
+        run = subprocess.run([signoff, "sim", "signoff/ptat.toml", "dc", "--schematic", "--corner", corner,
+                              "--samples", samples, "-j", "1", "--out", str(out)],
+                             cwd=ROOT, capture_output=True, text=True, timeout=900)
+        assert run.returncode == 0, run.stdout + run.stderr
+        with open(out / "spec" / "values.csv", newline="") as handle:
+            for entry in csv.DictReader(handle):
+                found[entry["row"], entry["where"]] = float(entry["value"])
+    return found
+
+
+def page_row(name, corner):
+    return datasheet.read_row(PTAT_PAGE.read_text(), PTAT_ROWS[name], corner)
+
+
+@pytest.mark.parametrize("name, where", [
+    ("output_current", "tt temp=27"), ("output_current", "slow temp=27"),
+    ("supply_current", "tt vdd=3.6"), ("supply_current", "slow vdd=3.6"),
+])
+def test_currents_against_signoff_on_the_schematic(signoff_dc, name, where):
+    # 0.1 %: the page rounds to four digits, and the supply current at tt's own 3.3 V in place of
+    # 3.6 V reads 0.6 % low; slow runs at 85 C, so its output current tells 27 C from the corner's own
+    page, second = page_row(name, where.split()[0]), signoff_dc[name, where]
+    print(f"{name} at {where}: {page:.4g} on the datasheet, {second:.6g} from signoff sim")
+    assert agrees(page, second, 1e-3)
+    assert not agrees(2 * page, second, 1e-3) and not agrees(page / 2, second, 1e-3)
+
+
+def test_mismatch_against_signoff_on_the_schematic(signoff_dc):
+    # Both seed sample k with k, so the two sets of 40 are the same draw, and n in place of n - 1
+    # would read 1.3 % low.
+    page, second = page_row("mismatch", "tt"), signoff_dc["mismatch", "tt, sigma/mean of 40 samples"]
+    print(f"sigma/mean of iout at tt: {page:.4g} on the datasheet, {second:.6g} from signoff sim")
+    assert agrees(page, second, 5e-3)
+    assert not agrees(page * math.sqrt(39 / 40), second, 5e-3)
+
+
+def test_vptat_slope_against_the_hand_calculation():
+    # Deep in weak inversion vptat is 2 (R2/R) k/q ln K T, so it rises by 2 x 8 x k/q ln 8 = 2.87 mV/K
+    # and its slope over its 27 C value is 1/T. Moderate inversion puts the schematic about 9 % above
+    # the first and 6 % below the second.
+    params = tomllib.loads((ROOT / "blocks" / "ptat" / "params.toml").read_text())
+    ratio = 2 * params["resistor"]["vptat_units"] / params["resistor"]["core_units"]
+    hand = 1e3 * ratio * BOLTZMANN / CHARGE * math.log(params["core"]["k"])
+    page = datasheet.read_reported(PTAT_PAGE.read_text(), "tempco.slope_mv_per_k", "tt")
+    slope = page_row("slope", "tt")
+    print(f"vptat slope at tt: {page:.4g} mV/K and {slope:.4g} ppm/K on the datasheet, {hand:.4g} mV/K and "
+          f"{1e6 / 300.15:.4g} ppm/K by hand")
+    assert agrees(page, hand, 0.12) and not agrees(-page, hand, 0.12) and not agrees(page / 2, hand, 0.12)
+    assert agrees(slope, 1e6 / 300.15, 0.10)
