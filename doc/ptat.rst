@@ -434,7 +434,12 @@ This run held the first sizes (the pair and the mirror in two rows, the mirror a
 
 Without ``iout`` the block draws at most 31.9 µA, at ``slow_mos_fast_passives`` and 3.6 V (the ``dc`` bench on the schematic at each corner's temperature, 2026-12-21).
 
+Datasheet
+---------
+
+The CACE datasheet (``datasheets/ptat.md``) gives every row but the area on the schematic at the seven corners, with ``vptat`` and ``iout`` against temperature at ``tt``, ``slow`` and ``fast``. ``make datasheet BLOCK=ptat`` wrote it on 2026-12-21 (CACE run ``RUN_2026-12-21_13-30-57``, 2.3 minutes on one core). At ``tt`` it gives 20.19 µA, a σ/mean of 1.11 % and a slope of 3128 ppm/K. Every figure at every corner equals that of ``signoff sim signoff/ptat.toml dc tempco line startup --schematic --samples 40`` of the same day to the four digits that the page prints, except the σ/mean, 0.0111 against 0.011095, because CACE's data files hold six digits of each sample. The README's Datasheet section describes the sheet and its templates.
+
 Open work
 ---------
 
-The crossing study (``make crossings BLOCK=ptat``, ``doc/ptat_crossings.rst``) ran the four benches on the extracted layout at all 81 crossings on 2026-12-21 in 14.5 minutes on 4 cores, and every row held at every crossing. It ran on the earlier sizes, with the mirror at L = 2 µm. The closest is the output current, 22.32 µA at ``ss_m20_3v6_bcs`` against 24 µA. The CACE datasheet with ``vptat`` and ``iout`` against temperature is not built yet. It needs two changes to ``luzprim/datasheet.py`` first, listed in the README's Datasheet section.
+The crossing study (``make crossings BLOCK=ptat``, ``doc/ptat_crossings.rst``) ran the four benches on the extracted layout at all 81 crossings on 2026-12-21 in 14.5 minutes on 4 cores, and every row held at every crossing. It ran on the earlier sizes, with the mirror at L = 2 µm. The closest is the output current, 22.32 µA at ``ss_m20_3v6_bcs`` against 24 µA.

@@ -267,7 +267,9 @@ A block's datasheet is made from these files:
 | `views/NAME.spice`, `views/NAME.sym` | the schematic netlist and symbol that CACE runs |
 | `datasheets/NAME.md` | the page, with its plots beside it |
 
-`luzprim datasheet` checks these files against each other before it runs anything. The sheet must list the corners of the limits file in its order, every template must be in the templates folder and include the block's own corner files, and each plot of the block must be drawn by its parameter. It then writes the corner files, runs CACE and judges every figure. It fails on a simulation error or on a figure that is missing or unreadable. A missed row is reported on the page and does not fail the command.
+`luzprim datasheet` checks these files against each other before it runs anything. The sheet must list the corners of the limits file in its order, every template must be in the templates folder and include the block's own corner files, and each plot of the block must be drawn by its parameter. A parameter that collates `iterations` runs over mismatch samples and must include the mismatch twins of the corner files, and any other parameter runs once at each corner and must include the plain ones. It then writes the corner files, runs CACE and judges every figure. It fails on a simulation error or on a figure that is missing or unreadable. A missed row is reported on the page and does not fail the command.
+
+A figure is keyed by the stem of its template, its variable and the kind of run, so one template can serve a row at each corner and a row over samples. A row with `samples` takes the run over samples and any other row the run at each corner. A statistic is computed as signoff computes it. `3sigma` is the magnitude of the mean plus 3 sigma, and `sigma/mean` is sigma over the magnitude of the mean, where sigma is the sample standard deviation (n − 1 in the denominator). For `sigma/mean` we read this off `signoff sim signoff/ptat.toml dc --schematic --corner tt --samples 40` on 2026-12-21. It gave 0.013561336, which is the sample standard deviation of the 40 values in its run logs over their mean (the population one gives 0.013391), and the same run on a scratch copy of the deck that printed the current with the opposite sign gave the same positive figure.
 
 The LNA's page is `datasheets/lna.md`, with the differential gain at every corner (`datasheets/lna_bode.png`) and the input-referred noise density (`datasheets/lna_noise.png`). The sheet `datasheets/lna.yaml` runs the benches of `benches/lna`, copied into `datasheets/templates` in CACE's template form, on `views/lna.spice` at the seven corners of `signoff/lna.limits.toml`, with 40 mismatch samples for the offset, CMRR and PSRR. CACE knows no stretch rows, so its own summary marks the unmet flatness row as failed. The area is a layout figure and stays with the sign-off.
 
@@ -277,10 +279,14 @@ The same two figures after extraction come from `make datasheet-extracted`, whic
 
 Before these two templates a run took 3 to 6 minutes on 6 cores. The run named above took 12.5 minutes on 2 cores (`taskset -c 4,5 make datasheet`). The first run with the two templates took 20.5 minutes on 2 cores, and a CACE run of the two templates alone 9 minutes, the same day. The datasheet is not part of CI.
 
+The PTAT core's page is `datasheets/ptat.md`, with `vptat` and the output current against temperature at the corners tt, slow and fast (`datasheets/ptat_vptat.png`, `datasheets/ptat_iout.png`). These are the corners of the limits with typical, slow and fast MOS, each at its own supply and with its own passives. The sheet `datasheets/ptat.yaml` runs the four benches of `benches/ptat`, copied into `datasheets/templates/ptat` in CACE's template form, on `views/ptat.spice` at the seven corners of `signoff/ptat.limits.toml`. A fifth template, `temperature_sweep.sch`, is the tempco bench writing one line of temperature, `vptat` and output current for each 5 C step. Each template places the clamps symbol as its bench does, but names it from the root (`CACE{root}/benches/ptat/ptat_clamps.sym`), because CACE netlists a copy of the template in its run folder. `tests/test_datasheet.py` holds every template to its bench's circuit, and the tempco, line and startup templates to their bench's control block.
+
+`dc.sch` holds the `at` conditions of both its rows in one run. It takes the output current at 27 C and the corner's supply, and then the supply current at 3.6 V and the corner's temperature. The same template serves the mismatch row over 40 samples at tt, where its parameter sets the condition `mismatch` to `_mismatch` and sample k is seeded with k, as signoff seeds it. The tempco template also writes `vptat` at 27 C on its fitted line and the line's slope in mV/K, which the page reports without a verdict. The area is a layout figure and stays with the sign-off.
+
+At tt the page gives an output current of 20.19 µA, a supply current of 44.76 µA, a slope of 3128 ppm/K (3.141 mV/K) and a sigma/mean of 0.0111 (`make datasheet BLOCK=ptat` on 2026-12-21, CACE run `RUN_2026-12-21_13-30-57`, which took 2.3 minutes on one core). `tests/test_datasheet.py` reads these back from the page. It compares the two currents at tt and slow and the sigma/mean at tt with `signoff sim signoff/ptat.toml dc --schematic`, within 0.1 % for the currents and 0.5 % for the sigma/mean, and the slope with the hand values 2·8·(k/q)·ln 8 = 2.87 mV/K and 1/T = 3332 ppm/K, within 12 and 10 %. The `signoff sim` runs take about 35 s on one core.
+
 ### Adding a block
 
-A block is added with an entry in `BLOCKS` in `luzprim/datasheet.py` and a sheet. The entry gives the page's title, the first words of its opening sentence and the plots, each a CACE plot of one parameter that is copied beside the page as `NAME_*.png`. The list of plots may be empty. The table already holds `lna`, `ptat`, `ring_oscillator` and `frontend`, and every block but the LNA fails with "has no sheet" until its sheet is written. A template of the block includes its corner files as `CACE{root}/datasheets/corners/NAME/CACE{corner}.spice`, or `_mismatch.spice` for a run over mismatch samples. A row's `at` conditions are held by its template, as the LNA's `dc.sch` holds vdd at 3.3 V, because the corner files set the corner's own supply and temperature. The sheet's `paths` should keep the block's staging and runs apart, under `build/datasheet/NAME`.
+A block is added with an entry in `BLOCKS` in `luzprim/datasheet.py` and a sheet. The entry gives the page's title, the first words of its opening sentence and the plots, each a CACE plot of one parameter that is copied beside the page as `NAME_*.png`. The list of plots may be empty. The table already holds `lna`, `ptat`, `ring_oscillator` and `frontend`, and every block but the LNA and the PTAT core fails with "has no sheet" until its sheet is written. A template of the block includes its corner files as `CACE{root}/datasheets/corners/NAME/CACE{corner}.spice`, or `_mismatch.spice` for a run over mismatch samples. A template that serves both kinds of run includes `CACE{corner}CACE{mismatch}.spice` and seeds ngspice from `CACE{iterations}`, as the PTAT core's `dc.sch` does. A row's `at` conditions are held by its template, as the LNA's `dc.sch` holds vdd at 3.3 V, because the corner files set the corner's own supply and temperature. The sheet's `paths` should keep the block's staging and runs apart, under `build/datasheet/NAME`.
 
-Two things stop the PTAT core's datasheet as its limits stand. The datasheet keys a figure by the template that writes it, so one template cannot serve both the output current at each corner and its 40 mismatch samples at tt, which `dc.iout_ua` needs. The judgement also knows only the `3sigma` statistic and not `sigma/mean`. `tests/test_datasheet.py` lists the PTAT page with its mismatch row as a known miss, and it renders the PTAT page from its other rows on a stand-in CACE run.
-
-`tests/cases/datasheet/render_lna_pages.py` renders the LNA's page from the fixture run in `tests/cases/datasheet/run` and from the LNA's own sheet and limits with made-up figures. Its references were written by the code from before the datasheet took a block's name, and `tests/test_datasheet.py` holds the page to them byte for byte.
+`tests/cases/datasheet/render_lna_pages.py` renders the LNA's page from the fixture run in `tests/cases/datasheet/run` and from the LNA's own sheet and limits with made-up figures. Its references were written by the code from before the datasheet took a block's name. The script now builds its made-up figures under keys with the kind of run, the references are unchanged, and `tests/test_datasheet.py` holds the page to them byte for byte. The same tests render the PTAT page from its own sheet on a stand-in CACE run.
