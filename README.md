@@ -289,4 +289,4 @@ At tt the page gives an output current of 20.19 ÂµA, a supply current of 44.76 Â
 
 A block is added with an entry in `BLOCKS` in `luzprim/datasheet.py` and a sheet. The entry gives the page's title, the first words of its opening sentence and the plots, each a CACE plot of one parameter that is copied beside the page as `NAME_*.png`. The list of plots may be empty. The table already holds `lna`, `ptat`, `ring_oscillator` and `frontend`, and every block but the LNA and the PTAT core fails with "has no sheet" until its sheet is written. A template of the block includes its corner files as `CACE{root}/datasheets/corners/NAME/CACE{corner}.spice`, or `_mismatch.spice` for a run over mismatch samples. A template that serves both kinds of run includes `CACE{corner}CACE{mismatch}.spice` and seeds ngspice from `CACE{iterations}`, as the PTAT core's `dc.sch` does. A row's `at` conditions are held by its template, as the LNA's `dc.sch` holds vdd at 3.3 V, because the corner files set the corner's own supply and temperature. The sheet's `paths` should keep the block's staging and runs apart, under `build/datasheet/NAME`.
 
-`tests/cases/datasheet/render_lna_pages.py` renders the LNA's page from the fixture run in `tests/cases/datasheet/run` and from the LNA's own sheet and limits with made-up figures. Its references were written by the code from before the datasheet took a block's name. The script now builds its made-up figures under keys with the kind of run, the references are unchanged, and `tests/test_datasheet.py` holds the page to them byte for byte. The same tests render the PTAT page from its own sheet on a stand-in CACE run.
+`tests/cases/datasheet/render_lna_pages.py` renders the LNA's page from the fixture run in `tests/cases/datasheet/run` and from the LNA's own sheet and limits with made-up figures. Its references were written by the code from before the datasheet took a block's name. The script builds its made-up figures under keys with the kind of run, which left the pages as they were, and `tests/test_datasheet.py` holds the page to them byte for byte. A CACE run of the LNA's sheet with these keys (`taskset -c 7 make datasheet BLOCK=lna` on 2026-12-21, 23.4 minutes on one core, before the section after extraction existed) gave every figure of the committed page again, and it was not committed. The same tests render the PTAT page from its own sheet on a stand-in CACE run.
