@@ -279,4 +279,4 @@ Without ``iout`` the block draws at most 31.9 µA, at ``slow_mos_fast_passives``
 Open work
 ---------
 
-The crossing study (``make crossings BLOCK=ptat``, ``doc/ptat_crossings.rst``) ran the four benches on the extracted layout at all 81 crossings on 2026-12-21 in 14.5 minutes on 4 cores, and every row held at every crossing. It ran on the earlier sizes, with the mirror at L = 2 µm. The closest is the output current, 22.32 µA at ``ss_m20_3v6_bcs`` against 24 µA. The CACE datasheet with ``vptat`` and ``iout`` against temperature is not built yet. It needs two changes to ``luzprim/datasheet.py`` first, listed in the README's Datasheet section.
+The crossing study (``make crossings BLOCK=ptat``, ``doc/ptat_crossings.rst``) ran the four benches on the extracted layout of the present sizes at all 81 crossings on 2026-12-21 in 28.0 minutes on 2 cores (``taskset -c 2,3``), and every row held at every crossing. The closest is the output current, 22.37 µA at ``ss_m20_3v6_bcs`` against 24 µA. The CACE datasheet with ``vptat`` and ``iout`` against temperature is not built yet. It needs two changes to ``luzprim/datasheet.py`` first, listed in the README's Datasheet section.

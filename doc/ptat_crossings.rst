@@ -33,44 +33,44 @@ The margin is the distance of the worst figure inside its limit, negative outsid
    * - output_current
      - at least 16, at most 24
      - uA
-     - 22.32
+     - 22.37
      - ``ss_m20_3v6_bcs`` and 2 more with the same figure
-     - 1.681
+     - 1.634
      - met (binding)
    * - slope
      - at least 3000, at most 3700
      - ppm/K
-     - 3099
-     - ``ss_m20_3v3_bcs`` and 2 more with the same figure
-     - 99.34
+     - 3106
+     - ``ss_m20_3v6_bcs`` and 2 more with the same figure
+     - 106.2
      - met (binding)
    * - linearity
      - at most 1
      - %
-     - 0.1909
+     - 0.1881
      - ``ss_m20_3v6_bcs`` and 2 more with the same figure
-     - 0.8091
+     - 0.8119
      - met (binding)
    * - line_regulation
      - at most 1
      - %
-     - 0.1186
-     - ``ff_85_3v0_wcs`` and 2 more with the same figure
-     - 0.8814
+     - 0.06717
+     - ``ff_m20_3v0_wcs`` and 2 more with the same figure
+     - 0.9328
      - met (binding)
    * - startup
      - at most 2
      - %
-     - 0.002202
-     - ``ff_m20_3v0_bcs``
-     - 1.998
+     - 0.0005221
+     - ``tt_m20_3v0_wcs``
+     - 1.999
      - met (binding)
    * - supply_current
      - at most 100
      - uA
-     - 56.96
+     - 57.3
      - ``slow_mos_fast_passives`` and 2 more with the same figure
-     - 43.04
+     - 42.7
      - met (binding)
 
 Misses
@@ -102,889 +102,889 @@ A binding figure outside its limit is marked missed, and a voided run is marked 
      - -20
      - 3.0
      - typ
-     - 19.75
-     - 3126
-     - 0.167
-     - 0.0605
-     - 0.0002739
-     - 38.04
+     - 19.79
+     - 3133
+     - 0.1656
+     - 0.04877
+     - 0.0004109
+     - 38.26
    * - ``tt_m20_3v0_wcs``
      - tt
      - -20
      - 3.0
      - wcs
-     - 17.78
-     - 3143
-     - 0.1525
-     - 0.06328
-     - 0.0002427
-     - 34.36
+     - 17.82
+     - 3149
+     - 0.1514
+     - 0.05064
+     - 0.0005221
+     - 34.56
    * - ``tt_m20_3v0_bcs``
      - tt
      - -20
      - 3.0
      - bcs
-     - 22.2
-     - 3105
-     - 0.1843
-     - 0.05762
-     - 0.0003418
-     - 42.62
+     - 22.25
+     - 3112
+     - 0.1827
+     - 0.0469
+     - 0.0002608
+     - 42.87
    * - ``tt_m20_3v3_typ``
      - tt
      - -20
      - 3.3
      - typ
-     - 19.75
-     - 3125
-     - 0.1677
-     - 0.0605
-     - 0.0001037
-     - 38.04
+     - 19.8
+     - 3132
+     - 0.1659
+     - 0.04877
+     - 0.0004108
+     - 38.26
    * - ``tt_m20_3v3_wcs``
      - tt
      - -20
      - 3.3
      - wcs
-     - 17.78
-     - 3143
-     - 0.1533
-     - 0.06328
-     - 0.0002015
-     - 34.36
+     - 17.82
+     - 3149
+     - 0.1517
+     - 0.05064
+     - 0.0004568
+     - 34.56
    * - ``tt_m20_3v3_bcs``
      - tt
      - -20
      - 3.3
      - bcs
-     - 22.2
-     - 3105
-     - 0.185
-     - 0.05762
-     - 6.485e-06
-     - 42.62
+     - 22.25
+     - 3112
+     - 0.1829
+     - 0.0469
+     - 0.0002086
+     - 42.87
    * - ``tt_m20_3v6_typ``
      - tt
      - -20
      - 3.6
      - typ
-     - 19.76
-     - 3127
-     - 0.17
-     - 0.0605
-     - 0.0003809
-     - 38.04
+     - 19.8
+     - 3132
+     - 0.1667
+     - 0.04877
+     - 5.867e-05
+     - 38.26
    * - ``tt_m20_3v6_wcs``
      - tt
      - -20
      - 3.6
      - wcs
-     - 17.79
-     - 3144
-     - 0.156
-     - 0.06328
-     - 0.0004202
-     - 34.36
+     - 17.83
+     - 3149
+     - 0.1526
+     - 0.05064
+     - 0.0002609
+     - 34.56
    * - ``tt_m20_3v6_bcs``
      - tt
      - -20
      - 3.6
      - bcs
-     - 22.21
-     - 3106
-     - 0.1869
-     - 0.05762
-     - 0.0003898
-     - 42.62
+     - 22.26
+     - 3112
+     - 0.1835
+     - 0.0469
+     - 0
+     - 42.87
    * - ``tt_27_3v0_typ``
      - tt
      - 27
      - 3.0
      - typ
-     - 19.75
-     - 3126
-     - 0.167
-     - 0.06125
-     - 0.0002202
-     - 43.67
+     - 19.79
+     - 3133
+     - 0.1656
+     - 0.04312
+     - 0.000101
+     - 43.93
    * - ``tt_27_3v0_wcs``
      - tt
      - 27
      - 3.0
      - wcs
-     - 17.78
-     - 3143
-     - 0.1525
-     - 0.06539
-     - 0.0002818
-     - 39.45
+     - 17.82
+     - 3149
+     - 0.1514
+     - 0.04565
+     - 5.612e-05
+     - 39.68
    * - ``tt_27_3v0_bcs``
      - tt
      - 27
      - 3.0
      - bcs
-     - 22.2
-     - 3105
-     - 0.1843
-     - 0.05699
-     - 0.0002221
-     - 48.92
+     - 22.25
+     - 3112
+     - 0.1827
+     - 0.04063
+     - 8.99e-05
+     - 49.21
    * - ``tt``
      - tt
      - 27
      - 3.3
      - typ
-     - 19.75
-     - 3125
-     - 0.1677
-     - 0.06125
-     - 0.0003
-     - 43.67
+     - 19.8
+     - 3132
+     - 0.1659
+     - 0.04312
+     - 0.0002526
+     - 43.93
    * - ``tt_27_3v3_wcs``
      - tt
      - 27
      - 3.3
      - wcs
-     - 17.78
-     - 3143
-     - 0.1533
-     - 0.06539
-     - 0.000394
-     - 39.45
+     - 17.82
+     - 3149
+     - 0.1517
+     - 0.04565
+     - 0.0002805
+     - 39.68
    * - ``tt_27_3v3_bcs``
      - tt
      - 27
      - 3.3
      - bcs
-     - 22.2
-     - 3105
-     - 0.185
-     - 0.05699
-     - 0.0002511
-     - 48.92
+     - 22.25
+     - 3112
+     - 0.1829
+     - 0.04063
+     - 0.0001798
+     - 49.21
    * - ``tt_27_3v6_typ``
      - tt
      - 27
      - 3.6
      - typ
-     - 19.76
-     - 3127
-     - 0.17
-     - 0.06125
-     - 0.0002938
-     - 43.67
+     - 19.8
+     - 3132
+     - 0.1667
+     - 0.04312
+     - 5.05e-05
+     - 43.93
    * - ``tt_27_3v6_wcs``
      - tt
      - 27
      - 3.6
      - wcs
-     - 17.79
-     - 3144
-     - 0.156
-     - 0.06539
-     - 0.000356
-     - 39.45
+     - 17.83
+     - 3149
+     - 0.1526
+     - 0.04565
+     - 5.609e-05
+     - 39.68
    * - ``tt_27_3v6_bcs``
      - tt
      - 27
      - 3.6
      - bcs
-     - 22.21
-     - 3106
-     - 0.1869
-     - 0.05699
-     - 0.0002661
-     - 48.92
+     - 22.26
+     - 3112
+     - 0.1835
+     - 0.04063
+     - 4.493e-05
+     - 49.21
    * - ``tt_85_3v0_typ``
      - tt
      - 85
      - 3.0
      - typ
-     - 19.75
-     - 3126
-     - 0.167
-     - 0.07143
-     - 8.761e-05
-     - 50.7
+     - 19.79
+     - 3133
+     - 0.1656
+     - 0.04102
+     - 0.0001293
+     - 50.99
    * - ``tt_85_3v0_wcs``
      - tt
      - 85
      - 3.0
      - wcs
-     - 17.78
-     - 3143
-     - 0.1525
-     - 0.07816
-     - 7.709e-05
-     - 45.79
+     - 17.82
+     - 3149
+     - 0.1514
+     - 0.04476
+     - 0.0001436
+     - 46.05
    * - ``tt_85_3v0_bcs``
      - tt
      - 85
      - 3.0
      - bcs
-     - 22.2
-     - 3105
-     - 0.1843
-     - 0.06469
-     - 4.608e-05
-     - 56.8
+     - 22.25
+     - 3112
+     - 0.1827
+     - 0.0374
+     - 0.0001151
+     - 57.13
    * - ``tt_85_3v3_typ``
      - tt
      - 85
      - 3.3
      - typ
-     - 19.75
-     - 3125
-     - 0.1677
-     - 0.07143
-     - 5.743e-05
-     - 50.7
+     - 19.8
+     - 3132
+     - 0.1659
+     - 0.04102
+     - 4.311e-05
+     - 50.99
    * - ``tt_85_3v3_wcs``
      - tt
      - 85
      - 3.3
      - wcs
-     - 17.78
-     - 3143
-     - 0.1533
-     - 0.07816
-     - 8.587e-05
-     - 45.79
+     - 17.82
+     - 3149
+     - 0.1517
+     - 0.04476
+     - 9.57e-05
+     - 46.05
    * - ``tt_85_3v3_bcs``
      - tt
      - 85
      - 3.3
      - bcs
-     - 22.2
-     - 3105
-     - 0.185
-     - 0.06469
-     - 6.88e-05
-     - 56.8
+     - 22.25
+     - 3112
+     - 0.1829
+     - 0.0374
+     - 3.838e-05
+     - 57.13
    * - ``tt_85_3v6_typ``
      - tt
      - 85
      - 3.6
      - typ
-     - 19.76
-     - 3127
-     - 0.17
-     - 0.07143
-     - 5.726e-05
-     - 50.7
+     - 19.8
+     - 3132
+     - 0.1667
+     - 0.04102
+     - 0.0001293
+     - 50.99
    * - ``tt_85_3v6_wcs``
      - tt
      - 85
      - 3.6
      - wcs
-     - 17.79
-     - 3144
-     - 0.156
-     - 0.07816
-     - 6.353e-05
-     - 45.79
+     - 17.83
+     - 3149
+     - 0.1526
+     - 0.04476
+     - 0.0001435
+     - 46.05
    * - ``tt_85_3v6_bcs``
      - tt
      - 85
      - 3.6
      - bcs
-     - 22.21
-     - 3106
-     - 0.1869
-     - 0.06469
-     - 4.201e-05
-     - 56.8
+     - 22.26
+     - 3112
+     - 0.1835
+     - 0.0374
+     - 7.674e-05
+     - 57.13
    * - ``ss_m20_3v0_typ``
      - ss
      - -20
      - 3.0
      - typ
-     - 19.84
-     - 3121
-     - 0.1715
-     - 0.04677
-     - 0.0004728
-     - 38.09
+     - 19.88
+     - 3128
+     - 0.1701
+     - 0.04006
+     - 0.0001752
+     - 38.31
    * - ``slow_cold``
      - ss
      - -20
      - 3.0
      - wcs
-     - 17.86
-     - 3139
-     - 0.1567
-     - 0.04833
-     - 0.001541
-     - 34.38
+     - 17.9
+     - 3145
+     - 0.1554
+     - 0.041
+     - 0.0004548
+     - 34.58
    * - ``ss_m20_3v0_bcs``
      - ss
      - -20
      - 3.0
      - bcs
-     - 22.31
-     - 3100
-     - 0.1893
-     - 0.04522
-     - 0.0004243
-     - 42.71
+     - 22.36
+     - 3107
+     - 0.1876
+     - 0.03918
+     - 5.187e-05
+     - 42.96
    * - ``ss_m20_3v3_typ``
      - ss
      - -20
      - 3.3
      - typ
-     - 19.84
-     - 3121
-     - 0.172
-     - 0.04677
-     - 0.001084
-     - 38.09
+     - 19.89
+     - 3127
+     - 0.1702
+     - 0.04006
+     - 0.0002336
+     - 38.31
    * - ``ss_m20_3v3_wcs``
      - ss
      - -20
      - 3.3
      - wcs
-     - 17.86
-     - 3138
-     - 0.1572
-     - 0.04833
-     - 0.001242
-     - 34.38
+     - 17.9
+     - 3145
+     - 0.1556
+     - 0.041
+     - 0.0003898
+     - 34.58
    * - ``ss_m20_3v3_bcs``
      - ss
      - -20
      - 3.3
      - bcs
-     - 22.31
-     - 3099
-     - 0.1896
-     - 0.04522
-     - 0.001047
-     - 42.71
+     - 22.36
+     - 3107
+     - 0.1877
+     - 0.03918
+     - 0.0001556
+     - 42.96
    * - ``ss_m20_3v6_typ``
      - ss
      - -20
      - 3.6
      - typ
-     - 19.85
-     - 3121
-     - 0.1735
-     - 0.04677
-     - 0.0009596
-     - 38.09
+     - 19.89
+     - 3127
+     - 0.1708
+     - 0.04006
+     - 0.0003503
+     - 38.31
    * - ``ss_m20_3v6_wcs``
      - ss
      - -20
      - 3.6
      - wcs
-     - 17.87
-     - 3139
-     - 0.159
-     - 0.04833
-     - 0.001121
-     - 34.38
+     - 17.9
+     - 3144
+     - 0.1562
+     - 0.041
+     - 0.0005195
+     - 34.58
    * - ``ss_m20_3v6_bcs``
      - ss
      - -20
      - 3.6
      - bcs
-     - 22.32
-     - 3100
-     - 0.1909
-     - 0.04522
-     - 0.0009047
-     - 42.71
+     - 22.37
+     - 3106
+     - 0.1881
+     - 0.03918
+     - 0.0002074
+     - 42.96
    * - ``ss_27_3v0_typ``
      - ss
      - 27
      - 3.0
      - typ
-     - 19.84
-     - 3121
-     - 0.1715
-     - 0.04451
-     - 0.0002466
-     - 43.75
+     - 19.88
+     - 3128
+     - 0.1701
+     - 0.03393
+     - 5.029e-05
+     - 44
    * - ``ss_27_3v0_wcs``
      - ss
      - 27
      - 3.0
      - wcs
-     - 17.86
-     - 3139
-     - 0.1567
-     - 0.04697
-     - 0.0002911
-     - 39.5
+     - 17.9
+     - 3145
+     - 0.1554
+     - 0.03526
+     - 5.588e-05
+     - 39.73
    * - ``ss_27_3v0_bcs``
      - ss
      - 27
      - 3.0
      - bcs
-     - 22.31
-     - 3100
-     - 0.1893
-     - 0.04205
-     - 0.0002326
-     - 49.04
+     - 22.36
+     - 3107
+     - 0.1876
+     - 0.03268
+     - 8.945e-05
+     - 49.33
    * - ``ss_27_3v3_typ``
      - ss
      - 27
      - 3.3
      - typ
-     - 19.84
-     - 3121
-     - 0.172
-     - 0.04451
-     - 5.776e-05
-     - 43.75
+     - 19.89
+     - 3127
+     - 0.1702
+     - 0.03393
+     - 0.0002514
+     - 44
    * - ``ss_27_3v3_wcs``
      - ss
      - 27
      - 3.3
      - wcs
-     - 17.86
-     - 3138
-     - 0.1572
-     - 0.04697
-     - 9.358e-05
-     - 39.5
+     - 17.9
+     - 3145
+     - 0.1556
+     - 0.03526
+     - 0.0002794
+     - 39.73
    * - ``ss_27_3v3_bcs``
      - ss
      - 27
      - 3.3
      - bcs
-     - 22.31
-     - 3099
-     - 0.1896
-     - 0.04205
-     - 8.543e-06
-     - 49.04
+     - 22.36
+     - 3107
+     - 0.1877
+     - 0.03268
+     - 0.0001342
+     - 49.33
    * - ``ss_27_3v6_typ``
      - ss
      - 27
      - 3.6
      - typ
-     - 19.85
-     - 3121
-     - 0.1735
-     - 0.04451
-     - 0.0002498
-     - 43.75
+     - 19.89
+     - 3127
+     - 0.1708
+     - 0.03393
+     - 5.028e-05
+     - 44
    * - ``ss_27_3v6_wcs``
      - ss
      - 27
      - 3.6
      - wcs
-     - 17.87
-     - 3139
-     - 0.159
-     - 0.04697
-     - 0.0003315
-     - 39.5
+     - 17.9
+     - 3144
+     - 0.1562
+     - 0.03526
+     - 0
+     - 39.73
    * - ``ss_27_3v6_bcs``
      - ss
      - 27
      - 3.6
      - bcs
-     - 22.32
-     - 3100
-     - 0.1909
-     - 0.04205
-     - 0.0001976
-     - 49.04
+     - 22.37
+     - 3106
+     - 0.1881
+     - 0.03268
+     - 4.471e-05
+     - 49.33
    * - ``ss_85_3v0_typ``
      - ss
      - 85
      - 3.0
      - typ
-     - 19.84
-     - 3121
-     - 0.1715
-     - 0.04855
-     - 7.36e-05
-     - 50.81
+     - 19.88
+     - 3128
+     - 0.1701
+     - 0.03033
+     - 0.0001288
+     - 51.11
    * - ``slow``
      - ss
      - 85
      - 3.0
      - wcs
-     - 17.86
-     - 3139
-     - 0.1567
-     - 0.05281
-     - 6.741e-05
-     - 45.87
+     - 17.9
+     - 3145
+     - 0.1554
+     - 0.0324
+     - 0.0001906
+     - 46.13
    * - ``slow_mos_fast_passives``
      - ss
      - 85
      - 3.0
      - bcs
-     - 22.31
-     - 3100
-     - 0.1893
-     - 0.04434
-     - 3.668e-05
-     - 56.96
+     - 22.36
+     - 3107
+     - 0.1876
+     - 0.02841
+     - 7.639e-05
+     - 57.3
    * - ``ss_85_3v3_typ``
      - ss
      - 85
      - 3.3
      - typ
-     - 19.84
-     - 3121
-     - 0.172
-     - 0.04855
-     - 5.887e-05
-     - 50.81
+     - 19.89
+     - 3127
+     - 0.1702
+     - 0.03033
+     - 0.0001717
+     - 51.11
    * - ``ss_85_3v3_wcs``
      - ss
      - 85
      - 3.3
      - wcs
-     - 17.86
-     - 3138
-     - 0.1572
-     - 0.05281
-     - 6.242e-05
-     - 45.87
+     - 17.9
+     - 3145
+     - 0.1556
+     - 0.0324
+     - 0.0001906
+     - 46.13
    * - ``ss_85_3v3_bcs``
      - ss
      - 85
      - 3.3
      - bcs
-     - 22.31
-     - 3099
-     - 0.1896
-     - 0.04434
-     - 2.426e-05
-     - 56.96
+     - 22.36
+     - 3107
+     - 0.1877
+     - 0.02841
+     - 7.638e-05
+     - 57.3
    * - ``ss_85_3v6_typ``
      - ss
      - 85
      - 3.6
      - typ
-     - 19.85
-     - 3121
-     - 0.1735
-     - 0.04855
-     - 4.231e-05
-     - 50.81
+     - 19.89
+     - 3127
+     - 0.1708
+     - 0.03033
+     - 0.0001287
+     - 51.11
    * - ``ss_85_3v6_wcs``
      - ss
      - 85
      - 3.6
      - wcs
-     - 17.87
-     - 3139
-     - 0.159
-     - 0.05281
-     - 8.398e-05
-     - 45.87
+     - 17.9
+     - 3144
+     - 0.1562
+     - 0.0324
+     - 0.0001429
+     - 46.13
    * - ``ss_85_3v6_bcs``
      - ss
      - 85
      - 3.6
      - bcs
-     - 22.32
-     - 3100
-     - 0.1909
-     - 0.04434
-     - 3.676e-05
-     - 56.96
+     - 22.37
+     - 3106
+     - 0.1881
+     - 0.02841
+     - 0.0001146
+     - 57.3
    * - ``ff_m20_3v0_typ``
      - ff
      - -20
      - 3.0
      - typ
-     - 19.66
-     - 3130
-     - 0.1624
-     - 0.08342
-     - 0.0009748
-     - 37.99
+     - 19.7
+     - 3137
+     - 0.1611
+     - 0.06388
+     - 0.0002359
+     - 38.21
    * - ``ff_m20_3v0_wcs``
      - ff
      - -20
      - 3.0
      - wcs
-     - 17.71
-     - 3147
-     - 0.1482
-     - 0.08798
-     - 0.000624
-     - 34.34
+     - 17.74
+     - 3153
+     - 0.1473
+     - 0.06717
+     - 0.0003934
+     - 34.54
    * - ``ff_m20_3v0_bcs``
      - ff
      - -20
      - 3.0
      - bcs
-     - 22.08
-     - 3110
-     - 0.1797
-     - 0.0786
-     - 0.002202
-     - 42.53
+     - 22.13
+     - 3117
+     - 0.1776
+     - 0.06048
+     - 0.0002097
+     - 42.78
    * - ``ff_m20_3v3_typ``
      - ff
      - -20
      - 3.3
      - typ
-     - 19.66
-     - 3130
-     - 0.1636
-     - 0.08342
-     - 0.0008872
-     - 37.99
+     - 19.7
+     - 3137
+     - 0.1615
+     - 0.06388
+     - 0.0002949
+     - 38.21
    * - ``ff_m20_3v3_wcs``
      - ff
      - -20
      - 3.3
      - wcs
-     - 17.71
-     - 3147
-     - 0.1495
-     - 0.08798
-     - 0.0009871
-     - 34.34
+     - 17.75
+     - 3153
+     - 0.1477
+     - 0.06717
+     - 0.0003933
+     - 34.54
    * - ``ff_m20_3v3_bcs``
      - ff
      - -20
      - 3.3
      - bcs
-     - 22.09
-     - 3110
-     - 0.1808
-     - 0.0786
-     - 0.0008194
-     - 42.53
+     - 22.14
+     - 3117
+     - 0.178
+     - 0.06048
+     - 0.0002097
+     - 42.78
    * - ``ff_m20_3v6_typ``
      - ff
      - -20
      - 3.6
      - typ
-     - 19.68
-     - 3133
-     - 0.1671
-     - 0.08342
-     - 0.0006972
-     - 37.99
+     - 19.71
+     - 3137
+     - 0.1627
+     - 0.06388
+     - 5.895e-05
+     - 38.21
    * - ``fast_mos_slow_passives``
      - ff
      - -20
      - 3.6
      - wcs
-     - 17.72
-     - 3150
-     - 0.1535
-     - 0.08798
-     - 0.0009124
-     - 34.34
+     - 17.76
+     - 3153
+     - 0.1492
+     - 0.06717
+     - 0.0001966
+     - 34.54
    * - ``fast``
      - ff
      - -20
      - 3.6
      - bcs
-     - 22.1
-     - 3112
-     - 0.1838
-     - 0.0786
-     - 0.0006193
-     - 42.53
+     - 22.15
+     - 3117
+     - 0.1789
+     - 0.06048
+     - 5.24e-05
+     - 42.78
    * - ``ff_27_3v0_typ``
      - ff
      - 27
      - 3.0
      - typ
-     - 19.66
-     - 3130
-     - 0.1624
-     - 0.08884
-     - 3.988e-05
-     - 43.6
+     - 19.7
+     - 3137
+     - 0.1611
+     - 0.05919
+     - 0.0002538
+     - 43.85
    * - ``ff_27_3v0_wcs``
      - ff
      - 27
      - 3.0
      - wcs
-     - 17.71
-     - 3147
-     - 0.1482
-     - 0.09538
-     - 5.475e-05
-     - 39.41
+     - 17.74
+     - 3153
+     - 0.1473
+     - 0.06352
+     - 0.0002818
+     - 39.63
    * - ``ff_27_3v0_bcs``
      - ff
      - 27
      - 3.0
      - bcs
-     - 22.08
-     - 3110
-     - 0.1797
-     - 0.08198
-     - 6.113e-05
-     - 48.8
+     - 22.13
+     - 3117
+     - 0.1776
+     - 0.05478
+     - 0.0001355
+     - 49.09
    * - ``ff_27_3v3_typ``
      - ff
      - 27
      - 3.3
      - typ
-     - 19.66
-     - 3130
-     - 0.1636
-     - 0.08884
-     - 0.0004389
-     - 43.6
+     - 19.7
+     - 3137
+     - 0.1615
+     - 0.05919
+     - 0.0002538
+     - 43.85
    * - ``ff_27_3v3_wcs``
      - ff
      - 27
      - 3.3
      - wcs
-     - 17.71
-     - 3147
-     - 0.1495
-     - 0.09538
-     - 0.0005145
-     - 39.41
+     - 17.75
+     - 3153
+     - 0.1477
+     - 0.06352
+     - 0.0003381
+     - 39.63
    * - ``ff_27_3v3_bcs``
      - ff
      - 27
      - 3.3
      - bcs
-     - 22.09
-     - 3110
-     - 0.1808
-     - 0.08198
-     - 0.0003554
-     - 48.8
+     - 22.14
+     - 3117
+     - 0.178
+     - 0.05478
+     - 0.0001807
+     - 49.09
    * - ``ff_27_3v6_typ``
      - ff
      - 27
      - 3.6
      - typ
-     - 19.68
-     - 3133
-     - 0.1671
-     - 0.08884
-     - 0.0002607
-     - 43.6
+     - 19.71
+     - 3137
+     - 0.1627
+     - 0.05919
+     - 0
+     - 43.85
    * - ``ff_27_3v6_wcs``
      - ff
      - 27
      - 3.6
      - wcs
-     - 17.72
-     - 3150
-     - 0.1535
-     - 0.09538
-     - 0.0002693
-     - 39.41
+     - 17.76
+     - 3153
+     - 0.1492
+     - 0.06352
+     - 0
+     - 39.63
    * - ``ff_27_3v6_bcs``
      - ff
      - 27
      - 3.6
      - bcs
-     - 22.1
-     - 3112
-     - 0.1838
-     - 0.08198
-     - 0.0002203
-     - 48.8
+     - 22.15
+     - 3117
+     - 0.1789
+     - 0.05478
+     - 9.031e-05
+     - 49.09
    * - ``ff_85_3v0_typ``
      - ff
      - 85
      - 3.0
      - typ
-     - 19.66
-     - 3130
-     - 0.1624
-     - 0.1086
-     - 1.654e-05
-     - 50.59
+     - 19.7
+     - 3137
+     - 0.1611
+     - 0.05968
+     - 8.661e-05
+     - 50.88
    * - ``ff_85_3v0_wcs``
      - ff
      - 85
      - 3.0
      - wcs
-     - 17.71
-     - 3147
-     - 0.1482
-     - 0.1186
-     - 1.909e-05
-     - 45.72
+     - 17.74
+     - 3153
+     - 0.1473
+     - 0.06591
+     - 4.805e-05
+     - 45.97
    * - ``fast_hot_low``
      - ff
      - 85
      - 3.0
      - bcs
-     - 22.08
-     - 3110
-     - 0.1797
-     - 0.09858
-     - 3.555e-05
-     - 56.65
+     - 22.13
+     - 3117
+     - 0.1776
+     - 0.05345
+     - 3.857e-05
+     - 56.97
    * - ``ff_85_3v3_typ``
      - ff
      - 85
      - 3.3
      - typ
-     - 19.66
-     - 3130
-     - 0.1636
-     - 0.1086
-     - 5.542e-05
-     - 50.59
+     - 19.7
+     - 3137
+     - 0.1615
+     - 0.05968
+     - 4.33e-05
+     - 50.88
    * - ``ff_85_3v3_wcs``
      - ff
      - 85
      - 3.3
      - wcs
-     - 17.71
-     - 3147
-     - 0.1495
-     - 0.1186
-     - 6.979e-05
-     - 45.72
+     - 17.75
+     - 3153
+     - 0.1477
+     - 0.06591
+     - 4.804e-05
+     - 45.97
    * - ``ff_85_3v3_bcs``
      - ff
      - 85
      - 3.3
      - bcs
-     - 22.09
-     - 3110
-     - 0.1808
-     - 0.09858
-     - 4.263e-05
-     - 56.65
+     - 22.14
+     - 3117
+     - 0.178
+     - 0.05345
+     - 0
+     - 56.97
    * - ``ff_85_3v6_typ``
      - ff
      - 85
      - 3.6
      - typ
-     - 19.68
-     - 3133
-     - 0.1671
-     - 0.1086
-     - 6.92e-06
-     - 50.59
+     - 19.71
+     - 3137
+     - 0.1627
+     - 0.05968
+     - 0
+     - 50.88
    * - ``ff_85_3v6_wcs``
      - ff
      - 85
      - 3.6
      - wcs
-     - 17.72
-     - 3150
-     - 0.1535
-     - 0.1186
-     - 3.214e-05
-     - 45.72
+     - 17.76
+     - 3153
+     - 0.1492
+     - 0.06591
+     - 0
+     - 45.97
    * - ``ff_85_3v6_bcs``
      - ff
      - 85
      - 3.6
      - bcs
-     - 22.1
-     - 3112
-     - 0.1838
-     - 0.09858
-     - 2.35e-05
-     - 56.65
+     - 22.15
+     - 3117
+     - 0.1789
+     - 0.05345
+     - 3.855e-05
+     - 56.97
