@@ -477,3 +477,92 @@ def test_startup_bench_reads_the_lag_just_above_a_microampere(standin_library, t
     figures = standin("startup", standin_library, tmp_path, ("iout_error_pct",), standin_i0=1.01e-6,
                       standin_sense=1.0)
     assert figures["iout_error_pct"] == pytest.approx(100 * lag, rel=0.02)
+
+
+# The startup deck's solver and second step against the settings they replaced
+STARTUP_FIGURES = ("late", "settled", "iout_error_pct")
+
+
+def startup_differences(new, old):
+    """Names of the startup figures that moved: a current by more than 0.01 %, the figure by more than 1e-4 points."""
+    if not all(math.isfinite(figures[name]) for figures in (new, old) for name in STARTUP_FIGURES):
+        raise ValueError(f"a startup figure is not finite: {new} and {old}")
+    moved = [name for name in ("late", "settled") if abs(new[name] - old[name]) > 1e-4 * abs(old[name])]
+    if abs(new["iout_error_pct"] - old["iout_error_pct"]) > 1e-4:
+        moved.append("iout_error_pct")
+    return moved
+
+
+def replaced_startup_settings(deck):
+    assert deck.count("option klu\n") == 1 and deck.count("tran 100n 60u uic\n") == 1
+    return deck.replace("option klu\n", "").replace("tran 100n 60u uic\n", "tran 20n 60u uic\n")
+
+
+STARTUP_REFERENCE = dict(late=19.79523e-6, settled=19.79518e-6, iout_error_pct=2.5259e-4)
+
+
+def test_startup_differences_of_equal_figures():
+    assert startup_differences(STARTUP_REFERENCE, dict(STARTUP_REFERENCE)) == []
+
+
+@pytest.mark.parametrize("name", ["late", "settled"])
+@pytest.mark.parametrize("sense", [1.0, -1.0])
+def test_startup_differences_just_past_the_current_limit(name, sense):
+    moved = dict(STARTUP_REFERENCE, **{name: STARTUP_REFERENCE[name] * (1 + sense * 1.01e-4)})
+    assert startup_differences(moved, STARTUP_REFERENCE) == [name]
+    assert startup_differences(STARTUP_REFERENCE, moved) == [name]
+    within = dict(STARTUP_REFERENCE, **{name: STARTUP_REFERENCE[name] * (1 + sense * 0.99e-4)})
+    assert startup_differences(within, STARTUP_REFERENCE) == []
+
+
+@pytest.mark.parametrize("sense", [1.0, -1.0])
+def test_startup_differences_just_past_the_figure_limit(sense):
+    moved = dict(STARTUP_REFERENCE, iout_error_pct=STARTUP_REFERENCE["iout_error_pct"] + sense * 1.01e-4)
+    assert startup_differences(moved, STARTUP_REFERENCE) == ["iout_error_pct"]
+    assert startup_differences(STARTUP_REFERENCE, moved) == ["iout_error_pct"]
+
+
+def test_startup_differences_refuse_a_missing_figure():
+    with pytest.raises(KeyError):
+        startup_differences({"late": 1e-5, "settled": 1e-5}, STARTUP_REFERENCE)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf])
+def test_startup_differences_refuse_a_figure_that_is_not_finite(value):
+    garbled = dict(STARTUP_REFERENCE, late=value)
+    with pytest.raises(ValueError):
+        startup_differences(garbled, STARTUP_REFERENCE)
+    with pytest.raises(ValueError):
+        startup_differences(STARTUP_REFERENCE, garbled)
+
+
+def test_replaced_settings_refuse_a_deck_without_them():
+    with pytest.raises(AssertionError):
+        replaced_startup_settings("option klu\ntran 20n 60u uic\n")
+
+
+@pytest.fixture(scope="module")
+def startup_decks(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ptat_startup")
+    decks = {corner: bench_deck("startup", ROOT / "views", folder / corner, corner) for corner in ("tt", "slow_cold")}
+    figures = {corner: run(deck, folder / corner, "startup", STARTUP_FIGURES) for corner, deck in decks.items()}
+    return folder, decks, figures
+
+
+@pytest.mark.parametrize("corner", ["tt", "slow_cold"])
+def test_startup_deck_against_the_settings_it_replaced(startup_decks, corner):
+    folder, decks, figures = startup_decks
+    new = figures[corner]
+    old = run(replaced_startup_settings(decks[corner]), folder / corner, "startup_replaced", STARTUP_FIGURES)
+    print(f"{corner}: late {new['late']:.7e} and {old['late']:.7e}, settled {new['settled']:.7e} and "
+          f"{old['settled']:.7e}, figure {new['iout_error_pct']:.4e} and {old['iout_error_pct']:.4e} %")
+    assert startup_differences(new, old) == []
+
+
+def test_startup_comparison_catches_a_coarser_ramp_step(startup_decks):
+    # at 40 ns the figure moved by 5e-4 percentage points at tt on the schematic
+    folder, decks, figures = startup_decks
+    assert decks["tt"].count("tran 20n 30u\n") == 1
+    coarse = run(decks["tt"].replace("tran 20n 30u\n", "tran 40n 30u\n"), folder / "tt", "startup_coarse",
+                 STARTUP_FIGURES)
+    assert startup_differences(coarse, figures["tt"]) == ["iout_error_pct"]
