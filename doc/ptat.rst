@@ -227,7 +227,7 @@ Each bench in ``benches/ptat`` feeds the block from ``{vdd}`` and holds ``iout``
    * - ``startup``
      - ``iout_error_pct``, ``iout`` 20 µs after a 10 µs ramp of ``vdd`` and the load from 0 V, against the operating point, and ``late`` and ``settled``, the two currents
 
-Every bench reaches its operating point through the core's clamps, and ``signoff/ptat.toml`` sets the options that the core needs, both described under Simulator settings below. In ``startup`` the clamps sit at 1e-15 S through the ramp. Its operating point comes from a second transient of 60 µs at the full supply, started from zero with ``uic``, in which the clamps are let go from 1e-3 S to 1e-15 S between 1 and 13 µs. A DC sweep of the clamps, as in the other benches, failed to converge on the extracted netlist at ``fast``, ``fast_hot_low`` and ``fast_mos_slow_passives`` once the start-up switches were left out, and a failed run voids a row instead of failing it. On the clean layout the two references agree, the worst figure moving from 4.42e-4 % to 4.55e-4 % at ``slow_cold``. ``line`` leaves its figure out when the load current is below 1 nA, so a dead output fails its row instead of reading as a ratio of two leakages. ``startup`` prints 100 % when its operating point carries less than 1 µA, because the running state carries 15 to 27 µA at the corners and anything below is a leakage, as in a core that never starts. The second transient of a core without its start-up switches can end in either state, and a ratio of two leakages (3.3 nA at 30 µs against 1.4 nA at the operating point, at ``fast`` in one run) would read as a number that means nothing. ``tests/test_ptat.py`` runs each bench on a stand-in (``tests/cases/ptat_standin.spice``) whose figures are known in closed form and holds the printed figures to them, with curvature, line sensitivity and start-up lag in both directions.
+Every bench reaches its operating point through the core's clamps, and ``signoff/ptat.toml`` sets the options that the core needs, both described under Simulator settings below. In ``startup`` the clamps sit at 1e-15 S through the ramp. Its operating point comes from a second transient of 60 µs at the full supply, started from zero with ``uic``, in which the clamps are let go from 1e-3 S to 1e-15 S between 1 and 13 µs. The ramp runs with a largest step of 20 ns and the second transient with 100 ns. A DC sweep of the clamps, as in the other benches, failed to converge on the extracted netlist at ``fast``, ``fast_hot_low`` and ``fast_mos_slow_passives`` once the start-up switches were left out, and a failed run voids a row instead of failing it. On the clean layout the two references agree, the worst figure moving from 4.42e-4 % to 4.55e-4 % at ``slow_cold``. ``line`` leaves its figure out when the load current is below 1 nA, so a dead output fails its row instead of reading as a ratio of two leakages. ``startup`` prints 100 % when its operating point carries less than 1 µA, because the running state carries 15 to 27 µA at the corners and anything below is a leakage, as in a core that never starts. The second transient of a core without its start-up switches can end in either state, and a ratio of two leakages (3.3 nA at 30 µs against 1.4 nA at the operating point, at ``fast`` in one run) would read as a number that means nothing. ``tests/test_ptat.py`` runs each bench on a stand-in (``tests/cases/ptat_standin.spice``) whose figures are known in closed form and holds the printed figures to them, with curvature, line sensitivity and start-up lag in both directions.
 
 Simulator settings
 ------------------
@@ -252,8 +252,16 @@ The core has a stable state at zero current, and until its start-up branch turns
    * - a largest step of 5 µs on a 10 ms supply ramp
      - the ``tran`` line, as ``tran 100u 20m 0 5u``
      - "Timestep too small" where the core turns on
+   * - ``option klu``
+     - the control blocks of ``startup``, ``line`` and ``tempco``
+     - the slower default solver (Sparse 1.3), at the same figures
+   * - a largest step of 20 ns on the ``startup`` ramp and 100 ns in its second transient
+     - the two ``tran`` lines of ``startup``
+     - a start-up figure that moves with the ramp's step
 
 ``gmin`` stays at the default. A gmin of 1e-10 S left the ramp failure as it was.
+
+KLU and the two steps of ``startup`` came in to bring the sign-off's run time down, and PTAT core layout compares them with the decks they replaced under Sign-off time. The start-up figure compares two currents that agree to five or six digits, so a coarser ramp step moves it even where neither current moves by 0.01 %, and the ramp keeps its 20 ns step. The ``dc`` bench stays on the default solver, because KLU made its runs of about a second slightly slower.
 
 Clamps
 ~~~~~~

@@ -89,7 +89,114 @@ Every row holds at all seven corners on the netlist that Magic extracts with wir
 
 The output current at typical is 19.80 µA. The mismatch row read 0.0149 with the mirror at L = 2 µm and reads 0.0126 now, with the same seeds.
 
-The run took 7 min 28 s on two cores: DRC 21 s, LVS 2 s, extraction 11 s, the specification 208 s and the planted faults 238 s. The first layout's run took 3 min 41 s on two cores. The ``startup`` bench's second transient adds about a minute to the specification, and ``startup_removed`` adds a build with ``make`` and seven ``startup`` runs to the faults.
+The first layout's run took 3 min 41 s on two cores. The run times of the present decks are under Sign-off time below.
+
+Sign-off time
+-------------
+
+The whole sign-off, ``taskset -c 2,3 signoff run signoff/ptat.toml`` on 2026-12-21, takes 3 min 17 s on two cores and ends in ``SIGNOFF PASS`` with all three faults caught. Before the deck changes below, the same command took 8 min 1 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Before
+     - Now
+   * - DRC
+     - 18 s
+     - 17 s
+   * - LVS
+     - 2 s
+     - 2 s
+   * - extraction
+     - 10 s
+     - 15 s
+   * - specification
+     - 218 s
+     - 108 s
+   * - planted faults
+     - 263 s
+     - 88 s
+
+Most of the time went into the ``startup`` bench, which runs seven times in the specification and seven more under ``startup_removed``. Both of its transients ran at ngspice's largest step of 20 ns throughout (1511 points in the ramp and 3028 in the second transient), and a run took 35 to 40 s on the extracted netlist. The deck now uses KLU as its solver and lets the second transient take steps of up to 100 ns, and a run takes 6 to 10 s. KLU also shortens ``line`` and ``tempco``.
+
+We compared each change with the deck it replaced in plain ngspice, on copies of the run folders (``run.sp`` and ``cells.spice`` with the sign-off's ``.spiceinit``) of the sign-off run before the change, two runs at a time (``taskset -c 2,3``, 2026-12-21, not kept). A current counts as unchanged within 0.01 % and the start-up figure within 1e-4 percentage points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``startup`` deck
+     - Corners
+     - Run time
+     - Figures against the old deck
+   * - old: Sparse 1.3, 20 ns in both transients
+     - ``tt``, clean and ``startup_removed``
+     - 35.4 s and 39.6 s
+     -
+   * - KLU
+     - the same
+     - 15.2 s and 16.0 s
+     - the same to every printed digit
+   * - KLU, 100 ns in both transients
+     - ``tt`` and ``slow_cold``
+     - 4.3 to 4.6 s
+     - the figure 0 % at ``slow_cold`` against 4.55e-4 %
+   * - KLU, 250 ns in both transients
+     - the same
+     - 2.6 to 3.5 s
+     - no ``late`` at ``tt`` (its measurement at 30 µs failed), and 1.95e-3 % at ``slow_cold``
+   * - KLU, a 40 ns ramp, 100 ns after it
+     - all seven, clean
+     - 5.1 to 6.2 s
+     - the figure moved by more than 1e-4 points at five corners, by 2.6e-4 at ``fast``
+   * - KLU, a 20 ns ramp, 100 ns after it (the present deck)
+     - all seven, clean and ``startup_removed``
+     - 6.1 to 8.8 s clean, 8.7 to 10.0 s under the fault
+     - the same to every printed digit on the clean core
+
+In the present deck the second transient's current at 20, 25, 30 and 40 µs equals the one at 60 µs to seven digits at every corner. Stopped at 30 µs, it ran no faster (7.2 to 8.5 s), so it keeps its 60 µs. KLU took ``line`` at ``fast`` from 6.2 to 1.9 s and ``tempco`` at ``tt`` and ``slow_cold`` from 6.5 and 6.9 s to 4.7 and 3.4 s. It made ``dc`` slower (1.0 to 1.2 s, now 1.2 to 1.6 s), so ``dc`` is unchanged.
+
+The sign-off run above then gave these ``startup`` figures on the extracted layout. The run before the change printed the same digits at every corner. ``line`` moved by at most 8e-7 of its value and ``tempco``'s two figures by at most 8e-8, and every row's worst is the one in the table of Results after extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``late``
+     - ``settled``
+     - ``iout_error_pct``
+   * - ``tt``
+     - 19.79523 µA
+     - 19.79518 µA
+     - 2.526e-4 %
+   * - ``slow``
+     - 20.98118 µA
+     - 20.98122 µA
+     - 1.906e-4 %
+   * - ``fast``
+     - 19.08253 µA
+     - 19.08254 µA
+     - 5.24e-5 %
+   * - ``slow_cold``
+     - 15.39158 µA
+     - 15.39165 µA
+     - 4.548e-4 %
+   * - ``fast_hot_low``
+     - 25.92623 µA
+     - 25.92624 µA
+     - 3.86e-5 %
+   * - ``slow_mos_fast_passives``
+     - 26.18083 µA
+     - 26.18085 µA
+     - 7.64e-5 %
+   * - ``fast_mos_slow_passives``
+     - 15.26304 µA
+     - 15.26301 µA
+     - 1.966e-4 %
+
+Under ``startup_removed`` the row still fails at all seven corners. ``late`` is the same to seven digits as before, between 7.5 pA and 18.2 nA, and the second transient ends as it did, in the running state at ``fast_hot_low`` (25.96 µA against 25.93 µA before, so 99.93 %) and below 2.1 nA at the other six corners (100 %).
+
+``tests/test_ptat.py`` repeats the comparison on the schematic at ``tt`` and ``slow_cold`` with the same bounds, and checks that a 40 ns ramp moves the figure past them at ``tt`` (by 5e-4 points there).
 
 Mismatch over 200 samples
 -------------------------
@@ -139,4 +246,4 @@ The first two faults strap out the second unit of the core resistor, the one fro
      - ``spec:startup``
      - 99.93 to 100 % at all seven corners, with ``iout`` below 20 nA at 30 µs
 
-Without the switches the ``startup`` bench's second transient, which finds the operating point, ended in the running state at ``fast_hot_low`` (25.93 µA, so 99.93 %) and in the zero state at the other six corners, which the bench reads as 100 %.
+Without the switches the ``startup`` bench's second transient, which finds the operating point, ended in the running state at ``fast_hot_low`` (25.96 µA, so 99.93 %) and in the zero state at the other six corners, which the bench reads as 100 %.
