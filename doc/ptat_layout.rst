@@ -94,7 +94,7 @@ The first layout's run took 3 min 41 s on two cores. The run times of the presen
 Sign-off time
 -------------
 
-The whole sign-off, ``taskset -c 2,3 signoff run signoff/ptat.toml`` on 2026-12-21, takes 3 min 17 s on two cores and ends in ``SIGNOFF PASS`` with all three faults caught. Before the deck changes below, the same command took 8 min 1 s.
+The whole sign-off, ``taskset -c 2,3 signoff run signoff/ptat.toml`` on 2026-12-21, took 3 min 25 s on two cores and ended in ``SIGNOFF PASS`` with all three faults caught (3 min 17 s in an earlier run of the same decks). Before the deck changes below, the same command took 8 min 1 s.
 
 .. list-table::
    :header-rows: 1
@@ -104,16 +104,16 @@ The whole sign-off, ``taskset -c 2,3 signoff run signoff/ptat.toml`` on 2026-12-
      - Now
    * - DRC
      - 18 s
-     - 17 s
+     - 22 s
    * - LVS
      - 2 s
      - 2 s
    * - extraction
      - 10 s
-     - 15 s
+     - 12 s
    * - specification
      - 218 s
-     - 108 s
+     - 115 s
    * - planted faults
      - 263 s
      - 88 s
@@ -156,7 +156,7 @@ We compared each change with the deck it replaced in plain ngspice, on copies of
 
 In the present deck the second transient's current at 20, 25, 30 and 40 µs equals the one at 60 µs to seven digits at every corner. Stopped at 30 µs, it ran no faster (7.2 to 8.5 s), so it keeps its 60 µs. KLU took ``line`` at ``fast`` from 6.2 to 1.9 s and ``tempco`` at ``tt`` and ``slow_cold`` from 6.5 and 6.9 s to 4.7 and 3.4 s. It made ``dc`` slower (1.0 to 1.2 s, now 1.2 to 1.6 s), so ``dc`` is unchanged.
 
-The sign-off run above then gave these ``startup`` figures on the extracted layout. The run before the change printed the same digits at every corner. ``line`` moved by at most 8e-7 of its value and ``tempco``'s two figures by at most 8e-8, and every row's worst is the one in the table of Results after extraction.
+Both sign-off runs of the present decks gave these ``startup`` figures on the extracted layout, and the run before the change printed the same digits at every corner. ``line`` moved by at most 8e-7 of its value and ``tempco``'s two figures by at most 8e-8, and every row's worst is the one in the table of Results after extraction.
 
 .. list-table::
    :header-rows: 1
