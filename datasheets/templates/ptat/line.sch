@@ -28,6 +28,7 @@ C {devices/code_shown.sym} -720 400 0 0 {name=CONTROL only_toplevel=true
 value="
 .control
 set num_threads=1
+option klu
 * each operating point as the clamps let go, as in the dc bench
 alter vsupply dc = 3.0
 dc vrelease -3 -15 -0.5

@@ -28,6 +28,10 @@ C {devices/code_shown.sym} -720 400 0 0 {name=CONTROL only_toplevel=true
 value="
 .control
 set num_threads=1
+option klu
+* Keep the ramp's largest step at 20 ns. At 40 ns the figure moved by up to 2.6e-4 percentage
+* points on the extracted netlist, while the second transient gives the same operating point
+* to seven digits at 100 ns.
 tran 20n 30u
 meas tran late find i(vload) at=30u
 * The operating point at the full supply, from a second transient that starts at zero with the
@@ -38,7 +42,7 @@ let top = v(vdd)[length(v(vdd)) - 1]
 alter @vload[pwl] = [ 0 0.9 1 0.9 ]
 alter @vsupply[pwl] = [ 0 $&top 1 $&top ]
 alter @vrelease[pwl] = [ 0 -3 1u -3 13u -15 1 -15 ]
-tran 20n 60u uic
+tran 100n 60u uic
 meas tran settled find i(vload) at=60u
 * The running state carries 15 to 27 uA at the corners. Below a microampere the operating point
 * is a leakage, as in a core that never starts, and the whole current counts as missing.

@@ -28,6 +28,7 @@ C {devices/code_shown.sym} -720 400 0 0 {name=CONTROL only_toplevel=true
 value="
 .control
 set num_threads=1
+option klu
 * The sweep sets the temperature itself, whatever the corner's. At each temperature the
 * clamps let go in 25 steps, as in the dc bench, and the last step is the free circuit.
 dc vrelease -3 -15 -0.5 temp -20 85 5
