@@ -1,5 +1,7 @@
 import math
+import os
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -281,14 +283,72 @@ def test_offset_bench_reads_an_offset_near_the_end_of_its_span(offset_bench, cle
 
 
 def test_offset_bench_fails_past_its_span(offset_bench, tmp_path):
-    # no crossing within -80..80 mV, so the measure fails
-    with pytest.raises(SimulationError, match="vos_v"):
+    # no crossing within -80..80 mV, so the bench prints an error and no figure
+    with pytest.raises(SimulationError, match="do not cross"):
         offset_mv(offset_bench, tmp_path, known_mv=85)
 
 
 def test_offset_bench_from_a_nodeset_far_off(offset_bench, clean_offset, tmp_path):
     moved = offset_mv(offset_bench, tmp_path, nodeset=("v(outp)=1.2 v(outn)=1.2", "v(outp)=1.5 v(outn)=0.9"))
     assert moved == pytest.approx(clean_offset, abs=1e-3)
+
+
+def test_offset_bench_reads_a_crossing_in_the_first_step_of_its_window(offset_bench, clean_offset, tmp_path):
+    # between -4 and 0 mV, the first step of the first window, where meas would see no crossing
+    assert offset_mv(offset_bench, tmp_path, known_mv=2) - clean_offset == pytest.approx(-2.0, abs=0.01)
+
+
+def test_offset_bench_follows_a_crossing_outside_its_first_window(offset_bench, clean_offset, tmp_path):
+    # about where the planted fault with half the input W puts it
+    assert offset_mv(offset_bench, tmp_path, known_mv=56) - clean_offset == pytest.approx(-56.0, abs=0.01)
+
+
+def test_offset_bench_reads_an_offset_just_inside_its_limit(offset_bench, clean_offset, tmp_path):
+    assert offset_mv(offset_bench, tmp_path, known_mv=79.5) - clean_offset == pytest.approx(-79.5, abs=0.01)
+
+
+@pytest.mark.parametrize("known_mv", [80.5, -80.5])
+def test_offset_bench_fails_just_past_its_limit(offset_bench, known_mv, tmp_path):
+    # the search stops at +-80 mV on both sides, and the bench then prints an error and no figure
+    with pytest.raises(SimulationError, match="do not cross"):
+        offset_mv(offset_bench, tmp_path, known_mv=known_mv)
+
+
+# the short search against the former 41-point sweep, on mismatch samples of the schematic
+SWEEP = ROOT / "tests" / "cases" / "lna" / "offset_sweep.spice"
+SAMPLES = 40
+MISMATCH = {
+    "tt": ("mos_tt_mismatch", "res_typ_mismatch", "cap_typ_mismatch", 27, 3.3),
+    "slow": ("mos_ss_mismatch", "res_wcs_mismatch", "cap_wcs_mismatch", 85, 3.0),
+}
+
+
+def search_and_sweep(bench, corner, seed, folder):
+    """The bench's search, then the former sweep, on one mismatch sample in one ngspice run."""
+    mos, res, cap, temp, vdd = MISMATCH[corner]
+    body = bench.replace("print vos_mv\n", "print vos_mv\n" + SWEEP.read_text(), 1)
+    assert "sweep_mv" in body
+    text = f"""* LNA offset bench at {corner}, mismatch sample {seed}, searched and swept
+.lib cornerMOShv.lib {mos}
+.lib cornerRES.lib {res}
+.lib cornerCAP.lib {cap}
+.option seed={seed}
+.temp {temp}
+.param vdd={vdd}
+.include {NETLIST}
+{body}"""
+    return run(text, folder, "offset", ("vos_mv", "sweep_mv"))
+
+
+@pytest.mark.parametrize("corner", sorted(MISMATCH))
+def test_offset_search_equals_the_former_sweep_on_mismatch_samples(offset_bench, corner, tmp_path):
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        figures = list(pool.map(lambda seed: search_and_sweep(offset_bench, corner, seed, tmp_path / f"sample_{seed}"),
+                                range(1, SAMPLES + 1)))
+    assert len({figure["sweep_mv"] for figure in figures}) == SAMPLES, "the samples do not differ"
+    worst = max(abs(figure["vos_mv"] - figure["sweep_mv"]) for figure in figures)
+    print(f"offset at {corner}, {SAMPLES} samples: search and sweep differ by {worst:.2g} mV at most")
+    assert worst <= 0.01
 
 
 # the layout
@@ -367,3 +427,4 @@ def test_load_drain_short_gain_at_each_corner(load_short_library, corner, tmp_pa
         assert faulty < GAIN_MIN_DB
     else:
         assert faulty > GAIN_MIN_DB
+

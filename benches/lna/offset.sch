@@ -46,16 +46,52 @@ C {devices/code_shown.sym} -720 400 0 0 {name=CONTROL only_toplevel=true
 value="
 .control
 set num_threads=1
-* The offset is the differential input at which outp and outn cross on a DC sweep of the
-* open loop. Each point starts from the one before, so Newton never sees a loop: a closed
-* loop of gain 1e4 about the LNA passed on this machine but on another ran an operating
-* point for over 30 minutes. 4 mV steps put the crossing within 1 uV of one found at 2 mV
-* steps at all 7 corners (the LNA gains about 12 here), in about 100 Newton iterations;
-* +-80 mV holds an input pair with half its W, whose offset is about -56 mV at worst.
-dc Vdiff -80m 80m 4m
-meas dc vos_v when v(outp)=v(outn)
-let vos_mv = 1000 * vos_v
-print vos_mv
+* The offset is the differential input at which outp and outn cross on the open loop. A
+* closed loop of gain 1e4 about the LNA once ran an operating point for over 30 minutes, so
+* we sweep short windows of the open loop on the 4 mV grid of the former -80 to 80 mV sweep.
+* A window without the crossing moves to the secant estimate from its own ends, at most
+* four times and never past +-80 mV, which holds the planted fault with half the input W.
+set from = -4m
+set to = 4m
+repeat 5
+  dc Vdiff $from $to 4m
+  let gap = v(outp) - v(outn)
+  let x = v(vdiff)
+  let last = length(gap) - 1
+  if vecmin(gap) le 0 and vecmax(gap) ge 0
+    break
+  end
+  let near = 0
+  if abs(gap[last]) lt abs(gap[0])
+    let near = last
+  end
+  let slope = (gap[last] - gap[0]) / (x[last] - x[0])
+  let centre = 4m * nint((x[near] - gap[near] / slope) / 4m)
+  if centre gt 72m
+    let centre = 72m
+  end
+  if centre lt -72m
+    let centre = -72m
+  end
+  let low = centre - 8m
+  let high = centre + 8m
+  set from = $&low
+  set to = $&high
+end
+* Interpolate here rather than with meas, which misses a crossing in the first step of a
+* DC sweep.
+if vecmin(gap) gt 0 or vecmax(gap) lt 0
+  echo Error: outp and outn do not cross between -80 and 80 mV
+end
+let index = 0
+while index lt last
+  if gap[index] * gap[index + 1] le 0
+    let vos_mv = 1000 * (x[index] - gap[index] * (x[index + 1] - x[index]) / (gap[index + 1] - gap[index]))
+    print vos_mv
+    break
+  end
+  let index = index + 1
+end
 .endc
 "}
 C {devices/code_shown.sym} -720 760 0 0 {name=NODESET only_toplevel=true
