@@ -428,3 +428,30 @@ def test_load_drain_short_gain_at_each_corner(load_short_library, corner, tmp_pa
     else:
         assert faulty > GAIN_MIN_DB
 
+
+# the startup bench's 20 us run against the former 60 us run, on the schematic at every corner
+STARTUP_FORMER = ROOT / "tests" / "cases" / "lna" / "startup_60us.spice"
+
+
+def startup_and_former(bench, corner, folder):
+    body = bench.replace("print cm_error_mv\n", "print cm_error_mv\n" + STARTUP_FORMER.read_text(), 1)
+    assert "former_mv" in body
+    text = f"""* LNA startup bench at {corner['name']}, then the former 60 us run
+.lib cornerMOShv.lib mos_{corner['process']}
+.lib cornerRES.lib res_{corner.get('res', 'typ')}
+.lib cornerCAP.lib cap_{corner.get('cap', 'typ')}
+.temp {corner['temp']}
+.param vdd={corner['vdd']}
+{body}"""
+    return run(text, folder, "startup", ("cm_error_mv", "former_mv"))
+
+
+def test_startup_bench_equals_the_former_60_us_run_at_every_corner(tmp_path):
+    bench = xschem_netlist(ROOT / "benches" / "lna" / "startup.sch", ROOT / "views", tmp_path / "netlist")
+    corners = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())["corner"]
+    assert len(corners) == 7
+    with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        figures = list(pool.map(lambda corner: startup_and_former(bench, corner, tmp_path / corner["name"]), corners))
+    for corner, figure in zip(corners, figures):
+        print(f"startup, {corner['name']}: {figure['cm_error_mv']:.4f} mV, {figure['former_mv']:.4f} mV at 60 us")
+        assert figure["cm_error_mv"] == pytest.approx(figure["former_mv"], rel=0.01), corner["name"]

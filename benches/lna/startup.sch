@@ -38,9 +38,11 @@ value="
 set num_threads=1
 * Keep the 20 ns step. At 100 ns the extracted LNA ran three times faster at slow, but
 * four of the seven corners stopped with a time step too small during the ramp.
-tran 20n 60u
+* On the schematic the common mode is within 0.1 % of its value at 60 us by 3.5 us after
+* the ramp at every corner, so the run stops at 20 us.
+tran 20n 20u
 let cm_error = (v(outp) + v(outn)) / 2 - v(vocm)
-meas tran settled find cm_error at=60u
+meas tran settled find cm_error at=20u
 let cm_error_mv = 1000 * abs(settled)
 print cm_error_mv
 .endc
