@@ -40,6 +40,8 @@ set num_threads=1
 * four of the seven corners stopped with a time step too small during the ramp.
 * On the schematic the common mode is within 0.1 % of its value at 60 us by 3.5 us after
 * the ramp at every corner, so the run stops at 20 us.
+* KLU halves the run on the extracted LNA and moved no corner's figure by more than 0.01 %.
+option klu
 tran 20n 20u
 let cm_error = (v(outp) + v(outn)) / 2 - v(vocm)
 meas tran settled find cm_error at=20u
