@@ -128,17 +128,21 @@ The benches are xschem testbenches in ``benches/lna/``. ``make`` netlists them i
    * - ``noise``
      - ``vn_1m``, ``vn_100k``, input-referred through an ideal balun
    * - ``offset``
-     - ``vos_mv``, the differential input at which the differential output crosses zero, on a DC sweep from −80 to 80 mV in 4 mV steps
+     - ``vos_mv``, the differential input at which the differential output crosses zero, found on short DC sweeps of the open loop within ±80 mV
    * - ``cmrr``, ``psrr``
      - ``cmrr_db``, ``psrr_db`` at 1 MHz, on mismatch samples
    * - ``cmloop``
      - ``cm_pm_deg``, the phase margin of T = H/(1 − H) with H = v(xdut.sense)/v(vocm)
    * - ``startup``
-     - ``cm_error_mv``, the output common mode's distance from ``vocm`` after a 10 µs supply ramp
+     - ``cm_error_mv``, the output common mode's distance from ``vocm`` 10 µs after the end of a 10 µs supply ramp
 
-Every bench but ``startup`` sets a ``.nodeset`` near the operating point, with the supply-side nets given from ``{vdd}``. Without it the first operating point of the extracted LNA took 800 to 2000 Newton iterations, most of them gmin stepping, and 15 to 20 s a run. With it a run takes about 2 s, most of which is reading the netlist. The nodeset names inner nets as both netlists name them (``xtail_xo`` is the tail mirror's node between its device and its cascode), because ``views/lna.spice`` is written flat with each inner net prefixed by its instance, as the extraction names it. The ``startup`` bench keeps no nodeset, since it judges the way up from zero supply.
+Every bench but ``startup`` sets a ``.nodeset`` near the operating point, with the supply-side nets given from ``{vdd}``. Without it the first operating point of the extracted LNA took 800 to 2000 Newton iterations, most of them gmin stepping, and 15 to 20 s a run. With it a run takes about 2 s, most of which is ngspice reading the deck, because the kit's mismatch model puts a model card of its own in each of the 341 MOS devices. The nodeset names inner nets as both netlists name them (``xtail_xo`` is the tail mirror's node between its device and its cascode), because ``views/lna.spice`` is written flat with each inner net prefixed by its instance, as the extraction names it. The ``startup`` bench keeps no nodeset, since it judges the way up from zero supply.
 
-The ``offset`` bench sweeps the differential input from −80 to 80 mV in 4 mV steps on the open loop and takes the input at which ``outp`` and ``outn`` cross. It first closed a loop around the LNA with a behavioural source of gain 1e4, so that one operating point gave the offset. That passed every run on this machine, but in the project's CI one sample at ``fast_mos_slow_passives`` had not finished its operating point after 30 minutes, and here a nodeset with ``outp`` and ``outn`` moved by 0.2 to 0.3 V took that sample from 18 to 1414 Newton iterations through gmin stepping. The sweep needs about 100 iterations whatever the nodeset, since each point starts from the one before, and 4 mV steps put each crossing within 1 µV of 2 mV steps at 42 runs over the 7 corners, the planted fault's included (the sign-off's saved decks of 2026-12-21 rerun with each step by a scratch script, which is not kept). Over all 280 runs (7 corners, 40 samples) on the extracted layout the sweep and the loop agree within 2 µV (``signoff sim signoff/lna.toml offset`` on 2026-12-21, against the loop's logs of 2026-12-20), and the sweep takes about 3.4 s a run against about 2 s. The ±80 mV span holds the planted fault with half the input W, whose offsets run from −43 to −56 mV.
+The ``offset`` bench finds the differential input at which ``outp`` and ``outn`` cross on the open loop. It sweeps a short window of the differential input in 4 mV steps, first from −4 to 4 mV. A window that holds no crossing moves to the secant estimate from its two ends, rounded to the 4 mV grid, and the next window runs 8 mV either side of it. After at most four moves, or at the edge of ±80 mV, the bench prints an error and no figure. The crossing is interpolated linearly between the two grid points about it. We do that in the control block, since ``meas`` misses a crossing in the first step of a DC sweep. In the sign-off runs of 2026-12-21 below, every clean sample crossed in the first window, and every sample of the planted fault with half the input W (−43.0 to −56.4 mV) in the second.
+
+Each window starts from the nodeset, and each of its points from the one before, so Newton never sees a closed loop. An earlier deck closed a loop around the LNA with a behavioural source of gain 1e4, so that one operating point gave the offset. In the project's CI one sample at ``fast_mos_slow_passives`` had not finished its operating point after 30 minutes, and here a nodeset with ``outp`` and ``outn`` moved by 0.2 to 0.3 V took that sample from 18 to 1414 Newton iterations through gmin stepping. The next deck swept the whole span from −80 to 80 mV in 4 mV steps, 41 points and about 100 Newton iterations a run. 4 mV steps put each crossing within 1 µV of 2 mV steps at 42 runs over the 7 corners, the planted fault's included (the sign-off's saved decks of 2026-12-21 rerun with each step by a scratch script, which is not kept). The windows use the same grid, so the bench reads each crossing between the same two points as that sweep did. ``tests/test_lna.py`` runs both on 40 mismatch samples at ``tt`` and at ``slow`` on the schematic and holds them within 0.01 mV, and the comparison after extraction is in the results below.
+
+The ``startup`` bench ramps ``vdd`` and the bias reference together in 10 µs and reads the output common mode at 20 µs. On the schematic the common mode is within 0.1 % of its value at 60 µs by 3.5 µs after the ramp at every corner, in scratch runs of 2026-12-21 that are not kept. The bench ran to 60 µs with the sparse solver before, and ``tests/test_lna.py`` holds the two figures within 1 % at every corner on the schematic. It now runs with KLU, which halves a run on the extracted LNA. The kit's own ngspice set-up warns that KLU does not yet work for every simulation, and in the ``offset`` bench it took 112 Newton iterations for a clean sample's first window against 21 with the sparse solver, so only this bench uses it, where the comparison covers every corner. The step stays at 20 ns. At 100 ns the extracted LNA ran three times faster at ``slow``, but four of the seven corners stopped with a time step too small during the ramp. In scratch runs of 2026-12-21 on the extracted LNA, 40 ns stopped the same way at ``tt`` and moved the figure by up to 1.5 % at the other corners, and 100 ns with Gear integration stopped at six of the seven.
 
 The ``cmloop`` bench reads the loop gain from the closed loop because the sense node lies inside the cell. ``tests/test_lna.py`` compares it once on the schematic at typical with an ideal break at the CMFB amplifier's sense input (a large inductor holding the DC path and a large capacitor injecting the signal). Both gave 83.3° at 11.2 MHz in that test on 2026-12-20.
 

@@ -453,5 +453,6 @@ def test_startup_bench_equals_the_former_60_us_run_at_every_corner(tmp_path):
     with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
         figures = list(pool.map(lambda corner: startup_and_former(bench, corner, tmp_path / corner["name"]), corners))
     for corner, figure in zip(corners, figures):
-        print(f"startup, {corner['name']}: {figure['cm_error_mv']:.4f} mV, {figure['former_mv']:.4f} mV at 60 us")
+        change = 100 * (figure["cm_error_mv"] / figure["former_mv"] - 1)
+        print(f"startup, {corner['name']}: {figure['cm_error_mv']:.5f} mV, {figure['former_mv']:.5f} mV at 60 us ({change:+.4f} %)")
         assert figure["cm_error_mv"] == pytest.approx(figure["former_mv"], rel=0.01), corner["name"]
