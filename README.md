@@ -21,6 +21,7 @@ On a fresh machine `make` sets everything up: it creates `.venv`, draws every ce
 | `make ptat-sizing` | writes the PTAT core's parameter set, `blocks/ptat/params.toml` | no |
 | `make picture` | draws the built LNA into `doc/lna_layout.png` | no |
 | `make datasheet BLOCK=lna` | writes one block's CACE datasheet (below) | no |
+| `make datasheet-extracted` | the LNA's swing and input common-mode range on the extracted layout at every corner, which `make datasheet` then puts on the LNA's page | no |
 | `make crossings BLOCK=lna` | one block's study benches at all 81 crossings, into its report (below) | no |
 | `make couplings RUN="..."` | the table of extracted couplings of the pairs, from the last primitives run | no |
 | `make results RUN="..."` | the LNA's specification table in `doc/lna_results.rst`, from the last LNA run | no |
@@ -54,10 +55,10 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Path | Contents |
 |---|---|
-| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares, and `device_rows.py`, which draws a block's list of devices on them), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
+| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `supply.py`, which measures the drop from each supply pin to every MOS source on an extracted netlist, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares, and `device_rows.py`, which draws a block's list of devices on them), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
 | `blocks/lna/` | the LNA assembly and layout (`lna.py`), its bias stack (`bias.py`), its parameter set (`params.toml`, written by the sizing) and the rings its layout must close (`rings.toml`, written by no generator) |
 | `blocks/ptat/` | the PTAT core's assembly (`ptat.py`, with its loose bias and start-up devices), its layout (`layout.py`), its parameter set (`params.toml`, written by its sizing) and the ring its layout must close (`rings.toml`, written by no generator) |
-| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`, `ptat/`), netlisted by `make` into `build/benches/`, a block other than the LNA into a folder of its own (`build/benches/ptat/`) |
+| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`, `ptat/`), netlisted by `make` into `build/benches/`, a block other than the LNA into a folder of its own (`build/benches/ptat/`), with `ptat/ptat_clamps.sym`, the clamps that bring any deck holding the PTAT core to its operating point, and `lna_extracted/`, the datasheet's swing and range benches with their own configuration, which CI does not run |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `rings/` | the guard rings each block requires, listed apart from the ring generator |
@@ -148,6 +149,17 @@ Every net of a row needs a track of its own over the diffusion, 0.7 µm a track,
 
 The ports are the nets that leave the cell, with the body `b` last. The list is refused when a device's body differs from the others, when a net that a device of the other type uses is not a port, when a port touches no device, and when a row holds more source and drain nets than its units have room for. The netlist names every unit after its device (`mp_pcas_diode_1`), and the dummies have every terminal on `b`. The LNA's bias cells `lna_bias_p` and `lna_bias_n` are drawn this way from the list in `blocks/lna/bias.py`.
 
+Every row is as tall as the widest unit of the cell, because its dummies are, and its gate tracks lie above it. The latch-up bound of the differential pair therefore holds for each row with its own gate tracks: the widest unit is 37.7 µm under a row with one gate track, 37.0 µm with two and 36.3 µm with three, and 0.7 µm less for each further track. A wider unit is refused with the rule's name (LU.a for PMOS, LU.b for NMOS) and the row that limits it. On 2026-12-21 we drew rows of three units at L = 10 µm with one, two and three gate tracks, at each limit and one grid step wider, with the generator before it had the refusal, and ran `signoff run --only drc,lvs` on them with a configuration written for that run and not kept in the project. The kit's deck reported LU.a on every wider PMOS row and passed every PMOS row at its limit. It reported nothing on the NMOS rows, so for NMOS the generator's bound is the only guard.
+
+A unit whose own track runs through its finger, which happens to the narrowest nets on the middle of an odd number of tracks, has only its stripe and the Via1 pad on that Metal1. Below 0.33 µm the two stay under the 0.09 µm² of M1.d (0.0857 µm² at 0.30 µm), and the kit's deck reported M1.d on such a unit of 0.30 µm on 2026-12-21, so a stripe shorter than 0.57 µm is drawn 0.57 µm long around its pad. A stripe that runs out to a track beyond its finger is long enough already.
+
+The catalog keeps a cell at each of these limits, so the kit's deck checks them in every run of `signoff run signoff/primitives.toml`.
+
+| Cell | Devices (W/L, µm) | Limit |
+|---|---|---|
+| `rows_pmos_widest` | three PMOS of 36.3/10 on gates `g1`, `g2` and `g3`, in one row | the widest unit under three gate tracks (LU.a) |
+| `rows_nmos_narrow` | NMOS of 0.3/0.45 and 5/0.45 on `g1`, and of 0.3/10 on `g2` | the narrowest unit, on the middle track of its row (M1.d) |
+
 ## Guard ring
 
 `guard_ring` takes any cell and returns a new cell that holds it inside a closed ring, at a given spacing from the cell's bounding box. A `psub` ring is p+ Activ with `pSD` on the substrate, and an `nwell` ring is n+ Activ in an NWell. Both have a contact row and a Metal1 strap all round. The kit allows drawn `nSD` only inside Rhigh resistors (rule Rhi.b), so the n+ of the ring is Activ without `pSD`, as in the ties of the MOS arrays. The ring's Activ is at least 0.42 µm wide so the contacts keep their inset.
@@ -172,11 +184,15 @@ The ring's net depends on what it shares with the cell. An n-well ring around a 
 | `gr_res_match8_nwell` | `nwell` around `res_match8`, 0.42 µm wide at the least spacing of 0.30 µm | `vdd` |
 | `gr_res_match8_psub` | `psub` around `res_match8`, 0.42 µm wide at the least spacing of 0.49 µm | `b` |
 
-Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml`, `blocks/lna/rings.toml` and `blocks/ptat/rings.toml`. A list names each ring's cell, the cell it protects, its kind and its net, and it is written apart from the generator. `.ci/run` runs the check on the clean build. It reports a ring that is not found, open, crossed, not tied or short of contacts, and it fails on an empty, missing or garbled list or GDS.
+Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml`, `blocks/lna/rings.toml` and `blocks/ptat/rings.toml`. A list names each ring's cell, the cell it protects, its kind and its net, and it is written apart from the generator. `.ci/run` runs the check on the clean build. It reports a ring that is not found, open, crossed, not tied, shorted to another net or short of contacts, and it fails on an empty, missing or garbled list or GDS.
 
 For each ring, the check selects Activ of the ring's own implant outside the protected instance and not under GatPoly, because a gate across the ring cuts its diffusion. It wants one merged loop with exactly one hole that holds the whole instance and no other device. Activ of any implant in the hole is another device, and so are poly resistors (the PolyRes body of an rppd, rhigh or rsil with its GatPoly heads) and MIM. Activ is split by implant, well and gate before it is merged, so an NMOS butted to a p+ ring stays a device of its own rather than widening the ring around the instance. Activ that spans the instance's box is another ring around it and is left alone. A loop whose hole holds other devices, such as the p+ ring around the whole LNA, does not count as the instance's ring.
 
-The loop is then traced through Cont, vias and metal up to TopMetal1. It is tied only when it reaches every label of its net in the cell, in any cell of the hierarchy and on any metal. A label of the net on metal that the ring does not reach means the net is split, so a text placed on a ring that has lost its via to the rail does not tie it. In the LNA the real `vdd` and `vss` ports are the Metal5 labels on the rails. Last, every stretch of the loop must lie within 6 µm of a Cont on it (LU.d for an n-well ring, LU.d1 for a substrate ring). We measure this as the kit's deck does, by growing the contacts through the loop's own Activ, so a side without contacts fails even when the rest of the ring is tied. When several tied loops hold the instance, any one of them with contacts along its whole length is the ring. A Cont with no metal over it still counts toward the 6 µm, as it does in the kit's deck, and `tests/test_rings.py` lists that case as a known miss.
+The loop is then traced through Cont, vias and metal up to TopMetal1. It is tied only when it reaches a label of its net drawn in the top cell itself, and every other label of the net in the cell, in any cell of the hierarchy and on any metal. The top cell's label is the pin that the next level or the package connects to. A label inside a placed cell names a port of that cell, which the top cell may wire to any net, so it never ties the ring alone. If the PTAT core's `vss` pin were renamed `vdd`, the ring would still reach the `vss` labels of the two bias cells, and the check fails it because `ptat` holds no `vss` of its own. A label of the net on metal that the ring does not reach means the net is split, so a text placed on a ring that has lost its via to the rail does not tie it. In the LNA the real `vdd` and `vss` ports are the Metal5 labels on the rails, and in the PTAT core the Metal5 `vss` pin sits on a via stack over the ring's bottom side.
+
+A label of another net in the top cell on metal that the ring reaches is a short between the two nets, and the check names both (`shorts vss to vdd`, for a stack from the PTAT core's ring up to its `vdd` pin). Labels of other names inside placed cells are left alone, because a ring is often wired to a cell's body port, which the cell names on its own (the input pair's `b` is `vdd` in the LNA). The check therefore cannot tell a ring wired to a net that the top cell does not label, such as a gate net inside a block, from a ring on a body port, and `tests/test_rings.py` lists that case as a known miss. A top-cell label that is empty or has blanks at its ends names no net, and the ring is then not judged but reported as an error.
+
+Last, every stretch of the loop must lie within 6 µm of a Cont on it (LU.d for an n-well ring, LU.d1 for a substrate ring). We measure this as the kit's deck does, by growing the contacts through the loop's own Activ, so a side without contacts fails even when the rest of the ring is tied. When several tied loops hold the instance, any one of them with contacts along its whole length is the ring. A Cont with no metal over it still counts toward the 6 µm, as it does in the kit's deck, and `tests/test_rings.py` lists that case as a known miss.
 
 The planted fault `ring_gap` in `signoff/lna.toml` leaves the left strip out of the n-well ring around the LNA's input pair, and the check must then print that the ring is open.
 
@@ -212,7 +228,7 @@ For `cap_lna_cc` the hand calculation gives 16 × (62.41 µm² × 1.5 fF/µm² +
 
 `blocks/lna/lna.py` (run as `python -m blocks.lna.lna`) assembles the LNA from the catalog cells and the two cells of its bias stack (`blocks/lna/bias.py`, drawn by `device_rows`). It writes `views/lna.spice`, one flat subcircuit with a device for every drawn unit, where a cell's inner nets take the instance's name first (`xtail_xo`) as the extracted netlist names them, and `build/gds/lna.gds`. The floorplan is in `doc/lna.rst`. `luzprim/floorplan.py` places the cells, reads the Metal3 bars at either end of a placed cell and draws every wire on a named net, and the layout is refused when two nets' wires on one metal come closer than the metal's space.
 
-`signoff/lna.toml` signs the LNA off on its R/C-extracted netlist at every corner of the specification. `make check-offset` then runs the offset bench on the schematic at typical with `signoff sim` and compares its sigma with the sigma after extraction from the sign-off's values, which must agree within a factor of 1.5 (`luzprim/offset.py`). The sigma is read from the pair mean ± 3σ that signoff writes, which for 40 samples at typical on the schematic gave 0.32019 mV, equal to the sample standard deviation computed from the 40 values in the runs' own logs on 2026-12-20.
+`signoff/lna.toml` signs the LNA off on its R/C-extracted netlist at every corner of the specification. Its own bench `supply` runs `python -m luzprim.supply` on the operating point of the `dc` bench, and the rows `supply_drop_vdd` and `supply_drop_vss` hold the drop from each supply pin to every MOS source to 5 mV. In `signoff run signoff/lna.toml --only drc,lvs,pex,spec` on 2026-12-21 the worst drops were 1.889 mV on `vdd` and 2.618 mV on `vss`, and `doc/lna.rst` describes the routes and the measurement. `make check-offset` then runs the offset bench on the schematic at typical with `signoff sim` and compares its sigma with the sigma after extraction from the sign-off's values, which must agree within a factor of 1.5 (`luzprim/offset.py`). The sigma is read from the pair mean ± 3σ that signoff writes, which for 40 samples at typical on the schematic gave 0.32019 mV, equal to the sample standard deviation computed from the 40 values in the runs' own logs on 2026-12-20.
 
 The planted faults of the LNA are patches under `tests/faults/`, each touching one instance in `blocks/lna/lna.py`, which `signoff run signoff/lna.toml` applies to a copy of the project in its faults check.
 
@@ -222,6 +238,7 @@ The planted faults of the LNA are patches under `tests/faults/`, each touching o
 | `load_drain_short`, `load_drain_short_gain` | a Metal1 box from one stripe to the other of the first unit of the load pair's bottom row, drain to source, after placement, drawn so that DRC stays clean | `lvs`, and `spec:gain` |
 | `ring_gap` | the input pair's n-well ring without its left strip | `make check-rings`, which must print `is open` |
 | `cascode_gate_open` | no via from `pcasc` onto the gate bar of the cascodes' side A | `lvs` |
+| `tail_strap_removed` | no straps or drops over the tail mirror's source track, which is then fed through its end pad alone | `spec:supply_drop_vdd` |
 
 signoff does not extract the layout with the load short, because `outn` then lies on the substrate net, so the gain entry has no figure and stays on the pending list as a `tool:` row. `tests/test_lna.py` stands in for it. It runs the `ac` bench on the schematic with `outn` tied to `vss`, and the gain at 1 MHz falls from 23.05 to 17.32 dB at `slow`, below the 20 dB limit. At `tt` it falls only from 23.40 to 22.38 dB, because the CMFB saturates (`gl` near 0.07 V) and `outp` alone keeps the swing, so the gain row catches the short at `slow` alone. These figures are from `make test` on 2026-12-21.
 
@@ -233,6 +250,7 @@ signoff does not extract the layout with the load short, because `outn` then lie
 |---|---|---|
 | `core_resistor_short` | a Metal1 strap over one unit of the core resistor, in layout and netlist (built with `make views`) | `spec:output_current` |
 | `core_resistor_short_layout` | the same strap in the layout alone | `lvs` |
+| `startup_removed` | both start-up switches left out of the bias stack, in layout and netlist (built with `make`) | `spec:startup` |
 
 ## Datasheet
 
@@ -253,9 +271,11 @@ A block's datasheet is made from these files:
 
 The LNA's page is `datasheets/lna.md`, with the differential gain at every corner (`datasheets/lna_bode.png`) and the input-referred noise density (`datasheets/lna_noise.png`). The sheet `datasheets/lna.yaml` runs the benches of `benches/lna`, copied into `datasheets/templates` in CACE's template form, on `views/lna.spice` at the seven corners of `signoff/lna.limits.toml`, with 40 mismatch samples for the offset, CMRR and PSRR. CACE knows no stretch rows, so its own summary marks the unmet flatness row as failed. The area is a layout figure and stays with the sign-off.
 
-Two figures have no row in the specification, so the page reports them at every corner without a verdict: the output swing, which is the peak differential output amplitude at 1 MHz where the gain has fallen by 1 dB (template `swing.sch`), and the input common-mode range, which is the lowest and highest VICM with the 1 MHz gain within 1 dB of its value at 1.2 V (template `vicm.sch`). Any figure that a template writes and names under its parameter's `spec` in the sheet, and that no row names, is reported in the same way. The two templates have no bench in `benches/lna`, so neither CI nor the sign-off runs them. At tt the page gives a swing of 1.379 V and a range of 0.5105 to 2.308 V (`make datasheet` on 2026-12-21, CACE run `RUN_2026-12-21_04-55-59`). `tests/test_datasheet.py` reads these tt figures back from the page and compares them with a second method in ngspice on the schematic, which takes about 20 s (`doc/lna.rst`).
+Two figures have no row in the specification, so the page reports them at every corner without a verdict: the output swing, which is the peak differential output amplitude at 1 MHz where the gain has fallen by 1 dB (template `swing.sch`), and the input common-mode range, which is the lowest and highest VICM with the 1 MHz gain within 1 dB of its value at 1.2 V (template `vicm.sch`). Any figure that a template writes and names under its parameter's `spec` in the sheet, and that no row names, is reported in the same way. The two templates have no bench in `benches/lna`, so neither CI nor the sign-off runs them. At tt the page gives a swing of 1.379 V and a range of 0.5105 to 2.308 V (`make datasheet` on 2026-12-21, CACE run `RUN_2026-12-21_12-11-48`). `tests/test_datasheet.py` reads these tt figures back from the page and compares them with a second method in ngspice on the schematic, which takes about 20 s (`doc/lna.rst`).
 
-Before these two templates a run took 3 to 6 minutes on 6 cores. The run named above took 20.5 minutes on 2 cores (`taskset -c 6,7 make datasheet`), and a CACE run of the two templates alone took 9 minutes on 2 cores the same day. The datasheet is not part of CI.
+The same two figures after extraction come from `make datasheet-extracted`, which runs copies of the two templates in `benches/lna_extracted` with `signoff sim` on the extracted layout at every corner and saves the output in `build/datasheet/lna-extracted.txt`. The copies leave out CACE's setup block and the line that writes CACE's data file, and `tests/test_datasheet.py` holds them to the templates otherwise. Their configuration, `benches/lna_extracted/lna.toml`, lies outside `signoff/`, so CI does not run it. `make datasheet` then reads the saved output and gives the figures in a section of their own, and it fails for the LNA when the file is missing or lacks a figure at a corner. At tt the range after extraction is 0.529 to 2.259 V and the swing 1.422 V (`make datasheet-extracted` on 2026-12-21, 24 minutes on 2 cores). A row that runs on the extracted layout alone, such as the LNA's supply drops, is left to the sign-off, as the area is.
+
+Before these two templates a run took 3 to 6 minutes on 6 cores. The run named above took 12.5 minutes on 2 cores (`taskset -c 4,5 make datasheet`). The first run with the two templates took 20.5 minutes on 2 cores, and a CACE run of the two templates alone 9 minutes, the same day. The datasheet is not part of CI.
 
 ### Adding a block
 
