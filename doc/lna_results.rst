@@ -454,4 +454,4 @@ The cost of a run comes from the decks of these two sign-off runs, rerun alone i
      - 1488 s
      - 1080 s
 
-About 1.3 s of a clean offset run is ngspice reading the deck, mostly the kit's mismatch model, which puts a model card of its own in each of the 341 MOS devices, and no deck can cut it. A faulted run takes two windows and so two operating points from the nodeset. Each costs about as much as 15 points of a sweep, which takes its points from the one before, so the faulted run gains little. signoff runs a planted fault's rows with one job (``-j 1``), so the 280 runs of the offset row on the faulted LNA follow one another on one core while the other core stands idle, and they now take more than half of the LNA's sign-off.
+About 1.3 s of a clean offset run is ngspice reading the deck, mostly the kit's mismatch model, which puts a model card of its own in each of the 341 MOS devices, and no deck can cut it. A faulted run takes two windows and so two operating points from the nodeset. Each costs about as much as 15 points of a sweep, which takes its points from the one before, so the faulted run gains little. signoff runs a planted fault's rows with one job (``-j 1``), so the 280 runs of the offset row on the faulted LNA follow one another on one core while the other core stands idle, and they now take more than half of the LNA's sign-off. With the wider supply routes, the ``supply`` bench and the ``tail_strap_removed`` fault merged, the same command took 1237 s on 2026-12-21 (``spec`` 497 s, ``faults`` 738 s, of which the faulted offset row took 708 s).
