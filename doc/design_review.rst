@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16, and a review of the LNA landing found the faults in its last section. So far we have built the library base, the primitives (the common-centroid differential pair ``diff_pair``, the cascoded current mirror ``mirror``, the guard ring ``guard_ring`` and the resistor and capacitor arrays) and the LNA, laid out whole and signed off after R/C extraction. Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
+This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16, and a review of the LNA landing found the faults in its last section. A review of the monitor plan, one of the PTAT landing and one of the filter and switch plan follow. So far we have built the library base, the primitives (the common-centroid differential pair ``diff_pair``, the cascoded current mirror ``mirror``, the guard ring ``guard_ring``, the resistor and capacitor arrays and ``device_rows``), the LNA and the PTAT core, each laid out whole and signed off after R/C extraction. Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
 
 First review
 ------------
@@ -193,3 +193,80 @@ The plan of the monitor release was reviewed once before any of its parts were b
      - A strap across one probe inverter in layout alone makes LVS fail or the extraction refuse, and with the strap in the netlist too the ring latches, so the frequency measure fails and voids the run, which is no catch.
      - A layout-only entry for ``lvs``, a second entry with the strap in netlist and layout for ``spec:frequency``, and an ``osc`` bench that prints ``f_mhz = 0`` when it sees fewer than two edges.
      - Part of the probe (``block:ring_oscillator``): ``stage_shorted`` and ``stage_shorted_layout`` in ``signoff/ring_oscillator.toml``.
+
+Review of the PTAT landing
+--------------------------
+
+The landing of the PTAT core was run again from a clean clone on 2 cores, simulated with a second deck, and probed with new parameter draws and broken rings. The findings below came out of it. Where the review's own figures could not be reproduced here, the row says so.
+
+.. list-table:: Findings of the review of the PTAT landing
+   :header-rows: 1
+   :widths: 10 30 30 30
+
+   * - Finding
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - PTAT mismatch margin
+     - The mismatch row read 1.652 % against 1.67 % with ``--seed 20261222`` and 1.490 % with the CI's seeds. With 40 samples the sigma is known to about ±11 %, so the row passed by the luck of the draw. The sizing's estimate of 1.26 % was low, because it took the reference's error as independent in its two ratios.
+     - The sizing's model follows the loop (the gate-voltage errors over D = n·I·R + 1/(gm/ID)wide − 1/(gm/ID)narrow, the reference counted in both ratios, the mobility, length, width and ``rppd`` terms) and writes each group's share. The PMOS mirror went from L = 2 µm to 3 µm, and the bias diodes were redrawn to keep the block within its area row (9923.7 µm²). The sizing refuses an estimate that, raised by three standard errors of a 40-sample sigma, would pass 1.67 %.
+     - 200 samples on the extracted layout at typical (``signoff sim signoff/ptat.toml dc --corner tt --samples 200``, seeds 1 to 200, 2026-12-21) give σ/mean 1.134 %, with the sizing's 1.20 % 5.8 % above it. The share of each group from the sizing and from ngspice is in the PTAT core document, section Mismatch. The CI's 40-sample row reads 1.26 %. ``tests/test_ptat.py`` holds the single-unit terms of the estimate within 10 % of ngspice.
+   * - Start-up fault
+     - Without its two start-up switches the core stays at zero current, so the start-up branch, which only a power-up exercises, had no planted fault.
+     - ``startup_removed`` leaves both switches out of layout and netlist and must fail ``spec:startup``. The ``startup`` bench takes its operating point from a second transient that lets go of the clamps, because a DC point of the faulted core did not converge at the fast corners and a void run is no catch, and it reads an operating point below 1 µA as 100 %.
+     - ``signoff run signoff/ptat.toml`` on 2026-12-21: ``startup_removed`` fails ``spec:startup`` at all seven corners with 99.93 to 100 %. Finding 18's row above is updated.
+   * - Operating point in a larger deck
+     - A plain ``.op`` on the extracted core stopped short and fell back to ngspice's transient op. The front end will place this core in the LNA's decks. A 10 ms supply ramp with a coarse step aborted with "Timestep too small", and a DC sweep of the supply from 0 V stalled near 0.5 V at 0 and −20 C.
+     - The clamps are one xschem symbol, ``benches/ptat/ptat_clamps.sym``, that takes the core's instance path, and every PTAT bench places it. The PTAT core document gives the simulator settings the core needs (``rshunt``, Newton's step limits, a largest step of 5 µs on long ramps).
+     - ``tests/test_ptat_clamps.py`` runs the core one level down into an NMOS diode at every corner and holds ``iout`` within 0.1 % of the ``dc`` bench, and fails with the release cut short. It also runs a 10 ms ramp with the bounded step at every corner and a supply sweep from 0 V at 0 and −20 C. The plain op stopped short without the sign-off's options and reached the point with them. The review's 21.30 µA and 60.15 µA were not reproduced.
+   * - Device rows
+     - ``device_rows`` accepted a PMOS row of three 37.7 µm units on three gate tracks (LU.a, 20.7 µm from both ties) and an NMOS unit of 0.30 µm whose Via1 pad left a Metal1 island of 0.0857 µm² (M1.d).
+     - Every row is bounded by its real tie gaps with its gate tracks (37.7, 37.0 and 36.3 µm for one, two and three tracks), and a wider unit is refused with LU.a or LU.b. A stripe shorter than 0.57 µm around its pad gets Metal1 of that length.
+     - ``tests/test_device_rows.py`` accepts each limit and refuses one grid step past it, and measures every Metal1 island of units from 0.30 to 0.57 µm. ``rows_pmos_widest`` and ``rows_nmos_narrow`` sit at the limits in the catalog and pass DRC and LVS in ``signoff run signoff/primitives.toml``. The LNA's and the PTAT core's bias cells came out unchanged.
+   * - Ring on two nets
+     - A Metal1 to Metal5 stack from the PTAT core's ring to the ``vdd`` pin, with the ``vss`` tie kept, was judged closed and tied to ``vss``. With the top cell's ``vss`` pin renamed ``vdd``, the ring was judged tied through the bias cells' own ``vss`` labels.
+     - A loop that reaches a top-cell label of another net fails as a short, with both nets named. A tie must reach a label of its net drawn in the top cell itself, because a label inside a placed cell names that cell's port.
+     - ``tests/test_rings.py`` draws both cases on the PTAT core and on plain cells, with a stack less one cut passing and labels in both orders. A ring joined to a placed cell's port that no top-cell label names still passes, and that case is a listed miss, since only LVS can tell it from a body port under another name.
+   * - The LNA's supply route
+     - On the extracted LNA at ``tt`` the tail mirror's sources sat 53 mV below the ``vdd`` pin (about 44 Ω at the tail's 1.05 mA), and the loads' sources 33 to 34 mV above the ``vss`` pin. The input common-mode range after extraction was 0.581 to 2.196 V against 0.516 to 2.307 V on the schematic.
+     - The tail mirror's source track is strapped on Metal3 to Metal5 and fed from a 4 µm rail by two wide drops, the loads' source bar is tapped by four drops, and the bias cells' ``vss`` wires have via arrays.
+     - The rows ``supply_drop_vdd`` and ``supply_drop_vss`` of ``signoff/lna.toml`` hold the drop from each pin to every MOS source at 5 mV at every corner, read from the extracted netlist by ``luzprim/supply.py``. The sign-off of 2026-12-21 gave 1.889 mV on ``vdd`` and 2.618 mV on ``vss`` at worst (``fast``). ``tests/test_supply.py`` compares the figure with a DC solve of the extracted resistors. The planted fault ``tail_strap_removed`` fails ``supply_drop_vdd`` at 46 mV. The datasheet gives the swing and the input common-mode range after extraction beside the schematic's, 0.529 to 2.259 V at ``tt``.
+   * - Documents
+     - The comment on ``mp_pcas_diode`` and the role of ``mp_ncas_source`` in ``blocks/ptat/ptat.py`` no longer matched the sizes.
+     - Both devices take their width from the mirror unit, an eighth of it, and the comments say so.
+     - This section.
+
+Review of the filter and switch plan
+------------------------------------
+
+The plan's sections on the low-pass filter, the sampling switch, the PTAT core's start-up fault and the CI time were reviewed once before either block was built. The filter and the switch are not built yet, so their rows name the part that will build the test or run.
+
+.. list-table:: Findings of the review of the filter and switch plan
+   :header-rows: 1
+   :widths: 3 8 30 27 32
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run that covers it
+   * - 22
+     - serious
+     - With 10 µm unit devices the probe OTAs gave 19.6 mV of |mean| + 3σ at the filter's output against 10 mV, since the output offset is 2·vos1 + vos2 + vos3.
+     - Each OTA's input offset σ is at most 1.2 mV, and the 40-sample row runs on the schematic before the layout.
+     - Part of the filter (``block:lpf``): the ``offset`` row on the schematic and after extraction, with a hand calculation of the √6 factor.
+   * - 23
+     - serious
+     - The probe's CMFB left each OTA's CM loop 35.4° of margin at ``slow_mos_fast_passives``.
+     - The CM loop is compensated on its own and checked with a loop break at that corner with margin for the extraction.
+     - Part of the filter (``block:lpf``): the ``cm_phase_margin`` row at every corner, and a test of the ``cmloop`` reading against a loop break within 5°.
+   * - 24
+     - serious
+     - The switch's transients as probed would take about 35 minutes of a 2-core CI, which with the LNA's 32 minutes puts CI far past the hour.
+     - The switch's decks are made cheaper and timed before it lands, and the LNA's share comes down to about 15 minutes.
+     - The LNA's part: the offset search in short windows and the startup run cut to 20 µs with KLU brought ``signoff run signoff/lna.toml`` on 2 cores from 1488 s to 1080 s, and the same command took 1237 s once the wider supply routes, their bench and their fault were merged, on 2026-12-21 (LNA results, section Offset and startup benches against their former decks). That is over the 15 minutes, because signoff runs the 280 offset runs of ``input_w_halved`` one after another and each spends about 1.3 s reading the kit's mismatch model, so this part stays open. The switch's part belongs to ``block:sampling_switch``.
+   * - 25
+     - moderate
+     - A filter biased from the PTAT core draws 1.31 times its typical current at 85 C with ``rppd`` at its low corner, 3.85 mA against 3.5 mA.
+     - The filter takes a reference that does not follow T/R.
+     - Part of the filter (``block:lpf``): its document states its reference, and the supply row runs at 20 µA.
