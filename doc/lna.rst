@@ -174,11 +174,127 @@ Every bench but ``startup`` sets a ``.nodeset`` near the operating point, with t
 
 The ``offset`` bench finds the differential input at which ``outp`` and ``outn`` cross on the open loop. It sweeps a short window of the differential input in 4 mV steps, first from −4 to 4 mV. A window that holds no crossing moves to the secant estimate from its two ends, rounded to the 4 mV grid, and the next window runs 8 mV either side of it. After at most four moves, or at the edge of ±80 mV, the bench prints an error and no figure. The crossing is interpolated linearly between the two grid points about it. We do that in the control block, since ``meas`` misses a crossing in the first step of a DC sweep. In the sign-off runs of 2026-12-21 below, every clean sample crossed in the first window, and every sample of the planted fault with half the input W (−43.0 to −56.4 mV) in the second.
 
-Each window starts from the nodeset, and each of its points from the one before, so Newton never sees a closed loop. An earlier deck closed a loop around the LNA with a behavioural source of gain 1e4, so that one operating point gave the offset. In the project's CI one sample at ``fast_mos_slow_passives`` had not finished its operating point after 30 minutes, and here a nodeset with ``outp`` and ``outn`` moved by 0.2 to 0.3 V took that sample from 18 to 1414 Newton iterations through gmin stepping. The next deck swept the whole span from −80 to 80 mV in 4 mV steps, 41 points and about 100 Newton iterations a run. 4 mV steps put each crossing within 1 µV of 2 mV steps at 42 runs over the 7 corners, the planted fault's included (the sign-off's saved decks of 2026-12-21 rerun with each step by a scratch script, which is not kept). The windows use the same grid, so the bench reads each crossing between the same two points as that sweep did. ``tests/test_lna.py`` runs both on 40 mismatch samples at ``tt`` and at ``slow`` on the schematic and holds them within 0.01 mV, and the comparison after extraction is in the results below.
+Each window starts from the nodeset, and each of its points from the one before, so Newton never sees a closed loop. An earlier deck closed a loop around the LNA with a behavioural source of gain 1e4, so that one operating point gave the offset. In the project's CI one sample at ``fast_mos_slow_passives`` had not finished its operating point after 30 minutes, and here a nodeset with ``outp`` and ``outn`` moved by 0.2 to 0.3 V took that sample from 18 to 1414 Newton iterations through gmin stepping. The next deck swept the whole span from −80 to 80 mV in 4 mV steps, 41 points and about 100 Newton iterations a run. 4 mV steps put each crossing within 1 µV of 2 mV steps at 42 runs over the 7 corners, the planted fault's included (the sign-off's saved decks of 2026-12-21 rerun with each step by a scratch script, which is not kept). The windows use the same grid, so the bench reads each crossing between the same two points as that sweep did. ``tests/test_lna.py`` runs both on 40 mismatch samples at ``tt`` and at ``slow`` on the schematic and holds them within 0.01 mV, and the comparison after extraction follows below.
 
 The ``startup`` bench ramps ``vdd`` and the bias reference together in 10 µs and reads the output common mode at 20 µs. On the schematic the common mode is within 0.1 % of its value at 60 µs by 3.5 µs after the ramp at every corner, in scratch runs of 2026-12-21 that are not kept. The bench ran to 60 µs with the sparse solver before, and ``tests/test_lna.py`` holds the two figures within 1 % at every corner on the schematic. It now runs with KLU, which halves a run on the extracted LNA. The kit's own ngspice set-up warns that KLU does not yet work for every simulation, and in the ``offset`` bench it took 112 Newton iterations for a clean sample's first window against 21 with the sparse solver, so only this bench uses it, where the comparison covers every corner. The step stays at 20 ns. At 100 ns the extracted LNA ran three times faster at ``slow``, but four of the seven corners stopped with a time step too small during the ramp. In scratch runs of 2026-12-21 on the extracted LNA, 40 ns stopped the same way at ``tt`` and moved the figure by up to 1.5 % at the other corners, and 100 ns with Gear integration stopped at six of the seven.
 
 The ``cmloop`` bench reads the loop gain from the closed loop because the sense node lies inside the cell. ``tests/test_lna.py`` compares it once on the schematic at typical with an ideal break at the CMFB amplifier's sense input (a large inductor holding the DC path and a large capacitor injecting the signal). Both gave 83.3° at 11.2 MHz in that test on 2026-12-20.
+
+Offset and startup benches against their former decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``offset`` bench's window search replaced a 41-point sweep, and the ``startup`` bench's 20 µs run with KLU replaced a 60 µs run with the sparse solver. Each new deck was compared with the deck it replaced on the extracted LNA, run by run, since the seeds are fixed. The former figures come from ``taskset -c 0,1 signoff run signoff/lna.toml`` on a checkout of the project with the former decks, and the new ones from the same command with the new decks, both on 2026-12-21 with no other work on those two cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Runs
+     - Largest difference
+     - Bar
+   * - offset at ``tt``
+     - 40
+     - 0.00085 mV
+     - 0.01 mV
+   * - offset at ``slow``
+     - 40
+     - 0.00074 mV
+     - 0.01 mV
+   * - offset at all 7 corners
+     - 280
+     - 0.00085 mV
+     - 0.01 mV
+   * - offset with ``input_w_halved`` at ``tt``
+     - 40
+     - 0.0000055 mV
+     - 0.1 mV
+   * - offset with ``input_w_halved`` at all 7 corners
+     - 280
+     - 0.0000061 mV
+     - 0.1 mV
+   * - ``startup`` at all 7 corners
+     - 7
+     - 0.0093 %
+     - 1 %
+
+Every row and fault was judged as before. The same rows were met and the flatness row missed, the worst offset moved from 1.2093 to 1.2091 mV, the worst startup figure stayed at 1.3185 mV, the same four fault entries were caught, and ``load_drain_short_gain`` stayed open. On the schematic ``tests/test_lna.py`` gave the offsets of search and sweep within 0.00079 mV at ``tt`` and 0.00047 mV at ``slow`` over 40 samples each, and the startup figures within 0.003 % at every corner (``pytest tests/test_lna.py -k former`` on 2026-12-21).
+
+The startup figure at each corner, in mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 60 µs, sparse
+     - 20 µs, KLU
+   * - ``tt``
+     - 1.07761
+     - 1.07760
+   * - ``slow``
+     - 1.31849
+     - 1.31849
+   * - ``fast``
+     - 0.96949
+     - 0.96947
+   * - ``slow_cold``
+     - 0.99954
+     - 0.99954
+   * - ``fast_hot_low``
+     - 1.25209
+     - 1.25209
+   * - ``slow_mos_fast_passives``
+     - 1.31849
+     - 1.31850
+   * - ``fast_mos_slow_passives``
+     - 0.96949
+     - 0.96958
+
+The cost of a run comes from the decks of these two sign-off runs, rerun alone in ngspice on one core (the offset's at ``tt``, sample 1). The wall times of the rows and checks are those of the two sign-off runs on 2 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Work
+     - Former
+     - New
+   * - clean offset run, Newton iterations
+     - 97
+     - 21
+   * - clean offset run, seconds
+     - 2.67
+     - 1.77
+   * - offset run with ``input_w_halved``, Newton iterations
+     - 98
+     - 46
+   * - offset run with ``input_w_halved``, seconds
+     - 2.58
+     - 2.36
+   * - startup run, seconds, mean of the 7 corners
+     - 68.2
+     - 11.5
+   * - offset row, 280 runs
+     - 337 s
+     - 235 s
+   * - offset row with ``input_w_halved``, 280 runs
+     - 716 s
+     - 630 s
+   * - startup row, 7 runs
+     - 265 s
+     - 46 s
+   * - checks ``lock``, ``drc``, ``lvs``, ``pex``
+     - 56 s
+     - 53 s
+   * - check ``spec``
+     - 750 s
+     - 428 s
+   * - check ``faults``
+     - 737 s
+     - 650 s
+   * - whole sign-off
+     - 1488 s
+     - 1080 s
+
+About 1.3 s of a clean offset run is ngspice reading the deck, mostly the kit's mismatch model, which puts a model card of its own in each of the 341 MOS devices, and no deck can cut it. A faulted run takes two windows and so two operating points from the nodeset. Each costs about as much as 15 points of a sweep, which takes its points from the one before, so the faulted run gains little. signoff runs a planted fault's rows with one job (``-j 1``), so the 280 runs of the offset row on the faulted LNA follow one another on one core while the other core stands idle, and they now take more than half of the LNA's sign-off. With the wider supply routes, the ``supply`` bench and the ``tail_strap_removed`` fault merged, the same command took 1237 s on 2026-12-21 (``spec`` 497 s, ``faults`` 738 s, of which the faulted offset row took 708 s).
 
 Results after extraction
 ------------------------

@@ -339,119 +339,3 @@ Margins of the worst figure to each limit.
      - 2.6179
      - mV
      - 2.382 (47.6 %)
-
-Offset and startup benches against their former decks
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The ``offset`` bench's window search replaced a 41-point sweep, and the ``startup`` bench's 20 µs run with KLU replaced a 60 µs run with the sparse solver. Each new deck was compared with the deck it replaced on the extracted LNA, run by run, since the seeds are fixed. The former figures come from ``taskset -c 0,1 signoff run signoff/lna.toml`` on a checkout of the project with the former decks, and the new ones from the same command with the new decks, both on 2026-12-21 with no other work on those two cores.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Runs
-     - Largest difference
-     - Bar
-   * - offset at ``tt``
-     - 40
-     - 0.00085 mV
-     - 0.01 mV
-   * - offset at ``slow``
-     - 40
-     - 0.00074 mV
-     - 0.01 mV
-   * - offset at all 7 corners
-     - 280
-     - 0.00085 mV
-     - 0.01 mV
-   * - offset with ``input_w_halved`` at ``tt``
-     - 40
-     - 0.0000055 mV
-     - 0.1 mV
-   * - offset with ``input_w_halved`` at all 7 corners
-     - 280
-     - 0.0000061 mV
-     - 0.1 mV
-   * - ``startup`` at all 7 corners
-     - 7
-     - 0.0093 %
-     - 1 %
-
-Every row and fault was judged as before. The same rows were met and the flatness row missed, the worst offset moved from 1.2093 to 1.2091 mV, the worst startup figure stayed at 1.3185 mV, the same four fault entries were caught, and ``load_drain_short_gain`` stayed open. On the schematic ``tests/test_lna.py`` gave the offsets of search and sweep within 0.00079 mV at ``tt`` and 0.00047 mV at ``slow`` over 40 samples each, and the startup figures within 0.003 % at every corner (``pytest tests/test_lna.py -k former`` on 2026-12-21).
-
-The startup figure at each corner, in mV:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - 60 µs, sparse
-     - 20 µs, KLU
-   * - ``tt``
-     - 1.07761
-     - 1.07760
-   * - ``slow``
-     - 1.31849
-     - 1.31849
-   * - ``fast``
-     - 0.96949
-     - 0.96947
-   * - ``slow_cold``
-     - 0.99954
-     - 0.99954
-   * - ``fast_hot_low``
-     - 1.25209
-     - 1.25209
-   * - ``slow_mos_fast_passives``
-     - 1.31849
-     - 1.31850
-   * - ``fast_mos_slow_passives``
-     - 0.96949
-     - 0.96958
-
-The cost of a run comes from the decks of these two sign-off runs, rerun alone in ngspice on one core (the offset's at ``tt``, sample 1). The wall times of the rows and checks are those of the two sign-off runs on 2 cores.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Work
-     - Former
-     - New
-   * - clean offset run, Newton iterations
-     - 97
-     - 21
-   * - clean offset run, seconds
-     - 2.67
-     - 1.77
-   * - offset run with ``input_w_halved``, Newton iterations
-     - 98
-     - 46
-   * - offset run with ``input_w_halved``, seconds
-     - 2.58
-     - 2.36
-   * - startup run, seconds, mean of the 7 corners
-     - 68.2
-     - 11.5
-   * - offset row, 280 runs
-     - 337 s
-     - 235 s
-   * - offset row with ``input_w_halved``, 280 runs
-     - 716 s
-     - 630 s
-   * - startup row, 7 runs
-     - 265 s
-     - 46 s
-   * - checks ``lock``, ``drc``, ``lvs``, ``pex``
-     - 56 s
-     - 53 s
-   * - check ``spec``
-     - 750 s
-     - 428 s
-   * - check ``faults``
-     - 737 s
-     - 650 s
-   * - whole sign-off
-     - 1488 s
-     - 1080 s
-
-About 1.3 s of a clean offset run is ngspice reading the deck, mostly the kit's mismatch model, which puts a model card of its own in each of the 341 MOS devices, and no deck can cut it. A faulted run takes two windows and so two operating points from the nodeset. Each costs about as much as 15 points of a sweep, which takes its points from the one before, so the faulted run gains little. signoff runs a planted fault's rows with one job (``-j 1``), so the 280 runs of the offset row on the faulted LNA follow one another on one core while the other core stands idle, and they now take more than half of the LNA's sign-off. With the wider supply routes, the ``supply`` bench and the ``tail_strap_removed`` fault merged, the same command took 1237 s on 2026-12-21 (``spec`` 497 s, ``faults`` 738 s, of which the faulted offset row took 708 s).

@@ -792,20 +792,27 @@ wrdata transfer vd"""), folder, "transfer", ())
     return compression_point(*columns(folder / "transfer"))[1]
 
 
-@pytest.fixture(scope="module")
-def range_from_dc_gain(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("vicm")
-    simulate(tt_deck("LNA DC gain against VICM", """alter vdiff dc = -1m
+# the DC gain against VICM from two offsets of 1 mV either way
+GAIN_AGAINST_VICM = """alter vdiff dc = -1m
 dc vicm 0.2 2.8 20m
 let vd = v(outp) - v(outn)
 wrdata minus vd
 alter vdiff dc = 1m
 dc vicm 0.2 2.8 20m
 let vd = v(outp) - v(outn)
-wrdata plus vd"""), folder, "vicm", ())
+wrdata plus vd"""
+
+
+def range_of(text, folder):
+    simulate(text, folder, "vicm", ())
     levels, minus = columns(folder / "minus")
     _levels, plus = columns(folder / "plus")
     return gain_limits(levels, 20 * np.log10((plus - minus) / 2e-3))
+
+
+@pytest.fixture(scope="module")
+def range_from_dc_gain(tmp_path_factory):
+    return range_of(tt_deck("LNA DC gain against VICM", GAIN_AGAINST_VICM), tmp_path_factory.mktemp("vicm"))
 
 
 @pytest.fixture(scope="module")
@@ -821,18 +828,8 @@ def extracted_netlist(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def range_after_extraction(extracted_netlist, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("vicm_extracted")
-    simulate(deck("LNA DC gain against VICM, extracted", INPUTS, """alter vdiff dc = -1m
-dc vicm 0.2 2.8 20m
-let vd = v(outp) - v(outn)
-wrdata minus vd
-alter vdiff dc = 1m
-dc vicm 0.2 2.8 20m
-let vd = v(outp) - v(outn)
-wrdata plus vd""", netlist=extracted_netlist), folder, "vicm", ())
-    levels, minus = columns(folder / "minus")
-    _levels, plus = columns(folder / "plus")
-    return gain_limits(levels, 20 * np.log10((plus - minus) / 2e-3))
+    text = deck("LNA DC gain against VICM, extracted", INPUTS, GAIN_AGAINST_VICM, netlist=extracted_netlist)
+    return range_of(text, tmp_path_factory.mktemp("vicm_extracted"))
 
 
 def swing_agrees(sheet, predicted):
