@@ -36,8 +36,9 @@ build: $(VENV)/done
 views: build
 	cp build/views/*.spice build/views/*.sym build/views/*.sch views/
 
+# one pytest worker per core that this process may run on
 test: build
-	$(PY) -m pytest -q
+	$(PY) -m pytest -q -n $$(nproc)
 
 # every required guard ring closed around its cell and tied to its net
 check-rings: build

@@ -11,7 +11,7 @@ On a fresh machine `make` sets everything up: it creates `.venv`, draws every ce
 | Target | What it does | In CI |
 |---|---|---|
 | `make` | the venv, every layout and view, the bench decks | yes |
-| `make test` | the pytest suite | yes |
+| `make test` | the pytest suite, one worker per core (`pytest-xdist`) | yes |
 | `make check-rings` | every required guard ring closed around its cell, contacted all round and tied to its net | yes |
 | `make signoff` | `signoff run` on every configuration in `signoff/` | yes |
 | `make check-offset` | the LNA's offset sigma at typical, schematic against extracted, after `make signoff` | yes |
@@ -47,7 +47,7 @@ The project needs these tools on the machine:
 | the IHP SG13G2 kit under `$PDK_ROOT` | PCells, models, DRC and LVS decks, xschem symbols |
 | KLayout, Magic, Netgen, ngspice | run by `signoff` |
 | xschem | netlisting the testbenches in `make` and the generated symbols and schematics in the tests |
-| Python 3.11 | the library, from PyPI: `klayout`, `numpy`, `pytest`, and `psutil`, which the kit's PCell code imports |
+| Python 3.11 | the library, from PyPI: `klayout`, `numpy`, `pytest` with `pytest-xdist`, `pyyaml`, and `psutil`, which the kit's PCell code imports |
 
 Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the pending list, `signoff/pending`, which `.ci/run` prints at the end of every run.
 
