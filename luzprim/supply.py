@@ -4,15 +4,14 @@ import argparse
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from luzprim import ngspice
+
 MOS = ("sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos")
 GROUND = ("0", "gnd")
-TIMEOUT = 300       # seconds for one run
 VOLTAGE = re.compile(r"^v\((?P<node>[^)]+)\)\s*=\s*(?P<value>\S+)\s*$", re.IGNORECASE)
 
 
@@ -211,32 +210,7 @@ def over(worst_by_net, limit_mv):
 
 def simulate(text, folder, name="supply"):
     """One ngspice run in folder; returns its output. A missing tool, an error or a time-out raises."""
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise SupplyError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    if "SPICE_USERINIT_DIR" not in environment:
-        pdk_root = environment.get("PDK_ROOT")
-        spiceinit = Path(pdk_root or "") / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        if not pdk_root or not spiceinit.is_file():
-            raise SupplyError(f"no kit .spiceinit at {spiceinit}")
-        shutil.copy(spiceinit, folder / ".spiceinit")
-        environment["PDK"] = "ihp-sg13g2"
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    try:
-        result = subprocess.run([ngspice, "-b", path.name], cwd=folder, env=environment, capture_output=True,
-                                text=True, timeout=TIMEOUT, stdin=subprocess.DEVNULL)
-    except subprocess.TimeoutExpired as error:
-        raise SupplyError(f"{path}: ngspice took over {TIMEOUT} s") from error
-    output = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.search(r"\berror\b|failed", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise SupplyError(f"{path}: ngspice failed (exit {result.returncode})\n" + "\n".join(errors or [output[-2000:]]))
-    return output
+    return ngspice.batch(text, folder, name, SupplyError)
 
 
 def measure(bench, cell, instance, nets, header, netlist, folder):
