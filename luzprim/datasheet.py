@@ -549,6 +549,16 @@ def cells_of(line):
     return [part.strip() for part in re.split(r"(?<!\\)\|", line.strip().strip("|"))]
 
 
+def finite_number(text, where):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise DatasheetError(f"{where} is not a number") from error
+    if not math.isfinite(value):
+        raise DatasheetError(f"{where} is not finite")
+    return value
+
+
 def read_table(text, heading, what, label, corner):
     """The cell at corner in the row whose first cell is label, from the table under heading of a
     written page."""
@@ -573,13 +583,7 @@ def read_table(text, heading, what, label, corner):
     if len(row) != len(header):
         raise DatasheetError(f"{label}: {len(row)} cells under {len(header)} headings")
     text_value = row[header.index(corner)]
-    try:
-        value = float(text_value)
-    except ValueError as error:
-        raise DatasheetError(f"{label} at {corner}: {text_value!r} is not a number") from error
-    if not math.isfinite(value):
-        raise DatasheetError(f"{label} at {corner}: {text_value!r} is not finite")
-    return value
+    return finite_number(text_value, f"{label} at {corner}: {text_value!r}")
 
 
 def read_reported(text, figure, corner, heading=REPORTED_HEADING):
@@ -678,12 +682,7 @@ def read_extracted(path, reports, corners):
             name, _, text = pair.partition("=")
             if "=" not in pair or ".." in text:
                 continue
-            try:
-                value = float(text)
-            except ValueError as error:
-                raise DatasheetError(f"{path}: {line.strip()!r}: {pair!r} is not a number") from error
-            if not math.isfinite(value):
-                raise DatasheetError(f"{path}: {line.strip()!r}: {pair!r} is not finite")
+            value = finite_number(text, f"{path}: {line.strip()!r}: {pair!r}")
             key = (f"{match['bench']}.{name}", match["corner"])
             if key in values:
                 raise DatasheetError(f"{path}: {key[0]} at {key[1]} is given twice")
