@@ -390,11 +390,20 @@ def _tie(layout, top, loops, net, material):
         return [], (f"is not tied: no label {net} of {top.name} itself sits on a shape of its metal, "
                     f"only the labels {net} inside {cells}")
 
-    # what each loop reaches
+    # what each loop reaches, with each net's ring shapes taken once
+    shapes = {}
+
     def reached(candidates, loop):
         shape = db.Region(loop)
-        return [label for label in candidates
-                if label.net is not None and not (extractor.shapes_of_net(label.net, ring, True) & shape).is_empty()]
+        found = []
+        for label in candidates:
+            if label.net is None:
+                continue
+            if label.net.cluster_id not in shapes:
+                shapes[label.net.cluster_id] = extractor.shapes_of_net(label.net, ring, True)
+            if not (shapes[label.net.cluster_id] & shape).is_empty():
+                found.append(label)
+        return found
 
     for loop in loops:
         others = {}
