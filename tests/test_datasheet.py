@@ -816,19 +816,8 @@ def range_from_dc_gain(tmp_path_factory):
 
 
 @pytest.fixture(scope="module")
-def extracted_netlist(tmp_path_factory):
-    assert shutil.which("signoff"), "signoff is not on the PATH"
-    assert (ROOT / "build" / "gds" / "lna.gds").is_file(), "build/gds/lna.gds is missing; run make first"
-    folder = tmp_path_factory.mktemp("extracted")
-    run = subprocess.run(["signoff", "extract", "signoff/lna.toml", "lna", "--to", str(folder)], cwd=ROOT,
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    return folder / "lna.spice"
-
-
-@pytest.fixture(scope="module")
-def range_after_extraction(extracted_netlist, tmp_path_factory):
-    text = deck("LNA DC gain against VICM, extracted", INPUTS, GAIN_AGAINST_VICM, netlist=extracted_netlist)
+def range_after_extraction(extracted_lna, tmp_path_factory):
+    text = deck("LNA DC gain against VICM, extracted", INPUTS, GAIN_AGAINST_VICM, netlist=extracted_lna)
     return range_of(text, tmp_path_factory.mktemp("vicm_extracted"))
 
 

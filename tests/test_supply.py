@@ -200,27 +200,14 @@ def ammeters(text, cell, found):
     return "\n".join(lines) + "\n"
 
 
-@pytest.fixture(scope="module")
-def extracted(tmp_path_factory):
-    for tool in ("signoff", "ngspice"):
-        assert shutil.which(tool), f"{tool} is not on the PATH"
-    assert (ROOT / "build" / "gds" / "lna.gds").is_file(), "build/gds/lna.gds is missing; run make first"
-    folder = tmp_path_factory.mktemp("lna")
-    run = subprocess.run(["signoff", "extract", "signoff/lna.toml", "lna", "--to", str(folder)], cwd=ROOT,
-                         capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout + run.stderr
-    netlist = folder / "lna.spice"
-    assert netlist.is_file(), f"signoff extract wrote no {netlist}"
-    return folder, netlist
-
-
-def test_lna_supply_drop_after_extraction(extracted):
+def test_lna_supply_drop_after_extraction(extracted_lna):
     """The worst drop at tt from each pin to a MOS source, and a second method for it.
 
     The second method runs the same bench with a 0 V source in series with every supply source,
     and solves the extracted resistors of each net for those currents alone.
     """
-    folder, netlist = extracted
+    netlist = extracted_lna
+    folder = netlist.parent
     bench = ROOT / "build" / "benches" / "dc.spice"
     assert bench.is_file(), f"{bench} is missing; run make first"
     worst_by_net, every = supply.measure(bench, "lna", "xdut", ["vdd", "vss"], header(folder), netlist,
