@@ -51,11 +51,17 @@ check-offset:
 	signoff sim signoff/lna.toml offset --schematic --corner tt > build/offset-schematic.txt 2>&1 || { cat build/offset-schematic.txt; exit 1; }
 	$(PY) -m luzprim offset --schematic build/signoff/lna.sim.offset/spec/values.csv --extracted build/signoff/lna/spec/values.csv
 
+# signoff gives each planted fault of a run an equal share of -j, and the LNA has six. At -j equal to
+# the cores each fault gets one core, so the LNA's offset fault ran its 280 samples on one core of two
+# for nine minutes after the other five had ended. At -j 12 every fault gets two cores, and on a
+# 2-core machine the kernel shares them among the runs while more than two are going.
+SIGNOFF_JOBS ?= $(shell cores=$$(nproc); echo $$(( cores > 12 ? cores : 12 )))
+
 # A run that ends in FAIL or ERROR, or prints no verdict, stops make.
 signoff: build
 	@status=0; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config > build/signoff-$$(basename $$config .toml).txt 2>&1; code=$$?; \
+	  signoff run $$config -j $(SIGNOFF_JOBS) > build/signoff-$$(basename $$config .toml).txt 2>&1; code=$$?; \
 	  cat build/signoff-$$(basename $$config .toml).txt; \
 	  verdict=$$(tail -n 1 build/signoff-$$(basename $$config .toml).txt); \
 	  case "$$verdict" in \

@@ -13,7 +13,7 @@ On a fresh machine `make` sets everything up: it creates `.venv`, draws every ce
 | `make` | the venv, every layout and view, the bench decks | yes |
 | `make test` | the pytest suite, one worker per core (`pytest-xdist`) | yes |
 | `make check-rings` | every required guard ring closed around its cell, contacted all round and tied to its net | yes |
-| `make signoff` | `signoff run` on every configuration in `signoff/` | yes |
+| `make signoff` | `signoff run -j 12` on every configuration in `signoff/` (`-j` at the core count where that is larger) | yes |
 | `make check-offset` | the LNA's offset sigma at typical, schematic against extracted, after `make signoff` | yes |
 | `make views` | copies the built views into `views/`, where they are committed | no |
 | `make tables` | sweeps the gm/ID tables again, about half a minute on 8 cores | no |
