@@ -298,7 +298,7 @@ About 1.3 s of a clean offset run is ngspice reading the deck, mostly the kit's 
 
 Two more changes to the decks were tried on the saved decks of the clean-clone CI run of 2026-12-21, rerun alone in ngspice on one core, and neither was kept. Saving only the vectors that a bench reads (``save outp outn vdiff`` and the like) moved no run by more than the scatter between repeats, about 0.2 s. KLU, which halved the startup transient, took 20 to 108 s instead of about 2 s for the operating point of some ``cmrr`` and ``offset`` samples, and it gave the same figures within 0.00001 mV and 0.0002 dB where it did finish. Of the 1.24 s that ngspice takes to read a deck before its first analysis, 0.28 s is the kit's model libraries and the rest grows with the device count. Without the 52 dummies the run took 0.2 s less. The input and cascode units are 30 µm wide, below the rows' latch-up bound of about 37 µm, and units at that bound would remove about 30 of the 341 devices, some 0.1 s a run, so the layout was left as it is.
 
-signoff gives each planted fault an equal share of its ``-j``, which defaults to the cores, so with six faults on 2 cores each fault ran with one job and the faulted offset row ran alone on one core for nine minutes after the other five faults had ended. ``make signoff`` therefore runs every configuration with ``-j 12`` (or the core count, where it is larger), which gives each of the LNA's faults two jobs. On 2 cores the kernel shares them among the runs while more than two are going, and the work done is the same. ``taskset -c 0,1 signoff run signoff/lna.toml -j 12`` took 904 s on 2026-12-21 (``spec`` 518 s, ``faults`` 386 s), with the same verdicts as before and helpers' work on other cores of the machine.
+signoff gives each planted fault an equal share of its ``-j``, which defaults to the cores, so with six faults on 2 cores each fault ran with one job and the faulted offset row ran alone on one core for nine minutes after the other five faults had ended. ``make signoff`` therefore runs every configuration with ``-j 12`` (or the core count, where it is larger), which gives each of the LNA's faults two jobs. On 2 cores the kernel shares them among the runs while more than two are going, and the work done is the same. ``taskset -c 0,1 signoff run signoff/lna.toml -j 12`` took 904 s on 2026-12-21 (``spec`` 518 s, ``faults`` 386 s), with the same verdicts as before and helpers' work on other cores of the machine. In the clean-clone CI run of the same day (``.ci/run`` under ``taskset -c 0,1`` with an empty HOME) the LNA's sign-off took 876 s (``spec`` 518 s, ``faults`` 359 s), the same rows were met, the same five fault entries were caught, and ``load_drain_short_gain`` stayed open.
 
 Results after extraction
 ------------------------
