@@ -264,7 +264,7 @@ The plan's sections on the low-pass filter, the sampling switch, the PTAT core's
      - serious
      - The switch's transients as probed would take about 35 minutes of a 2-core CI, which with the LNA's 32 minutes puts CI far past the hour.
      - The switch's decks are made cheaper and timed before it lands, and the LNA's share comes down to about 15 minutes.
-     - The LNA's part: the offset search in short windows and the startup run cut to 20 µs with KLU brought ``signoff run signoff/lna.toml`` on 2 cores from 1488 s to 1080 s, and the same command took 1237 s once the wider supply routes, their bench and their fault were merged, on 2026-12-21 (Differential LNA, section Offset and startup benches against their former decks). That is over the 15 minutes, because signoff runs the 280 offset runs of ``input_w_halved`` one after another and each spends about 1.3 s reading the kit's mismatch model, so this part stays open. The switch's part belongs to ``block:sampling_switch``.
+     - The LNA's part: the offset search in short windows and the startup run cut to 20 µs with KLU brought ``signoff run signoff/lna.toml`` on 2 cores from 1488 s to 1080 s, and the same command took 1237 s once the wider supply routes, their bench and their fault were merged, on 2026-12-21 (Differential LNA, section Offset and startup benches against their former decks). signoff gives each planted fault an equal share of its ``-j``, so at the default of one job a core the 280 offset runs of ``input_w_halved`` ran on one core after the other faults had ended. ``make signoff`` now passes ``-j 12``, which gives each of the LNA's six faults two jobs, and in the clean-clone CI run of 2026-12-21 on 2 cores the LNA's sign-off took 876 s (``spec`` 518 s, ``faults`` 359 s) with the same verdicts. Each offset run still spends about 1.2 s reading the deck, most of it the 341 MOS devices with their mismatch model cards. The switch's part belongs to ``block:sampling_switch``.
    * - 25
      - moderate
      - A filter biased from the PTAT core draws 1.31 times its typical current at 85 C with ``rppd`` at its low corner, 3.85 mA against 3.5 mA.
