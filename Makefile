@@ -27,6 +27,8 @@ build: $(VENV)/done
 	$(PY) -m blocks.lna.lna --views build/views --gds build/gds
 	$(PY) -m blocks.ptat.ptat --views build/views
 	$(PY) -m blocks.ptat.layout --gds build/gds
+	$(PY) -m blocks.ring_oscillator.ring_oscillator --views build/views
+	$(PY) -m blocks.ring_oscillator.layout --gds build/gds
 	$(PY) -m luzprim bench $(BENCHES) --views build/views --out build/benches
 	for block in $(BLOCK_BENCHES); do \
 	  $(PY) -m luzprim bench benches/$$block/*.sch --views build/views --out build/benches/$$block || exit 1; \
@@ -45,6 +47,7 @@ check-rings: build
 	$(PY) -m luzprim rings rings/primitives.toml --gds build/gds
 	$(PY) -m luzprim rings blocks/lna/rings.toml --gds build/gds
 	$(PY) -m luzprim rings blocks/ptat/rings.toml --gds build/gds
+	$(PY) -m luzprim rings blocks/ring_oscillator/rings.toml --gds build/gds
 
 # The offset sigma at tt on the schematic against the extracted netlist of the last LNA sign-off.
 check-offset:
