@@ -11,6 +11,8 @@ from .primitives.diff_pair import DiffPairParams, diff_pair
 from .primitives.guard_ring import GuardRingParams, guard_ring
 from .primitives.mirror import MirrorParams, mirror
 from .primitives.resistor_array import ResistorArrayParams, resistor_array
+from .primitives.stage_rows import GENERATOR as STAGES_GENERATOR
+from .primitives.stage_rows import Stage, StageRowsParams, stage_rows
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -119,6 +121,17 @@ DEVICE_ROWS = (
     ), 5.0),
 )
 
+# A three-stage ring behind a NAND with a two-finger buffer, at the shortest length and the
+# narrowest fingers the form allows, where the NAND's inner stripe needs Metal1 beyond its finger
+STAGE_ROWS = (
+    StageRowsParams("stages_ring3", (
+        Stage("nand", "nand", ("ring_3", "en"), "ring_1"),
+        Stage("inverter_2", "inverter", ("ring_1",), "ring_2"),
+        Stage("inverter_3", "inverter", ("ring_2",), "ring_3"),
+        Stage("buffer", "inverter", ("ring_3",), "probe", 2),
+    ), ("en", "probe", "vdd", "vss"), wn=0.3, wp=0.3, l=0.9),
+)
+
 # rings around catalog cells: the cell, then the ring
 RINGS = (
     ("dp_pmos_input", GuardRingParams("gr_dp_pmos_input", "nwell", "b")),
@@ -154,6 +167,8 @@ def builders():
     for params in DEVICE_ROWS:
         table[params.name] = (lambda p=params: device_rows(p.name, p.model, p.ports, p.stack, p.widest_unit,
                                                            f"{ROWS_GENERATOR} from luzprim.catalog.DEVICE_ROWS"))
+    for params in STAGE_ROWS:
+        table[params.name] = (lambda p=params: stage_rows(p, f"{STAGES_GENERATOR} from luzprim.catalog.STAGE_ROWS"))
     for inner, params in RINGS:
         table[params.name] = (lambda inner=inner, p=params: guard_ring(table[inner](), p))
     return table

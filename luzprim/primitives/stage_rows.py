@@ -6,7 +6,7 @@ import klayout.db as db
 
 from .. import draw, kit, views
 from ..cell import Port
-from ..floorplan import Floorplan
+from ..floorplan import WIDE_SPACE, Floorplan
 from . import mos_array
 from .mos_array import STRIPE, TIE_BELOW, TIE_GAP, TIE_HEIGHT, WELL_MARGIN, nm
 
@@ -24,6 +24,9 @@ BRIDGE = draw.STACK_PAD     # Metal3 between the verticals of one net
 BRIDGE_PITCH = 700          # bridge levels, so that the via pads of two levels keep their space
 BRIDGE_CLEARANCE = 600      # gate contact's via to the nearest bridge level
 BRIDGE_END_GAP = 640        # via pad to via pad of two bridges on one level
+# A gate's vertical lies half a stripe pitch from its drain's, so the two keep their Metal2
+# space only from this length up.
+LEAST_LENGTH = 2 * (VERTICAL + WIDE_SPACE) - STRIPE
 
 STRIPE_HALF = kit.CONTACT_INSET + kit.RULES["Cnt.a"] // 2
 GAP_PITCH = 2 * STRIPE_HALF + mos_array.ISLAND_GAP
@@ -68,6 +71,9 @@ class StageRowsParams:
         for field, value, model in (("wn", self.wn, NMOS), ("wp", self.wp, PMOS)):
             mos_array.check_length(field, value, kit.device(model).w_min)
         mos_array.check_length("l", self.l, max(kit.device(NMOS).l_min, kit.device(PMOS).l_min))
+        if nm(self.l) < LEAST_LENGTH:
+            raise ValueError(f"l: {self.l} um is below {LEAST_LENGTH / 1000:g} um, the least at which a gate's "
+                             f"Metal2 vertical keeps its space from the drain's beside it")
         for field, value, model in (("wn", self.wn, NMOS), ("wp", self.wp, PMOS)):
             limit = mos_array.width_limit(model, 1)
             if nm(value) > limit:
