@@ -55,10 +55,11 @@ Only a `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF O
 
 | Path | Contents |
 |---|---|
-| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `supply.py`, which measures the drop from each supply pin to every MOS source on an extracted netlist, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares, and `device_rows.py`, which draws a block's list of devices on them), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
+| `luzprim/` | the library: `kit.py`, `draw.py`, `cell.py`, `views.py`, `floorplan.py`, which places cells in a block and draws its wires net by net, `offset.py`, which compares the offset spread on the schematic and after extraction, `supply.py`, which measures the drop from each supply pin to every MOS source on an extracted netlist, `crossings.py`, the crossing study, `datasheet.py`, which runs CACE and writes the datasheet, `primitives/` (with `mos_array.py`, the rows, ties and bars that every MOS primitive shares, `device_rows.py`, which draws a block's list of devices on them, and `stage_rows.py`, which draws CMOS stages on one NMOS and one PMOS row), `xschem.py`, which netlists the benches, `catalog.py`, `cli.py`, `centroid.py`, which measures the centroids of gates, resistor bodies and MIM plates in a built cell, `couplings.py`, which reads the extracted couplings of the pairs, `sizing/`, the gm/ID sweep and the LNA sizing, and `rings.py`, the guard-ring check |
 | `blocks/lna/` | the LNA assembly and layout (`lna.py`), its bias stack (`bias.py`), its parameter set (`params.toml`, written by the sizing) and the rings its layout must close (`rings.toml`, written by no generator) |
 | `blocks/ptat/` | the PTAT core's assembly (`ptat.py`, with its loose bias and start-up devices), its layout (`layout.py`), its parameter set (`params.toml`, written by its sizing) and the ring its layout must close (`rings.toml`, written by no generator) |
-| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`, `ptat/`), netlisted by `make` into `build/benches/`, a block other than the LNA into a folder of its own (`build/benches/ptat/`), with `ptat/ptat_clamps.sym`, the clamps that bring any deck holding the PTAT core to its operating point, and `lna_extracted/`, the datasheet's swing and range benches with their own configuration, which CI does not run |
+| `blocks/ring_oscillator/` | the probe's stage list (`ring_oscillator.py`), its layout (`layout.py`), its sizes (`params.toml`, written by hand) and the rings its layout must close (`rings.toml`, written by no generator) |
+| `benches/` | xschem testbenches with their ngspice control blocks (`primitives/`, `lna/`, `ptat/`, `ring_oscillator/`), netlisted by `make` into `build/benches/`, a block other than the LNA into a folder of its own (`build/benches/ptat/`), with `ptat/ptat_clamps.sym`, the clamps that bring any deck holding the PTAT core to its operating point, and `lna_extracted/`, the datasheet's swing and range benches with their own configuration, which CI does not run |
 | `views/` | generated subcircuits and symbols, committed |
 | `signoff/` | configurations, the locked limits copies and `pending` |
 | `rings/` | the guard rings each block requires, listed apart from the ring generator |
@@ -160,6 +161,16 @@ The catalog keeps a cell at each of these limits, so the kit's deck checks them 
 | `rows_pmos_widest` | three PMOS of 36.3/10 on gates `g1`, `g2` and `g3`, in one row | the widest unit under three gate tracks (LU.a) |
 | `rows_nmos_narrow` | NMOS of 0.3/0.45 and 5/0.45 on `g1`, and of 0.3/10 on `g2` | the narrowest unit, on the middle track of its row (M1.d) |
 
+## Stage rows
+
+`stage_rows` draws CMOS logic stages, inverters and two-input NANDs, as one NMOS row below one PMOS row, each row between a tie row below and above and a tie column at each end. A stage is one diffusion island in each row, its supply stripe on the left, and its fingers take the same columns in both rows. A Metal2 vertical joins each column's gate contact above the NMOS finger to the one below the PMOS finger, and each drain stripe rises or falls on Metal2 to its net's Metal3 bridge in the band between the rows. The bridges are packed onto as few levels as keep their vias apart. The supply stripes run on Metal1 to the outer tie rows, so the NMOS sources and the substrate ties are `vss` and the PMOS sources and the n-well ties are `vdd`. An inverter may have several fingers in parallel, and a NAND has two NMOS in series, its first input on the one at `vss`, and two PMOS in parallel.
+
+Every finger of a cell has one length and one width for each device type. The gate's vertical lies half a stripe pitch from its drain's, so L must be at least 0.9 µm. The stage list is refused when an output has two drivers, an input has no driver and is no port, an output drives nothing and is no port, a stage takes a supply as a signal, or a port touches no stage. A port that is an input leaves on the left end of its bridge and an output on the right, both on Metal3. The netlist has one device a finger, named after its stage (`mn_inverter_2`, `mp_buffer_2_1`).
+
+| Cell | Stages (W NMOS, PMOS and L, µm) | Use |
+|---|---|---|
+| `stages_ring3` | a NAND, two inverters and a two-finger buffer (0.3, 0.3 and 0.9) | the shortest length and narrowest fingers of the form, where the NAND's inner stripe needs Metal1 beyond its finger (M1.d) |
+
 ## Guard ring
 
 `guard_ring` takes any cell and returns a new cell that holds it inside a closed ring, at a given spacing from the cell's bounding box. A `psub` ring is p+ Activ with `pSD` on the substrate, and an `nwell` ring is n+ Activ in an NWell. Both have a contact row and a Metal1 strap all round. The kit allows drawn `nSD` only inside Rhigh resistors (rule Rhi.b), so the n+ of the ring is Activ without `pSD`, as in the ties of the MOS arrays. The ring's Activ is at least 0.42 µm wide so the contacts keep their inset.
@@ -184,7 +195,7 @@ The ring's net depends on what it shares with the cell. An n-well ring around a 
 | `gr_res_match8_nwell` | `nwell` around `res_match8`, 0.42 µm wide at the least spacing of 0.30 µm | `vdd` |
 | `gr_res_match8_psub` | `psub` around `res_match8`, 0.42 µm wide at the least spacing of 0.49 µm | `b` |
 
-Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml`, `blocks/lna/rings.toml` and `blocks/ptat/rings.toml`. A list names each ring's cell, the cell it protects, its kind and its net, and it is written apart from the generator. `.ci/run` runs the check on the clean build. It reports a ring that is not found, open, crossed, not tied, shorted to another net or short of contacts, and it fails on an empty, missing or garbled list or GDS.
+Extraction cannot see a missing or open ring, so `make check-rings` runs our own check (`luzprim/rings.py`) on the rings listed in `rings/primitives.toml`, `blocks/lna/rings.toml`, `blocks/ptat/rings.toml` and `blocks/ring_oscillator/rings.toml`. A list names each ring's cell, the cell it protects, its kind and its net, and it is written apart from the generator. `.ci/run` runs the check on the clean build. It reports a ring that is not found, open, crossed, not tied, shorted to another net or short of contacts, and it fails on an empty, missing or garbled list or GDS.
 
 For each ring, the check selects Activ of the ring's own implant outside the protected instance and not under GatPoly, because a gate across the ring cuts its diffusion. It wants one merged loop with exactly one hole that holds the whole instance and no other device. Activ of any implant in the hole is another device, and so are poly resistors (the PolyRes body of an rppd, rhigh or rsil with its GatPoly heads) and MIM. Activ is split by implant, well and gate before it is merged, so an NMOS butted to a p+ ring stays a device of its own rather than widening the ring around the instance. Activ that spans the instance's box is another ring around it and is left alone. A loop whose hole holds other devices, such as the p+ ring around the whole LNA, does not count as the instance's ring.
 
@@ -251,6 +262,15 @@ signoff does not extract the layout with the load short, because `outn` then lie
 | `core_resistor_short` | a Metal1 strap over one unit of the core resistor, in layout and netlist (built with `make views`) | `spec:output_current` |
 | `core_resistor_short_layout` | the same strap in the layout alone | `lvs` |
 | `startup_removed` | both start-up switches left out of the bias stack, in layout and netlist (built with `make`) | `spec:startup` |
+
+## Ring-oscillator probe
+
+`blocks/ring_oscillator/ring_oscillator.py` (run as `python -m blocks.ring_oscillator.ring_oscillator`) writes the monitor's process probe from `blocks/ring_oscillator/params.toml`: a NAND with `en` and 20 inverters in a ring at L = 1.5 µm, and a two-stage buffer onto `probe`, all in one cell drawn by `stage_rows`. `blocks/ring_oscillator/layout.py` draws `build/gds/ring_oscillator.gds`, the stage rows inside a p+ ring on `vss` and an n-well ring on `vdd`, both listed in `blocks/ring_oscillator/rings.toml`. `signoff/ring_oscillator.toml` signs it off on its R/C-extracted netlist at every corner with the benches `osc` and `off` (`benches/ring_oscillator/`). The design, the sizing, the figures and the hand calculation of the frequency are in `doc/ring_oscillator.rst`.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| `stage_shorted` | the gate of `inverter_11` strapped to its drain on Metal2, in layout and netlist (built with `make views`) | `spec:frequency` |
+| `stage_shorted_layout` | the same strap in the layout alone | `lvs` |
 
 ## Datasheet
 
