@@ -194,6 +194,67 @@ The stages are drawn by ``stage_rows`` (``luzprim/primitives/stage_rows.py``), t
 
 The stage rows are 62.1 µm by 9.7 µm. ``blocks/ring_oscillator/layout.py`` puts a substrate ring on ``vss`` around them at its least spacing, and an n-well ring on ``vdd`` 0.7 µm outside it, each 0.5 µm wide. Both rings are listed in ``blocks/ring_oscillator/rings.toml`` and pass ``make check-rings``. ``en`` leaves on the left and ``probe`` on the right on Metal3 over both rings, ``vss`` is labelled on the substrate ring and ``vdd`` on the n-well ring, which Metal2 straps join to the n-well tie row every 10 µm. The block is 68.6 µm by 14.1 µm, 968 µm².
 
+Process study
+-------------
+
+We ran the ``osc`` and ``off`` benches at all 81 crossings of the specification's ranges on the extracted layout with ``make crossings BLOCK=ring_oscillator`` (6.3 minutes on 4 cores, 2026-12-21), which wrote ``doc/ring_oscillator_crossings.rst``, and the ``osc`` bench at the same crossings on the schematic with ``signoff sim build/ring_oscillator_crossings/ring_oscillator_crossings.toml osc --schematic`` (2.9 minutes on 4 cores, the same day). Every row holds at every crossing on both. The passive corners do not move any figure, because the probe holds no ``rppd`` or MIM and its extracted wiring is the same at every passive corner, so the tables give the typical passives only.
+
+Frequency in MHz after extraction:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - MOS
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - -20 C
+     - ss, tt, ff
+     - 40.14, 43.38, 46.54
+     - 44.39, 47.90, 51.31
+     - 48.16, 52.00, 55.60
+   * - 27 C
+     - ss, tt, ff
+     - 34.07, 36.73, 39.37
+     - 37.72, 40.62, 43.47
+     - 41.02, 44.19, 47.22
+   * - 85 C
+     - ss, tt, ff
+     - 28.48, 30.61, 32.75
+     - 31.51, 33.85, 36.16
+     - 34.32, 36.85, 39.33
+
+Frequency in MHz on the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Temperature
+     - MOS
+     - 3.0 V
+     - 3.3 V
+     - 3.6 V
+   * - -20 C
+     - ss, tt, ff
+     - 49.34, 52.76, 56.19
+     - 54.31, 58.00, 61.48
+     - 58.66, 62.75, 66.55
+   * - 27 C
+     - ss, tt, ff
+     - 41.87, 44.65, 47.38
+     - 46.14, 49.22, 52.10
+     - 50.01, 53.35, 56.26
+   * - 85 C
+     - ss, tt, ff
+     - 34.96, 37.20, 39.39
+     - 38.55, 40.99, 43.35
+     - 41.84, 44.50, 47.01
+
+The temperature moves the frequency most. From -20 to 85 C it falls by 34 to 35 % at every MOS corner and supply, about 0.33 % per kelvin, faster near -20 C than near 85 C. The supply comes next. From 3.0 to 3.6 V the frequency rises by 17.7 to 18.5 % after extraction (16.9 to 17.9 % on the schematic), about 31 % per volt. The MOS corner moves it least. In every cell of one temperature and one supply, ss lies 6.9 to 7.5 % below tt and ff 6.7 to 7.3 % above it after extraction (5.5 to 6.5 % either way on the schematic). So the process spread, ff less ss over tt, is 13.6 to 14.8 % after extraction and 11.6 to 13.0 % on the schematic. At 27 C and 3.3 V it is 14.2 % against a supply spread of 18.4 %, a ratio of 0.77 (0.68 on the schematic). The supply still moves the probe 1.3 times as much as the MOS corner does, about what the review's ring at L = 1 µm gave, and the temperature moves it 2.4 times as much.
+
+For the trim table this means the frequency sorts the MOS corners only once the temperature and the supply are known. Within one cell the ordering ss, tt, ff never fails, and a threshold halfway between two corners lies about 3.5 % from tt. A chip at ss or ff then stays on its side of the threshold only while the error in the frequency expected from the other two readings is below about 3.5 %, which is about 11 K of temperature or 0.11 V of supply, or a share of each. The table cannot use the three supplies of the specification as its supply bands, because one band from 3.0 to 3.3 V moves the frequency by 9 %, more than the distance between two corners. It needs supply bands of about 0.1 V and temperature bands of about 20 K, or thresholds that follow a fitted frequency against ``vptat`` and the supply. At 3.1 mV/K that asks the receiver to read ``vptat`` to about 30 mV and the divided supply to about 0.1 V. The study samples only three temperatures and three supplies, and the frequency bends with temperature, so a table built on it should be checked between the crossings, and a chip between two corners sits between their frequencies and needs the same margin.
+
 Planted faults
 --------------
 
