@@ -108,7 +108,11 @@ BLOCKS = {block.name: block for block in (
                 "and the corner's temperature. The mismatch row is the sample standard deviation of the output "
                 "current over its 40 samples at tt, divided by the magnitude of their mean."),
     Block("ring_oscillator", "Ring oscillator", "The ring oscillator is the monitor's process probe, which runs while "
-                                                "`en` is high and stays off while the LNA receives"),
+                                                "`en` is high and stays off while the LNA receives",
+          (Plot("ring_oscillator_frequency", "temperature_sweep", "Frequency against temperature",
+                "The frequency from -20 to 85 C with typical, slow and fast MOS, each at 3.0, 3.3 and 3.6 V"),),
+          notes="The frequency, swing, duty cycle and start time are taken at the corner's supply, and the supply "
+                "currents at 3.6 V and the corner's temperature."),
     Block("frontend", "Front end", "The front end is the LNA biased from the PTAT core, with its tail trimmed at the "
                                    "code that the monitor's readings select at each corner and the probe off while "
                                    "it amplifies"),

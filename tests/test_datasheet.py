@@ -411,6 +411,62 @@ def test_template_out_of_step_with_its_bench_is_found():
     assert schematic_body(bench.replace('lab=iout}', 'lab=vptat}', 1)) != schematic_body(bench)
 
 
+def test_the_ring_oscillator_sheet_templates_and_corner_files_agree():
+    block, _sheet, corners, _rows, templates = datasheet.load(ROOT, "ring_oscillator")
+    assert templates == "datasheets/templates/ring_oscillator"
+    assert [(plot.name, plot.parameter) for plot in block.plots] == [("ring_oscillator_frequency", "temperature_sweep")]
+    for corner in corners:
+        committed = ROOT / "datasheets" / "corners" / "ring_oscillator" / f"{corner['name']}.spice"
+        assert committed.read_text() == datasheet.corner_deck(corner)
+
+
+RING_TEMPLATES = ROOT / "datasheets" / "templates" / "ring_oscillator"
+RING_BENCHES = ROOT / "benches" / "ring_oscillator"
+
+
+@pytest.mark.parametrize("template, bench", [("osc", "osc"), ("off", "off"), ("temperature_sweep", "osc")])
+def test_ring_oscillator_templates_keep_in_step_with_their_benches(template, bench):
+    ours = (RING_TEMPLATES / f"{template}.sch").read_text()
+    theirs = (RING_BENCHES / f"{bench}.sch").read_text()
+    assert "{name=SETUP" in ours and "{name=CONTROL" in ours and "{name=CONTROL" in theirs
+    assert schematic_body(ours) == schematic_body(theirs)
+
+
+def test_ring_oscillator_off_template_runs_its_bench_control_block():
+    ours = control_block((RING_TEMPLATES / "off.sch").read_text())
+    theirs = control_block((RING_BENCHES / "off.sch").read_text())
+    assert is_subsequence([line for line in theirs if line != "print supply_na"], ours)
+    assert any(line.startswith("echo $&supply_na ") for line in ours)
+
+
+def test_ring_oscillator_osc_template_runs_its_bench_control_block_at_both_supplies():
+    # the whole block at the corner's supply, and again from the transient on at 3.6 V
+    ours = control_block((RING_TEMPLATES / "osc.sch").read_text())
+    theirs = [line for line in control_block((RING_BENCHES / "osc.sch").read_text()) if not line.startswith("print ")]
+    again = theirs[theirs.index("tran 0.2n 250n"):]
+    switch = ours.index("alter @vsupply[pwl] = [ 0 0 5n 3.6 ]")
+    assert is_subsequence(theirs[:-1], ours[:switch]) and theirs[-1] == ".endc"
+    assert ours[switch + 1] == "alter @ven[pwl] = [ 0 0 15n 0 16n 3.6 ]"
+    assert is_subsequence(again, ours[switch + 2:])
+    echoed = next(line for line in ours if line.startswith("echo "))
+    assert echoed.split(">")[0].split() == ["echo", "$f_corner", "$swing_corner", "$duty_corner", "$start_corner",
+                                            "$&supply_ua"]
+    for name, figure in (("f_corner", "f_mhz"), ("swing_corner", "swing_pct"), ("duty_corner", "duty_pct"),
+                         ("start_corner", "start_ns")):
+        assert ours.index(f"set {name} = $&{figure}") < switch
+
+
+def test_ring_oscillator_sweep_template_measures_as_its_bench():
+    ours = control_block((RING_TEMPLATES / "temperature_sweep.sch").read_text())
+    theirs = control_block((RING_BENCHES / "osc.sch").read_text())
+    counted = theirs[theirs.index("tran 0.2n 250n"):theirs.index("if rising < 2")]
+    assert is_subsequence(counted, ours)
+    for line in ("meas tran from when v(probe)=$&threshold rise=$&first td=$&enabled",
+                 "meas tran till when v(probe)=$&threshold rise=$&last td=$&enabled",
+                 "let f_mhz = 1e-6 * periods / (till - from)"):
+        assert line in [entry.strip() for entry in theirs] and line in [entry.strip() for entry in ours]
+
+
 PTAT_FIGURES = {
     "operating_point": ("dc", {"iout_ua": 20.1, "supply_ua": 61.5}),
     "temperature": ("tempco", {"slope_ppm": 3330.0, "linearity_pct": 0.4, "vptat_v": 1.0, "slope_mv_per_k": 3.33}),

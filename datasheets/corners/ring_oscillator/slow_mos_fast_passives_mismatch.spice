@@ -1,0 +1,6 @@
+* slow_mos_fast_passives: written by luzprim.datasheet from the sign-off limits; do not edit
+.lib cornerMOShv.lib mos_ss_mismatch
+.lib cornerRES.lib res_bcs_mismatch
+.lib cornerCAP.lib cap_bcs_mismatch
+.temp 85
+.param corner_vdd=3.0

@@ -305,8 +305,10 @@ The PTAT core's page is `datasheets/ptat.md`, with `vptat` and the output curren
 
 At tt the page gives an output current of 20.19 µA, a supply current of 44.76 µA, a slope of 3128 ppm/K (3.141 mV/K) and a sigma/mean of 0.0111 (`make datasheet BLOCK=ptat` on 2026-12-21, CACE run `RUN_2026-12-21_13-30-57`, which took 2.3 minutes on one core). `tests/test_datasheet.py` reads these back from the page. It compares the two currents at tt and slow and the sigma/mean at tt with `signoff sim signoff/ptat.toml dc --schematic`, within 0.1 % for the currents and 0.5 % for the sigma/mean, and the slope with the hand values 2·8·(k/q)·ln 8 = 2.87 mV/K and 1/T = 3332 ppm/K, within 12 and 10 %. The `signoff sim` runs take about 35 s on one core.
 
+The ring oscillator's page is `datasheets/ring_oscillator.md`, with the frequency against temperature at typical, slow and fast MOS, each at 3.0, 3.3 and 3.6 V (`datasheets/ring_oscillator_frequency.png`). The sheet `datasheets/ring_oscillator.yaml` runs the two benches of `benches/ring_oscillator`, copied into `datasheets/templates/ring_oscillator` in CACE's template form, on `views/ring_oscillator.spice` at the seven corners of `signoff/ring_oscillator.limits.toml`. `osc.sch` runs its bench's control block once at the corner's supply and again from the transient on with the supply and `en` at 3.6 V, where the supply current row is judged, and `off.sch` runs at 3.6 V. A third template, `temperature_sweep.sch`, is the osc bench's frequency at -20, 5, 27, 55 and 85 C, run at the corners tt, slow and fast for their MOS models and at the condition `supply` for its supply. `tests/test_datasheet.py` holds every template to its bench's circuit and control block. At tt the page gives 49.22 MHz, a duty cycle of 49.56 % and 71.22 µA at 3.6 V (`make datasheet BLOCK=ring_oscillator` on 2026-12-21, CACE run `RUN_2026-12-21_16-32-15`, 1.6 minutes on 2 cores). Every figure of that run is within 0.001 % of the schematic's from `signoff sim signoff/ring_oscillator.toml osc --schematic` and `off --schematic` at the same corner, compared once by hand from the two runs' files and not by a test, and the sweep's frequencies at -20, 27 and 85 C equal those of the crossing study on the schematic (`doc/ring_oscillator.rst`) at the nine combinations of MOS corner and supply.
+
 ### Adding a block
 
-A block is added with an entry in `BLOCKS` in `luzprim/datasheet.py` and a sheet. The entry gives the page's title, the first words of its opening sentence and the plots, each a CACE plot of one parameter that is copied beside the page as `NAME_*.png`. The list of plots may be empty. The table already holds `lna`, `ptat`, `ring_oscillator` and `frontend`, and every block but the LNA and the PTAT core fails with "has no sheet" until its sheet is written. A template of the block includes its corner files as `CACE{root}/datasheets/corners/NAME/CACE{corner}.spice`, or `_mismatch.spice` for a run over mismatch samples. A template that serves both kinds of run includes `CACE{corner}CACE{mismatch}.spice` and seeds ngspice from `CACE{iterations}`, as the PTAT core's `dc.sch` does. A row's `at` conditions are held by its template, as the LNA's `dc.sch` holds vdd at 3.3 V, because the corner files set the corner's own supply and temperature. The sheet's `paths` should keep the block's staging and runs apart, under `build/datasheet/NAME`.
+A block is added with an entry in `BLOCKS` in `luzprim/datasheet.py` and a sheet. The entry gives the page's title, the first words of its opening sentence and the plots, each a CACE plot of one parameter that is copied beside the page as `NAME_*.png`. The list of plots may be empty. The table already holds `lna`, `ptat`, `ring_oscillator` and `frontend`, and the front end fails with "has no sheet" until its sheet is written. A template of the block includes its corner files as `CACE{root}/datasheets/corners/NAME/CACE{corner}.spice`, or `_mismatch.spice` for a run over mismatch samples. A template that serves both kinds of run includes `CACE{corner}CACE{mismatch}.spice` and seeds ngspice from `CACE{iterations}`, as the PTAT core's `dc.sch` does. A row's `at` conditions are held by its template, as the LNA's `dc.sch` holds vdd at 3.3 V, because the corner files set the corner's own supply and temperature. The sheet's `paths` should keep the block's staging and runs apart, under `build/datasheet/NAME`.
 
 `tests/cases/datasheet/render_lna_pages.py` renders the LNA's page from the fixture run in `tests/cases/datasheet/run` and from the LNA's own sheet and limits with made-up figures. Its references were written by the code from before the datasheet took a block's name. The script builds its made-up figures under keys with the kind of run, which left the pages as they were, and `tests/test_datasheet.py` holds the page to them byte for byte. A CACE run of the LNA's sheet with these keys (`taskset -c 7 make datasheet BLOCK=lna` on 2026-12-21, 23.4 minutes on one core, before the section after extraction existed) gave every figure of the committed page again, and it was not committed. The same tests render the PTAT page from its own sheet on a stand-in CACE run.
