@@ -255,6 +255,8 @@ The temperature moves the frequency most. From -20 to 85 C it falls by 34 to 35 
 
 For the trim table this means the frequency sorts the MOS corners only once the temperature and the supply are known. Within one cell the ordering ss, tt, ff never fails, and a threshold halfway between two corners lies about 3.5 % from tt. A chip at ss or ff then stays on its side of the threshold only while the error in the frequency expected from the other two readings is below about 3.5 %, which is about 11 K of temperature or 0.11 V of supply, or a share of each. The table cannot use the three supplies of the specification as its supply bands, because one band from 3.0 to 3.3 V moves the frequency by 9 %, more than the distance between two corners. It needs supply bands of about 0.1 V and temperature bands of about 20 K, or thresholds that follow a fitted frequency against ``vptat`` and the supply. At 3.1 mV/K that asks the receiver to read ``vptat`` to about 30 mV and the divided supply to about 0.1 V. The study samples only three temperatures and three supplies, and the frequency bends with temperature, so a table built on it should be checked between the crossings, and a chip between two corners sits between their frequencies and needs the same margin.
 
+The datasheet (``datasheets/ring_oscillator.md``, from ``make datasheet BLOCK=ring_oscillator``) plots the frequency on the schematic from -20 to 85 C at typical, slow and fast MOS, each at 3.0, 3.3 and 3.6 V. In it the slow corner at 3.6 V runs above the typical corner at 3.3 V and the fast corner at 3.0 V at every temperature, which is the confusion that the supply reading must resolve.
+
 Planted faults
 --------------
 

@@ -31,7 +31,7 @@ value="
 set num_threads=1
 * The supply ramps with en low, so the ring rests in its one state before en starts it. A
 * largest step of 0.2 ns keeps the frequency within 0.6 % of a run at 0.05 ns (0.5 ns read
-* 2.6 % low), and 250 ns hold the start and four periods at the slowest corner.
+* 2.7 % low), and 250 ns hold the start and four periods at the slowest corner.
 tran 0.2n 250n
 let level = v(vdd)[length(v(vdd)) - 1]
 let threshold = level / 2
