@@ -226,7 +226,7 @@ def stage_rows(params, generator=GENERATOR):
     p_via = p_contact + kit.RULES["Cnt.a"] // 2
     if p_via < p_via_least:
         # more levels than the gap holds: the PMOS row moves up
-        shift = draw.on_grid(p_via_least - p_via + 2)
+        shift = -(-(p_via_least - p_via) // draw.GRID) * draw.GRID
         p_tie, p_bottom, p_contact, p_via = p_tie + shift, p_bottom + shift, p_contact + shift, p_via + shift
     p_top = p_bottom + w_p
     top_tie = p_top + TIE_BELOW
@@ -260,17 +260,16 @@ def stage_rows(params, generator=GENERATOR):
                         box = db.Box(position - contact // 2, bottom + width - 10, position + contact // 2,
                                      top_tie + TIE_HEIGHT // 2)
                     plan.add(net, "Metal1", box)
-                elif net not in part.stage.inputs and net != part.stage.output:
-                    # a NAND's inner stripe has its own Metal1 alone, short of M1.d at narrow widths
-                    if width < mos_array.STRIPE_LEAST:
-                        middle = bottom + width // 2
-                        plan.add(net, "Metal1", db.Box(position - contact // 2, middle - mos_array.STRIPE_LEAST // 2,
-                                                       position + contact // 2, middle + mos_array.STRIPE_LEAST // 2))
                 elif net == part.stage.output:
                     stripe_y = bottom + width // 2
                     plan.via(net, "Metal1", "Metal2", (position, stripe_y))
                     plan.wire(net, "Metal2", (position, stripe_y), (position, level_y[net]), VERTICAL)
                     plan.via(net, "Metal2", "Metal3", (position, level_y[net]))
+                elif width < mos_array.STRIPE_LEAST:
+                    # a NAND's inner stripe has its own Metal1 alone, short of M1.d at narrow widths
+                    middle = bottom + width // 2
+                    plan.add(net, "Metal1", db.Box(position - contact // 2, middle - mos_array.STRIPE_LEAST // 2,
+                                                   position + contact // 2, middle + mos_array.STRIPE_LEAST // 2))
 
         # gates: poly up from the NMOS finger and down from the PMOS finger to a contact each,
         # joined by a Metal2 vertical
