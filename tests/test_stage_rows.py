@@ -142,3 +142,18 @@ def test_catalog_cell_builds():
     cell = catalog.builders()["stages_ring3"]()
     assert cell.port_names() == list(PORTS)
     assert len(cell.devices) == 12
+
+
+def test_more_bridge_levels_than_the_gap_holds_move_the_pmos_row_up():
+    # every output a port, so each bridge runs on to the right side and no two share a level
+    def chain(count):
+        stages = tuple(Stage(f"inverter_{number}", "inverter", ("a" if number == 1 else f"y{number - 1}",),
+                             f"y{number}") for number in range(1, count + 1))
+        ports = ("a",) + tuple(f"y{number}" for number in range(1, count + 1)) + ("vdd", "vss")
+        return rows.stage_rows(StageRowsParams(f"chain{count}", stages, ports, wn=0.5, wp=1.0, l=1.5))
+
+    fits, moved = chain(4), chain(6)
+    assert moved.top.bbox().height() - fits.top.bbox().height() >= rows.BRIDGE_PITCH
+    ports = {port.name: port.box for port in moved.ports}
+    levels = {ports[f"y{number}"].center().y for number in range(1, 7)}
+    assert len(levels) == 6
