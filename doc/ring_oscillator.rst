@@ -61,7 +61,7 @@ The PMOS is twice as wide as the NMOS, which leaves it about 40 % weaker (57 aga
 Sizing
 ------
 
-A ring's running current follows W/L and not the number of stages, and its frequency falls about as 1/(N·L²). The plan asked for a long L to gain process sensitivity. A sweep on the schematic says the opposite for these devices. We ran a probe deck of the same circuit, written for that sweep and not kept in the project, at 27 C with typical MOS at 3.0, 3.3 and 3.6 V and with slow and fast MOS at 3.3 V, on 2026-12-21. The stage count was chosen at each L to keep the ring between about 10 and 65 MHz. The spreads are over the frequency at typical and 3.3 V.
+A ring's running current follows W/L and not the number of stages, and its frequency falls about as 1/(N·L²). The plan asked for a long L to gain process sensitivity. A sweep on the schematic says the opposite for these devices. We ran a probe deck of a ring of this kind (a NAND, inverters and a two-stage buffer into 50 fF), written for that sweep and not kept in the project, at 27 C with typical MOS at 3.0, 3.3 and 3.6 V and with slow and fast MOS at 3.3 V, on 2026-12-21. The stage count was chosen at each L to keep the ring within the frequency row, and the spreads are over the frequency at typical and 3.3 V.
 
 .. list-table::
    :header-rows: 1
@@ -176,7 +176,7 @@ Benches
 
 Both benches ramp the supply in 5 ns with ``en`` low, so the ring starts from its one rest state.
 
-The ``osc`` bench raises ``en`` at 15 ns and runs a transient to 250 ns with a largest step of 0.2 ns. It finds the rising crossings of ``probe`` at vdd/2 after ``en``, each interpolated between its two points, and counts them on the samples. The frequency is taken over the last four periods, or as many as the transient holds. The duty cycle is the time above vdd/2 from each rising crossing to the next falling one over the same periods, the swing is the highest minus the lowest level over them, and the supply current is the average over them. The start time runs from ``en`` crossing vdd/2 to the end of the first period whose swing reaches 90 % of vdd. At the slowest corner after extraction (28.5 MHz) the transient holds five periods after the start. When the bench sees fewer than two rising crossings it prints ``f_mhz = 0``, a swing and a duty cycle of 0, a start time of 1000 ns and a supply current of 1000 µA, so a ring that does not run fails every row rather than voiding the run.
+The ``osc`` bench raises ``en`` at 15 ns and runs a transient to 250 ns with a largest step of 0.2 ns. It finds the rising crossings of ``probe`` at vdd/2 after ``en``, each interpolated between its two points, and counts them on the samples. The frequency is taken over the last four periods, or as many as the transient holds. The duty cycle is the time above vdd/2 from each rising crossing to the next falling one over the same periods, the swing is the highest minus the lowest level over them, and the supply current is the average over them. The start time runs from ``en`` crossing vdd/2 to the end of the first period whose swing reaches 90 % of vdd. At the slowest corner after extraction (28.5 MHz) the first full-swing period ends 88 ns into the transient and the fourth after it at 229 ns, so the transient holds the start and four periods there. When the bench sees fewer than two rising crossings it prints ``f_mhz = 0``, a swing and a duty cycle of 0, a start time of 1000 ns and a supply current of 1000 µA, so a ring that does not run fails every row rather than voiding the run.
 
 The step was chosen on the schematic at ``slow`` against a run at 0.05 ns. A largest step of 0.5 ns read the frequency 2.7 % low, 0.2 ns read it 0.6 % low and 0.1 ns 0.13 % low, at 2.9, 4.6 and 9.1 s of a core for a 300 ns transient. The control script first walked the samples in a loop, which took as long as the transient itself, and now counts the crossings with vector operations and reads each one with ``meas``.
 
