@@ -5,7 +5,6 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from .. import draw, kit, views
-from ..cell import Port
 from ..floorplan import WIDE_SPACE, Floorplan
 from . import mos_array
 from .mos_array import STRIPE, TIE_BELOW, TIE_GAP, TIE_HEIGHT, WELL_MARGIN, nm
