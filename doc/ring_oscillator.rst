@@ -295,3 +295,5 @@ Sign-off time
      - 100 s
    * - the two faults, with their builds, extraction and 7 runs
      - 42 s
+
+In a clean-clone run of ``.ci/run`` with an empty HOME on 2 cores (``taskset -c 4,5``) the same day, the probe's sign-off ended 90 s after the PTAT core's, by the times of their output files, and signoff reported DRC 23 s, LVS 1 s, extraction 4 s, the specification 55 s and the faults 34 s. The whole CI run took 2120 s.
