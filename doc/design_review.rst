@@ -1,7 +1,7 @@
 Design review
 =============
 
-This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16, and a review of the LNA landing found the faults in its last section. A review of the monitor plan, one of the PTAT landing and one of the filter and switch plan follow. So far we have built the library base, the primitives (the common-centroid differential pair ``diff_pair``, the cascoded current mirror ``mirror``, the guard ring ``guard_ring``, the resistor and capacitor arrays and ``device_rows``), the LNA and the PTAT core, each laid out whole and signed off after R/C extraction. Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
+This is the project's own record of the faults found in the plan and in the first landing, each with the test or run in this project that covers it. The plan was changed for each of the nine findings of the first review (Design review of the plan), and a second review added five cases. A review of the first landing found two faults in the differential pair, numbered 15 and 16, and a review of the LNA landing found the faults in its last section. A review of the monitor plan, one of the PTAT landing and one of the filter and switch plan follow. So far we have built the library base, the primitives (the common-centroid differential pair ``diff_pair``, the cascoded current mirror ``mirror``, the guard ring ``guard_ring``, the resistor and capacitor arrays and ``device_rows``), the LNA, the PTAT core and the ring-oscillator probe (with the primitive ``stage_rows``), each laid out whole and signed off after R/C extraction. Where the test or run for a finding does not exist yet, its row says so and names the part that will build it.
 
 First review
 ------------
@@ -182,17 +182,17 @@ The plan of the monitor release was reviewed once before any of its parts were b
      - serious
      - A probe transient of a few microseconds in each of 13 front-end runs, with about 450 PSP instances in the matrix, costs at least 15 minutes on 2 cores, where the CI had about 19 minutes left.
      - The probe is read from interpolated crossings over its start and four periods, one front-end run is timed on 2 cores before the layout, and the CI table keeps measured figures.
-     - A clean-clone 2-core ``.ci/run`` with the PTAT core signed off on its schematic took 2296 s on 2026-12-21, and ``taskset -c 4,5 signoff run signoff/ptat.toml`` on the extracted layout took 3 min 41 s the same day. The probe and the front end (``block:ring_oscillator``, ``block:bias_trim``) owe their own timed runs.
+     - A clean-clone 2-core ``.ci/run`` with the PTAT core signed off on its schematic took 2296 s on 2026-12-21, and ``taskset -c 4,5 signoff run signoff/ptat.toml`` on the extracted layout took 3 min 41 s the same day. The probe reads its frequency over its start and four periods in a transient of 250 ns, and ``taskset -c 2,3 signoff run signoff/ring_oscillator.toml`` took 144 s on 2026-12-21 (Ring-oscillator process probe, section Sign-off time). The front end (``block:bias_trim``) owes its own timed run.
    * - 20
      - serious
      - A ring runs 18.7 % faster at 3.6 V than at 3.0 V, while the MOS corner moves it by only about 7 %, so frequency and ``vptat`` alone cannot sort the 81 crossings.
      - The supply is the monitor's third reading, the trim table is indexed by it, and the probe is drawn for the largest process sensitivity it can get.
-     - Part of the probe and the trim (``block:ring_oscillator``, ``block:bias_trim``): the trim study at all 81 crossings with the margin of every reading to its nearest threshold, and the row ``gain_window`` of ``frontend`` at every corner.
+     - In part. The probe's process study ran the ``osc`` bench at all 81 crossings on the schematic and after extraction (``make crossings BLOCK=ring_oscillator`` on 2026-12-21, Ring-oscillator process probe, section Process study). At 27 C and 3.3 V the MOS corners move the extracted probe by 14.2 % and the supply from 3.0 to 3.6 V by 18.4 %, a ratio of 0.77, about what the review's ring at L = 1 µm gave (14.2 % against 18.7 %). A sweep of L on the schematic showed the ratio falling as L grows (1.09 at 0.7 µm, 0.50 at 5 µm), the opposite of the fix's long L, so the probe has 21 stages at L = 1.5 µm, the shortest length whose transient keeps the block's sign-off near its 2 minutes. The trim study with the margin of every reading and the row ``gain_window`` of ``frontend`` belong to ``block:bias_trim``.
    * - 21
      - moderate
      - A strap across one probe inverter in layout alone makes LVS fail or the extraction refuse, and with the strap in the netlist too the ring latches, so the frequency measure fails and voids the run, which is no catch.
      - A layout-only entry for ``lvs``, a second entry with the strap in netlist and layout for ``spec:frequency``, and an ``osc`` bench that prints ``f_mhz = 0`` when it sees fewer than two edges.
-     - Part of the probe (``block:ring_oscillator``): ``stage_shorted`` and ``stage_shorted_layout`` in ``signoff/ring_oscillator.toml``.
+     - Done. ``stage_shorted`` straps the gate of ``inverter_11`` to its drain in layout and netlist, the ring stops and the ``osc`` bench prints ``f_mhz = 0``, which fails ``spec:frequency``. ``stage_shorted_layout`` puts the same strap in the layout alone and fails ``lvs``. Both were caught in ``signoff run signoff/ring_oscillator.toml`` on 2026-12-21 (Ring-oscillator process probe, section Planted faults).
 
 Review of the PTAT landing
 --------------------------
