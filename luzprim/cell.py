@@ -5,6 +5,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import gds
+
 
 @dataclass(frozen=True)
 class Port:
@@ -30,12 +32,7 @@ class Cell:
     def write(self, gds_dir=None, views_dir=None):
         written = []
         if gds_dir is not None:
-            path = Path(gds_dir) / f"{self.name}.gds"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            options = db.SaveLayoutOptions()
-            options.write_context_info = False
-            self.layout.write(str(path), options)
-            written.append(path)
+            written.append(gds.write(self.layout, Path(gds_dir) / f"{self.name}.gds"))
         if views_dir is not None:
             views = Path(views_dir)
             views.mkdir(parents=True, exist_ok=True)

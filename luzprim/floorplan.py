@@ -131,6 +131,13 @@ class Floorplan:
 
     # check
 
+    def finish(self, name, ports, order):
+        """The layout, its top cell and the ports in the block's port order, once no two nets' wires meet."""
+        clashes = self.clashes()
+        if clashes:
+            raise ValueError(f"{name}: wires of two nets meet on {'; '.join(clashes)}")
+        return self.layout, self.top, sorted(ports, key=lambda entry: order.index(entry.name))
+
     def clashes(self):
         """Pairs of nets whose wires on one layer touch or come closer than the layer's space."""
         found = []

@@ -1,5 +1,6 @@
-"""Reading a GDS file that a check was handed."""
+"""Writing a drawn layout to GDS, and reading a GDS file that a check was handed."""
 
+import argparse
 from pathlib import Path
 
 import klayout.db as db
@@ -30,3 +31,22 @@ def read(gds_path):
     except RuntimeError as error:
         raise GdsError(f"{path}: unreadable GDS ({error})") from error
     return layout
+
+
+def write(layout, path):
+    """Write the layout to path without KLayout's context records, which the kit's deck does not read."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    layout.write(str(path), options)
+    return path
+
+
+def command(prog, name, write, argv=None):
+    """The command line of a block's layout writer: write(gds folder) and print the file."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--gds", default="build/gds", help=f"folder for {name}.gds")
+    arguments = parser.parse_args(argv)
+    print(write(arguments.gds))
+    return 0

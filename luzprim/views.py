@@ -1,6 +1,8 @@
 """SPICE subcircuit and xschem symbol writers."""
 
+import argparse
 from dataclasses import dataclass
+from pathlib import Path
 
 from .cell import Cell
 
@@ -147,3 +149,23 @@ def drawn_cell(name, layout, top, ports, instances, pins, generator):
     return Cell(name=name, layout=layout, top=top, ports=ports,
                 spice=subcircuit(name, names, instances, generator),
                 symbol=symbol(name, pins, generator), devices=instances)
+
+
+def write_block(folder, name, spice, symbol, schematic):
+    """A block's subcircuit, symbol and schematic as folder/name.spice, .sym and .sch."""
+    written = []
+    for suffix, text in ((".spice", spice), (".sym", symbol), (".sch", schematic)):
+        path = Path(folder) / f"{name}{suffix}"
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def command(prog, write, argv=None):
+    """The command line of a block's view writer: write(views folder) and print what it wrote."""
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("--views", default="build/views")
+    arguments = parser.parse_args(argv)
+    for path in write(arguments.views):
+        print(path)
+    return 0

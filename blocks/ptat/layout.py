@@ -1,6 +1,5 @@
 """Layout of the PTAT core: its cells in one core cell inside a substrate ring, wired net by net."""
 
-import argparse
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -8,7 +7,7 @@ from types import SimpleNamespace
 import klayout.db as db
 
 from blocks.ptat import ptat
-from luzprim import kit
+from luzprim import gds, kit
 from luzprim.floorplan import WIRE, Floorplan
 from luzprim.primitives import guard_ring
 
@@ -243,28 +242,16 @@ def layout(built):
     for y in range(body.bottom + STRAP, body.top - STRAP // 2, STRAP_PITCH):
         plan.add("vss", M1, db.Box(_x(body), y - STRAP // 2, _x(ring["right"]), y + STRAP // 2))
 
-    clashes = plan.clashes()
-    if clashes:
-        raise ValueError(f"{NAME}: wires of two nets meet on {'; '.join(clashes)}")
-    return plan.layout, plan.top, sorted(ports, key=lambda entry: PORTS.index(entry.name))
+    return plan.finish(NAME, ports, PORTS)
 
 
 def write(gds_dir):
     drawn, _top, _ports = layout(ptat.cells())
-    path = Path(gds_dir) / f"{NAME}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    drawn.write(str(path), options)
-    return path
+    return gds.write(drawn, Path(gds_dir) / f"{NAME}.gds")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m blocks.ptat.layout")
-    parser.add_argument("--gds", default="build/gds", help="folder for ptat.gds")
-    arguments = parser.parse_args(argv)
-    print(write(arguments.gds))
-    return 0
+    return gds.command("python -m blocks.ptat.layout", NAME, write, argv)
 
 
 if __name__ == "__main__":

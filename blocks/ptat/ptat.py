@@ -1,6 +1,5 @@
 """The PTAT core of the monitor, assembled from catalog cells and two cells of loose devices."""
 
-import argparse
 import sys
 from pathlib import Path
 
@@ -111,20 +110,11 @@ def write(views_dir):
     written = []
     for cell in bias_cells():
         written += cell.write(views_dir=folder)
-    for suffix, text in ((".spice", netlist(built)), (".sym", symbol()), (".sch", schematic(built))):
-        path = folder / f"{NAME}{suffix}"
-        path.write_text(text)
-        written.append(path)
-    return written
+    return written + views.write_block(folder, NAME, netlist(built), symbol(), schematic(built))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m blocks.ptat.ptat")
-    parser.add_argument("--views", default="build/views")
-    arguments = parser.parse_args(argv)
-    for path in write(arguments.views):
-        print(path)
-    return 0
+    return views.command("python -m blocks.ptat.ptat", write, argv)
 
 
 if __name__ == "__main__":

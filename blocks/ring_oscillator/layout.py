@@ -1,6 +1,5 @@
 """Layout of the ring-oscillator probe: its stage rows inside a substrate ring and an n-well ring."""
 
-import argparse
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -8,7 +7,7 @@ from types import SimpleNamespace
 import klayout.db as db
 
 from blocks.ring_oscillator import ring_oscillator as block
-from luzprim import kit
+from luzprim import gds, kit
 from luzprim.floorplan import WIRE, Floorplan
 from luzprim.primitives import guard_ring
 
@@ -68,28 +67,16 @@ def layout(cell):
     for net, straps in (("vdd", outer_straps), ("vss", inner_straps)):
         ports.append(plan.label(net, M1, straps["bottom"]))
 
-    clashes = plan.clashes()
-    if clashes:
-        raise ValueError(f"{NAME}: wires of two nets meet on {'; '.join(clashes)}")
-    return plan.layout, plan.top, sorted(ports, key=lambda entry: PORTS.index(entry.name))
+    return plan.finish(NAME, ports, PORTS)
 
 
 def write(gds_dir):
     drawn, _top, _ports = layout(block.stages_cell())
-    path = Path(gds_dir) / f"{NAME}.gds"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    options = db.SaveLayoutOptions()
-    options.write_context_info = False
-    drawn.write(str(path), options)
-    return path
+    return gds.write(drawn, Path(gds_dir) / f"{NAME}.gds")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m blocks.ring_oscillator.layout")
-    parser.add_argument("--gds", default="build/gds", help="folder for ring_oscillator.gds")
-    arguments = parser.parse_args(argv)
-    print(write(arguments.gds))
-    return 0
+    return gds.command("python -m blocks.ring_oscillator.layout", NAME, write, argv)
 
 
 if __name__ == "__main__":

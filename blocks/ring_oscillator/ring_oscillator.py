@@ -1,6 +1,5 @@
 """The ring-oscillator process probe: a NAND and inverters in a ring, and a buffer onto probe."""
 
-import argparse
 import sys
 import tomllib
 from pathlib import Path
@@ -75,20 +74,11 @@ def write(views_dir):
     folder = Path(views_dir)
     folder.mkdir(parents=True, exist_ok=True)
     written = cell.write(views_dir=folder)
-    for suffix, text in ((".spice", netlist(built)), (".sym", symbol()), (".sch", schematic(built))):
-        path = folder / f"{NAME}{suffix}"
-        path.write_text(text)
-        written.append(path)
-    return written
+    return written + views.write_block(folder, NAME, netlist(built), symbol(), schematic(built))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m blocks.ring_oscillator.ring_oscillator")
-    parser.add_argument("--views", default="build/views")
-    arguments = parser.parse_args(argv)
-    for path in write(arguments.views):
-        print(path)
-    return 0
+    return views.command("python -m blocks.ring_oscillator.ring_oscillator", write, argv)
 
 
 if __name__ == "__main__":
