@@ -296,4 +296,4 @@ Sign-off time
    * - the two faults, with their builds, extraction and 7 runs
      - 42 s
 
-In a clean-clone run of ``.ci/run`` with an empty HOME on 2 cores (``taskset -c 4,5``) the same day, the probe's sign-off ended 90 s after the PTAT core's, by the times of their output files, and signoff reported DRC 23 s, LVS 1 s, extraction 4 s, the specification 55 s and the faults 34 s. The whole CI run took 2120 s.
+In a clean-clone run of ``.ci/run`` with an empty HOME on 2 cores (``taskset -c 4,5``) the same day, the probe's sign-off ended 90 s after the PTAT core's, by the times of their output files, and signoff reported DRC 23 s, LVS 1 s, extraction 4 s, the specification 55 s and the faults 34 s. The whole CI run took 2120 s. A second such run on cores 2 and 3, after the datasheet and the last changes to ``stage_rows``, took 3084 s while the machine's load average stood near 15, and the probe's part of it 85 s.
