@@ -81,7 +81,7 @@ The cases of the second review were found by reading the plan and the specificat
    * - 2
      - The crossing study ran only the ``dc`` bench, which reads supply current, so gain, bandwidth, noise and CM phase margin are read only at the seven corners. Fast MOS with slow passives at 85 C could lose 1.8 % of bandwidth and fall below 15 MHz unseen.
      - done
-     - ``make crossings`` runs ``dc``, ``ac``, ``noise`` and ``cmloop`` on the extracted LNA at all 81 crossings, outside CI, and ``doc/crossings.rst`` gives every crossing. No crossing misses a binding row. The lowest bandwidth is 17.09 MHz at ``slow``, and the lowest CM phase margin 79.93° at ``ff_m20_3v0_bcs``, which is not one of the seven corners.
+     - ``make crossings`` runs ``dc``, ``ac``, ``noise`` and ``cmloop`` on the extracted LNA at all 81 crossings, outside CI, and ``doc/crossings.rst`` gives every crossing. No crossing misses a binding row. In the study of 2026-12-20 the lowest bandwidth was 17.09 MHz at ``slow`` and the lowest CM phase margin 79.93° at ``ff_m20_3v0_bcs``, which is not one of the seven corners. On the present layout, with the wider supply routes (``make crossings BLOCK=lna`` on 2026-12-21), they are 17.06 MHz at ``slow`` and 81.99° at ``fast_hot_low``.
    * - 3
      - Trimming gm1 back to typical at slow, 85 C takes the tail from 1.20 to at least 1.35 mA and the total to 1.55 mA or more, over the 1.5 mA supply limit, while the ``dc`` bench at 20 µA still passes.
      - in part

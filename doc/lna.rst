@@ -305,7 +305,7 @@ Results after extraction
 
 Every binding row holds at all seven corners on the netlist that Magic extracts with wiring resistance and capacitance. The tightest margins are the gain at ``slow_mos_fast_passives`` (21.87 dB, 1.87 dB above the limit) and the bandwidth at ``slow`` (17.06 MHz, 2.06 MHz above). On the schematic the same rows gave 17.61 MHz and 21.45 dB at the same corners. The offset sigma at typical is 0.359 mV after extraction against 0.320 mV on the schematic, a factor of 1.12, in the ``make check-offset`` run of 2026-12-21 on that sign-off's values (the limit is a factor of 1.5). The stretch row for flatness stays unmet at 0.83 to 1.17 dB, as the sizing predicted (``doc/sizing.rst``).
 
-The crossing study (``doc/crossings.rst``) runs the ``dc``, ``ac``, ``noise`` and ``cmloop`` benches at all 81 crossings of the specification's ranges on the extracted LNA, and no crossing missed a binding row in its run of 2026-12-20, on the layout before the supply routes were widened. It has not been run on the present layout. The datasheet (``datasheets/lna.md``, from ``make datasheet`` with CACE) gives the same rows on the schematic with a Bode plot and a noise plot.
+The crossing study (``doc/crossings.rst``) runs the ``dc``, ``ac``, ``noise`` and ``cmloop`` benches at all 81 crossings of the specification's ranges on the extracted LNA, and no crossing missed a binding row in its run on the present layout (``taskset -c 0,1 make crossings BLOCK=lna`` on 2026-12-21, 12.7 minutes on 2 cores). The lowest bandwidth is 17.06 MHz at ``slow``, and the lowest CM phase margin 81.99° at ``fast_hot_low``. The datasheet (``datasheets/lna.md``, from ``make datasheet`` with CACE) gives the same rows on the schematic with a Bode plot and a noise plot.
 
 The datasheet also reports two figures that the specification does not bound, the output swing and the input common-mode range. The swing is the peak differential output amplitude at 1 MHz where the gain has fallen by 1 dB, found on transients of rising input amplitude. The range runs between the lowest and highest VICM at which the 1 MHz gain stays within 1 dB of its value at 1.2 V. The schematic's figures below come from ``make datasheet`` on 2026-12-21 (CACE run ``RUN_2026-12-21_12-11-48``, 12.5 minutes on 2 cores), which gave every figure of the page as its run of that morning did. The figures after extraction come from ``make datasheet-extracted`` on 2026-12-21, which ran copies of the two templates (``benches/lna_extracted``) with ``signoff sim`` on the R/C-extracted layout at every corner and took 24 minutes on 2 cores. ``make datasheet`` puts both on the datasheet.
 
