@@ -450,4 +450,4 @@ The CACE datasheet (``datasheets/ptat.md``) gives every row but the area on the 
 Open work
 ---------
 
-The crossing study (``make crossings BLOCK=ptat``, ``doc/ptat_crossings.rst``) ran the four benches on the extracted layout of the present sizes at all 81 crossings on 2026-12-21 in 28.0 minutes on 2 cores (``taskset -c 2,3``), and every row held at every crossing. The closest is the output current, 22.37 µA at ``ss_m20_3v6_bcs`` against 24 µA. That run used the decks from before KLU and the 100 ns step came into the PTAT benches. A second run with today's decks (``taskset -c 0,1 make crossings BLOCK=ptat``, the same day, 12.0 minutes) wrote the same report to the last digit.
+The crossing study (``make crossings BLOCK=ptat``, ``doc/ptat_crossings.rst``) ran the four benches on the extracted layout of the present sizes at all 81 crossings on 2026-12-21 in 28.0 minutes on 2 cores (``taskset -c 2,3``), and every row held at every crossing. The closest is the output current, 22.37 µA at ``ss_m20_3v6_bcs`` against 24 µA. That run used the PTAT benches as they were before KLU and the 100 ns step were added to them. A second run with today's decks (``taskset -c 0,1 make crossings BLOCK=ptat``, the same day, 12.0 minutes) wrote the same report to the last digit.
