@@ -445,7 +445,7 @@ Without ``iout`` the block draws at most 31.9 µA, at ``slow_mos_fast_passives``
 Datasheet
 ---------
 
-The CACE datasheet (``datasheets/ptat.md``) gives every row but the area on the schematic at the seven corners, with ``vptat`` and ``iout`` against temperature at ``tt``, ``slow`` and ``fast``. ``make datasheet BLOCK=ptat`` wrote it on 2026-12-21 (CACE run ``RUN_2026-12-21_13-30-57``, 2.3 minutes on one core). At ``tt`` it gives 20.19 µA, a σ/mean of 1.11 % and a slope of 3128 ppm/K. Every figure at every corner equals that of ``signoff sim signoff/ptat.toml dc tempco line startup --schematic --samples 40`` of the same day to the four digits that the page prints, except the σ/mean, 0.0111 against 0.011095, because CACE's data files hold six digits of each sample. The README's Datasheet section describes the sheet and its templates.
+The CACE datasheet (``datasheets/ptat.md``) gives every row but the area on the schematic at the seven corners, with ``vptat`` and ``iout`` against temperature at ``tt``, ``slow`` and ``fast``. ``make datasheet BLOCK=ptat`` wrote it on 2026-12-21 (CACE run ``RUN_2026-12-21_13-30-57``, 2.3 minutes on one core), and again with the present templates the same day (CACE run ``RUN_2026-12-21_18-23-59``, 1 minute on 2 cores), which changed nothing on the page but the run's name. At ``tt`` it gives 20.19 µA, a σ/mean of 1.11 % and a slope of 3128 ppm/K. Every figure at every corner equals that of ``signoff sim signoff/ptat.toml dc tempco line startup --schematic --samples 40`` of the same day to the four digits that the page prints, except the σ/mean, 0.0111 against 0.011095, because CACE's data files hold six digits of each sample. The README's Datasheet section describes the sheet and its templates.
 
 Open work
 ---------

@@ -303,7 +303,7 @@ The PTAT core's page is `datasheets/ptat.md`, with `vptat` and the output curren
 
 `dc.sch` holds the `at` conditions of both its rows in one run. It takes the output current at 27 C and the corner's supply, and then the supply current at 3.6 V and the corner's temperature. The same template serves the mismatch row over 40 samples at tt, where its parameter sets the condition `mismatch` to `_mismatch` and sample k is seeded with k, as signoff seeds it. The tempco template also writes `vptat` at 27 C on its fitted line and the line's slope in mV/K, which the page reports without a verdict. The area is a layout figure and stays with the sign-off.
 
-At tt the page gives an output current of 20.19 µA, a supply current of 44.76 µA, a slope of 3128 ppm/K (3.141 mV/K) and a sigma/mean of 0.0111 (`make datasheet BLOCK=ptat` on 2026-12-21, CACE run `RUN_2026-12-21_13-30-57`, which took 2.3 minutes on one core). `tests/test_datasheet.py` reads these back from the page. It compares the two currents at tt and slow and the sigma/mean at tt with `signoff sim signoff/ptat.toml dc --schematic`, within 0.1 % for the currents and 0.5 % for the sigma/mean, and the slope with the hand values 2·8·(k/q)·ln 8 = 2.87 mV/K and 1/T = 3332 ppm/K, within 12 and 10 %. The `signoff sim` runs take about 35 s on one core.
+At tt the page gives an output current of 20.19 µA, a supply current of 44.76 µA, a slope of 3128 ppm/K (3.141 mV/K) and a sigma/mean of 0.0111 (`make datasheet BLOCK=ptat` on 2026-12-21, CACE run `RUN_2026-12-21_18-23-59`, which took 1 minute on 2 cores and gave the page of an earlier run with the former templates unchanged). `tests/test_datasheet.py` reads these back from the page. It compares the two currents at tt and slow and the sigma/mean at tt with `signoff sim signoff/ptat.toml dc --schematic`, within 0.1 % for the currents and 0.5 % for the sigma/mean, and the slope with the hand values 2·8·(k/q)·ln 8 = 2.87 mV/K and 1/T = 3332 ppm/K, within 12 and 10 %. The `signoff sim` runs take about 35 s on one core.
 
 The ring oscillator's page is `datasheets/ring_oscillator.md`, with the frequency against temperature at typical, slow and fast MOS, each at 3.0, 3.3 and 3.6 V (`datasheets/ring_oscillator_frequency.png`). The sheet `datasheets/ring_oscillator.yaml` runs the two benches of `benches/ring_oscillator`, copied into `datasheets/templates/ring_oscillator` in CACE's template form, on `views/ring_oscillator.spice` at the seven corners of `signoff/ring_oscillator.limits.toml`. `osc.sch` runs its bench's control block once at the corner's supply and again from the transient on with the supply and `en` at 3.6 V, where the supply current row is judged, and `off.sch` runs at 3.6 V. A third template, `temperature_sweep.sch`, is the osc bench's frequency at -20, 5, 27, 55 and 85 C, run at the corners tt, slow and fast for their MOS models and at the condition `supply` for its supply. `tests/test_datasheet.py` holds every template to its bench's circuit and control block. At tt the page gives 49.22 MHz, a duty cycle of 49.56 % and 71.22 µA at 3.6 V (`make datasheet BLOCK=ring_oscillator` on 2026-12-21, CACE run `RUN_2026-12-21_16-32-15`, 1.6 minutes on 2 cores). Every figure of that run is within 0.001 % of the schematic's from `signoff sim signoff/ring_oscillator.toml osc --schematic` and `off --schematic` at the same corner, compared once by hand from the two runs' files and not by a test, and the sweep's frequencies at -20, 27 and 85 C equal those of the crossing study on the schematic (`doc/ring_oscillator.rst`) at the nine combinations of MOS corner and supply.
 
