@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 
 from blocks.lna import bias
-from luzprim import assembly, catalog, draw, kit, views
+from luzprim import assembly, catalog, draw, gds, kit, views
 from luzprim.floorplan import ARRAY_CUTS, WIRE, Floorplan
 from luzprim.primitives import guard_ring
 
@@ -431,10 +431,7 @@ def layout(built):
         plan.via("vss", M1, M5, (x, _y(ring["bottom"])))
         plan.wire("vss", M5, (x, _y(ring["bottom"])), (x, RAIL_VSS))
 
-    clashes = plan.clashes()
-    if clashes:
-        raise ValueError(f"{NAME}: wires of two nets meet on {'; '.join(clashes)}")
-    return plan.layout, plan.top, sorted(ports, key=lambda entry: PORTS.index(entry.name))
+    return plan.finish(NAME, ports, PORTS)
 
 
 def write(views_dir, gds_dir=None):
@@ -444,21 +441,10 @@ def write(views_dir, gds_dir=None):
     written = []
     for cell in bias.bias_cells():
         written += cell.write(views_dir=folder)
-    spice = folder / f"{NAME}.spice"
-    spice.write_text(netlist(built))
-    sym = folder / f"{NAME}.sym"
-    sym.write_text(symbol())
-    sch = folder / f"{NAME}.sch"
-    sch.write_text(schematic(built))
-    written += [spice, sym, sch]
+    written += views.write_block(folder, NAME, netlist(built), symbol(), schematic(built))
     if gds_dir is not None:
-        drawn, top, _ports = layout(built)
-        path = Path(gds_dir) / f"{NAME}.gds"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        options = db.SaveLayoutOptions()
-        options.write_context_info = False
-        drawn.write(str(path), options)
-        written.append(path)
+        drawn, _top, _ports = layout(built)
+        written.append(gds.write(drawn, Path(gds_dir) / f"{NAME}.gds"))
     return written
 
 

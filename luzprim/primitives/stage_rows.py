@@ -309,10 +309,7 @@ def stage_rows(params, generator=GENERATOR):
     for net, tie_y in ((VSS, bottom_tie), (VDD, top_tie)):
         ports.append(plan.label(net, "Metal1", db.Box(tie_left, tie_y, tie_right, tie_y + TIE_HEIGHT)))
 
-    clashes = plan.clashes()
-    if clashes:
-        raise ValueError(f"{params.name}: wires of two nets meet on {'; '.join(clashes)}")
-    ports.sort(key=lambda port: params.ports.index(port.name))
+    _layout, _top, ports = plan.finish(params.name, ports, params.ports)
     inputs = {net for stage in params.stages for net in stage.inputs}
     pins = [(port, "top" if port == VDD else "bottom" if port == VSS else "left" if port in inputs else "right")
             for port in params.ports]
